@@ -1,0 +1,3 @@
+* TAP, substrate and n-well ties
+.subckt TAP VDD VSS
+.ends TAP

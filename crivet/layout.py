@@ -1,0 +1,135 @@
+import os
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from . import devices, template as templates
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
+    "ThickGateOx": (44, 0), "Metal1": (8, 0), "Metal1.pin": (8, 2), "Metal1.label": (8, 25),
+    "Via1": (19, 0), "Metal2": (10, 0), "prBoundary": (189, 4),
+}
+CONTACT = 0.16
+ACTIV_ENCLOSURE = 0.07
+POLY_ENCLOSURE = 0.07
+
+
+def nm(value):
+    return int(round(value * 1000))
+
+
+def box(x1, y1, x2, y2):
+    return db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2)))
+
+
+@dataclass
+class Placed:
+    """A device drawn into the cell, with its geometry in um."""
+    device: devices.Device
+    activ: db.DBox
+    gates: list = field(default_factory=list)  # (x1, x2) of each poly finger
+    columns: list = field(default_factory=list)  # x centre of each source/drain contact column
+
+    @property
+    def bottom(self):
+        return self.activ.bottom
+
+    @property
+    def top(self):
+        return self.activ.top
+
+
+class Cell:
+    """A row cell in the Crivet template, built in klayout.db."""
+
+    def __init__(self, name, sites, template=None, run_folder=None):
+        self.template = template or templates.load()
+        self.name = name
+        self.sites = sites
+        self.width = round(sites * self.template.site_width, 3)
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(name)
+        self.pins = {}
+        self.run_folder = Path(run_folder or os.environ.get("CRIVET_RUN", "build/devices")) / f"worker{os.getpid()}"
+
+    def layer(self, name):
+        return self.layout.layer(*LAYERS[name])
+
+    def rect(self, name, x1, y1, x2, y2):
+        self.top.shapes(self.layer(name)).insert(box(x1, y1, x2, y2))
+
+    # template frame
+
+    def frame(self, ties=True):
+        t, w, h = self.template, self.width, self.template.height
+        half = t.rail_width / 2
+        self.rect("prBoundary", 0, 0, w, h)
+        self.rect("Metal1", 0, -half, w, half)
+        self.rect("Metal1", 0, h - half, w, h + half)
+        self.rect("NWell", -t.nwell_past_side, t.nwell_edge, w + t.nwell_past_side, h + t.nwell_past_top)
+        self.rect("pSD", -t.psd_past_side, -t.psd_vss_strip, w + t.psd_past_side, t.psd_vss_strip)
+        self.rect("pSD", -t.psd_past_side, t.psd_edge, w + t.psd_past_side, h - t.psd_below_top)
+        self.rect("ThickGateOx", -t.tgo_past_side, -t.tgo_past_rail, w + t.tgo_past_side, h + t.tgo_past_rail)
+        if ties:
+            strip = t.tie_strip / 2
+            for y in (0.0, h):
+                self.rect("Activ", 0, y - strip, w, y + strip)
+                for x in t.contacts(w):
+                    self.contact(x, y)
+        self.label("VSS", w / 2, 0)
+        self.label("VDD", w / 2, h)
+
+    def contact(self, x, y):
+        self.rect("Cont", x - CONTACT / 2, y - CONTACT / 2, x + CONTACT / 2, y + CONTACT / 2)
+
+    def label(self, text, x, y):
+        self.top.shapes(self.layer("Metal1.label")).insert(db.Text(text, db.Trans(nm(x), nm(y))))
+
+    # devices
+
+    def device(self, model, w, l, nf, x, y, anchor="bottom"):
+        """Place a generated device with its Activ centred on x and its Activ bottom (or top) at y."""
+        device = devices.Device(model, w, l, nf)
+        source, cell = devices.read(device, self.run_folder)
+        activ = db.Region(cell.begin_shapes_rec(source.layer(*LAYERS["Activ"]))).bbox()
+        dy = nm(y) - (activ.bottom if anchor == "bottom" else activ.top)
+        move = db.Trans(nm(x) - activ.center().x, dy)
+        for index in source.layer_indexes():
+            info = source.get_info(index)
+            target = self.layout.layer(info.layer, info.datatype)
+            for shape in cell.shapes(index).each():
+                self.top.shapes(target).insert(shape, move)
+        poly = db.Region(cell.begin_shapes_rec(source.layer(*LAYERS["GatPoly"]))).merged().transformed(move)
+        cuts = db.Region(cell.begin_shapes_rec(source.layer(*LAYERS["Cont"]))).transformed(move)
+        placed = activ.transformed(move).to_dtype(0.001)
+        gates = sorted((p.bbox().left / 1000, p.bbox().right / 1000) for p in poly.each())
+        columns = sorted({c.bbox().center().x / 1000 for c in cuts.each()})
+        return Placed(device, placed, gates, columns)
+
+    def poly_contact(self, x, y, pad=None):
+        """A gate contact with its poly pad, and a Metal1 pad over it."""
+        half = CONTACT / 2 + POLY_ENCLOSURE
+        self.rect("GatPoly", x - half, y - half, x + half, y + half)
+        self.contact(x, y)
+        if pad:
+            self.rect("Metal1", *pad)
+
+    def pin(self, name, x1, y1, x2, y2):
+        t = self.template
+        if abs(x2 - x1) + 1e-9 < t.pin_min_width:
+            raise ValueError(f"{self.name}: pin {name} is {abs(x2 - x1):.3f} um wide in x, under {t.pin_min_width}")
+        self.rect("Metal1", x1, y1, x2, y2)
+        self.rect("Metal1.pin", x1, y1, x2, y2)
+        self.label(name, (x1 + x2) / 2, (y1 + y2) / 2)
+        self.pins[name] = (x1, y1, x2, y2)
+
+    def write(self, path):
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        options = db.SaveLayoutOptions()
+        options.format = "GDS2"
+        self.layout.write(str(path), options)
+        return path

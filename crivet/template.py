@@ -1,0 +1,138 @@
+from dataclasses import dataclass
+from pathlib import Path
+
+import yaml
+
+ROOT = Path(__file__).resolve().parent.parent
+GRID = 0.005
+
+
+class TemplateError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Template:
+    site_name: str
+    site_width: float
+    track_pitch: float
+    tracks: int
+    height: float
+    rail_width: float
+    tie_strip: float
+    contact_offset: float
+    contact_pitch: float
+    nmos_band: tuple
+    pmos_band: tuple
+    nwell_edge: float
+    nwell_past_top: float
+    nwell_past_side: float
+    psd_edge: float
+    psd_below_top: float
+    psd_vss_strip: float
+    psd_past_side: float
+    tgo_past_side: float
+    tgo_past_rail: float
+    pin_min_width: float
+    pin_edge_clearance: float
+    tap_cell: str
+    tap_pitch: float
+
+    def contacts(self, width):
+        """x centres of the rail contacts inside a cell of this width."""
+        count = int((width - self.contact_offset) / self.contact_pitch + 1e-9) + 1 if width > self.contact_offset else 0
+        return [round(self.contact_offset + self.contact_pitch * k, 3) for k in range(count)]
+
+
+def _get(data, path):
+    node = data
+    for key in path.split("."):
+        if not isinstance(node, dict) or key not in node:
+            raise TemplateError(f"template: missing key '{path}'")
+        node = node[key]
+    return node
+
+
+def _number(data, path, positive=True):
+    value = _get(data, path)
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise TemplateError(f"template: '{path}' must be a number, not {value!r}")
+    if positive and value <= 0:
+        raise TemplateError(f"template: '{path}' must be positive, not {value}")
+    return float(value)
+
+
+def _band(data, path):
+    value = _get(data, path)
+    if not (isinstance(value, list) and len(value) == 2
+            and all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in value) and value[0] < value[1]):
+        raise TemplateError(f"template: '{path}' must be [low, high] in um, not {value!r}")
+    return (float(value[0]), float(value[1]))
+
+
+def _on_grid(name, value):
+    if abs(value / GRID - round(value / GRID)) > 1e-6:
+        raise TemplateError(f"template: '{name}' = {value} is off the {GRID} um grid")
+
+
+def load(path=None):
+    path = Path(path or ROOT / "template.yaml")
+    if not path.exists():
+        raise TemplateError(f"template: {path} not found")
+    try:
+        data = yaml.safe_load(path.read_text())
+    except yaml.YAMLError as error:
+        raise TemplateError(f"template: {path} is not valid YAML: {error}") from None
+    if not isinstance(data, dict):
+        raise TemplateError(f"template: {path} holds no mapping")
+
+    tracks = _get(data, "tracks")
+    if isinstance(tracks, bool) or not isinstance(tracks, int) or tracks <= 0:
+        raise TemplateError(f"template: 'tracks' must be a whole number, not {tracks!r}")
+    name = _get(data, "site.name")
+    if not isinstance(name, str) or not name.isidentifier():
+        raise TemplateError(f"template: 'site.name' must be a plain name, not {name!r}")
+    tap_cell = _get(data, "tap.cell")
+    if not isinstance(tap_cell, str) or not tap_cell:
+        raise TemplateError(f"template: 'tap.cell' must name a cell, not {tap_cell!r}")
+
+    found = Template(
+        site_name=name,
+        site_width=_number(data, "site.width"),
+        track_pitch=_number(data, "track_pitch"),
+        tracks=tracks,
+        height=_number(data, "height"),
+        rail_width=_number(data, "rails.width"),
+        tie_strip=_number(data, "ties.strip"),
+        contact_offset=_number(data, "ties.contact_offset"),
+        contact_pitch=_number(data, "ties.contact_pitch"),
+        nmos_band=_band(data, "nmos_band"),
+        pmos_band=_band(data, "pmos_band"),
+        nwell_edge=_number(data, "nwell.edge"),
+        nwell_past_top=_number(data, "nwell.past_top"),
+        nwell_past_side=_number(data, "nwell.past_side"),
+        psd_edge=_number(data, "psd.edge"),
+        psd_below_top=_number(data, "psd.below_top"),
+        psd_vss_strip=_number(data, "psd.vss_strip"),
+        psd_past_side=_number(data, "psd.past_side"),
+        tgo_past_side=_number(data, "thick_gate_ox.past_side"),
+        tgo_past_rail=_number(data, "thick_gate_ox.past_rail"),
+        pin_min_width=_number(data, "pins.min_width_x"),
+        pin_edge_clearance=_number(data, "pins.edge_clearance"),
+        tap_cell=tap_cell,
+        tap_pitch=_number(data, "tap.pitch"),
+    )
+
+    if abs(found.height - found.tracks * found.track_pitch) > 1e-6:
+        raise TemplateError(f"template: height {found.height} um is not {found.tracks} tracks of {found.track_pitch} um "
+                            f"({found.tracks * found.track_pitch:.3f} um)")
+    whole = found.height / found.track_pitch
+    if abs(whole - round(whole)) > 1e-6:
+        raise TemplateError(f"template: height {found.height} um is not a whole number of {found.track_pitch} um tracks")
+    for key, value in vars(found).items():
+        if isinstance(value, float):
+            _on_grid(key, value)
+    low, high = found.nmos_band[1], found.pmos_band[0]
+    if not (0 < found.nmos_band[0] and low < found.nwell_edge < high and found.pmos_band[1] < found.height):
+        raise TemplateError("template: the bands must run NMOS, NWell edge, PMOS from the VSS rail up")
+    return found
