@@ -22,9 +22,8 @@ def cell_script(name):
 
 def build_cell(name, template, build):
     cell = cell_script(name).draw(template)
-    limit = template.tap_pitch - template.site_width
-    if cell.width > limit + 1e-9 and name != template.tap_cell:
-        raise SystemExit(f"crivet: {name} is {cell.width:g} um wide and does not fit between taps {template.tap_pitch:g} um apart")
+    if name != template.tap_cell:
+        template.check_width(name, cell.width)
     return cell.write(build / "gds" / f"{name}.gds")
 
 

@@ -7,7 +7,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-GENERATORS = {"sg13_hv_nmos", "sg13_hv_pmos"}
+# model ranges per finger, um: (least l, least w, most l and w)
+GENERATORS = {"sg13_hv_nmos": (0.45, 0.30, 10.0), "sg13_hv_pmos": (0.40, 0.30, 10.0)}
 MAGIC_TIMEOUT = 120
 KIT = "ihp-sg13g2"
 
@@ -41,8 +42,10 @@ def magicrc(kit=KIT):
 def script(device, gds):
     if device.model not in GENERATORS:
         raise DeviceError(f"unknown device '{device.model}': the generators are {', '.join(sorted(GENERATORS))}")
-    if device.nf < 1 or device.w <= 0 or device.l <= 0:
-        raise DeviceError(f"{device.model}: w, l and nf must be positive, got w={device.w} l={device.l} nf={device.nf}")
+    least_l, least_w, most = GENERATORS[device.model]
+    if not (least_l <= device.l <= most and least_w <= device.w <= most and device.nf >= 1):
+        raise DeviceError(f"{device.model}: w={device.w} l={device.l} nf={device.nf} is outside the model's range "
+                          f"(l {least_l} to {most} um, w {least_w} to {most} um per finger)")
     # no gate contacts, vias or port labels: the cell script draws its own
     settings = {"w": device.w, "l": device.l, "nf": device.nf, "viasrc": 0, "viadrn": 0, "viagate": 0,
                 "topc": 0, "botc": 0, "doports": 0}
@@ -58,28 +61,36 @@ def script(device, gds):
 
 def generate(device, folder, kit=KIT):
     """Draw one device with Magic's generator and return its GDS path."""
-    rc = magicrc(kit)
+    magicrc(kit)
     folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
     gds = folder / f"{device.key}.gds"
     if gds.exists():
         return gds
+    return run_magic(script(device, "device.gds"), folder, device.key, kit)
+
+
+def run_magic(text, folder, key, kit=KIT):
+    """Run a generator script in a folder of its own and move its device.gds to folder/key.gds."""
+    rc = magicrc(kit)
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    gds = folder / f"{key}.gds"
     with tempfile.TemporaryDirectory(dir=folder, prefix="magic_") as run:
         tcl = Path(run) / "draw.tcl"
-        tcl.write_text(script(device, "device.gds"))
+        tcl.write_text(text)
         try:
             done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(tcl)], cwd=run,
                                   capture_output=True, text=True, timeout=MAGIC_TIMEOUT, stdin=subprocess.DEVNULL)
         except FileNotFoundError:
             raise DeviceError("magic is not on PATH") from None
         except subprocess.TimeoutExpired:
-            raise DeviceError(f"Magic did not finish {device.key} in {MAGIC_TIMEOUT} s") from None
+            raise DeviceError(f"Magic did not finish {key} in {MAGIC_TIMEOUT} s") from None
         output = done.stdout + done.stderr
-        (folder / f"{device.key}.log").write_text(output)
+        (folder / f"{key}.log").write_text(output)
         error = re.search(r"CRIVET-ERROR (.*)|^(Error.*|.*invalid command name.*)$", output, re.M)
         if error or "CRIVET-DONE" not in output or not (Path(run) / "device.gds").exists():
             reason = (error.group(1) or error.group(2)) if error else f"no GDS came out (exit {done.returncode})"
-            raise DeviceError(f"Magic failed on {device.key}: {reason.strip()[:200]}; see {folder / (device.key + '.log')}")
+            raise DeviceError(f"Magic failed on {key}: {reason.strip()[:200]}; see {folder / (key + '.log')}")
         os.replace(Path(run) / "device.gds", gds)
     return gds
 

@@ -38,6 +38,12 @@ class Template:
     tap_cell: str
     tap_pitch: float
 
+    def check_width(self, name, width):
+        """A cell must fit between two taps placed at the tap pitch."""
+        room = self.tap_pitch - self.site_width
+        if width > room + 1e-9:
+            raise TemplateError(f"{name} is {width:g} um wide, over the {room:g} um between taps {self.tap_pitch:g} um apart")
+
     def contacts(self, width):
         """x centres of the rail contacts inside a cell of this width."""
         count = int((width - self.contact_offset) / self.contact_pitch + 1e-9) + 1 if width > self.contact_offset else 0

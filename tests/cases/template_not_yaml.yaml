@@ -1,0 +1,2 @@
+site: [CrivetSite
+  width: 0.48

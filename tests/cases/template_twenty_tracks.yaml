@@ -1,0 +1,44 @@
+# crivet row template, all lengths in um, y from the VSS boundary up
+site:
+  name: CrivetSite
+  width: 0.48
+track_pitch: 0.42
+tracks: 20
+height: 8.4
+
+rails:
+  layer: Metal1
+  width: 0.62
+
+# p+ strip under VSS and n+ strip under VDD, in every cell with devices
+ties:
+  strip: 0.30
+  contact_offset: 0.24
+  contact_pitch: 0.48
+
+nmos_band: [0.58, 2.53]
+pmos_band: [3.77, 7.40]
+
+nwell:
+  edge: 3.15
+  past_top: 0.77
+  past_side: 0.62
+
+psd:
+  edge: 3.15
+  below_top: 0.18
+  vss_strip: 0.18
+  past_side: 0.10
+
+thick_gate_ox:
+  past_side: 0.27
+  past_rail: 0.42
+
+pins:
+  layer: Metal1
+  min_width_x: 0.63
+  edge_clearance: 0.09
+
+tap:
+  cell: TAP
+  pitch: 20.0
