@@ -70,7 +70,7 @@ class Cell:
         self.rect("Metal1", 0, -half, w, half)
         self.rect("Metal1", 0, h - half, w, h + half)
         self.rect("NWell", -t.nwell_past_side, t.nwell_edge, w + t.nwell_past_side, h + t.nwell_past_top)
-        self.rect("pSD", -t.psd_past_side, -t.psd_vss_strip, w + t.psd_past_side, t.psd_vss_strip)
+        self.rect("pSD", -t.psd_vss_past_side, -t.psd_vss_strip, w + t.psd_vss_past_side, t.psd_vss_strip)
         self.rect("pSD", -t.psd_past_side, t.psd_edge, w + t.psd_past_side, h - t.psd_below_top)
         self.rect("ThickGateOx", -t.tgo_past_side, -t.tgo_past_rail, w + t.tgo_past_side, h + t.tgo_past_rail)
         if ties:

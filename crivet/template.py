@@ -31,12 +31,15 @@ class Template:
     psd_below_top: float
     psd_vss_strip: float
     psd_past_side: float
+    psd_vss_past_side: float
     tgo_past_side: float
     tgo_past_rail: float
     pin_min_width: float
     pin_edge_clearance: float
     tap_cell: str
     tap_pitch: float
+    ring_nmos_max: float
+    ring_pmos_max: float
 
     def check_width(self, name, width):
         """A cell must fit between two taps placed at the tap pitch."""
@@ -121,12 +124,15 @@ def load(path=None):
         psd_below_top=_number(data, "psd.below_top"),
         psd_vss_strip=_number(data, "psd.vss_strip"),
         psd_past_side=_number(data, "psd.past_side"),
+        psd_vss_past_side=_number(data, "psd.vss_past_side"),
         tgo_past_side=_number(data, "thick_gate_ox.past_side"),
         tgo_past_rail=_number(data, "thick_gate_ox.past_rail"),
         pin_min_width=_number(data, "pins.min_width_x"),
         pin_edge_clearance=_number(data, "pins.edge_clearance"),
         tap_cell=tap_cell,
         tap_pitch=_number(data, "tap.pitch"),
+        ring_nmos_max=_number(data, "rings.nmos_max"),
+        ring_pmos_max=_number(data, "rings.pmos_max"),
     )
 
     if abs(found.height - found.tracks * found.track_pitch) > 1e-6:

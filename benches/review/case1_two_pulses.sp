@@ -4,6 +4,10 @@ dflat_1 long evaluation window with two d pulses, slow corner
 .include dflat_study.cir
 .temp 125
 
+* tight step control, because the default tolerances step over the quantizer's
+* regeneration at the closing edge and can return the opposite Q
+.option reltol=1e-4 trtol=1
+
 .param vdd=3.0 dlow=0 tclose=200.005u
 
 VDD vdd 0 {vdd}
@@ -25,10 +29,7 @@ meas tran q_after_pulse1 find v(q) at=50.1u
 meas tran rb_after_pulse2 find v(x1.rb) at=150.1u
 meas tran rb_window_end find v(x1.rb) at=200u
 meas tran sb_window_end find v(x1.sb) at=200u
-meas tran rb_cross when v(x1.rb)=1.5 rise=1 from=200.005u
-meas tran sb_cross when v(x1.sb)=1.5 rise=1 from=200.005u
-let rb_lead_ps = (sb_cross - rb_cross)*1e12
-print rb_lead_ps
+meas tran rb_lead trig v(x1.rb) val=1.5 td=200.005u rise=1 targ v(x1.sb) val=1.5 td=200.005u rise=1
 meas tran q_after_close find v(q) at=200.04u
 
 * no pulses, 10 ms window
@@ -36,6 +37,7 @@ alterparam dlow=3.0
 alterparam tclose=10.000005m
 reset
 tran 1u 10.00005m 0 10u
+meas tran rb_10ms_start find v(x1.rb) at=1u
 meas tran rb_10ms find v(x1.rb) at=10m
 meas tran sb_10ms find v(x1.sb) at=10m
 meas tran q_10ms_close find v(q) at=10.00004m

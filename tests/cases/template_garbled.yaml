@@ -29,6 +29,7 @@ psd:
   below_top: 0.18
   vss_strip: 0.18
   past_side: 0.10
+  vss_past_side: 0.18
 
 thick_gate_ox:
   past_side: 0.27
@@ -39,6 +40,12 @@ pins:
   min_width_x: 0.63
   edge_clearance: 0.09
 
+# every cell carries its own ties, so the tap pitch does not guard latch-up
 tap:
   cell: TAP
-  pitch: 20.0
+  pitch: 40.0
+
+# ringed storage pairs, per finger, gate contacts at the inner ends
+rings:
+  nmos_max: 1.21
+  pmos_max: 2.74

@@ -1,0 +1,196 @@
+import json
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+import klayout.db as db
+import klayout.lay as lay
+
+from crivet.layout import LAYERS, box
+from crivet.template import load
+
+TECH = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech"
+GDS = ROOT / "build" / "doc" / "template_floorplan.gds"
+PNG = ROOT / "doc" / "template_floorplan.png"
+
+SITES = 40
+GATE_LENGTH = 0.45
+DRAIN_SPACING = 2.0
+RING_SPACING = 0.48
+FIRST_RING = 13  # sites
+
+# The storage pairs contact their gates between the device and the inner ring strip,
+# with Via1 on the pad because the closed Metal1 ring keeps every net inside.
+GATE_ROW = 0.08
+
+rules = json.loads((TECH / "drc" / "rule_decks" / "sg13g2_tech_default.json").read_text())["drc_rules"]
+
+
+def rule(name):
+    return float(rules[name.replace(".", "_")])
+
+
+template = load()
+width = round(SITES * template.site_width, 3)
+height = template.height
+strip = template.tie_strip
+nwell = template.nwell_edge
+
+# vertical bands of a ringed pair
+inner_p = (nwell - rule("NW.f1") - strip, nwell - rule("NW.f1"))
+inner_n = (nwell + rule("NW.e1"), nwell + rule("NW.e1") + strip)
+nmos_band = (strip / 2 + rule("pSD.c1") + rule("pSD.j1"), inner_p[0] - rule("pSD.c1") - rule("pSD.j1") - GATE_ROW)
+pmos_band = (inner_n[1] + rule("pSD.d1") + rule("pSD.i1") + GATE_ROW, height - strip / 2 - rule("pSD.d1") - rule("pSD.i1"))
+assert abs(nmos_band[0] - template.nmos_band[0]) < 1e-6 and abs(pmos_band[1] - template.pmos_band[1]) < 1e-6
+
+# gate contact row
+contact = rule("Cnt.e") + rule("Cnt.a") / 2
+pad = (rule("V1.a") / 2 + rule("V1.c1"), rule("V1.a") / 2 + rule("V1.c"))
+poly = rule("Cnt.a") / 2 + rule("Cnt.d")
+assert contact + pad[1] + rule("M1.b") <= rule("pSD.j1") + rule("pSD.c1") + GATE_ROW + 1e-6
+assert contact + poly + rule("Gat.d") <= rule("pSD.j1") + rule("pSD.c1") + GATE_ROW + 1e-6
+
+# contacted fingers and ring clearance at the device ends
+end = rule("Cnt.c") + rule("Cnt.a") + rule("Cnt.f")
+pitch = GATE_LENGTH + 2 * rule("Cnt.f") + rule("Cnt.a")
+side = rule("pSD.d") + rule("pSD.c1")
+strap = rule("Cnt.a") / 2 + 0.05
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("DFLAT_1_FLOORPLAN")
+regions = {name: db.Region() for name in LAYERS}
+drains = {}
+
+
+def draw(name, x1, y1, x2, y2):
+    regions[name].insert(box(x1, y1, x2, y2))
+
+
+def label(text, x, y):
+    top.shapes(layout.layer(*LAYERS["prBoundary"])).insert(db.Text(text, db.Trans(round(x * 1000), round(y * 1000))))
+
+
+# template frame
+half = template.rail_width / 2
+draw("prBoundary", 0, 0, width, height)
+for y in (0.0, height):
+    draw("Metal1", 0, y - half, width, y + half)
+    draw("Activ", 0, y - strip / 2, width, y + strip / 2)
+draw("NWell", -template.nwell_past_side, nwell, width + template.nwell_past_side, height + template.nwell_past_top)
+draw("pSD", -template.psd_past_side, -template.psd_vss_strip, width + template.psd_past_side, template.psd_vss_strip)
+draw("ThickGateOx", -template.tgo_past_side, -template.tgo_past_rail, width + template.tgo_past_side, height + template.tgo_past_rail)
+psd_cuts = db.Region()
+upper_psd = db.Region(box(-template.psd_past_side, template.psd_edge, width + template.psd_past_side, height - template.psd_below_top))
+
+
+def ring(x1, x2, y1, y2, inner):
+    """Activ and Metal1 of a closed tap ring whose clear inside runs from x1 to x2."""
+    for x in (x1 - strip, x2):
+        draw("Activ", x, y1, x + strip, y2)
+        draw("Metal1", x, y1, x + strip, y2)
+    draw("Activ", x1 - strip, inner[0], x2 + strip, inner[1])
+    draw("Metal1", x1 - strip, inner[0], x2 + strip, inner[1])
+
+
+def device(x1, fingers, band, gate_end, drain_left):
+    """Activ, gates with their contact pads and source/drain straps of one device."""
+    x2 = x1 + 2 * end + fingers * GATE_LENGTH + (fingers - 1) * (pitch - GATE_LENGTH)
+    bottom, top_edge = band
+    draw("Activ", x1, bottom, x2, top_edge)
+    centre = top_edge + contact if gate_end == "top" else bottom - contact
+    for finger in range(fingers):
+        left = x1 + end + finger * pitch
+        middle = left + GATE_LENGTH / 2
+        if gate_end == "top":
+            draw("GatPoly", left, bottom - rule("Gat.c"), left + GATE_LENGTH, centre + poly)
+        else:
+            draw("GatPoly", left, centre - poly, left + GATE_LENGTH, top_edge + rule("Gat.c"))
+        draw("GatPoly", middle - poly, centre - poly, middle + poly, centre + poly)
+        draw("Metal1", middle - pad[0], centre - pad[1], middle + pad[0], centre + pad[1])
+
+    # drain strap stays inside the ring, source strap runs to the rail
+    column = rule("Cnt.c") + rule("Cnt.a") / 2
+    drain_x, source_x = (x1 + column, x2 - column) if drain_left else (x2 - column, x1 + column)
+    inset = rule("Cnt.c")
+    draw("Metal1", drain_x - strap, bottom + inset, drain_x + strap, top_edge - inset)
+    rail = 0.0 if gate_end == "top" else height
+    draw("Metal1", source_x - strap, min(rail, bottom + inset), source_x + strap, max(rail, top_edge - inset))
+    drain = db.DBox(x1, bottom, x1 + end, top_edge) if drain_left else db.DBox(x2 - end, bottom, x2, top_edge)
+    return x2, drain
+
+
+def pair(name, x_outer, mirrored):
+    """One storage pair: the NMOS stack and the precharge PMOS, drains on the outer side."""
+    nmos_width = 2 * end + 2 * GATE_LENGTH + (pitch - GATE_LENGTH)
+    pmos_width = 2 * end + GATE_LENGTH
+    ring_width = nmos_width + 2 * (side + strip)
+    if mirrored:
+        nmos_x, pmos_x = x_outer - strip - side - nmos_width, x_outer - strip - side - pmos_width
+    else:
+        nmos_x = pmos_x = x_outer + strip + side
+
+    nmos_end, nmos_drain = device(nmos_x, 2, nmos_band, "top", not mirrored)
+    pmos_end, pmos_drain = device(pmos_x, 1, pmos_band, "bottom", not mirrored)
+    ring(nmos_x - side, nmos_end + side, -strip / 2, inner_p[1], inner_p)
+    ring(pmos_x - side, pmos_end + side, inner_n[0], height + strip / 2, inner_n)
+
+    # pSD over the p+ ring, and cut around the n+ ring
+    x1, x2 = nmos_x - side, nmos_end + side
+    for x in (x1 - strip, x2):
+        draw("pSD", x - rule("pSD.c1"), 0, x + strip + rule("pSD.c1"), inner_p[1] + rule("pSD.c1"))
+    draw("pSD", x1 - strip - rule("pSD.c1"), inner_p[0] - rule("pSD.c1"), x2 + strip + rule("pSD.c1"), inner_p[1] + rule("pSD.c1"))
+    x1, x2 = pmos_x - side, pmos_end + side
+    psd_cuts.insert(box(x1 - strip - rule("pSD.d1"), template.psd_edge, x2 + strip + rule("pSD.d1"), height))
+    draw("pSD", x1 + rule("pSD.d1"), inner_n[1] + rule("pSD.d1"), x2 - rule("pSD.d1"), height - template.psd_below_top)
+
+    drains[name] = (nmos_drain, pmos_drain)
+    label(name, (nmos_x + nmos_end) / 2, -0.8)
+    return ring_width
+
+
+left_edge = FIRST_RING * template.site_width
+ring_width = pair("set branch", left_edge, False)
+pair("reset branch", left_edge + 2 * ring_width + RING_SPACING, True)
+label("input inverter", left_edge / 2, -0.8)
+label("quantizer, output buffer", (left_edge + 2 * ring_width + RING_SPACING + width) / 2, -0.8)
+
+
+def distance(a, b):
+    dx = max(0.0, max(a.left, b.left) - min(a.right, b.right))
+    dy = max(0.0, max(a.bottom, b.bottom) - min(a.top, b.top))
+    return (dx * dx + dy * dy) ** 0.5
+
+
+spacing = min(distance(a, b) for a in drains["set branch"] for b in drains["reset branch"])
+if spacing < DRAIN_SPACING:
+    raise SystemExit(f"floorplan: branch drains are {spacing:.2f} um apart, under {DRAIN_SPACING} um")
+
+# write the layout
+regions["pSD"] += upper_psd - psd_cuts
+for name, region in regions.items():
+    top.shapes(layout.layer(*LAYERS[name])).insert(region.merged())
+GDS.parent.mkdir(parents=True, exist_ok=True)
+layout.write(str(GDS))
+
+view = lay.LayoutView()
+view.set_config("background-color", "#000000")
+view.set_config("grid-visible", "false")
+view.set_config("text-color", "#ffffff")
+view.set_config("text-font", "1")
+view.load_layout(str(GDS), True)
+properties = TECH / "sg13g2.lyp"
+if properties.exists():
+    view.load_layer_props(str(properties))
+else:
+    view.add_missing_layers()
+view.max_hier()
+view.zoom_box(db.DBox(-1.0, -1.3, width + 1.0, height + 1.0))
+view.save_image(str(PNG), 1800, 900)
+
+print(f"{width:g} x {height:g} um, Wn <= {nmos_band[1] - nmos_band[0]:.2f} um, Wp <= {pmos_band[1] - pmos_band[0]:.2f} um, "
+      f"drains {spacing:.2f} um apart")
+print(f"wrote {GDS.relative_to(ROOT)} and {PNG.relative_to(ROOT)}")
