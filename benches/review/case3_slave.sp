@@ -45,8 +45,8 @@ setplot const
 let sxv = vector(4)
 let syv = vector(4)
 let vxv = vector(4)
-compose sxv values 1 0 -1 0
-compose syv values 0 -1 0 1
+compose sxv values 1 0 (-1) 0
+compose syv values 0 (-1) 0 1
 compose vxv values 3.0 3.0 0 0
 let qcrit = vector(4)
 let k = 0
@@ -59,16 +59,17 @@ while k < 4
   alterparam sy = $&syk
   alterparam vx = $&vxk
   let lo = 0
-  let hi = 200e-15
+  let hi = 400e-15
   let n = 0
-  while n < 12
+  while n < 13
     let mid = (lo + hi)/2
     alterparam q = $&mid
     reset
     tran 2p 4n
-    let const.xend = v(x)[length(v(x))-1]
+    let xlast = v(x)[length(v(x))-1]
+    set xend = "$&xlast"
     setplot const
-    if (xend - 1.5)*(vxk - 1.5) lt 0
+    if ($xend - 1.5)*(vxk - 1.5) lt 0
       let hi = mid
     else
       let lo = mid
@@ -81,7 +82,7 @@ while k < 4
 end
 
 print qcrit
-let qcrit_fc = min(qcrit)
+let qcrit_fc = vecmin(qcrit)
 print qcrit_fc
 .endc
 .end
