@@ -22,10 +22,6 @@ DRAIN_SPACING = 2.0
 RING_SPACING = 0.48
 FIRST_RING = 13  # sites
 
-# The storage pairs contact their gates between the device and the inner ring strip,
-# with Via1 on the pad because the closed Metal1 ring keeps every net inside.
-GATE_ROW = 0.08
-
 rules = json.loads((TECH / "drc" / "rule_decks" / "sg13g2_tech_default.json").read_text())["drc_rules"]
 
 
@@ -42,22 +38,31 @@ nwell = template.nwell_edge
 # vertical bands of a ringed pair
 inner_p = (nwell - rule("NW.f1") - strip, nwell - rule("NW.f1"))
 inner_n = (nwell + rule("NW.e1"), nwell + rule("NW.e1") + strip)
-nmos_band = (strip / 2 + rule("pSD.c1") + rule("pSD.j1"), inner_p[0] - rule("pSD.c1") - rule("pSD.j1") - GATE_ROW)
-pmos_band = (inner_n[1] + rule("pSD.d1") + rule("pSD.i1") + GATE_ROW, height - strip / 2 - rule("pSD.d1") - rule("pSD.i1"))
-assert abs(nmos_band[0] - template.nmos_band[0]) < 1e-6 and abs(pmos_band[1] - template.pmos_band[1]) < 1e-6
+nmos_band = (template.nmos_band[0], template.nmos_band[0] + template.ring_nmos_max)
+pmos_band = (template.pmos_band[1] - template.ring_pmos_max, template.pmos_band[1])
+if (abs(nmos_band[0] - strip / 2 - rule("pSD.c1") - rule("pSD.j1")) > 1e-6
+        or abs(height - pmos_band[1] - strip / 2 - rule("pSD.d1") - rule("pSD.i1")) > 1e-6):
+    raise SystemExit("floorplan: the template's device bands do not follow the kit's pSD rules")
 
-# gate contact row
+# Gate contacts sit between each device and its inner ring strip and carry Via1,
+# because the closed Metal1 ring lets no net out on Metal1. The ring's Metal1
+# covers only the strip's contacts, so that M1.b holds at the largest devices.
 contact = rule("Cnt.e") + rule("Cnt.a") / 2
 pad = (rule("V1.a") / 2 + rule("V1.c1"), rule("V1.a") / 2 + rule("V1.c"))
 poly = rule("Cnt.a") / 2 + rule("Cnt.d")
-assert contact + pad[1] + rule("M1.b") <= rule("pSD.j1") + rule("pSD.c1") + GATE_ROW + 1e-6
-assert contact + poly + rule("Gat.d") <= rule("pSD.j1") + rule("pSD.c1") + GATE_ROW + 1e-6
+ring_metal = rule("Cnt.a")
+needed = max(contact + poly + rule("Gat.d"), contact + pad[1] + rule("M1.b") - (strip - ring_metal) / 2)
+gaps = {"NMOS": (inner_p[0] - nmos_band[1], rule("pSD.j1") + rule("pSD.c1")),
+        "PMOS": (pmos_band[0] - inner_n[1], rule("pSD.i1") + rule("pSD.d1"))}
+for kind, (gap, implant) in gaps.items():
+    if gap < max(needed, implant) - 1e-6:
+        raise SystemExit(f"floorplan: {kind} gate contacts need {max(needed, implant):.3f} um to the inner ring strip, the template leaves {gap:.3f} um")
 
 # contacted fingers and ring clearance at the device ends
 end = rule("Cnt.c") + rule("Cnt.a") + rule("Cnt.f")
 pitch = GATE_LENGTH + 2 * rule("Cnt.f") + rule("Cnt.a")
 side = rule("pSD.d") + rule("pSD.c1")
-strap = rule("Cnt.a") / 2 + 0.05
+strap = rule("Cnt.a") / 2 + rule("M1.c1")
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -71,7 +76,9 @@ def draw(name, x1, y1, x2, y2):
 
 
 def label(text, x, y):
-    top.shapes(layout.layer(*LAYERS["prBoundary"])).insert(db.Text(text, db.Trans(round(x * 1000), round(y * 1000))))
+    shape = db.Text(text, db.Trans(round(x * 1000), round(y * 1000)))
+    shape.halign = db.HAlign.HAlignCenter
+    top.shapes(layout.layer(*LAYERS["prBoundary"])).insert(shape)
 
 
 # template frame
@@ -81,7 +88,7 @@ for y in (0.0, height):
     draw("Metal1", 0, y - half, width, y + half)
     draw("Activ", 0, y - strip / 2, width, y + strip / 2)
 draw("NWell", -template.nwell_past_side, nwell, width + template.nwell_past_side, height + template.nwell_past_top)
-draw("pSD", -template.psd_past_side, -template.psd_vss_strip, width + template.psd_past_side, template.psd_vss_strip)
+draw("pSD", -template.psd_vss_past_side, -template.psd_vss_strip, width + template.psd_vss_past_side, template.psd_vss_strip)
 draw("ThickGateOx", -template.tgo_past_side, -template.tgo_past_rail, width + template.tgo_past_side, height + template.tgo_past_rail)
 psd_cuts = db.Region()
 upper_psd = db.Region(box(-template.psd_past_side, template.psd_edge, width + template.psd_past_side, height - template.psd_below_top))
@@ -89,11 +96,13 @@ upper_psd = db.Region(box(-template.psd_past_side, template.psd_edge, width + te
 
 def ring(x1, x2, y1, y2, inner):
     """Activ and Metal1 of a closed tap ring whose clear inside runs from x1 to x2."""
+    inset = (strip - ring_metal) / 2
+    low, high = (y1, inner[1] - inset) if inner[1] >= y2 else (inner[0] + inset, y2)
     for x in (x1 - strip, x2):
         draw("Activ", x, y1, x + strip, y2)
-        draw("Metal1", x, y1, x + strip, y2)
+        draw("Metal1", x + inset, low, x + strip - inset, high)
     draw("Activ", x1 - strip, inner[0], x2 + strip, inner[1])
-    draw("Metal1", x1 - strip, inner[0], x2 + strip, inner[1])
+    draw("Metal1", x1 - strip + inset, inner[0] + inset, x2 + strip - inset, inner[1] - inset)
 
 
 def device(x1, fingers, band, gate_end, drain_left):
@@ -172,25 +181,26 @@ if spacing < DRAIN_SPACING:
 # write the layout
 regions["pSD"] += upper_psd - psd_cuts
 for name, region in regions.items():
-    top.shapes(layout.layer(*LAYERS[name])).insert(region.merged())
+    if not region.is_empty():
+        top.shapes(layout.layer(*LAYERS[name])).insert(region.merged())
 GDS.parent.mkdir(parents=True, exist_ok=True)
-layout.write(str(GDS))
+options = db.SaveLayoutOptions()
+options.gds2_write_timestamps = False
+layout.write(str(GDS), options)
 
 view = lay.LayoutView()
 view.set_config("background-color", "#000000")
 view.set_config("grid-visible", "false")
 view.set_config("text-color", "#ffffff")
-view.set_config("text-font", "1")
 view.load_layout(str(GDS), True)
-properties = TECH / "sg13g2.lyp"
-if properties.exists():
-    view.load_layer_props(str(properties))
-else:
+try:
+    view.load_layer_props(str(TECH / "sg13g2.lyp"))
+except RuntimeError:
     view.add_missing_layers()
 view.max_hier()
 view.zoom_box(db.DBox(-1.0, -1.3, width + 1.0, height + 1.0))
 view.save_image(str(PNG), 1800, 900)
 
-print(f"{width:g} x {height:g} um, Wn <= {nmos_band[1] - nmos_band[0]:.2f} um, Wp <= {pmos_band[1] - pmos_band[0]:.2f} um, "
-      f"drains {spacing:.2f} um apart")
+print(f"{width:g} x {height:g} um, Wn {template.ring_nmos_max:g} um, Wp {template.ring_pmos_max:g} um, "
+      f"gate contact gaps {gaps['NMOS'][0]:.2f} and {gaps['PMOS'][0]:.2f} um against {needed:.3f} um, drains {spacing:.2f} um apart")
 print(f"wrote {GDS.relative_to(ROOT)} and {PNG.relative_to(ROOT)}")
