@@ -53,7 +53,7 @@ class Cell:
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(name)
         self.pins = {}
-        self.run_folder = Path(run_folder or os.environ.get("CRIVET_RUN", "build/devices")) / f"worker{os.getpid()}"
+        self.run_folder = Path(run_folder or os.environ.get("CRIVET_RUN", templates.ROOT / "build" / "devices")) / f"worker{os.getpid()}"
 
     def layer(self, name):
         return self.layout.layer(*LAYERS[name])
