@@ -96,6 +96,6 @@ The table holds every finding against the plan, with its fix and what covers it.
      - With taps every 20 µm the free gap is 40 sites, and DFFR_1 is wider, so it has no legal row position.
      - serious
      - Every cell with devices carries a p+ tie strip under VSS and an n+ tie strip under VDD, and the tap pitch is set past the widest planned cell (row T1).
-     - signoff drc and abutment of the tapped cells; ``tests/test_template.py``
+     - benches/review/case4_untapped_row.py, which lays 80 INV_2 in two rows of 96 µm with no TAP and runs the kit's DRC without density rules: no violation, where the same rows with the p+ strip removed give LU.b; ``tests/test_template.py``
 
 The study figures of rows C1 to C3 come from the decks in benches/review/ run with ngspice 45 on commit 96cf8d3. The study latch is a rough schematic with ideal 45 fF filter capacitors and minimum branch devices, not the DFLAT_1 design, so its figures show the mechanism and not the cell's margins.

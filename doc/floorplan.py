@@ -12,7 +12,9 @@ import klayout.lay as lay
 from crivet.layout import LAYERS, box
 from crivet.template import load
 
-TECH = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech"
+if "PDK_ROOT" not in os.environ:
+    raise SystemExit("floorplan: PDK_ROOT is not set")
+TECH = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech"
 GDS = ROOT / "build" / "doc" / "template_floorplan.gds"
 PNG = ROOT / "doc" / "template_floorplan.png"
 
