@@ -96,6 +96,6 @@ The table holds every finding against the plan, with its fix and what covers it.
      - With taps every 20 µm the free gap is 40 sites, and DFFR_1 is wider, so it has no legal row position.
      - serious
      - Every cell with devices carries a p+ tie strip under VSS and an n+ tie strip under VDD, and the tap pitch is set past the widest planned cell (row T1).
-     - benches/review/case4_untapped_row.py, which lays 80 INV_2 in two rows of 96 µm with no TAP and runs the kit's DRC without density rules: no violation, where the same rows with the p+ strip removed give LU.b; ``tests/test_template.py``
+     - [[fault]] no_substrate_tie: benches/tapless_rows.py lays every cell with devices in rows past the tap pitch with no TAP and runs the kit's DRC, density aside; it passes on the library and catches LU.b when the p+ strip is taken out of the template (``tests/faults/template_no_substrate_tie.patch``); ``tests/test_tapless_rows.py`` and ``tests/test_template.py``
 
 The study figures of rows C1 to C3 come from the decks in benches/review/ run with ngspice 45 on commit 96cf8d3. The study latch is a rough schematic with ideal 45 fF filter capacitors and minimum branch devices, not the DFLAT_1 design, so its figures show the mechanism and not the cell's margins.
