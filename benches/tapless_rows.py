@@ -89,9 +89,28 @@ def latchup(gds, top, folder):
     return found
 
 
+def with_devices(gds_folder):
+    """The library's cells whose layouts hold a gate."""
+    sys.path.insert(0, str(ROOT))
+    from crivet.cli import LIBRARY
+
+    found = []
+    for name in LIBRARY:
+        path = Path(gds_folder) / f"{name}.gds"
+        if not path.exists():
+            raise RowError(f"no layout of {name}: {path} is missing")
+        layout = db.Layout()
+        layout.read(str(path))
+        cell = layout.cell(name)
+        gates = db.Region(cell.begin_shapes_rec(layout.layer(1, 0))) & db.Region(cell.begin_shapes_rec(layout.layer(5, 0)))
+        if not gates.is_empty():
+            found.append(name)
+    return found
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="kit DRC of rows with no TAP")
-    parser.add_argument("cells", nargs="+")
+    parser.add_argument("cells", nargs="*", help="default: every cell of the library with devices")
     parser.add_argument("--gds", default=str(ROOT / "build" / "gds"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "tapless_rows")))
     args = parser.parse_args(argv)
@@ -100,6 +119,9 @@ def main(argv=None):
         shutil.rmtree(folder / "drc")
     folder.mkdir(parents=True, exist_ok=True)
     try:
+        args.cells = args.cells or with_devices(args.gds)
+        if not args.cells:
+            raise RowError(f"no cell with devices in {args.gds}")
         top = rows(args.cells, args.gds, folder / "tapless_rows.gds")
         found = latchup(folder / "tapless_rows.gds", top, folder)
     except RowError as error:
