@@ -49,6 +49,8 @@ def rects(region):
 
 
 def read_cell(gds, name):
+    if not Path(gds).exists():
+        raise LefError(f"{gds}: no such layout")
     layout = db.Layout()
     layout.read(str(gds))
     if not layout.has_cell(name):

@@ -72,11 +72,11 @@ INV_2 has two fingers of each device, 1.0 µm of NMOS and 3.6 µm of PMOS per fi
    * - switching threshold, typ
      - 1.655 V
      - ``signoff run signoff/crivet.toml`` (spec row inv2_switching_v on the extracted netlist)
-   * - switching threshold, slow
-     - 1.544 V
+   * - switching threshold, slow (VDD 3.0 V)
+     - 1.543 V
      - ``signoff sim signoff/crivet.toml inv2_threshold --corner slow``
 
-Both runs were made on commit fe0806a.
+Both runs were made on commit ad1cbb8, the first as part of CI.
 
 Rules for the cells not built yet
 ---------------------------------

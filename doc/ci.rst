@@ -6,7 +6,7 @@ Continuous integration
 Stage times
 -----------
 
-Both runs were made on commit 67707dc from a fresh clone with an empty HOME. The first used all 8 cores of the machine, the second was held to two cores with ``taskset -c 0,1``. CPU is user plus system time of the stage and everything it started.
+Both runs were made on commit ad1cbb8 from a fresh clone with an empty HOME. The first used all 8 cores of the machine, the second was held to two cores with ``taskset -c 0,1``. CPU is user plus system time of the stage and everything it started.
 
 .. list-table::
    :header-rows: 1
@@ -17,34 +17,34 @@ Both runs were made on commit 67707dc from a fresh clone with an empty HOME. The
      - Wall, 2 cores (s)
      - CPU, 2 cores (s)
    * - install
-     - 15.6
-     - 15.1
-     - 13.5
+     - 13.6
      - 13.3
+     - 14.7
+     - 14.2
    * - unit tests
-     - 3.3
-     - 3.2
-     - 3.5
-     - 3.5
+     - 106.1
+     - 206.6
+     - 118.4
+     - 222.4
    * - library (devices, layouts, LEF of 3 cells)
-     - 2.0
-     - 2.0
-     - 1.8
-     - 1.8
+     - 1.6
+     - 1.6
+     - 2.2
+     - 2.2
    * - signoff
-     - 15.9
-     - 65.3
-     - 29.5
-     - 54.5
+     - 222.7
+     - 472.7
+     - 231.2
+     - 443.2
    * - whole run
-     - 36.9
-     - 85.6
-     - 48.3
-     - 73.1
+     - 344.0
+     - 694.3
+     - 366.5
+     - 682.0
 
-Inside signoff the kit's DRC of the three cells took 14 s of wall time and the abutment array 13 s on 8 cores (25 s and 28 s on two).
+Inside signoff the kit's DRC of the three cells took 13 s of wall time, the abutment array 13 s and the faults 208 s on 8 cores (26 s, 28 s and 202 s on two). Nearly all of the unit tests' time and of the faults' time is the kit's DRC of rows with no TAP (benches/tapless_rows.py), run once by ``tests/test_tapless_rows.py`` and twice by the fault no_substrate_tie. Each run of the kit's deck takes about 100 s, most of it in the extra rules, which run on one core and hold LU.a.
 
 Against the budget
 ------------------
 
-The plan's budget for the finished library is 115 CPU-minutes. This run spends about 1.4 CPU-minutes, of which the drawn checks of three cells are about 1 CPU-minute. That is within the 20 CPU-minutes set aside for the drawn checks of 11 cells and the routed block. Characterisation, the block and the spec rows have not run yet, so nothing here points past the budget.
+The plan's budget for the finished library is 115 CPU-minutes, and this run spends 11.6. The drawn checks of three cells take about 1 CPU-minute of the 20 set aside for them. Two stages already point past their share. The unit tests take 3.5 CPU-minutes of the 4 budgeted for install and unit tests, and the one fault takes about 6.5 of the 10 budgeted for all faults, so the three faults of DFLAT_1 will not fit beside it. Characterisation, the block and the spec rows have not run yet.

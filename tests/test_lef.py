@@ -66,7 +66,7 @@ def test_schematic_without_subckt_fails(built, tmp_path):
 
 
 def test_missing_layout_fails(tmp_path):
-    with pytest.raises(Exception):
+    with pytest.raises(lef.LefError, match="no such layout"):
         lef.macro(tmp_path / "INV_2.gds", ROOT / "cells/INV_2/INV_2.cdl", templates.load())
 
 
