@@ -47,4 +47,4 @@ Inside signoff the kit's DRC of the three cells took 13 s of wall time, the abut
 Against the budget
 ------------------
 
-The plan's budget for the finished library is 115 CPU-minutes, and this run spends 11.6. The drawn checks of three cells take about 1 CPU-minute of the 20 set aside for them. Two stages already point past their share. The unit tests take 3.5 CPU-minutes of the 4 budgeted for install and unit tests, and the one fault takes about 6.5 of the 10 budgeted for all faults, so the three faults of DFLAT_1 will not fit beside it. Characterisation, the block and the spec rows have not run yet.
+The plan's budget for the finished library is 115 CPU-minutes, and this run spends 11.6. The drawn checks of three cells take about 1 CPU-minute of the 20 set aside for them. The unit tests and install take 3.7 CPU-minutes of their 4, which leaves little room for the tests still to come. The faults stage points past its share: the one fault takes about 6.5 of the 10 CPU-minutes budgeted for all faults, so the three faults of DFLAT_1 will not fit beside it unless the tapless-row test is made cheaper. Characterisation, the block and the spec rows have not run yet.
