@@ -138,9 +138,6 @@ def load(path=None):
     if abs(found.height - found.tracks * found.track_pitch) > 1e-6:
         raise TemplateError(f"template: height {found.height} um is not {found.tracks} tracks of {found.track_pitch} um "
                             f"({found.tracks * found.track_pitch:.3f} um)")
-    whole = found.height / found.track_pitch
-    if abs(whole - round(whole)) > 1e-6:
-        raise TemplateError(f"template: height {found.height} um is not a whole number of {found.track_pitch} um tracks")
     for key, value in vars(found).items():
         if isinstance(value, float):
             _on_grid(key, value)
