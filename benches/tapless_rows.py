@@ -10,6 +10,9 @@ import klayout.db as db
 import klayout.rdb as rdb
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from crivet import project  # noqa: E402
+
 BOUNDARY = (189, 4)
 LENGTH = 42.0  # um, past the 40 um tap pitch
 DECK_MINUTES = 20
@@ -59,8 +62,9 @@ def latchup(gds, top, folder):
     deck = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
     run = Path(folder) / "drc"
     try:
+        # one process for the whole main deck: split by table, each part reads the layout again, at six times the CPU
         done = subprocess.run([sys.executable, str(deck), f"--path={gds}", f"--run_dir={run}", f"--topcell={top}",
-                               "--mp=2", "--no_density"], capture_output=True, text=True, timeout=DECK_MINUTES * 60,
+                               "--mp=1", "--no_density"], capture_output=True, text=True, timeout=DECK_MINUTES * 60,
                               stdin=subprocess.DEVNULL)
     except subprocess.TimeoutExpired:
         raise RowError(f"the kit's DRC did not finish in {DECK_MINUTES} minutes") from None
@@ -89,13 +93,10 @@ def latchup(gds, top, folder):
     return found
 
 
-def with_devices(gds_folder):
-    """The library's cells whose layouts hold a gate."""
-    sys.path.insert(0, str(ROOT))
-    from crivet.cli import LIBRARY
-
+def with_devices(gds_folder, names):
+    """The cells whose layouts hold a gate."""
     found = []
-    for name in LIBRARY:
+    for name in names:
         path = Path(gds_folder) / f"{name}.gds"
         if not path.exists():
             raise RowError(f"no layout of {name}: {path} is missing")
@@ -119,12 +120,13 @@ def main(argv=None):
         shutil.rmtree(folder / "drc")
     folder.mkdir(parents=True, exist_ok=True)
     try:
-        args.cells = args.cells or with_devices(args.gds)
+        if not args.cells:
+            args.cells = with_devices(args.gds, project.cells(ROOT))
         if not args.cells:
             raise RowError(f"no cell with devices in {args.gds}")
         top = rows(args.cells, args.gds, folder / "tapless_rows.gds")
         found = latchup(folder / "tapless_rows.gds", top, folder)
-    except RowError as error:
+    except (RowError, project.ProjectError) as error:
         print(f"tapless_rows: {error}", file=sys.stderr)
         return 1
     for rule, count in sorted(found.items()):

@@ -1,60 +1,162 @@
 import argparse
 import importlib.util
+import json
+import os
+import shutil
 import sys
+import tempfile
 import time
+import traceback
 from pathlib import Path
 
-from . import devices, lef, template as templates
-from .template import ROOT
+from . import devices, lef, project
+from .layout import Cell, LayoutError
+from .template import TemplateError
 
-LIBRARY = ["TAP", "FILL_1", "INV_2"]
-
-
-def cell_script(name):
-    path = ROOT / "cells" / name / "layout.py"
-    if not path.exists():
-        raise SystemExit(f"crivet: no cell {name} ({path} is missing)")
-    spec = importlib.util.spec_from_file_location(f"crivet_cell_{name}", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+ERRORS = (project.ProjectError, TemplateError, devices.DeviceError, lef.LefError, LayoutError)
 
 
-def build_cell(name, template, build):
-    cell = cell_script(name).draw(template)
+class BuildError(RuntimeError):
+    pass
+
+
+def where(path, error):
+    """file:line of the deepest frame of the error inside path, or the path alone."""
+    line = getattr(error, "lineno", None) if isinstance(error, SyntaxError) else None
+    for frame in traceback.extract_tb(error.__traceback__):
+        if Path(frame.filename).resolve() == Path(path).resolve():
+            line = frame.lineno
+    return f"{path}:{line}" if line else str(path)
+
+
+def draw(root, name, template):
+    path = root / "cells" / name / "layout.py"
+    shown = path.relative_to(root)
+    try:
+        spec = importlib.util.spec_from_file_location(f"crivet_cell_{name}", path)
+        module = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(module)
+        if not callable(getattr(module, "draw", None)):
+            raise BuildError(f"{shown}: defines no draw()")
+        cell = module.draw(template)
+    except BuildError:
+        raise
+    except FileNotFoundError as error:
+        if Path(error.filename or "") == path:
+            raise BuildError(f"{shown}: no layout script") from None
+        raise BuildError(f"{where(path, error)}: {error}") from None
+    except ERRORS as error:
+        raise BuildError(f"{where(path, error)}: {error}") from None
+    except Exception as error:
+        raise BuildError(f"{where(path, error)}: {type(error).__name__}: {error}") from None
+    if not isinstance(cell, Cell):
+        raise BuildError(f"{shown}: draw() returned {type(cell).__name__}, not a crivet.layout.Cell")
+    if cell.name != name:
+        raise BuildError(f"{shown}: draw() made cell {cell.name}, not {name}")
     if name != template.tap_cell:
         template.check_width(name, cell.width)
-    return cell.write(build / "gds" / f"{name}.gds")
+    return cell
 
 
-def write_lef(names, template, build):
-    entries = [(build / "gds" / f"{name}.gds", ROOT / "cells" / name / f"{name}.cdl") for name in names]
-    target = build / "lef" / "crivet.lef"
-    target.parent.mkdir(parents=True, exist_ok=True)
-    target.write_text(lef.library(entries, template))
-    return target
+def schematic(root, name):
+    """The cell's CDL, checked for a .subckt of its own name."""
+    path = root / "cells" / name / f"{name}.cdl"
+    shown = path.relative_to(root)
+    try:
+        found, _ = lef.ports(path)
+    except FileNotFoundError:
+        raise BuildError(f"{shown}: no schematic") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise BuildError(f"{shown}: unreadable schematic ({getattr(error, 'strerror', None) or error})") from None
+    except lef.LefError:
+        raise BuildError(f"{shown}: no .subckt line") from None
+    if found != name:
+        raise BuildError(f"{shown}: the .subckt is {found}, not {name}")
+    return path
+
+
+def stamp(template, name):
+    return {"cell": name, "template_sha256": template.digest, "height_um": template.height}
+
+
+def current(gds, name, template, root):
+    """A layout of an earlier build, refused unless it was built from this template."""
+    shown = gds.relative_to(root)
+    if not gds.exists():
+        raise BuildError(f"{shown}: no layout of {name}; build the library with 'crivet cells'")
+    try:
+        found = json.loads(gds.with_suffix(".json").read_text())
+    except (OSError, ValueError):
+        raise BuildError(f"{shown}: no build record beside it; rebuild it with 'crivet cells'") from None
+    if found != stamp(template, name):
+        raise BuildError(f"{shown} was built with another template.yaml; rebuild the library with 'crivet cells'")
+    return gds
+
+
+def build(root, wanted, out=print):
+    """Draw the wanted cells and write the library LEF, or change nothing in build/."""
+    names = project.cells(root)
+    template = project.template(root)
+    if strangers := [name for name in wanted if name not in names]:
+        raise BuildError(f"{', '.join(strangers)} not in {project.LIST}")
+    folder = root / "build"
+    gds_folder, lef_path = folder / "gds", folder / "lef" / "crivet.lef"
+    try:
+        for part in (folder, gds_folder, lef_path.parent):
+            part.mkdir(parents=True, exist_ok=True)
+        staging = Path(tempfile.mkdtemp(prefix=".staging-", dir=folder))
+    except OSError as error:
+        raise BuildError(f"cannot write {error.filename}: {error.strerror}") from None
+
+    try:
+        layouts = {}
+        for count, name in enumerate(wanted, 1):
+            start = time.time()
+            schematic(root, name)
+            cell = draw(root, name, template)
+            target = staging / f"{name}.gds"
+            try:
+                cell.write(target)
+                target.with_suffix(".json").write_text(json.dumps(stamp(template, name)) + "\n")
+            except RuntimeError as error:
+                raise BuildError(f"cannot write the layout of {name}: {' '.join(str(error).split())}") from None
+            layouts[name] = target
+            out(f"[{count}/{len(wanted)}] {name}: {cell.width:g} x {template.height:g} um ({time.time() - start:.1f} s)")
+
+        entries = []
+        for name in names:
+            gds = layouts.get(name) or current(gds_folder / f"{name}.gds", name, template, root)
+            entries.append((gds, schematic(root, name)))
+        (staging / "crivet.lef").write_text(lef.library(entries, template))
+
+        # no LEF stands while the layouts change under it
+        lef_path.unlink(missing_ok=True)
+        for name, gds in layouts.items():
+            os.replace(gds.with_suffix(".json"), gds_folder / f"{name}.json")
+            os.replace(gds, gds_folder / f"{name}.gds")
+        os.replace(staging / "crivet.lef", lef_path)
+    except OSError as error:
+        raise BuildError(f"cannot write {error.filename or folder}: {error.strerror}") from None
+    finally:
+        shutil.rmtree(staging, ignore_errors=True)
+    out(f"wrote {lef_path.relative_to(root)} with {', '.join(names)}")
+    return lef_path
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="crivet")
+    parser = argparse.ArgumentParser(prog="crivet", description="builds the Crivet cells of the project folder it is run in")
     commands = parser.add_subparsers(dest="command", required=True)
-    one = commands.add_parser("cell", help="build one cell's layout and refresh the library LEF")
+    one = commands.add_parser("cell", help="build some cells' layouts and refresh the library LEF")
     one.add_argument("names", nargs="+", metavar="NAME")
     commands.add_parser("cells", help="build every cell of the library and its LEF")
     args = parser.parse_args(argv)
 
-    build = ROOT / "build"
     try:
-        template = templates.load()
-        names = LIBRARY if args.command == "cells" else args.names
-        for count, name in enumerate(names, 1):
-            start = time.time()
-            path = build_cell(name, template, build)
-            print(f"[{count}/{len(names)}] {name}: {path.relative_to(ROOT)} ({time.time() - start:.1f} s)")
-        built = [name for name in LIBRARY if (build / "gds" / f"{name}.gds").exists()]
-        print(f"wrote {write_lef(built, template, build).relative_to(ROOT)} with {', '.join(built)}")
-    except (templates.TemplateError, devices.DeviceError, lef.LefError, ValueError) as error:
-        print(f"crivet: {error}", file=sys.stderr)
+        root = project.find()
+        wanted = project.cells(root) if args.command == "cells" else list(dict.fromkeys(args.names))
+        build(root, wanted)
+    except (BuildError, *ERRORS) as error:
+        print(f"crivet: {' '.join(str(error).split())}", file=sys.stderr)
         return 1
     return 0
 

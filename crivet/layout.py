@@ -4,16 +4,22 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import devices, template as templates
+from . import devices, project
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
     "ThickGateOx": (44, 0), "Metal1": (8, 0), "Metal1.pin": (8, 2), "Metal1.label": (8, 25),
-    "Via1": (19, 0), "Metal2": (10, 0), "prBoundary": (189, 4),
+    "Via1": (19, 0), "Metal2": (10, 0), "prBoundary": (189, 4), "DigiBnd": (16, 0),
 }
+# the template draws NWell for the whole row; the generator's own follows the analog rules
+DROPPED = {LAYERS["NWell"]}
 CONTACT = 0.16
 ACTIV_ENCLOSURE = 0.07
 POLY_ENCLOSURE = 0.07
+
+
+class LayoutError(ValueError):
+    pass
 
 
 def nm(value):
@@ -45,7 +51,7 @@ class Cell:
     """A row cell in the Crivet template, built in klayout.db."""
 
     def __init__(self, name, sites, template=None, run_folder=None):
-        self.template = template or templates.load()
+        self.template = template or project.template(project.find())
         self.name = name
         self.sites = sites
         self.width = round(sites * self.template.site_width, 3)
@@ -53,7 +59,8 @@ class Cell:
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(name)
         self.pins = {}
-        self.run_folder = Path(run_folder or os.environ.get("CRIVET_RUN", templates.ROOT / "build" / "devices")) / f"worker{os.getpid()}"
+        folder = run_folder or os.environ.get("CRIVET_RUN") or self.template.root / "build" / "devices"
+        self.run_folder = Path(folder) / f"worker{os.getpid()}"
 
     def layer(self, name):
         return self.layout.layer(*LAYERS[name])
@@ -73,6 +80,7 @@ class Cell:
         self.rect("pSD", -t.psd_vss_past_side, -t.psd_vss_strip, w + t.psd_vss_past_side, t.psd_vss_strip)
         self.rect("pSD", -t.psd_past_side, t.psd_edge, w + t.psd_past_side, h - t.psd_below_top)
         self.rect("ThickGateOx", -t.tgo_past_side, -t.tgo_past_rail, w + t.tgo_past_side, h + t.tgo_past_rail)
+        self.rect("DigiBnd", -t.digibnd_past_side, -t.digibnd_past_rail, w + t.digibnd_past_side, h + t.digibnd_past_rail)
         if ties:
             strip = t.tie_strip / 2
             for y in (0.0, h):
@@ -99,6 +107,8 @@ class Cell:
         move = db.Trans(nm(x) - activ.center().x, dy)
         for index in source.layer_indexes():
             info = source.get_info(index)
+            if (info.layer, info.datatype) in DROPPED:
+                continue
             target = self.layout.layer(info.layer, info.datatype)
             for shape in cell.shapes(index).each():
                 self.top.shapes(target).insert(shape, move)
@@ -120,7 +130,7 @@ class Cell:
     def pin(self, name, x1, y1, x2, y2):
         t = self.template
         if abs(x2 - x1) + 1e-9 < t.pin_min_width:
-            raise ValueError(f"{self.name}: pin {name} is {abs(x2 - x1):.3f} um wide in x, under {t.pin_min_width}")
+            raise LayoutError(f"{self.name}: pin {name} is {abs(x2 - x1):.3f} um wide in x, under {t.pin_min_width}")
         self.rect("Metal1", x1, y1, x2, y2)
         self.rect("Metal1.pin", x1, y1, x2, y2)
         self.label(name, (x1 + x2) / 2, (y1 + y2) / 2)
@@ -132,4 +142,8 @@ class Cell:
         options = db.SaveLayoutOptions()
         options.format = "GDS2"
         self.layout.write(str(path), options)
+        written = db.Layout()
+        written.read(str(path))
+        if not written.has_cell(self.name) or written.cell(self.name).bbox().empty():
+            raise LayoutError(f"{path}: the layout of {self.name} did not come back from the file")
         return path

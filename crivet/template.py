@@ -1,10 +1,23 @@
+import hashlib
 from dataclasses import dataclass
 from pathlib import Path
 
 import yaml
 
-ROOT = Path(__file__).resolve().parent.parent
 GRID = 0.005
+
+# vertical Metal2 tracks of the platform and of the technology LEF, and the Via1 pad across a track (V1.a + 2 V1.c)
+METAL2_PITCHES = (0.42, 0.48)
+VIA1_PAD = 0.21
+KEYS = {
+    "site": {"name", "width"}, "track_pitch": None, "tracks": None, "height": None,
+    "rails": {"width"}, "ties": {"strip", "contact_offset", "contact_pitch"},
+    "nmos_band": None, "pmos_band": None,
+    "nwell": {"edge", "past_top", "past_side"},
+    "psd": {"edge", "below_top", "vss_strip", "past_side", "vss_past_side"},
+    "thick_gate_ox": {"past_side", "past_rail"}, "digibnd": {"past_side", "past_rail"},
+    "pins": {"min_width_x", "edge_clearance"}, "tap": {"cell", "pitch"}, "rings": {"nmos_max", "pmos_max"},
+}
 
 
 class TemplateError(ValueError):
@@ -34,12 +47,21 @@ class Template:
     psd_vss_past_side: float
     tgo_past_side: float
     tgo_past_rail: float
+    digibnd_past_side: float
+    digibnd_past_rail: float
     pin_min_width: float
     pin_edge_clearance: float
     tap_cell: str
     tap_pitch: float
     ring_nmos_max: float
     ring_pmos_max: float
+    path: Path = None
+    digest: str = ""
+
+    @property
+    def root(self):
+        """The project folder, which holds template.yaml."""
+        return self.path.parent
 
     def check_width(self, name, width):
         """A cell must fit between two taps placed at the tap pitch."""
@@ -84,16 +106,31 @@ def _on_grid(name, value):
         raise TemplateError(f"template: '{name}' = {value} is off the {GRID} um grid")
 
 
-def load(path=None):
-    path = Path(path or ROOT / "template.yaml")
-    if not path.exists():
-        raise TemplateError(f"template: {path} not found")
+def _unknown(data):
+    for key, value in data.items():
+        if key not in KEYS:
+            raise TemplateError(f"template: unknown key '{key}'")
+        if KEYS[key] and isinstance(value, dict):
+            for inner in value:
+                if inner not in KEYS[key]:
+                    raise TemplateError(f"template: unknown key '{key}.{inner}'")
+
+
+def load(path):
+    path = Path(path).resolve()
     try:
-        data = yaml.safe_load(path.read_text())
+        raw = path.read_bytes()
+    except FileNotFoundError:
+        raise TemplateError(f"template: {path} not found") from None
+    except OSError as error:
+        raise TemplateError(f"template: cannot read {path}: {error.strerror}") from None
+    try:
+        data = yaml.safe_load(raw)
     except yaml.YAMLError as error:
-        raise TemplateError(f"template: {path} is not valid YAML: {error}") from None
+        raise TemplateError(f"template: {path} is not valid YAML: {' '.join(str(error).split())}") from None
     if not isinstance(data, dict):
         raise TemplateError(f"template: {path} holds no mapping")
+    _unknown(data)
 
     tracks = _get(data, "tracks")
     if isinstance(tracks, bool) or not isinstance(tracks, int) or tracks <= 0:
@@ -127,12 +164,16 @@ def load(path=None):
         psd_vss_past_side=_number(data, "psd.vss_past_side"),
         tgo_past_side=_number(data, "thick_gate_ox.past_side"),
         tgo_past_rail=_number(data, "thick_gate_ox.past_rail"),
+        digibnd_past_side=_number(data, "digibnd.past_side"),
+        digibnd_past_rail=_number(data, "digibnd.past_rail"),
         pin_min_width=_number(data, "pins.min_width_x"),
         pin_edge_clearance=_number(data, "pins.edge_clearance"),
         tap_cell=tap_cell,
         tap_pitch=_number(data, "tap.pitch"),
         ring_nmos_max=_number(data, "rings.nmos_max"),
         ring_pmos_max=_number(data, "rings.pmos_max"),
+        path=path,
+        digest=hashlib.sha256(raw).hexdigest(),
     )
 
     if abs(found.height - found.tracks * found.track_pitch) > 1e-6:
@@ -144,4 +185,20 @@ def load(path=None):
     low, high = found.nmos_band[1], found.pmos_band[0]
     if not (0 < found.nmos_band[0] and low < found.nwell_edge < high and found.pmos_band[1] < found.height):
         raise TemplateError("template: the bands must run NMOS, NWell edge, PMOS from the VSS rail up")
+
+    # every shape of a cell must lie inside DigiBnd
+    overhangs = {"nwell.past_side": found.nwell_past_side, "psd.past_side": found.psd_past_side,
+                 "psd.vss_past_side": found.psd_vss_past_side, "thick_gate_ox.past_side": found.tgo_past_side}
+    for key, value in overhangs.items():
+        if value > found.digibnd_past_side + 1e-9:
+            raise TemplateError(f"template: '{key}' = {value} reaches past DigiBnd ({found.digibnd_past_side} past the side)")
+    vertical = {"nwell.past_top": found.nwell_past_top, "thick_gate_ox.past_rail": found.tgo_past_rail,
+                "rails.width / 2": found.rail_width / 2, "ties.strip / 2": found.tie_strip / 2}
+    for key, value in vertical.items():
+        if value > found.digibnd_past_rail + 1e-9:
+            raise TemplateError(f"template: '{key}' = {value} reaches past DigiBnd ({found.digibnd_past_rail} past the rail)")
+    least = max(METAL2_PITCHES) + VIA1_PAD
+    if found.pin_min_width < least - 1e-9:
+        raise TemplateError(f"template: 'pins.min_width_x' = {found.pin_min_width} lets a pin fall between Metal2 tracks; "
+                            f"it must be at least {least:.2f} um")
     return found

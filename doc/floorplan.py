@@ -1,5 +1,6 @@
 import json
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -9,8 +10,8 @@ sys.path.insert(0, str(ROOT))
 import klayout.db as db
 import klayout.lay as lay
 
-from crivet.layout import LAYERS, box
-from crivet.template import load
+from crivet import project
+from crivet.layout import LAYERS, box, nm
 
 if "PDK_ROOT" not in os.environ:
     raise SystemExit("floorplan: PDK_ROOT is not set")
@@ -25,26 +26,41 @@ RING_SPACING = 0.48
 FIRST_RING = 13  # sites
 
 rules = json.loads((TECH / "drc" / "rule_decks" / "sg13g2_tech_default.json").read_text())["drc_rules"]
+deck = (TECH / "drc" / "rule_decks" / "sg13g2_maximal.drc").read_text()
 
 
 def rule(name):
-    return float(rules[name.replace(".", "_")])
+    """A rule value from the kit's rule table, else the value checked under that name in the maximal deck."""
+    key = name.replace(".", "_")
+    if key in rules:
+        return float(rules[key])
+    # the digital NWell rules (NW.c1.dig, NW.d1.dig, NW.e1.dig) are written into the deck only
+    found = re.search(r"([0-9.]+)\.um[^\n]*\nend\.\(\)\.output\(\"" + re.escape(name) + r"\"", deck)
+    if not found:
+        raise SystemExit(f"floorplan: the kit gives no value for {name}")
+    return float(found.group(1))
 
 
-template = load()
+template = project.template(ROOT)
 width = round(SITES * template.site_width, 3)
 height = template.height
 strip = template.tie_strip
 nwell = template.nwell_edge
 
 # vertical bands of a ringed pair
-inner_p = (nwell - rule("NW.f1") - strip, nwell - rule("NW.f1"))
-inner_n = (nwell + rule("NW.e1"), nwell + rule("NW.e1") + strip)
+inner_p = (nwell - rule("NW.f1.digibnd") - strip, nwell - rule("NW.f1.digibnd"))
+inner_n = (nwell + rule("NW.e1.dig"), nwell + rule("NW.e1.dig") + strip)
 nmos_band = (template.nmos_band[0], template.nmos_band[0] + template.ring_nmos_max)
 pmos_band = (template.pmos_band[1] - template.ring_pmos_max, template.pmos_band[1])
 if (abs(nmos_band[0] - strip / 2 - rule("pSD.c1") - rule("pSD.j1")) > 1e-6
         or abs(height - pmos_band[1] - strip / 2 - rule("pSD.d1") - rule("pSD.i1")) > 1e-6):
     raise SystemExit("floorplan: the template's device bands do not follow the kit's pSD rules")
+if (nwell - template.nmos_band[1] < rule("NW.d1.dig") - 1e-6 or template.pmos_band[0] - nwell < rule("NW.c1.dig") - 1e-6
+        or min(template.nwell_past_side, template.nwell_past_top - strip / 2) < rule("NW.e1.dig") - 1e-6):
+    raise SystemExit("floorplan: the template's NWell does not follow the kit's digital NWell rules")
+if not inner_p[1] + rule("pSD.c1") - 1e-6 <= template.psd_edge <= inner_n[0] - rule("pSD.d1") + 1e-6:
+    raise SystemExit(f"floorplan: the template's pSD edge at {template.psd_edge:g} um must lie between the inner ring strips "
+                     f"({inner_p[1] + rule('pSD.c1'):.2f} to {inner_n[0] - rule('pSD.d1'):.2f} um)")
 
 # Gate contacts sit between each device and its inner ring strip and carry Via1,
 # because the closed Metal1 ring lets no net out on Metal1. The ring's Metal1
@@ -92,6 +108,7 @@ for y in (0.0, height):
 draw("NWell", -template.nwell_past_side, nwell, width + template.nwell_past_side, height + template.nwell_past_top)
 draw("pSD", -template.psd_vss_past_side, -template.psd_vss_strip, width + template.psd_vss_past_side, template.psd_vss_strip)
 draw("ThickGateOx", -template.tgo_past_side, -template.tgo_past_rail, width + template.tgo_past_side, height + template.tgo_past_rail)
+digibnd = box(-template.digibnd_past_side, -template.digibnd_past_rail, width + template.digibnd_past_side, height + template.digibnd_past_rail)
 psd_cuts = db.Region()
 upper_psd = db.Region(box(-template.psd_past_side, template.psd_edge, width + template.psd_past_side, height - template.psd_below_top))
 
@@ -153,9 +170,13 @@ def pair(name, x_outer, mirrored):
     x1, x2 = nmos_x - side, nmos_end + side
     for x in (x1 - strip, x2):
         draw("pSD", x - rule("pSD.c1"), 0, x + strip + rule("pSD.c1"), inner_p[1] + rule("pSD.c1"))
-    draw("pSD", x1 - strip - rule("pSD.c1"), inner_p[0] - rule("pSD.c1"), x2 + strip + rule("pSD.c1"), inner_p[1] + rule("pSD.c1"))
+    # The inner strip's pSD runs up to the template's pSD edge and merges with it, to avoid a gap under pSD.b.
+    draw("pSD", x1 - strip - rule("pSD.c1"), inner_p[0] - rule("pSD.c1"), x2 + strip + rule("pSD.c1"), template.psd_edge)
+    # The cut reaches pSD.b past the p+ ring's pSD, because the logic pSD above the template's edge
+    # would otherwise meet that pSD at a corner where the two rings line up.
     x1, x2 = pmos_x - side, pmos_end + side
-    psd_cuts.insert(box(x1 - strip - rule("pSD.d1"), template.psd_edge, x2 + strip + rule("pSD.d1"), height))
+    reach = strip + rule("pSD.c1") + rule("pSD.b")
+    psd_cuts.insert(box(x1 - reach, template.psd_edge, x2 + reach, height))
     draw("pSD", x1 + rule("pSD.d1"), inner_n[1] + rule("pSD.d1"), x2 - rule("pSD.d1"), height - template.psd_below_top)
 
     drains[name] = (nmos_drain, pmos_drain)
@@ -182,6 +203,12 @@ if spacing < DRAIN_SPACING:
 
 # write the layout
 regions["pSD"] += upper_psd - psd_cuts
+if outside := [name for name, region in regions.items() if not (region - db.Region(digibnd)).is_empty()]:
+    raise SystemExit(f"floorplan: {', '.join(outside)} reaches past DigiBnd")
+psd = regions["pSD"].merged()
+if not (psd.space_check(nm(rule("pSD.b"))).is_empty() and psd.width_check(nm(rule("pSD.a"))).is_empty()):
+    raise SystemExit("floorplan: the drawn pSD breaks pSD.a or pSD.b")
+regions["DigiBnd"].insert(digibnd)
 for name, region in regions.items():
     if not region.is_empty():
         top.shapes(layout.layer(*LAYERS[name])).insert(region.merged())

@@ -1,22 +1,36 @@
 Row template
 ============
 
-Every row cell sits on the site ``CrivetSite``, 0.48 µm wide, and is 19 tracks of 0.42 µm tall (7.98 µm). Heights are given as y from the VSS boundary. The height is set by the ringed storage pairs of DFLAT_1. Their NMOS is limited to 1.21 µm per finger by the NWell edge, which is the same in every cell, so the height only sets the PMOS. 19 tracks leave 2.74 µm for it, enough for Wp = 2.7 µm beside Wn = 1.2 µm, where 18 tracks would leave 2.32 µm.
+Every row cell sits on the site ``CrivetSite``, 0.48 µm wide, and is 17 tracks of 0.42 µm tall (7.14 µm). Heights are given as y from the VSS boundary. Every value below is read by the generators from template.yaml.
 
-The rails are VSS at y = 0 and VDD at y = 7.98 µm on Metal1, 0.62 µm wide and centred on the cell boundary, so that flipped rows share them.
+Every cell is drawn inside the kit's DigiBnd marker (16/0), so the layout rules of the kit's section on digital design apply to its thick-oxide devices. The marker covers the cell boundary grown by 0.27 µm in x and 0.42 µm in y, which holds every shape of the cell, and the markers of abutted and flipped cells overlap and merge. The kit's deck fills holes in DigiBnd, so gaps between cells in a placed block do no harm.
 
-Every cell with devices carries its own ties. A p+ Activ strip 0.30 µm tall is centred on the VSS boundary and an n+ strip on the VDD boundary, both across the full cell width, with contacts under the rails at x = 0.24 + 0.48·k. Contacts of two different cells that meet across a rail fall on one grid, which avoids partial contacts (Cnt.a, Cnt.b). FILL_1 carries the rails, NWell, pSD and ThickGateOx but no Activ.
+=============  ============================  ==========================
+Rule           Meaning                       Inside DigiBnd (outside, µm)
+=============  ============================  ==========================
+NW.c1.dig      NWell enclosure of p+ Activ   0.31 (0.62)
+NW.d1.dig      NWell space to n+ Activ       0.31 (0.62)
+NW.e1.dig      NWell enclosure of n+ tie     0.24 (0.62)
+NW.f1.digibnd  NWell space to p+ tie         0.24 (0.62)
+Cnt.c.digibnd  Activ enclosure of Cont       0.05 (0.07)
+=============  ============================  ==========================
 
-NWell runs from y = 3.15 µm to 8.75 µm and 0.62 µm past each side, which is NW.e1 around the n+ strip. pSD covers the PMOS band from 3.15 to 7.80 µm, 0.10 µm past each side, and the VSS strip from −0.18 to 0.18 µm, 0.18 µm past each side. The wider overhang of the VSS strip keeps pSD.c1 at a row end and gives a one-site cell 0.30 µm² of pSD there, over pSD.k (0.25 µm²). The wells and implants of abutted cells overlap and merge.
+With these values the gap between the NMOS and PMOS of a logic cell is set by the implant, pSD.j1 and pSD.i1 (0.40 µm each), and no longer by the NWell. The height is the least whole number of tracks that holds both the logic bands and the ringed storage pairs of DFLAT_1 with useful device widths. At 17 tracks a logic cell holds Wn ≤ 1.70 µm and Wp ≤ 3.48 µm per finger, and a ringed pair Wn + Wp ≤ 3.87 µm per finger. At 16 tracks (6.72 µm) a ringed pair would keep only 3.45 µm, which leaves the precharge PMOS 2.24 µm beside a 1.21 µm branch NMOS.
 
-ThickGateOx covers the cell grown by 0.27 µm in x and 0.42 µm in y. TGO.a requires 0.27 µm past every Activ, and the tie strips cross the boundary by 0.15 µm. The grown regions of abutted and flipped cells overlap, so they merge into one region and TGO.e and TGO.f (0.86 µm) hold across cell edges. The kit's DigiBnd marker is not drawn, so the full thick-oxide values apply (NW.c1 and NW.d1 0.62 µm, not 0.31 µm).
+The rails are VSS at y = 0 and VDD at y = 7.14 µm on Metal1, 0.62 µm wide and centred on the cell boundary, so that flipped rows share them.
+
+Every cell with devices carries its own ties. A p+ Activ strip 0.30 µm tall is centred on the VSS boundary and an n+ strip on the VDD boundary, both across the full cell width, with contacts under the rails at x = 0.24 + 0.48·k. Contacts of two different cells that meet across a rail fall on one grid, which avoids partial contacts (Cnt.a, Cnt.b). FILL_1 carries the rails, NWell, pSD, ThickGateOx and DigiBnd but no Activ.
+
+NWell runs from y = 2.77 µm to 7.53 µm and 0.24 µm past each side, which is NW.e1.dig around the n+ strip. pSD covers the PMOS band from 2.68 to 6.96 µm, 0.10 µm past each side, and the VSS strip from −0.18 to 0.18 µm, 0.18 µm past each side. The wider overhang of the VSS strip keeps pSD.c1 at a row end and gives a one-site cell 0.30 µm² of pSD there, over pSD.k (0.25 µm²). The wells and implants of abutted cells overlap and merge.
+
+ThickGateOx covers the cell grown by 0.27 µm in x and 0.42 µm in y. TGO.a requires 0.27 µm past every Activ, and the tie strips cross the boundary by 0.15 µm. The grown regions of abutted and flipped cells overlap, so they merge into one region and TGO.e and TGO.f (0.86 µm) hold across cell edges.
 
 Because every diffusion lies within one cell height of both ties, LU.a and LU.b (20 µm) are met inside each cell and the TAP cell does not guard latch-up. The tap pitch is 40 µm, past the widest planned cell, and ``crivet cell`` refuses a cell wider than the pitch less one site (39.52 µm).
 
 Logic cells
 -----------
 
-Logic cells place their NMOS between 0.58 and 2.53 µm and their PMOS between 3.77 and 7.40 µm. Gate contacts and the poly joining the two devices go in the 1.24 µm between them.
+Logic cells place their NMOS between 0.58 and 2.28 µm and their PMOS between 3.08 and 6.56 µm. Gate contacts and the poly joining the two devices go in the gap between them. The NWell edge at 2.77 µm lies 0.49 µm above the NMOS band (NW.d1.dig 0.31) and 0.31 µm below the PMOS band (NW.c1.dig 0.31).
 
 ==========================================  ===========  ========  =================================
 Band                                        Height (µm)  Top (µm)  Rule (µm)
@@ -24,20 +38,22 @@ Band                                        Height (µm)  Top (µm)  Rule (µm)
 p+ tie strip, upper half                    0.15         0.15
 pSD past the strip                          0.03         0.18      pSD.c1 0.03
 pSD to the NMOS gate                        0.40         0.58      pSD.j1 0.40
-NMOS Activ                                  1.95         2.53
-NMOS Activ to the NWell edge                0.62         3.15      NW.d1 0.62
-NWell and pSD edge to the PMOS Activ        0.62         3.77      NW.c1 0.62
-PMOS Activ                                  3.63         7.40
-pSD past the PMOS gate                      0.40         7.80      pSD.i1 0.40
-pSD to the n+ tie strip                     0.03         7.83      pSD.d1 0.03
-n+ tie strip, lower half                    0.15         7.98
-NWell past the boundary                     0.77         8.75      NW.e1 0.62 past the strip
+NMOS Activ                                  1.70         2.28
+NMOS gate to the pSD edge                   0.40         2.68      pSD.j1 0.40
+pSD edge to the PMOS gate                   0.40         3.08      pSD.i1 0.40
+PMOS Activ                                  3.48         6.56
+pSD past the PMOS gate                      0.40         6.96      pSD.i1 0.40
+pSD to the n+ tie strip                     0.03         6.99      pSD.d1 0.03
+n+ tie strip, lower half                    0.15         7.14
+NWell past the boundary                     0.39         7.53      NW.e1.dig 0.24 past the strip
 ==========================================  ===========  ========  =================================
+
+The PMOS generator draws NWell 0.62 µm around its Activ, the analog enclosure. That NWell would reach 0.31 µm below the template's edge and leave a notch against a neighbour's NWell, so the generated NWell is dropped and only the template's is drawn (doc/kit_notes.rst).
 
 Ringed storage pairs
 --------------------
 
-The two filter branches of DFLAT_1 are the storage pairs. Each NMOS sits in a closed p+ Activ ring and each PMOS in a closed n+ ring, both covered by a closed Metal1 ring. The outer ring strips are the cell's tie strips, and the inner strips lie at the ends of the logic bands next to the NWell edge (2.23 to 2.53 µm and 3.77 to 4.07 µm). The limits are ``rings.nmos_max`` and ``rings.pmos_max`` in template.yaml.
+The two filter branches of DFLAT_1 are the storage pairs. Each NMOS sits in a closed p+ Activ ring and each PMOS in a closed n+ ring, both covered by a closed Metal1 ring. The outer ring strips are the cell's tie strips, and the inner strips lie on either side of the NWell edge (2.23 to 2.53 µm and 3.01 to 3.31 µm). The limits are ``rings.nmos_max`` and ``rings.pmos_max`` in template.yaml.
 
 ==========================================  ===========  ========  ============================================
 Band                                        Height (µm)  Top (µm)  Rules (µm)
@@ -46,15 +62,20 @@ outer p+ strip to the NMOS Activ            0.58         0.58      strip 0.15, p
 NMOS Activ                                  Wn ≤ 1.21    1.79
 NMOS gate contacts to the inner p+ strip    0.44         2.23      Cnt.e 0.14, Cnt.a 0.16, Cnt.d 0.07, Gat.d 0.07
 inner p+ strip                              0.30         2.53
-inner p+ strip to the NWell edge            0.62         3.15      NW.f1 0.62
-NWell edge to the inner n+ strip            0.62         3.77      NW.e1 0.62
-inner n+ strip                              0.30         4.07
-inner n+ strip to the PMOS Activ            0.59         4.66      pSD.d1 0.03, pSD.i1 0.40, gate contacts 0.44
-PMOS Activ                                  Wp ≤ 2.74    7.40
-PMOS Activ to the outer n+ strip            0.58         7.98      pSD.i1 0.40, pSD.d1 0.03, strip 0.15
+inner p+ strip to the NWell edge            0.24         2.77      NW.f1.digibnd 0.24
+NWell edge to the inner n+ strip            0.24         3.01      NW.e1.dig 0.24
+inner n+ strip                              0.30         3.31
+inner n+ strip to the PMOS Activ            0.59         3.90      pSD.d1 0.03, pSD.i1 0.40, gate contacts 0.44
+PMOS Activ                                  Wp ≤ 2.66    6.56
+PMOS Activ to the outer n+ strip            0.58         7.14      pSD.i1 0.40, pSD.d1 0.03, strip 0.15
 ==========================================  ===========  ========  ============================================
 
-The fixed bands take 4.03 µm, so a pair at the limits has Wn + Wp = 3.95 µm per finger. The gates are contacted at their inner ends, because the rails cover the outer ends. Each gate contact carries Via1, because the closed Metal1 ring lets no net out on Metal1. The poly pad sets the gap to the inner strip at 0.44 µm, which also covers pSD.j1 and pSD.c1 (0.43 µm). The ring's Metal1 is 0.16 µm wide over the strip's contacts, because a Via1 pad on the gate contact (V1.a 0.19, V1.c 0.01) then needs 0.435 µm to keep M1.b (0.18 µm) to the ring, while a ring covering the whole strip would need 0.505 µm. Below the PMOS the gap is 0.59 µm, which leaves 0.15 µm in reserve. At the source and drain ends the ring strip is 0.21 µm from the device Activ (pSD.d or pSD.c 0.18, then pSD.c1 or pSD.d1 0.03). The drains of the two branches are at least 2.0 µm apart.
+The fixed bands take 3.27 µm, so a pair has Wn + Wp ≤ 3.87 µm per finger. The NWell edge is the same in every cell, so the inner strips fix the NMOS at 1.21 µm per finger and the height sets only the PMOS. The gates are contacted at their inner ends, because the rails cover the outer ends. Each gate contact carries Via1, because the closed Metal1 ring lets no net out on Metal1. The poly pad sets the gap to the inner strip at 0.44 µm, which also covers pSD.j1 and pSD.c1 (0.43 µm). The ring's Metal1 is 0.16 µm wide over the strip's contacts, because a Via1 pad on the gate contact (V1.a 0.19, V1.c 0.01) then needs 0.435 µm to keep M1.b (0.18 µm) to the ring, while a ring covering the whole strip would need 0.505 µm. Below the PMOS the gap is 0.59 µm, which leaves 0.15 µm in reserve. At the source and drain ends the ring strip is 0.21 µm from the device Activ (pSD.d or pSD.c 0.18, then pSD.c1 or pSD.d1 0.03). Inside a ring the template's pSD edge at 2.68 µm would cover the inner n+ strip, so a ringed cell draws its own pSD there. The pSD over the inner p+ strip runs up to 2.68 µm and merges with the logic pSD, because the 0.12 µm left above 2.56 µm would break pSD.b. Around each PMOS ring the logic pSD is cut back 0.34 µm past the ring Activ (pSD.c1 and pSD.b), so that it cannot meet the p+ ring's pSD at a corner, and no logic PMOS may stand in that strip. The drains of the two branches are at least 2.0 µm apart.
+
+Pins
+----
+
+Signal pins are Metal1, labelled with the port name in the top cell. The platform puts vertical Metal2 tracks every 0.42 µm and the kit's technology LEF gives Metal2 a pitch of 0.48 µm. A pin spans at least 0.69 µm in x, the larger pitch and the width of a Via1 pad across a track (V1.a 0.19 and 0.01 on each side), so a track crosses it with a whole via on either grid wherever the cell is placed or mirrored. The template loader refuses a smaller ``pins.min_width_x`` and the layout code refuses a narrower pin. The LEF gives ANTENNAGATEAREA on every input and ANTENNADIFFAREA on every output, measured on the layout's own connectivity.
 
 Side edges
 ----------
@@ -80,4 +101,4 @@ Floor plan
 .. image:: template_floorplan.png
    :alt: floor plan of the DFLAT_1 storage pairs in their rings
 
-The floor plan shows DFLAT_1 at 40 sites with both branches at the limits, a stack of two 0.45 µm gates with Wn = 1.21 µm and a precharge PMOS with Wp = 2.74 µm. The sources of the two pairs face each other and the branch drains are 4.74 µm apart. It is drawn with plain boxes and without contacts or vias, so it is not a DRC-clean layout. The script doc/floorplan.py draws it from template.yaml and the kit's rule values when run from the repository root as ``$PYTHON_EXE doc/floorplan.py`` or ``klayout -zz -r doc/floorplan.py``, and also writes build/doc/template_floorplan.gds.
+The floor plan shows DFLAT_1 at 40 sites with both branches at the limits, a stack of two 0.45 µm gates with Wn = 1.21 µm and a precharge PMOS with Wp = 2.66 µm. The sources of the two pairs face each other and the branch drains are 4.74 µm apart. It is drawn with plain boxes and without contacts or vias, so it is not a DRC-clean layout, but its pSD is checked against pSD.a and pSD.b and every shape lies inside DigiBnd. The script doc/floorplan.py draws it from template.yaml and the kit's rule values when run from the repository root as ``$PYTHON_EXE doc/floorplan.py``, and also writes build/doc/template_floorplan.gds. The digital NWell rules are not in the kit's rule table, so the script reads their values from the kit's maximal deck.

@@ -1,13 +1,29 @@
+import shutil
+from pathlib import Path
+
 import pytest
 
-from crivet import cli, template as templates
+from crivet import cli, project
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def copy_project(target):
+    """The template and the cells of this repository in a project folder of their own."""
+    target.mkdir(parents=True, exist_ok=True)
+    shutil.copy(ROOT / "template.yaml", target)
+    shutil.copytree(ROOT / "cells", target / "cells", ignore=shutil.ignore_patterns("__pycache__"))
+    return target
+
+
+@pytest.fixture
+def project_copy(tmp_path):
+    return copy_project(tmp_path / "project")
 
 
 @pytest.fixture(scope="session")
 def built(tmp_path_factory):
-    """The library's cells and LEF built into a folder of the test session's own."""
-    build = tmp_path_factory.mktemp("build")
-    template = templates.load()
-    for name in cli.LIBRARY:
-        cli.build_cell(name, template, build)
-    return build, cli.write_lef(cli.LIBRARY, template, build)
+    """The library's cells and LEF built in a project folder of the test session's own."""
+    root = copy_project(tmp_path_factory.mktemp("built") / "project")
+    lef = cli.build(root, project.cells(root), out=lambda line: None)
+    return root / "build", lef

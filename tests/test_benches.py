@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from crivet.template import ROOT
+from conftest import ROOT
 
 CASES = Path(__file__).parent / "cases"
 

@@ -1,14 +1,35 @@
 import re
+from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from crivet import cli, lef, template as templates
-from crivet.template import ROOT
+from crivet import lef, project
+from crivet.template import load
+
+ROOT = Path(__file__).resolve().parents[1]
+TEMPLATE = load(ROOT / "template.yaml")
+LIBRARY = project.cells(ROOT)
+INV_2 = ROOT / "cells" / "INV_2" / "INV_2.cdl"
+POLY_PITCH = 0.83  # contacted pitch of the generator's fingers at L = 0.45 um
 
 
 def macros(text):
     return dict(re.findall(r"^MACRO (\S+)\n(.*?)^END \1", text, re.M | re.S))
+
+
+def pin_block(body, pin):
+    return re.search(rf"PIN {pin}\n(.*?)END {pin}", body, re.S).group(1)
+
+
+def devices(cdl):
+    """(model, total w, l, fingers) of each device line of a CDL."""
+    found = []
+    for line in Path(cdl).read_text().splitlines():
+        if line.startswith("X"):
+            words = dict(word.split("=") for word in line.split() if "=" in word)
+            found.append((line.split()[5], float(words["w"].rstrip("u")), float(words["l"].rstrip("u")), int(words["ng"])))
+    return found
 
 
 def test_klayout_reads_the_lef(built):
@@ -17,7 +38,7 @@ def test_klayout_reads_the_lef(built):
     layout.read(str(path))
     outline = layout.find_layer(db.LayerInfo("OUTLINE"))
     assert outline is not None
-    for name in cli.LIBRARY:
+    for name in LIBRARY:
         assert layout.has_cell(name)
         drawn = db.Layout()
         drawn.read(str(build / "gds" / f"{name}.gds"))
@@ -28,21 +49,54 @@ def test_klayout_reads_the_lef(built):
 def test_size_and_classes(built):
     _, path = built
     found = macros(path.read_text())
-    assert set(found) == set(cli.LIBRARY)
+    assert list(found) == LIBRARY
     assert "CLASS CORE WELLTAP ;" in found["TAP"]
     assert "CLASS CORE SPACER ;" in found["FILL_1"]
-    assert "SIZE 2.400 BY 7.980 ;" in found["INV_2"]
+    assert "SIZE 2.400 BY 7.140 ;" in found["INV_2"]
     assert re.findall(r"PIN (\S+)", found["INV_2"]) == ["A", "Y", "VDD", "VSS"]
 
 
 def test_pins_wide_enough_in_x(built):
     _, path = built
-    template = templates.load()
     body = macros(path.read_text())["INV_2"]
     for pin in ("A", "Y"):
-        block = re.search(rf"PIN {pin}\n(.*?)END {pin}", body, re.S).group(1)
-        widths = [float(x2) - float(x1) for x1, _, x2, _ in re.findall(r"RECT (\S+) (\S+) (\S+) (\S+)", block)]
-        assert max(widths) >= template.pin_min_width
+        widths = [float(x2) - float(x1) for x1, _, x2, _ in re.findall(r"RECT (\S+) (\S+) (\S+) (\S+)", pin_block(body, pin))]
+        assert max(widths) >= TEMPLATE.pin_min_width
+
+
+def test_antenna_areas_against_the_device_sizes(built):
+    _, path = built
+    body = macros(path.read_text())["INV_2"]
+    sizes = devices(INV_2)
+    gate = sum(w * l for _, w, l, _ in sizes)
+    # two fingers share one drain between the gates, as wide as a finger
+    drain = sum((POLY_PITCH - l) * w / fingers for _, w, l, fingers in sizes)
+    assert gate == pytest.approx(0.45 * (2.0 + 6.96))
+    assert float(re.search(r"ANTENNAGATEAREA (\S+) ;", pin_block(body, "A")).group(1)) == pytest.approx(gate, abs=1e-4)
+    assert float(re.search(r"ANTENNADIFFAREA (\S+) ;", pin_block(body, "Y")).group(1)) == pytest.approx(drain, abs=1e-4)
+    assert "ANTENNADIFFAREA" not in pin_block(body, "A")
+    assert "ANTENNAGATEAREA" not in pin_block(body, "Y")
+
+
+def test_input_without_gate_fails(built, tmp_path):
+    build, _ = built
+    layout = db.Layout()
+    layout.read(str(build / "gds" / "INV_2.gds"))
+    cell = layout.cell("INV_2")
+    poly = db.Region(cell.shapes(layout.find_layer(5, 0)))
+    contacts = cell.shapes(layout.find_layer(6, 0))
+    for shape in [shape for shape in contacts.each() if not poly.interacting(db.Region(shape.bbox())).is_empty()]:
+        contacts.erase(shape)
+    layout.write(str(tmp_path / "INV_2.gds"))
+    with pytest.raises(lef.LefError, match="input A reaches no gate"):
+        lef.macro(tmp_path / "INV_2.gds", INV_2, TEMPLATE)
+
+
+def test_foreign_height_fails(built, tmp_path):
+    build, _ = built
+    taller = load(ROOT / "tests" / "cases" / "template_twenty_tracks.yaml")
+    with pytest.raises(lef.LefError, match="INV_2 is 7.140 um tall, not the template's 8.400 um"):
+        lef.macro(build / "gds" / "INV_2.gds", INV_2, taller)
 
 
 def test_unlabelled_port_fails(built, tmp_path):
@@ -54,7 +108,7 @@ def test_unlabelled_port_fails(built, tmp_path):
         labels.erase(shape)
     layout.write(str(tmp_path / "INV_2.gds"))
     with pytest.raises(lef.LefError, match="port A has no Metal1 label"):
-        lef.macro(tmp_path / "INV_2.gds", ROOT / "cells/INV_2/INV_2.cdl", templates.load())
+        lef.macro(tmp_path / "INV_2.gds", INV_2, TEMPLATE)
 
 
 def test_schematic_without_subckt_fails(built, tmp_path):
@@ -62,12 +116,12 @@ def test_schematic_without_subckt_fails(built, tmp_path):
     garbled = tmp_path / "INV_2.cdl"
     garbled.write_text("* INV_2\nXN0 Y A VSS VSS sg13_hv_nmos w=2u l=0.45u\n")
     with pytest.raises(lef.LefError, match="no .subckt line"):
-        lef.macro(build / "gds" / "INV_2.gds", garbled, templates.load())
+        lef.macro(build / "gds" / "INV_2.gds", garbled, TEMPLATE)
 
 
 def test_missing_layout_fails(tmp_path):
     with pytest.raises(lef.LefError, match="no such layout"):
-        lef.macro(tmp_path / "INV_2.gds", ROOT / "cells/INV_2/INV_2.cdl", templates.load())
+        lef.macro(tmp_path / "INV_2.gds", INV_2, TEMPLATE)
 
 
 def test_slabs_cover_an_l_shape_once():

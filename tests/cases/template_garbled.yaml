@@ -3,11 +3,11 @@ site:
   name: CrivetSite
   width: 0.48
 track_pitch: 0.42
-tracks: 19
-height: 7.98
+tracks: 17
+height: 7.14
 
+# Metal1, centred on the boundary
 rails:
-  layer: Metal1
   width: 0.62um
 
 # p+ strip under VSS and n+ strip under VDD, in every cell with devices
@@ -16,16 +16,16 @@ ties:
   contact_offset: 0.24
   contact_pitch: 0.48
 
-nmos_band: [0.58, 2.53]
-pmos_band: [3.77, 7.40]
+nmos_band: [0.58, 2.28]
+pmos_band: [3.08, 6.56]
 
 nwell:
-  edge: 3.15
-  past_top: 0.77
-  past_side: 0.62
+  edge: 2.77
+  past_top: 0.39
+  past_side: 0.24
 
 psd:
-  edge: 3.15
+  edge: 2.68
   below_top: 0.18
   vss_strip: 0.18
   past_side: 0.10
@@ -35,9 +35,14 @@ thick_gate_ox:
   past_side: 0.27
   past_rail: 0.42
 
+# the kit's digital rules hold inside it; it covers every shape of the cell
+digibnd:
+  past_side: 0.27
+  past_rail: 0.42
+
+# Metal1, wide enough in x for a Metal2 track on a 0.42 or a 0.48 um pitch
 pins:
-  layer: Metal1
-  min_width_x: 0.63
+  min_width_x: 0.69
   edge_clearance: 0.09
 
 # every cell carries its own ties, so the tap pitch does not guard latch-up
@@ -48,4 +53,4 @@ tap:
 # ringed storage pairs, per finger, gate contacts at the inner ends
 rings:
   nmos_max: 1.21
-  pmos_max: 2.74
+  pmos_max: 2.66
