@@ -70,7 +70,9 @@ class Cell:
 
     # template frame
 
-    def frame(self, ties=True):
+    def frame(self, ties=True, psd_cuts=()):
+        """Rails, wells, implants, oxide, DigiBnd and ties; psd_cuts are (x1, y1, x2, y2) boxes kept free of the
+        PMOS band's pSD, for n+ Activ such as the inner strip of a ringed pair."""
         t, w, h = self.template, self.width, self.template.height
         half = t.rail_width / 2
         self.rect("prBoundary", 0, 0, w, h)
@@ -78,7 +80,10 @@ class Cell:
         self.rect("Metal1", 0, h - half, w, h + half)
         self.rect("NWell", -t.nwell_past_side, t.nwell_edge, w + t.nwell_past_side, h + t.nwell_past_top)
         self.rect("pSD", -t.psd_vss_past_side, -t.psd_vss_strip, w + t.psd_vss_past_side, t.psd_vss_strip)
-        self.rect("pSD", -t.psd_past_side, t.psd_edge, w + t.psd_past_side, h - t.psd_below_top)
+        band = db.Region(box(-t.psd_past_side, t.psd_edge, w + t.psd_past_side, h - t.psd_below_top))
+        for cut in psd_cuts:
+            band -= db.Region(box(*cut))
+        self.top.shapes(self.layer("pSD")).insert(band)
         self.rect("ThickGateOx", -t.tgo_past_side, -t.tgo_past_rail, w + t.tgo_past_side, h + t.tgo_past_rail)
         self.rect("DigiBnd", -t.digibnd_past_side, -t.digibnd_past_rail, w + t.digibnd_past_side, h + t.digibnd_past_rail)
         if ties:
@@ -131,6 +136,8 @@ class Cell:
         t = self.template
         if abs(x2 - x1) + 1e-9 < t.pin_min_width:
             raise LayoutError(f"{self.name}: pin {name} is {abs(x2 - x1):.3f} um wide in x, under {t.pin_min_width}")
+        if abs(y2 - y1) + 1e-9 < t.pin_min_height:
+            raise LayoutError(f"{self.name}: pin {name} is {abs(y2 - y1):.3f} um tall, under {t.pin_min_height}")
         self.rect("Metal1", x1, y1, x2, y2)
         self.rect("Metal1.pin", x1, y1, x2, y2)
         self.label(name, (x1 + x2) / 2, (y1 + y2) / 2)

@@ -7,8 +7,10 @@ import yaml
 GRID = 0.005
 
 # vertical Metal2 tracks of the platform and of the technology LEF, and the Via1 pad across a track (V1.a + 2 V1.c)
+# and along it (V1.a + 2 V1.c1)
 METAL2_PITCHES = (0.42, 0.48)
 VIA1_PAD = 0.21
+VIA1_PAD_LENGTH = 0.29
 KEYS = {
     "site": {"name", "width"}, "track_pitch": None, "tracks": None, "height": None,
     "rails": {"width"}, "ties": {"strip", "contact_offset", "contact_pitch"},
@@ -16,7 +18,7 @@ KEYS = {
     "nwell": {"edge", "past_top", "past_side"},
     "psd": {"edge", "below_top", "vss_strip", "past_side", "vss_past_side"},
     "thick_gate_ox": {"past_side", "past_rail"}, "digibnd": {"past_side", "past_rail"},
-    "pins": {"min_width_x", "edge_clearance"}, "tap": {"cell", "pitch"}, "rings": {"nmos_max", "pmos_max"},
+    "pins": {"min_width_x", "min_height_y", "edge_clearance"}, "tap": {"cell", "pitch"}, "rings": {"nmos_max", "pmos_max"},
 }
 
 
@@ -50,6 +52,7 @@ class Template:
     digibnd_past_side: float
     digibnd_past_rail: float
     pin_min_width: float
+    pin_min_height: float
     pin_edge_clearance: float
     tap_cell: str
     tap_pitch: float
@@ -167,6 +170,7 @@ def load(path):
         digibnd_past_side=_number(data, "digibnd.past_side"),
         digibnd_past_rail=_number(data, "digibnd.past_rail"),
         pin_min_width=_number(data, "pins.min_width_x"),
+        pin_min_height=_number(data, "pins.min_height_y"),
         pin_edge_clearance=_number(data, "pins.edge_clearance"),
         tap_cell=tap_cell,
         tap_pitch=_number(data, "tap.pitch"),
@@ -201,4 +205,7 @@ def load(path):
     if found.pin_min_width < least - 1e-9:
         raise TemplateError(f"template: 'pins.min_width_x' = {found.pin_min_width} lets a pin fall between Metal2 tracks; "
                             f"it must be at least {least:.2f} um")
+    if found.pin_min_height < VIA1_PAD_LENGTH - 1e-9:
+        raise TemplateError(f"template: 'pins.min_height_y' = {found.pin_min_height} leaves no room for a Via1 pad along "
+                            f"a Metal2 track; it must be at least {VIA1_PAD_LENGTH:.2f} um")
     return found

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table holds every finding against the plan, with its fix and what covers it. Rows 1 to 9 are the review of the plan by three reviewers given only the specification and the plan. Rows T1 to T4 are the review of the template change that puts ties in every cell, by one reviewer given the specification, the plan and the change. Rows C1 to C4 are the cases of a second reading of the plan. A row is open where the part that covers it is not built yet, and the part is named.
+The table holds every finding against the plan, with its fix and what covers it. Rows 1 to 9 are the review of the plan by three reviewers given only the specification and the plan. Rows T1 to T4 are the review of the template change that puts ties in every cell, by one reviewer given the specification, the plan and the change. Rows C1 to C4 are the cases of a second reading of the plan. Rows 10 to 12 are the findings of the plan's second review that bear on the template. Rows R1 to R8 are the review of the 17-track template inside DigiBnd, by one reviewer given the specification, the plan and the change, who drew trial ring cells and rows and ran the kit's DRC on them. Row F1 was found while the floor plan was redrawn, and rows U1 to U3 by using the ``crivet`` command as a new user would and by a random draw of faults. A row is open where the part that covers it is not built yet, and the part is named.
 
 .. list-table::
    :header-rows: 1
@@ -45,8 +45,8 @@ The table holds every finding against the plan, with its fix and what covers it.
    * - 7
      - The height budget omitted pSD.j1, pSD.i1 and the gate contacts, and did not fit 18 tracks.
      - moderate
-     - 19 tracks (7.98 µm) with the bands of doc/template.rst.
-     - kit DRC (signoff drc and abutment) of TAP, FILL_1 and INV_2; the DFLAT_1 floor plan in doc/template.rst
+     - 19 tracks (7.98 µm) with the bands counted in full, superseded by row 10.
+     - row 10
    * - 8
      - Verilog delays were written before the Liberty existed and the committed Liberty was overwritten, so the rebuilt check compared a file with itself.
      - moderate
@@ -57,6 +57,81 @@ The table holds every finding against the plan, with its fix and what covers it.
      - moderate
      - The build writes its own platform folder from flow/platform.mk and points PLATFORM_DIR at it.
      - open: routed check and the test that the routed netlist holds only Crivet cells
+   * - 10
+     - Without DigiBnd the kit's analog NWell rules (0.62 µm) set the height at 19 tracks, so every cell was 11.8% larger than needed.
+     - moderate
+     - Every cell inside DigiBnd at 17 tracks (7.14 µm). Logic cells hold Wn ≤ 1.70 µm and Wp ≤ 3.48 µm per finger and ringed pairs Wn + Wp ≤ 3.87 µm. The generator's NWell is dropped, because it leaves an NW.b notch beside a neighbour (doc/kit_notes.rst).
+     - signoff drc, abutment, lvs, pex and lef of TAP, FILL_1 and INV_2 at 7.14 µm (INV_2 17.136 µm²); ``tests/test_layout.py`` (DigiBnd covers every shape, the generated NWell is gone); ``tests/test_template.py`` (an overhang past DigiBnd is refused)
+   * - 11
+     - The LEF has no antenna data, so the router's antenna repair sees no gate on any input (INV_2's A has 4.03 µm² of gate).
+     - moderate
+     - ANTENNAGATEAREA on every input and ANTENNADIFFAREA on every output, measured on the layout's own connectivity from the pin's Metal1 label.
+     - ``tests/test_lef.py`` (INV_2 against the device sizes, 4.032 and 1.7024 µm², and an input that reaches no gate)
+   * - 12
+     - A 0.63 µm pin serves the platform's 0.42 µm Metal2 grid but not the technology LEF's 0.48 µm pitch.
+     - minor
+     - Pins at least 0.69 µm wide in x, in the template and in the layout code.
+     - ``tests/test_template.py`` and ``tests/test_layout.py`` (0.69 µm accepted, 0.685 µm refused)
+   * - R1
+     - The pSD over an inner p+ ring strip ends at 2.56 µm. A neighbour's band pSD starts at 2.68 µm and reaches 0.10 µm into the cell, so with the ring pSD 0.20 µm from the side edge the corner gap is 0.16 µm, under pSD.b (0.31 µm). A trial ring gave 20 pSD.b errors at 0.20 µm and 8 at 0.38 µm, and none at 0.39 µm.
+     - serious
+     - The side-edge table of doc/template.rst keeps such pSD 0.39 µm from the side edge. Taking the strip's pSD across to the neighbour's instead made a 0.23 µm neck (pSD.a).
+     - open: signoff abutment of DFLAT_1
+   * - R2
+     - At the 0.11 µm Activ margin a neighbour's band pSD lies 0.01 µm from an n+ ring strip (pSD.d1 0.03 µm) and 0.08 µm from its contacts (Cnt.g1 0.09 µm). A trial ring gave 5 pSD.d1 and 35 Cnt.g1 errors.
+     - moderate
+     - Side-edge margins of 0.13 µm for n+ Activ in NWell and 0.19 µm for its contacts.
+     - open: signoff abutment of DFLAT_1
+   * - R3
+     - The frame drew the band pSD across the whole cell, and a ringed cell cannot take it off its inner n+ strip by adding shapes. With it, a trial ring failed NW.c1.dig and pSD.b.
+     - moderate
+     - ``Cell.frame`` takes pSD cuts that are kept free of the band pSD.
+     - ``tests/test_layout.py`` (test_psd_cut_leaves_the_band_free); open: signoff drc of DFLAT_1
+   * - R4
+     - The 0.69 µm pin width assumes the Via1 pad's endcaps lie along the track, which needs a pin 0.29 µm tall. A 0.69 × 0.26 µm pin missed a whole via on 54 of 1536 placements at the 0.42 µm pitch and 240 at 0.48 µm.
+     - minor
+     - Pins at least 0.29 µm tall (``pins.min_height_y``), in the template and in the layout code.
+     - ``tests/test_template.py`` and ``tests/test_layout.py`` (0.29 µm accepted, 0.285 µm refused)
+   * - R5
+     - The side-edge row for p+ Activ in NWell (0.08 µm) read as an exception to the 0.11 µm Activ margin, and two such Activ across an edge would be 0.16 µm apart (Act.b 0.21 µm).
+     - minor
+     - The row is removed, and 0.11 µm holds for every Activ but the tie strips.
+     - signoff abutment of every cell
+   * - R6
+     - The page said that the kit's deck fills holes in DigiBnd so that gaps do no harm. Only the maximal deck does so, and gaps fail anyway: one site on pSD.b, two sites on NW.b and TGO.e, three sites clean.
+     - minor
+     - The sentence is removed and the gap rule names NW.b.
+     - open: routed check of a block whose rows are filled with FILL_1
+   * - R7
+     - NW.c1.dig, NW.d1.dig and NW.e1.dig exist only in the kit's maximal deck, which run_drc.py leaves out with ``--table`` or ``--disable_extra_rules``. The plan's name NW.f1.dig is not the kit's, which is NW.f1.digibnd.
+     - minor
+     - signoff's drc runs the maximal deck (its extra.log counts the .dig rules). The project's documents use the kit's names, and the plan's name is listed in signoff/pending.
+     - signoff drc
+   * - R8
+     - The 0.15 µm reserve under the ringed PMOS has no reason. Without it Wp could be 2.81 µm, and a trial ring at that width was clean beside INV_2 and in a flipped row.
+     - minor
+     - The reserve is kept as the plan sets it and doc/template.rst says that ``rings.pmos_max`` can rise to 2.81 µm if DFLAT_1 needs it.
+     - open: DFLAT_1 layout
+   * - F1
+     - In the floor plan the pSD over the inner p+ strip (to 2.56 µm) left 0.12 µm to the band pSD at 2.68 µm, under pSD.b, and the band pSD met the p+ ring's pSD at a corner where the two rings line up.
+     - moderate
+     - Inside the cell the strip's pSD runs up to 2.68 µm and merges, and the band pSD is cut back 0.34 µm past each PMOS ring.
+     - doc/floorplan.py checks pSD.a and pSD.b on what it draws; open: DFLAT_1 layout
+   * - U1
+     - Used as a new user would, the installed ``crivet`` command built into the clone it was installed from, a template change followed by one cell's rebuild wrote a LEF with two heights and exited 0, a new cell folder was left out of the LEF without a word, an unknown template key was ignored, and a missing schematic, a read-only build folder or a broken layout script ended in a traceback.
+     - moderate
+     - The command finds the project by walking up to template.yaml, reads the cells from cells/library.yaml, stamps every layout with the template's digest, and builds into a staging folder that replaces build/ only when every cell and the LEF are done. Every failure is one line that names the file, with exit 1.
+     - ``tests/test_cli.py``
+   * - U2
+     - Two survivors of a random draw of 12 single-line faults: without the time-out ``raise`` in benches/tapless_rows.py a time-out ended in an UnboundLocalError, and without its ``import shutil`` a second run into the same folder crashed. A build in which a layout write failed exited 0 with an empty cell list.
+     - minor
+     - Tests for each, and the build reads every layout back after writing it and needs every listed cell in the LEF.
+     - ``tests/test_tapless_rows.py`` (test_deck_time_out_is_reported, test_second_run_drops_the_first_runs_reports); ``tests/test_cli.py`` (test_layout_that_is_not_written_fails, test_layout_write_error_fails)
+   * - U3
+     - The kit's DRC of the rows with no TAP took about 160 s of CPU a run with ``--mp=2``, so the fault no_substrate_tie used 6.5 of the 10 CPU-minutes budgeted for faults.
+     - moderate
+     - The deck runs in one process (``--mp=1``) with every rule, 28 s of CPU a run.
+     - doc/ci.rst
    * - T1
      - A tap pitch kept at 20 µm until a wider cell exists never lets such a cell be built, because the generator refuses any cell over 19.52 µm.
      - serious
@@ -70,7 +145,7 @@ The table holds every finding against the plan, with its fix and what covers it.
    * - T3
      - The ringed NMOS band leaves no room for gate contacts at the outer gate ends.
      - minor
-     - Gate contacts sit at the inner ends and the ring widths are stated in template.yaml (Wn at most 1.21 µm, Wp at most 2.74 µm per finger).
+     - Gate contacts sit at the inner ends and the ring widths are stated in template.yaml (Wn at most 1.21 µm, Wp at most 2.66 µm per finger at 17 tracks).
      - open: DFLAT_1 layout
    * - T4
      - Shapes near a side edge need margins for abutment, and an unfilled gap of one or two sites breaks pSD.b and TGO.e.

@@ -6,7 +6,7 @@ These are facts about the IHP SG13G2 kit (0.3.0, under ``$PDK_ROOT/ihp-sg13g2``)
 DigiBnd and the digital rules
 -----------------------------
 
-The kit's layout rules, in their section on digital design, relax the NWell and contact rules for thick-oxide devices inside the DigiBnd marker (16/0). The KLayout deck implements them in two places. The main deck holds NW.f1.digibnd and Cnt.c.digibnd, with values in its rule table (sg13g2_tech_default.json). The maximal deck, which run_drc.py runs unless ``--disable_extra_rules`` is given, holds NW.c1.dig, NW.d1.dig and NW.e1.dig, with the values written into the deck. The maximal deck takes an Activ polygon as digital when it is not wholly outside DigiBnd, and it fills holes in DigiBnd before it does so.
+The kit's layout rules, in their section on digital design, relax the NWell and contact rules for thick-oxide devices inside the DigiBnd marker (16/0). The KLayout deck implements them in two places. The main deck holds NW.f1.digibnd and Cnt.c.digibnd, with values in its rule table (sg13g2_tech_default.json). The maximal deck, which run_drc.py runs unless ``--disable_extra_rules`` is given, holds NW.c1.dig, NW.d1.dig and NW.e1.dig, with the values written into the deck. The maximal deck takes an Activ polygon as digital when it is not wholly outside DigiBnd, and it fills holes in DigiBnd before it does so. The main deck uses DigiBnd as drawn. signoff's drc check runs the maximal deck as its extra part, whose log (build/signoff/crivet/drc/extra.log) counts NW.c1.dig and NW.e1.dig.
 
 Generated NWell under DigiBnd
 -----------------------------

@@ -3,7 +3,7 @@ Row template
 
 Every row cell sits on the site ``CrivetSite``, 0.48 µm wide, and is 17 tracks of 0.42 µm tall (7.14 µm). Heights are given as y from the VSS boundary. Every value below is read by the generators from template.yaml.
 
-Every cell is drawn inside the kit's DigiBnd marker (16/0), so the layout rules of the kit's section on digital design apply to its thick-oxide devices. The marker covers the cell boundary grown by 0.27 µm in x and 0.42 µm in y, which holds every shape of the cell, and the markers of abutted and flipped cells overlap and merge. The kit's deck fills holes in DigiBnd, so gaps between cells in a placed block do no harm.
+Every cell is drawn inside the kit's DigiBnd marker (16/0), so the layout rules of the kit's section on digital design apply to its thick-oxide devices. The marker covers the cell boundary grown by 0.27 µm in x and 0.42 µm in y, which holds every shape of the cell, and the markers of abutted and flipped cells overlap and merge.
 
 =============  ============================  ==========================
 Rule           Meaning                       Inside DigiBnd (outside, µm)
@@ -14,6 +14,8 @@ NW.e1.dig      NWell enclosure of n+ tie     0.24 (0.62)
 NW.f1.digibnd  NWell space to p+ tie         0.24 (0.62)
 Cnt.c.digibnd  Activ enclosure of Cont       0.05 (0.07)
 =============  ============================  ==========================
+
+NW.f1.digibnd and Cnt.c.digibnd are in the kit's main deck. NW.c1.dig, NW.d1.dig and NW.e1.dig are only in its maximal deck, which signoff's drc check runs.
 
 With these values the gap between the NMOS and PMOS of a logic cell is set by the implant, pSD.j1 and pSD.i1 (0.40 µm each), and no longer by the NWell. The height is the least whole number of tracks that holds both the logic bands and the ringed storage pairs of DFLAT_1 with useful device widths. At 17 tracks a logic cell holds Wn ≤ 1.70 µm and Wp ≤ 3.48 µm per finger, and a ringed pair Wn + Wp ≤ 3.87 µm per finger. At 16 tracks (6.72 µm) a ringed pair would keep only 3.45 µm, which leaves the precharge PMOS 2.24 µm beside a 1.21 µm branch NMOS.
 
@@ -70,12 +72,12 @@ PMOS Activ                                  Wp ≤ 2.66    6.56
 PMOS Activ to the outer n+ strip            0.58         7.14      pSD.i1 0.40, pSD.d1 0.03, strip 0.15
 ==========================================  ===========  ========  ============================================
 
-The fixed bands take 3.27 µm, so a pair has Wn + Wp ≤ 3.87 µm per finger. The NWell edge is the same in every cell, so the inner strips fix the NMOS at 1.21 µm per finger and the height sets only the PMOS. The gates are contacted at their inner ends, because the rails cover the outer ends. Each gate contact carries Via1, because the closed Metal1 ring lets no net out on Metal1. The poly pad sets the gap to the inner strip at 0.44 µm, which also covers pSD.j1 and pSD.c1 (0.43 µm). The ring's Metal1 is 0.16 µm wide over the strip's contacts, because a Via1 pad on the gate contact (V1.a 0.19, V1.c 0.01) then needs 0.435 µm to keep M1.b (0.18 µm) to the ring, while a ring covering the whole strip would need 0.505 µm. Below the PMOS the gap is 0.59 µm, which leaves 0.15 µm in reserve. At the source and drain ends the ring strip is 0.21 µm from the device Activ (pSD.d or pSD.c 0.18, then pSD.c1 or pSD.d1 0.03). Inside a ring the template's pSD edge at 2.68 µm would cover the inner n+ strip, so a ringed cell draws its own pSD there. The pSD over the inner p+ strip runs up to 2.68 µm and merges with the logic pSD, because the 0.12 µm left above 2.56 µm would break pSD.b. Around each PMOS ring the logic pSD is cut back 0.34 µm past the ring Activ (pSD.c1 and pSD.b), so that it cannot meet the p+ ring's pSD at a corner, and no logic PMOS may stand in that strip. The drains of the two branches are at least 2.0 µm apart.
+The fixed bands take 3.27 µm, so a pair has Wn + Wp ≤ 3.87 µm per finger. The NWell edge is the same in every cell, so the inner strips fix the NMOS at 1.21 µm per finger and the height sets only the PMOS. The gates are contacted at their inner ends, because the rails cover the outer ends. Each gate contact carries Via1, because the closed Metal1 ring lets no net out on Metal1. The poly pad sets the gap to the inner strip at 0.44 µm, which also covers pSD.j1 and pSD.c1 (0.43 µm). The ring's Metal1 is 0.16 µm wide over the strip's contacts, because a Via1 pad on the gate contact (V1.a 0.19, V1.c 0.01) then needs 0.435 µm to keep M1.b (0.18 µm) to the ring, while a ring covering the whole strip would need 0.505 µm. The Via1 on a gate contact puts its Metal1 endcaps (V1.c1 0.05 µm) in x, and its Metal1 pad is at least 0.43 × 0.21 µm to meet M1.d. Below the PMOS the gap is 0.59 µm, which keeps 0.15 µm in reserve as the plan sets it, and the DFLAT_1 layout decides whether that is needed. A trial ring with the reserve taken out (Wp = 2.81 µm) passed the kit's DRC beside INV_2 and in a flipped row in the review of this template (doc/design_review.rst, row R8), so ``rings.pmos_max`` can rise to 2.81 µm if DFLAT_1 needs it. At the source and drain ends the ring strip is 0.21 µm from the device Activ (pSD.d or pSD.c 0.18, then pSD.c1 or pSD.d1 0.03). Inside a ring the template's pSD edge at 2.68 µm would cover the inner n+ strip, so a ringed cell passes the ring's outline to ``Cell.frame`` as a pSD cut and draws its own pSD there. The pSD over the inner p+ strip runs up to 2.68 µm and merges with the logic pSD, because the 0.12 µm left above 2.56 µm would break pSD.b. Around each PMOS ring the logic pSD is cut back 0.34 µm past the ring Activ (pSD.c1 and pSD.b), so that it cannot meet the p+ ring's pSD at a corner, and no logic PMOS may stand in that strip. The drains of the two branches are at least 2.0 µm apart.
 
 Pins
 ----
 
-Signal pins are Metal1, labelled with the port name in the top cell. The platform puts vertical Metal2 tracks every 0.42 µm and the kit's technology LEF gives Metal2 a pitch of 0.48 µm. A pin spans at least 0.69 µm in x, the larger pitch and the width of a Via1 pad across a track (V1.a 0.19 and 0.01 on each side), so a track crosses it with a whole via on either grid wherever the cell is placed or mirrored. The template loader refuses a smaller ``pins.min_width_x`` and the layout code refuses a narrower pin. The LEF gives ANTENNAGATEAREA on every input and ANTENNADIFFAREA on every output, measured on the layout's own connectivity.
+Signal pins are Metal1, labelled with the port name in the top cell. The platform puts vertical Metal2 tracks every 0.42 µm and the kit's technology LEF gives Metal2 a pitch of 0.48 µm. A pin spans at least 0.69 µm in x, the larger pitch and the width of a Via1 pad across a track (V1.a 0.19 and V1.c 0.01 on each side), and at least 0.29 µm in y, the length of the pad along the track (V1.c1 0.05 at each end). A track then crosses it with a whole via on either grid wherever the cell is placed or mirrored. The template loader refuses smaller ``pins.min_width_x`` and ``pins.min_height_y`` values and the layout code refuses a smaller pin. The LEF gives ANTENNAGATEAREA on every input and ANTENNADIFFAREA on every output, measured on the layout's own connectivity.
 
 Side edges
 ----------
@@ -86,14 +88,17 @@ The bands above hold at the side edges of every cell, and shapes inside keep the
 Shape                          Margin (µm)  Reason
 =============================  ===========  ======================================================
 any Activ but the tie strips   0.11         Act.b 0.21 to a neighbour's Activ
-p+ Activ in NWell              0.08         pSD.c 0.18 with the pSD overhang of 0.10 at a row end
+n+ Activ in NWell              0.13         pSD.d1 0.03 to a neighbour's pSD, 0.10 into the cell
+Cont on such n+ Activ          0.19         Cnt.g1 0.09 to a neighbour's pSD
 PFET gate                      0.30         pSD.i1 0.40 with the pSD overhang of 0.10 at a row end
 other gates                    0.125        Gat.b1 0.25 to a neighbour's gate
 Metal1 but the rails           0.09         M1.b 0.18 to a neighbour's Metal1
-ring pSD of DFLAT_1            0.20         pSD.j1 0.40 to a neighbour's NMOS gate at 0.20
+pSD over an inner p+ strip     0.39         pSD.b 0.31 to a neighbour's pSD from 2.68 µm
 =============================  ===========  ======================================================
 
-The overhangs of NWell, pSD and ThickGateOx fill a gap only when a cell stands in it. A gap of one site breaks pSD.b and one of two sites breaks TGO.e, so every gap in a placed row must be filled with FILL_1 or FILL_4.
+The last three rows bind the ringed pairs of DFLAT_1. The inner p+ strip's pSD ends at 2.56 µm and a neighbour's band pSD starts at 2.68 µm and reaches 0.10 µm into the cell, so the corner gap is at least 0.31 µm only when the strip's pSD stays 0.39 µm from the side edge (0.10 + √(0.31² − 0.12²)).
+
+The overhangs of NWell, pSD and ThickGateOx fill a gap only when a cell stands in it. A gap of one site breaks pSD.b and one of two sites breaks NW.b and TGO.e, so every gap in a placed row must be filled with FILL_1 or FILL_4.
 
 Floor plan
 ----------

@@ -33,6 +33,7 @@ def test_twenty_tracks_load():
     ("template_not_yaml.yaml", "not valid YAML"),
     ("template_unknown_key.yaml", "unknown key 'rails.layer'"),
     ("template_narrow_pins.yaml", "'pins.min_width_x' = 0.685 lets a pin fall between Metal2 tracks"),
+    ("template_short_pins.yaml", "'pins.min_height_y' = 0.285 leaves no room for a Via1 pad"),
     ("template_nwell_past_digibnd.yaml", "'nwell.past_side' = 0.275 reaches past DigiBnd"),
     ("template_oxide_past_digibnd.yaml", "'thick_gate_ox.past_rail' = 0.425 reaches past DigiBnd"),
     ("no_such_template.yaml", "not found"),

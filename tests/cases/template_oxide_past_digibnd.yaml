@@ -40,9 +40,10 @@ digibnd:
   past_side: 0.27
   past_rail: 0.42
 
-# Metal1, wide enough in x for a Metal2 track on a 0.42 or a 0.48 um pitch
+# Metal1, wide enough for a Via1 under a Metal2 track on a 0.42 or a 0.48 um pitch
 pins:
   min_width_x: 0.69
+  min_height_y: 0.29
   edge_clearance: 0.09
 
 # every cell carries its own ties, so the tap pitch does not guard latch-up

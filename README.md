@@ -33,7 +33,7 @@ Read the kit's technology LEF first and the library's LEF after it, for example 
     read_lef $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
     read_lef lef/crivet.lef
 
-The LEF defines the site CrivetSite, TAP as CLASS CORE WELLTAP and FILL_1 as CLASS CORE SPACER. Every signal pin is on Metal1 and at least 0.69 µm wide, so a Metal2 track on the platform's 0.42 µm grid or the technology LEF's 0.48 µm pitch crosses it. Inputs carry ANTENNAGATEAREA and outputs ANTENNADIFFAREA. The rails are Metal1, 0.62 µm wide on the cell boundary, for followpins. Place TAP at most 40 µm apart and fill every gap with FILL_1, because a bare gap of one or two sites breaks pSD.b or TGO.e. The GDS for stream-out is `build/gds/NAME.gds` after `make library`.
+The LEF defines the site CrivetSite, TAP as CLASS CORE WELLTAP and FILL_1 as CLASS CORE SPACER. Every signal pin is on Metal1, at least 0.69 µm wide and 0.29 µm tall, so a Metal2 track on the platform's 0.42 µm grid or the technology LEF's 0.48 µm pitch crosses it. Inputs carry ANTENNAGATEAREA and outputs ANTENNADIFFAREA. The rails are Metal1, 0.62 µm wide on the cell boundary, for followpins. Place TAP at most 40 µm apart and fill every gap with FILL_1, because a bare gap of one or two sites breaks pSD.b, NW.b or TGO.e. The GDS for stream-out is `build/gds/NAME.gds` after `make library`.
 
 ## The crivet command
 
