@@ -1,7 +1,7 @@
 Cells
 =====
 
-Every cell is drawn in the row template of doc/template.rst with thick-oxide devices (sg13_hv_nmos and sg13_hv_pmos, L = 0.45 µm). Each cell with devices carries its own substrate and n-well ties under the rails.
+Every cell is drawn in the row template of doc/template.rst, 17 tracks tall inside the kit's DigiBnd marker, with thick-oxide devices (sg13_hv_nmos and sg13_hv_pmos, L = 0.45 µm). Each cell with devices carries its own substrate and n-well ties under the rails. The cells of the library are listed in cells/library.yaml.
 
 .. list-table::
    :header-rows: 1
@@ -58,7 +58,7 @@ Every cell is drawn in the row template of doc/template.rst with thick-oxide dev
 INV_2
 -----
 
-INV_2 has two fingers of each device, 1.0 µm of NMOS and 3.6 µm of PMOS per finger. The PMOS width sets the switching threshold near VDD/2 at the typical corner, which the project's spec row inv2_switching_v holds within 5%. The input pin A lies on the gate contact between the device bands, and the output pin Y widens the drain strap at the same height, so both pins span at least 0.63 µm in x.
+INV_2 has two fingers of each device, 1.0 µm of NMOS and 3.48 µm of PMOS per finger, the widest PMOS that the logic band holds. The PMOS width sets the switching threshold near VDD/2 at the typical corner, which the project's spec row inv2_switching_v holds within 5%. The gates are joined by a poly bar halfway between the device bands and contacted at the left source column. The input pin A lies over that contact, and the output pin Y widens the drain strap at the same height to the right edge.
 
 .. list-table::
    :header-rows: 1
@@ -67,16 +67,25 @@ INV_2 has two fingers of each device, 1.0 µm of NMOS and 3.6 µm of PMOS per fi
      - Value
      - Run
    * - area
-     - 19.152 µm²
+     - 17.136 µm²
      - ``signoff run signoff/crivet.toml`` (lvs figure INV_2.area_um2)
+   * - pin width in x (A, Y)
+     - 0.80 µm, 1.24 µm
+     - build/lef/crivet.lef from ``crivet cells``
+   * - gate area on A (ANTENNAGATEAREA)
+     - 4.032 µm²
+     - build/lef/crivet.lef from ``crivet cells``
+   * - drain area on Y (ANTENNADIFFAREA)
+     - 1.7024 µm²
+     - build/lef/crivet.lef from ``crivet cells``
    * - switching threshold, typ
-     - 1.655 V
+     - 1.645 V
      - ``signoff run signoff/crivet.toml`` (spec row inv2_switching_v on the extracted netlist)
    * - switching threshold, slow (VDD 3.0 V)
-     - 1.543 V
+     - 1.535 V
      - ``signoff sim signoff/crivet.toml inv2_threshold --corner slow``
 
-Both runs were made on commit ad1cbb8, the first as part of CI.
+The runs were made on commit 7736130, the first as part of CI. The antenna areas agree with a hand calculation from the device sizes, 0.45 µm × (2.0 + 6.96) µm of gate and 0.38 µm × (1.0 + 3.48) µm of shared drain, where 0.38 µm is the generator's contacted poly pitch of 0.83 µm less the gate length (``tests/test_lef.py``).
 
 Rules for the cells not built yet
 ---------------------------------
@@ -84,7 +93,7 @@ Rules for the cells not built yet
 These rules come from the design review (doc/design_review.rst) and bind the cells when they are drawn.
 
 DFLAT_1
-   Each filter line (SB, RB) has a weak PMOS keeper gated by the other line, so that a line left high in a long window is restored and separate short pulses do not add up. Its margin bench includes a millisecond window with two separated 2.0 ns pulses at the slow corner. Stages of DFLAT_1 alternate clock phases, the cell is kept out of flip-flop mapping, and its Verilog model and timing checks flag any change of D between the opening and closing edges of the window. Gate contacts of ringed devices sit at the inner gate ends, with Wn at most 1.21 µm and Wp at most 2.74 µm per finger.
+   Each filter line (SB, RB) has a weak PMOS keeper gated by the other line, so that a line left high in a long window is restored and separate short pulses do not add up. Its margin bench includes a millisecond window with two separated 2.0 ns pulses at the slow corner. Stages of DFLAT_1 alternate clock phases, the cell is kept out of flip-flop mapping, and its Verilog model and timing checks flag any change of D between the opening and closing edges of the window. Gate contacts of ringed devices sit at the inner gate ends, with Wn at most 1.21 µm and Wp at most 2.66 µm per finger (doc/template.rst).
 
 DFFR_1
    The master follows the DFLAT_1 rules, keepers included. Every storage node, the static slave included, withstands at least 100 fC (rise 20 ps, fall 200 ps) with CLK low and with CLK high, held by a project spec row. The cell may be up to 82 sites wide, the room between two taps at the 40 µm tap pitch.

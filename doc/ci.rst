@@ -6,7 +6,7 @@ Continuous integration
 Stage times
 -----------
 
-Both runs were made on commit ad1cbb8 from a fresh clone with an empty HOME. The first used all 8 cores of the machine, the second was held to two cores with ``taskset -c 0,1``. CPU is user plus system time of the stage and everything it started.
+Both runs were made on commit 7736130 from a fresh clone with an empty HOME. The first used all 8 cores of the machine, the second was held to two cores with ``taskset -c 0,1``. CPU is user plus system time of the stage and everything it started. Both ended in SIGNOFF OPEN with 69 unit tests passed.
 
 .. list-table::
    :header-rows: 1
@@ -17,34 +17,34 @@ Both runs were made on commit ad1cbb8 from a fresh clone with an empty HOME. The
      - Wall, 2 cores (s)
      - CPU, 2 cores (s)
    * - install
-     - 13.6
-     - 13.3
-     - 14.7
-     - 14.2
+     - 14.1
+     - 13.8
+     - 14.9
+     - 14.3
    * - unit tests
-     - 106.1
-     - 206.6
-     - 118.4
-     - 222.4
+     - 57.1
+     - 60.3
+     - 57.1
+     - 58.0
    * - library (devices, layouts, LEF of 3 cells)
-     - 1.6
-     - 1.6
-     - 2.2
-     - 2.2
+     - 1.5
+     - 1.5
+     - 1.9
+     - 1.9
    * - signoff
-     - 222.7
-     - 472.7
-     - 231.2
-     - 443.2
+     - 69.8
+     - 118.1
+     - 102.4
+     - 129.5
    * - whole run
-     - 344.0
-     - 694.3
-     - 366.5
-     - 682.0
+     - 142.5
+     - 193.7
+     - 176.4
+     - 203.7
 
-Inside signoff the kit's DRC of the three cells took 13 s of wall time, the abutment array 13 s and the faults 208 s on 8 cores (26 s, 28 s and 202 s on two). Nearly all of the unit tests' time and of the faults' time is the kit's DRC of rows with no TAP (benches/tapless_rows.py), run once by ``tests/test_tapless_rows.py`` and twice by the fault no_substrate_tie. Each run of the kit's deck takes about 100 s, most of it in the extra rules, which run on one core and hold LU.a.
+Inside signoff the kit's DRC of the three cells took 13 s of wall time, the abutment array 13 s and the faults 56 s on 8 cores (26 s, 32 s and 69 s on two). The kit's deck now runs in one process (``--mp=1``) on the rows with no TAP, which cut each run from about 160 s to about 30 s of CPU with no rule left out. On two cores the no-TAP row study took 32 s of CPU in its unit tests (``tests/test_tapless_rows.py``) and 58 s in the fault no_substrate_tie (``signoff run signoff/crivet.toml --only faults``), which runs it on a clean and on a faulted copy, so 90 s together against a bound of 3 CPU-minutes.
 
 Against the budget
 ------------------
 
-The plan's budget for the finished library is 115 CPU-minutes, and this run spends 11.6. The drawn checks of three cells take about 1 CPU-minute of the 20 set aside for them. The unit tests and install take 3.7 CPU-minutes of their 4, which leaves little room for the tests still to come. The faults stage points past its share: the one fault takes about 6.5 of the 10 CPU-minutes budgeted for all faults, so the three faults of DFLAT_1 will not fit beside it unless the tapless-row test is made cheaper. Characterisation, the block and the spec rows have not run yet.
+The plan's budget for the finished library is 115 CPU-minutes, and this run spends 3.4. The drawn checks of three cells take under 1 CPU-minute of the 20 set aside for them. The unit tests and install take 1.2 CPU-minutes of their 4, of which the kit's DRC in the no-TAP row test is about half. The faults stage spends about 1 CPU-minute of its 10, which leaves room for the three faults of DFLAT_1. Characterisation, the block and the spec rows have not run yet.
