@@ -52,7 +52,10 @@ def read_cell(gds, name):
     if not Path(gds).exists():
         raise LefError(f"{gds}: no such layout")
     layout = db.Layout()
-    layout.read(str(gds))
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise LefError(f"{gds}: not a readable GDS ({' '.join(str(error).split())})") from None
     if not layout.has_cell(name):
         raise LefError(f"{gds}: no cell {name}")
     cell = layout.cell(name)

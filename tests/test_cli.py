@@ -119,6 +119,13 @@ def test_missing_layout_is_refused(user):
     one_line_error(crivet(user, "cell", "INV_2"), "build/gds/FILL_1.gds: no layout of FILL_1")
 
 
+def test_layout_without_build_record_is_refused(user):
+    (user / "build" / "gds" / "TAP.json").unlink()
+    before = views(user)
+    one_line_error(crivet(user, "cell", "INV_2"), "build/gds/TAP.gds: no build record beside it")
+    assert views(user) == before
+
+
 def test_unlisted_cell_folder_fails(user):
     shutil.copytree(user / "cells" / "INV_2", user / "cells" / "INV_4")
     one_line_error(crivet(user, "cells"), "cells/INV_4/ is not in the list")

@@ -78,18 +78,25 @@ def test_antenna_areas_against_the_device_sizes(built):
     assert "ANTENNAGATEAREA" not in pin_block(body, "Y")
 
 
-def test_input_without_gate_fails(built, tmp_path):
-    build, _ = built
+def without(build, folder, layer, unwanted):
+    """A copy of INV_2 with the shapes of one layer that unwanted picks taken out."""
     layout = db.Layout()
     layout.read(str(build / "gds" / "INV_2.gds"))
     cell = layout.cell("INV_2")
-    poly = db.Region(cell.shapes(layout.find_layer(5, 0)))
-    contacts = cell.shapes(layout.find_layer(6, 0))
-    for shape in [shape for shape in contacts.each() if not poly.interacting(db.Region(shape.bbox())).is_empty()]:
-        contacts.erase(shape)
-    layout.write(str(tmp_path / "INV_2.gds"))
+    shapes = cell.shapes(layout.find_layer(*layer))
+    for shape in [shape for shape in shapes.each() if unwanted(cell, layout, shape)]:
+        shapes.erase(shape)
+    layout.write(str(folder / "INV_2.gds"))
+    return folder / "INV_2.gds"
+
+
+def test_input_without_gate_fails(built, tmp_path):
+    def gate_contact(cell, layout, shape):
+        poly = db.Region(cell.shapes(layout.find_layer(5, 0)))
+        return not poly.interacting(db.Region(shape.bbox())).is_empty()
+
     with pytest.raises(lef.LefError, match="input A reaches no gate"):
-        lef.macro(tmp_path / "INV_2.gds", INV_2, TEMPLATE)
+        lef.macro(without(built[0], tmp_path, (6, 0), gate_contact), INV_2, TEMPLATE)
 
 
 def test_foreign_height_fails(built, tmp_path):
@@ -100,15 +107,11 @@ def test_foreign_height_fails(built, tmp_path):
 
 
 def test_unlabelled_port_fails(built, tmp_path):
-    build, _ = built
-    layout = db.Layout()
-    layout.read(str(build / "gds" / "INV_2.gds"))
-    labels = layout.cell("INV_2").shapes(layout.find_layer(8, 25))
-    for shape in [shape for shape in labels.each() if shape.is_text() and shape.text.string == "A"]:
-        labels.erase(shape)
-    layout.write(str(tmp_path / "INV_2.gds"))
+    def label_a(cell, layout, shape):
+        return shape.is_text() and shape.text.string == "A"
+
     with pytest.raises(lef.LefError, match="port A has no Metal1 label"):
-        lef.macro(tmp_path / "INV_2.gds", INV_2, TEMPLATE)
+        lef.macro(without(built[0], tmp_path, (8, 25), label_a), INV_2, TEMPLATE)
 
 
 def test_schematic_without_subckt_fails(built, tmp_path):
@@ -117,6 +120,12 @@ def test_schematic_without_subckt_fails(built, tmp_path):
     garbled.write_text("* INV_2\nXN0 Y A VSS VSS sg13_hv_nmos w=2u l=0.45u\n")
     with pytest.raises(lef.LefError, match="no .subckt line"):
         lef.macro(build / "gds" / "INV_2.gds", garbled, TEMPLATE)
+
+
+def test_garbled_layout_fails(tmp_path):
+    (tmp_path / "INV_2.gds").write_bytes(b"\x00\x06\x00\x02garbled")
+    with pytest.raises(lef.LefError, match="not a readable GDS"):
+        lef.macro(tmp_path / "INV_2.gds", INV_2, TEMPLATE)
 
 
 def test_missing_layout_fails(tmp_path):
