@@ -11,7 +11,7 @@ import klayout.rdb as rdb
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from crivet import project  # noqa: E402
+from crivet import lef, project  # noqa: E402
 
 BOUNDARY = (189, 4)
 LENGTH = 42.0  # um, past the 40 um tap pitch
@@ -20,6 +20,13 @@ DECK_MINUTES = 20
 
 class RowError(RuntimeError):
     pass
+
+
+def read(path, name):
+    try:
+        return lef.read_cell(path, name)
+    except lef.LefError as error:
+        raise RowError(str(error)) from None
 
 
 def rows(names, gds_folder, target, length=LENGTH):
@@ -33,15 +40,9 @@ def rows(names, gds_folder, target, length=LENGTH):
         path = Path(gds_folder) / f"{name}.gds"
         if not path.exists():
             raise RowError(f"no layout of {name}: {path} is missing")
-        source = db.Layout()
-        try:
-            source.read(str(path))
-        except RuntimeError as error:
-            raise RowError(f"{path} is not a readable GDS: {error}") from None
-        if not source.has_cell(name):
-            raise RowError(f"{path} has no cell {name}")
+        _, source = read(path, name)
         cell = layout.create_cell(name)
-        cell.copy_tree(source.cell(name))
+        cell.copy_tree(source)
         boundary = cell.bbox_per_layer(layout.layer(*BOUNDARY))
         if boundary.empty():
             raise RowError(f"{name} has no prBoundary")
@@ -100,9 +101,7 @@ def with_devices(gds_folder, names):
         path = Path(gds_folder) / f"{name}.gds"
         if not path.exists():
             raise RowError(f"no layout of {name}: {path} is missing")
-        layout = db.Layout()
-        layout.read(str(path))
-        cell = layout.cell(name)
+        layout, cell = read(path, name)
         gates = db.Region(cell.begin_shapes_rec(layout.layer(1, 0))) & db.Region(cell.begin_shapes_rec(layout.layer(5, 0)))
         if not gates.is_empty():
             found.append(name)
