@@ -9,7 +9,7 @@ import time
 import traceback
 from pathlib import Path
 
-from . import devices, lef, project
+from . import devices, lef, project, views
 from .layout import Cell, LayoutError
 from .template import TemplateError
 
@@ -149,7 +149,16 @@ def main(argv=None):
     one = commands.add_parser("cell", help="build some cells' layouts and refresh the library LEF")
     one.add_argument("names", nargs="+", metavar="NAME")
     commands.add_parser("cells", help="build every cell of the library and its LEF")
+    characterise = commands.add_parser("lib", help="characterise the extracted cells into build/lib, then write build/verilog and the datasheets")
+    characterise.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: every core)")
+    commands.add_parser("block", help="place and route the inverter block into build/block with OpenROAD-flow-scripts")
     args = parser.parse_args(argv)
+
+    if args.command == "block":
+        from . import block
+        return block.main()
+    if args.command == "lib":
+        return views.main(args.jobs)
 
     try:
         root = project.find()

@@ -1,7 +1,7 @@
 Cells
 =====
 
-Every cell is drawn in the row template of doc/template.rst, 17 tracks tall inside the kit's DigiBnd marker, with thick-oxide devices (sg13_hv_nmos and sg13_hv_pmos, L = 0.45 µm). Each cell with devices carries its own substrate and n-well ties under the rails. The cells of the library are listed in cells/library.yaml.
+Every cell is drawn in the row template of doc/template.rst, 17 tracks tall inside the kit's DigiBnd marker, with thick-oxide devices (sg13_hv_nmos and sg13_hv_pmos, L = 0.45 µm). Each cell with devices carries its own substrate and n-well ties under the rails. The cells of the library are listed in cells/library.yaml. Each built cell has a datasheet in doc/cells/ with its figures at the typical and slow corners, written by ``crivet lib``.
 
 .. list-table::
    :header-rows: 1
@@ -13,15 +13,15 @@ Every cell is drawn in the row template of doc/template.rst, 17 tracks tall insi
    * - TAP
      - substrate and n-well ties
      - 1
-     - drawn
+     - drawn, characterised, routed
    * - FILL_1
      - filler
      - 1
-     - drawn
+     - drawn, characterised, routed
    * - INV_2
      - Y = !A
      - 5
-     - drawn
+     - drawn, characterised, routed
    * - DFLAT_1
      - double-filter latch, Q takes the level that D held over the CLK high window
      - about 40

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table holds every finding against the plan, with its fix and what covers it. Rows 1 to 9 are the review of the plan by three reviewers given only the specification and the plan. Rows T1 to T4 are the review of the template change that puts ties in every cell, by one reviewer given the specification, the plan and the change. Rows C1 to C4 are the cases of a second reading of the plan. Rows 10 to 12 are the findings of the plan's second review that bear on the template. Rows R1 to R8 are the review of the 17-track template inside DigiBnd, by one reviewer given the specification, the plan and the change, who drew trial ring cells and rows and ran the kit's DRC on them. Row F1 was found while the floor plan was redrawn, and rows U1 to U3 by using the ``crivet`` command as a new user would and by a random draw of faults. A row is open where the part that covers it is not built yet, and the part is named.
+The table holds every finding against the plan, with its fix and what covers it. Rows 1 to 9 are the review of the plan by three reviewers given only the specification and the plan. Rows T1 to T4 are the review of the template change that puts ties in every cell, by one reviewer given the specification, the plan and the change. Rows C1 to C4 are the cases of a second reading of the plan. Rows 10 to 12 are the findings of the plan's second review that bear on the template. Rows R1 to R8 are the review of the 17-track template inside DigiBnd, by one reviewer given the specification, the plan and the change, who drew trial ring cells and rows and ran the kit's DRC on them. Row F1 was found while the floor plan was redrawn, and rows U1 to U3 by using the ``crivet`` command as a new user would and by a random draw of faults. Rows B1 and B2 were found while the inverter block was routed. A row is open where the part that covers it is not built yet, and the part is named.
 
 .. list-table::
    :header-rows: 1
@@ -50,13 +50,13 @@ The table holds every finding against the plan, with its fix and what covers it.
    * - 8
      - Verilog delays were written before the Liberty existed and the committed Liberty was overwritten, so the rebuilt check compared a file with itself.
      - moderate
-     - Views are built into build/, the committed lef/crivet.lef is never written by the build, and [[rebuilt]] pairs it with build/lef/crivet.lef.
-     - rebuilt check for the LEF; open for Liberty and Verilog
+     - Views are built into build/ and the build never writes the committed lef/crivet.lef, lib/*.lib or verilog/crivet.v. ``crivet lib`` writes build/verilog/crivet.v after the Liberty files, with its specify delays read from build/lib, and [[rebuilt]] pairs each committed view with its rebuilt counterpart.
+     - rebuilt check of the LEF, both Liberty files and the Verilog; tests/test_verilog.py (a delay missing from the Liberty file fails)
    * - 9
      - The kit platform's config.mk fixes the site, tie and buffer cells and the latch map, so a design configuration cannot select CrivetSite.
      - moderate
      - The build writes its own platform folder from flow/platform.mk and points PLATFORM_DIR at it.
-     - open: routed check and the test that the routed netlist holds only Crivet cells
+     - routed check of the inverter block; tests/test_block.py (a netlist with sg13g2_inv_1 fails, and so does one with inverters added by the flow)
    * - 10
      - Without DigiBnd the kit's analog NWell rules (0.62 µm) set the height at 19 tracks, so every cell was 11.8% larger than needed.
      - moderate
@@ -151,7 +151,7 @@ The table holds every finding against the plan, with its fix and what covers it.
      - Shapes near a side edge need margins for abutment, and an unfilled gap of one or two sites breaks pSD.b and TGO.e.
      - minor
      - The side margins are listed in doc/template.rst, and the flow fills every gap with FILL_1 and FILL_4.
-     - abutment check for the cells built; open: routed block with fillers
+     - abutment check for the cells built; routed check of the inverter block, whose rows are filled with FILL_1; open: FILL_4
    * - C1
      - In a long evaluation window nothing restores the undischarged line, so separate short pulses add up. At the slow corner one 2.0 ns pulse left RB of a study latch at 0.64 V and a second 50 µs later at 0.03 V, and Q came out wrong. Leakage alone over 10 ms pulled the floating line up, not down, at the slow corner.
      - serious
@@ -172,5 +172,15 @@ The table holds every finding against the plan, with its fix and what covers it.
      - serious
      - Every cell with devices carries a p+ tie strip under VSS and an n+ tie strip under VDD, and the tap pitch is set past the widest planned cell (row T1).
      - [[fault]] no_substrate_tie: benches/tapless_rows.py lays every cell with devices in rows past the tap pitch with no TAP and runs the kit's DRC, density aside; it passes on the library and catches LU.b when the p+ strip is taken out of the template (``tests/faults/template_no_substrate_tie.patch``); ``tests/test_tapless_rows.py`` and ``tests/test_template.py``
+   * - B1
+     - The flow's tapcell step leaves 39.84 µm from the start of a row to its first TAP, so the row ends lie past half a tap pitch from any TAP.
+     - minor
+     - TAP also closes both ends of every row, and flow/tap_check.tcl stops the flow where a point of a row lies more than half the template's tap pitch from a TAP.
+     - tests/test_block.py (taps at most one pitch apart; a removed TAP stops the flow)
+   * - B2
+     - The flow calls repair_design and clock_tree_synthesis whatever its configuration says, and both stop in a library with no buffer. Naming INV_2 as the buffer would invert every net it is put on.
+     - moderate
+     - The flow's own variables skip port buffering, timing repair, tie and antenna repair, flow/no_buffer.tcl stands in for the two calls, and ``crivet block`` fails when the routed netlist connects other instances or pins than flow/inverter_block.v.
+     - tests/test_block.py (a netlist with two added inverters fails); tests/routed/test_routed_block.py on every build
 
 The study figures of rows C1 to C3 come from the decks in benches/review/ run with ngspice 45 on commit 96cf8d3. The study latch is a rough schematic with ideal 45 fF filter capacitors and minimum branch devices, not the DFLAT_1 design, so its figures show the mechanism and not the cell's margins.

@@ -1,0 +1,202 @@
+import os
+import subprocess
+from pathlib import Path
+
+from . import function, liberty, project, verilog
+from . import lib as characterisation
+
+KIT_LIBERTY = Path("ihp-sg13g2") / "libs.ref" / "sg13g2_stdcell" / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
+KIT_PEERS = {"INV_2": "sg13g2_inv_2"}
+AGREEMENT = 0.05
+
+
+class DatasheetError(ValueError):
+    pass
+
+
+def run_name(root):
+    """The commit the views were built from, marked when the tree held changes."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root, capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "an unversioned tree"
+    return f"commit {head}{' with local changes' if dirty else ''}"
+
+
+def direct_deck(cell_name, pins, netlist, models, related, output, sides, rises_first, vdd, load_pf):
+    """A pulse through one arc into a plain capacitor, measured apart from the characteriser's decks."""
+    ramp = verilog.REFERENCE_SLEW_NS / (characterisation.HIGH - characterisation.LOW)
+    first_out = "rise" if rises_first else "fall"
+    second_out = "fall" if rises_first else "rise"
+    lines = [f"* direct check of {cell_name} {related} to {output}", *models, f".include {netlist}",
+             f"xcell {' '.join(pins)} {cell_name}", "vsupply VDD 0 {vdd}", "vground VSS 0 0",
+             f"vdrive {related} 0 pulse(0 {vdd} 1n {ramp}n {ramp}n 6n 20n)",
+             *(f"vhold_{pin} {pin} 0 {vdd if value else 0}" for pin, value in sides.items()),
+             f"cfanout {output} 0 {load_pf * 1e3:.4f}f",
+             ".tran 1p 16n 0 2p",
+             f".meas tran first trig v({related}) val={vdd / 2} rise=1 targ v({output}) val={vdd / 2} {first_out}=1",
+             f".meas tran second trig v({related}) val={vdd / 2} fall=1 targ v({output}) val={vdd / 2} {second_out}=1",
+             ".end"]
+    return "\n".join(lines) + "\n", (first_out, second_out)
+
+
+def direct_delay(root, cell, group, corner, output, related, load_pf, folder):
+    pdk_root = os.environ["PDK_ROOT"]
+    netlist = (root / "build" / "extracted" / f"{cell.name}.spice").resolve()
+    pins = characterisation.ports(netlist, cell.name)
+    arc = next(arc for arc in cell.arcs() if arc[0] == output and arc[1] == related)
+    side = arc[3][0]
+    expression = cell.functions[output]
+    rises_first = expression.value({**side, related: 1}) > expression.value({**side, related: 0})
+    deck, edges = direct_deck(cell.name, pins, netlist, characterisation.models(corner, pdk_root), related, output,
+                              side, rises_first, corner["vdd"], load_pf)
+    values = characterisation.ngspice(folder, deck, pdk_root)
+    if "first" not in values or "second" not in values:
+        raise DatasheetError(f"{folder}/run.log: the direct check measured no delay")
+    found = dict(zip(edges, (values["first"] * 1e9, values["second"] * 1e9)))
+    return found["rise"], found["fall"]
+
+
+def agrees(table, direct, limit=AGREEMENT):
+    return abs(table - direct) <= limit * abs(direct)
+
+
+def fo4(group, origin, output, related):
+    load = verilog.reference_load(group, origin)
+    rise, fall = verilog.arc_delay(group, output, related, origin, load=load)
+    return load, rise, fall
+
+
+def table(header, rows):
+    widths = [max(len(str(row[column])) for row in [header, *rows]) for column in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(str(text).ljust(width) for text, width in zip(header, widths)).rstrip(), rule]
+    lines += ["  ".join(str(text).ljust(width) for text, width in zip(row, widths)).rstrip() for row in rows]
+    return lines + [rule, ""]
+
+
+def sheet(root, name, libraries, kit, run):
+    cell = function.load(root, name)
+    corners = list(libraries)
+    groups = {corner: libraries[corner][1].child("cell", name) for corner in corners}
+    if any(group is None for group in groups.values()):
+        raise DatasheetError(f"{name} is missing from a Liberty file")
+    first = groups[corners[0]]
+    area = float(first.get("area"))
+    title = f"{name}"
+    lines = [title, "=" * len(title), ""]
+    if cell.role == "tap":
+        lines += ["TAP ties the substrate to VSS and the n-well to VDD. It has no logic and no signal pin.", ""]
+    elif cell.role == "filler":
+        lines += ["FILL_1 fills one site of a row. It has no logic and no signal pin.", ""]
+    else:
+        functions = ", ".join(f"{pin} = {expression.text}" for pin, expression in cell.functions.items())
+        lines += [f"{name} is a static CMOS cell with the function {functions}.", ""]
+    lines += [f"The figures were made by ``crivet lib`` on {run}, from the netlist that ``signoff extract`` writes, "
+              f"at the corners {', '.join(corners)}.", ""]
+    width = height = None
+    lines += [f"Area: {area:.3f} µm².", ""]
+
+    if not cell.role:
+        lines += ["Pins", "----", ""]
+        rows = []
+        for pin in cell.inputs:
+            rows.append([pin, "input", *(f"{float(groups[corner].child('pin', pin).get('capacitance')) * 1e3:.2f}" for corner in corners)])
+        for pin in cell.outputs:
+            rows.append([pin, "output", *("" for _ in corners)])
+        lines += table(["Pin", "Direction", *(f"C {corner} (fF)" for corner in corners)], rows)
+
+        lines += ["Delay", "-----", "",
+                  f"Delays are taken at {verilog.REFERENCE_SLEW_NS} ns input slew into four times the cell's own mean input "
+                  "capacitance, from 50% of the input to 50% of the output. The Verilog model carries the typical figures.", ""]
+        rows = []
+        for corner in corners:
+            origin = libraries[corner][0].name
+            for output, related, _sense, _sides in cell.arcs():
+                load, rise, fall = fo4(groups[corner], origin, output, related)
+                rows.append([corner, f"{related} to {output}", f"{load * 1e3:.1f}", f"{rise * 1e3:.1f}", f"{fall * 1e3:.1f}",
+                             f"{(rise + fall) / 2 * 1e3:.1f}"])
+        lines += table(["Corner", "Arc", "Load (fF)", "Rise (ps)", "Fall (ps)", "Mean (ps)"], rows)
+
+        checks = kit.get("direct", [])
+        if checks:
+            lines += ["The same delays were measured once more by a direct ngspice run of a pulse into a capacitor on the "
+                      "extracted netlist, apart from the characterisation decks:", ""]
+            lines += table(["Corner", "Arc", "Liberty mean (ps)", "Direct mean (ps)", "Difference"],
+                           [[corner, arc, f"{table_ps:.1f}", f"{direct_ps:.1f}", f"{(table_ps / direct_ps - 1) * 100:+.1f}%"]
+                            for corner, arc, table_ps, direct_ps in checks])
+
+        if "peer" in kit:
+            peer = kit["peer"]
+            lines += [f"The kit's {peer['name']} at its typical corner (1.20 V, 25 °C), read from its Liberty file, is "
+                      "given for scale. It is a thin-oxide cell at a lower supply.", ""]
+            lines += table(["Cell", "Area (µm²)", "C of A (fF)", "Load (fF)", "Mean delay (ps)"],
+                           [[name, f"{area:.3f}", f"{float(first.child('pin', cell.inputs[0]).get('capacitance')) * 1e3:.2f}",
+                             f"{kit['own_load'] * 1e3:.1f}", f"{kit['own_delay'] * 1e3:.1f}"],
+                            [peer["name"], f"{peer['area']:.3f}", f"{peer['capacitance'] * 1e3:.2f}", f"{peer['load'] * 1e3:.1f}",
+                             f"{peer['delay'] * 1e3:.1f}"]])
+
+    lines += ["Leakage", "-------", ""]
+    rows = []
+    for corner in corners:
+        group = groups[corner]
+        states = group.children("leakage_power")
+        if states:
+            for state in states:
+                rows.append([corner, state.get("when"), f"{float(state.get('value')):.3g}"])
+        else:
+            rows.append([corner, "any", f"{float(group.get('cell_leakage_power')):.3g}"])
+    lines += table(["Corner", "State", "Leakage (pW)"], rows)
+    if cell.role:
+        lines += ["The extracted netlist of this cell holds wiring capacitance only, so its leakage is zero.", ""]
+    return "\n".join(lines)
+
+
+def peer_figures(pdk_root, peer_name):
+    path = Path(pdk_root) / KIT_LIBERTY
+    group = liberty.read(path).child("cell", peer_name)
+    if group is None:
+        raise DatasheetError(f"{path}: no cell {peer_name}")
+    load, rise, fall = fo4(group, path.name, "Y", "A")
+    return {"name": peer_name, "area": float(group.get("area")), "capacitance": float(group.child("pin", "A").get("capacitance")),
+            "load": load, "delay": (rise + fall) / 2}
+
+
+def write_all(root, written, out_folder=None):
+    root = Path(root)
+    pdk_root = os.environ["PDK_ROOT"]
+    libraries = {}
+    for path in written:
+        corner = path.stem.split("_")[1]
+        libraries[corner] = (path, liberty.read(path))
+    corners = {corner["name"]: corner for corner in characterisation.corners(root)}
+    run = run_name(root)
+    out_folder = Path(out_folder or root / "build" / "doc" / "cells")
+    out_folder.mkdir(parents=True, exist_ok=True)
+    paths = []
+    for name in project.cells(root):
+        cell = function.load(root, name)
+        kit = {}
+        if not cell.role:
+            typical = libraries["typ"]
+            group = typical[1].child("cell", name)
+            checks = []
+            for output, related, _sense, _sides in cell.arcs():
+                load, rise, fall = fo4(group, typical[0].name, output, related)
+                folder = root / "build" / "lib" / "runs" / "direct" / f"{name}_{related}_{output}"
+                direct_rise, direct_fall = direct_delay(root, cell, group, corners["typ"], output, related, load, folder)
+                table_mean, direct_mean = (rise + fall) / 2 * 1e3, (direct_rise + direct_fall) / 2 * 1e3
+                if not agrees(table_mean, direct_mean):
+                    raise DatasheetError(f"{name} {related} to {output}: Liberty gives {table_mean:.1f} ps and a direct run "
+                                         f"{direct_mean:.1f} ps, more than {AGREEMENT:.0%} apart")
+                checks.append(("typ", f"{related} to {output}", table_mean, direct_mean))
+                if len(checks) == 1:
+                    kit["own_load"], kit["own_delay"] = load, (rise + fall) / 2
+            kit["direct"] = checks
+            if name in KIT_PEERS:
+                kit["peer"] = peer_figures(pdk_root, KIT_PEERS[name])
+        path = out_folder / f"{name}.rst"
+        path.write_text(f".. generated by crivet/datasheet.py (crivet lib); do not edit\n\n{sheet(root, name, libraries, kit, run)}")
+        paths.append(path)
+    return paths

@@ -1,0 +1,378 @@
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from pathlib import Path
+
+from . import function, liberty, project
+
+LIMITS = Path("signoff") / "crivet.limits.toml"
+CONFIG = Path("signoff") / "crivet.toml"
+SLEWS = [0.02, 0.1, 0.3, 0.8, 2.0]
+LOADS = [0.002, 0.01, 0.03, 0.08, 0.2]
+LOW, HIGH = 0.2, 0.8
+SETTLE_TRIES = 3
+SETTLED = 0.01
+# input charge is taken at the second slew (the datasheet's 0.1 ns) and the second load
+CAP_SLEW = 1
+CAP_LOAD = 1
+NGSPICE_MINUTES = 5
+
+
+class CharacterisationError(RuntimeError):
+    pass
+
+
+def corners(root):
+    path = Path(root) / LIMITS
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CharacterisationError(f"{LIMITS}: unreadable ({error})") from None
+    found = data.get("corner", [])
+    if not found:
+        raise CharacterisationError(f"{LIMITS}: no [[corner]]")
+    for corner in found:
+        missing = {"name", "process", "vdd", "temp", "res", "cap", "hbt"} - set(corner)
+        if missing:
+            raise CharacterisationError(f"{LIMITS}: corner {corner.get('name', '?')} lacks {', '.join(sorted(missing))}")
+    return found
+
+
+def library_name(corner):
+    def text(value, digits):
+        return f"{abs(value):.{digits}f}".replace(".", "p") if digits else f"{'m' if value < 0 else ''}{abs(value):g}"
+    return f"crivet_{corner['name']}_{text(corner['vdd'], 2)}V_{text(corner['temp'], 0)}C"
+
+
+def models(corner, pdk_root):
+    folder = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    process = corner["process"]
+    return [
+        f".lib {folder}/cornerMOSlv.lib mos_{process}",
+        f".lib {folder}/cornerMOShv.lib mos_{process}",
+        f".lib {folder}/cornerRES.lib res_{corner['res']}",
+        f".lib {folder}/cornerCAP.lib cap_{corner['cap']}",
+        f".lib {folder}/cornerHBT.lib hbt_{corner['hbt']}",
+        f".lib {folder}/cornerDIO.lib dio_{process}",
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']}",
+    ]
+
+
+def spiceinit(pdk_root):
+    osdi = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    names = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+    return "\n".join(["set num_threads=1", "set ng_nomodcheck", *(f"osdi {osdi / name}" for name in names)]) + "\n"
+
+
+def ports(netlist, name):
+    for line in netlist.read_text().splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
+            return words[2:]
+    raise CharacterisationError(f"{netlist}: no .subckt {name}")
+
+
+# decks
+
+def instance(cell, pins):
+    return f"xdut {' '.join(pins)} {cell}"
+
+
+def supplies():
+    return ["vvdd VDD 0 {vdd}", "vvss VSS 0 0"]
+
+
+def transition_deck(job):
+    """Input edge up then down on one pin, the side pins held, the output loaded."""
+    corner, cell, pins = job["corner"], job["cell"], job["pins"]
+    vdd = corner["vdd"]
+    ramp = job["slew"] / (HIGH - LOW)
+    window = job["window"]
+    first = 0.5
+    second = first + ramp + window
+    stop = second + ramp + window
+    pin, output = job["input"], job["output"]
+    out_first = "rise" if job["rises_first"] else "fall"
+    out_second = "fall" if job["rises_first"] else "rise"
+    lines = [f"* {cell} {pin} to {output} slew {job['slew']} ns load {job['load']} pF at {corner['name']}", *job["models"]]
+    lines += [f".include {job['netlist']}", instance(cell, pins), *supplies()]
+    lines.append(f"vin {pin} 0 pwl(0 0 {first}n 0 {first + ramp}n {vdd} {second}n {vdd} {second + ramp}n 0)")
+    for side, value in job["side"].items():
+        lines.append(f"vside_{side} {side} 0 {vdd if value else 0}")
+    lines.append(f"cload {output} 0 {job['load']}p")
+    lines.append(f".tran 1p {stop + 0.01}n 0 {max_step_ns(job['load'])}n")
+    lines.append(f".meas tran still find i(vvdd) at={first / 2}n")
+    half, low, high = vdd / 2, LOW * vdd, HIGH * vdd
+    for number, (edge, out_edge, start, end) in enumerate(((" rise", out_first, first, second), (" fall", out_second, second, stop)), 1):
+        edge = edge.strip()
+        lines += [
+            f".meas tran delay{number} trig v({pin}) val={half} {edge}=1 targ v({output}) val={half} {out_edge}=1",
+            f".meas tran slew{number} trig v({output}) val={low if out_edge == 'rise' else high} {out_edge}=1 "
+            f"targ v({output}) val={high if out_edge == 'rise' else low} {out_edge}=1",
+            f".meas tran supply{number} integ i(vvdd) from={start}n to={end}n",
+            f".meas tran input{number} integ i(vin) from={start}n to={end}n",
+            f".meas tran final{number} find v({output}) at={end}n",
+        ]
+    lines.append(".end")
+    return "\n".join(lines) + "\n", {"first": first, "second": second, "stop": stop, "window": window + ramp}
+
+
+def leakage_deck(job):
+    corner, cell, pins = job["corner"], job["cell"], job["pins"]
+    lines = [f"* {cell} leakage at {corner['name']}", *job["models"], f".include {job['netlist']}", instance(cell, pins), *supplies()]
+    for pin, value in job["state"].items():
+        lines.append(f"vstate_{pin} {pin} 0 {corner['vdd'] if value else 0}")
+    lines += [".op", ".control", "run", "print i(vvdd)", ".endc", ".end"]
+    return "\n".join(lines) + "\n", {}
+
+
+# running
+
+MEASURE = re.compile(r"^\s*([a-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)", re.M)
+
+
+def ngspice(folder, deck, pdk_root):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit(pdk_root))
+    (folder / "run.sp").write_text(deck)
+    env = {**os.environ, "PDK": "ihp-sg13g2", "PDK_ROOT": str(pdk_root), "OMP_NUM_THREADS": "1"}
+    env.pop("SPICE_USERINIT_DIR", None)
+    try:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env, capture_output=True, text=True,
+                              timeout=NGSPICE_MINUTES * 60)
+    except FileNotFoundError:
+        raise CharacterisationError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise CharacterisationError(f"{folder}: ngspice ran past {NGSPICE_MINUTES} minutes") from None
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    if done.returncode != 0 or re.search(r"^\s*(Error|error):", log, re.M):
+        raise CharacterisationError(f"{folder}/run.log: ngspice failed (exit {done.returncode})")
+    return {name: float(value) for name, value in MEASURE.findall(log)}
+
+
+def settled(values, rises_first, vdd):
+    """Both edges ended within SETTLED of VDD of the rail they head for."""
+    ends = (vdd, 0.0) if rises_first else (0.0, vdd)
+    return all(abs(values[f"final{edge}"] - end) <= SETTLED * vdd for edge, end in zip((1, 2), ends))
+
+
+def run_transition(job):
+    vdd = job["corner"]["vdd"]
+    for attempt in range(SETTLE_TRIES):
+        deck, times = transition_deck(job)
+        values = ngspice(job["folder"], deck, job["pdk_root"])
+        needed = [f"{kind}{edge}" for kind in ("delay", "slew", "supply", "input", "final") for edge in (1, 2)] + ["still"]
+        if missing := [name for name in needed if name not in values]:
+            raise CharacterisationError(f"{job['folder']}/run.log: no {', '.join(missing)}")
+        if settled(values, job["rises_first"], vdd):
+            break
+        job = {**job, "window": job["window"] * 2}
+    else:
+        raise CharacterisationError(f"{job['folder']}: output did not settle within {SETTLED:.0%} of a rail in {SETTLE_TRIES} windows")
+    load = job["load"] * 1e-12
+    result = {}
+    for edge, out_rises in ((1, job["rises_first"]), (2, not job["rises_first"])):
+        if values[f"delay{edge}"] <= 0 or values[f"slew{edge}"] <= 0:
+            raise CharacterisationError(f"{job['folder']}: edge {edge} gave delay {values[f'delay{edge}']} and slew {values[f'slew{edge}']}")
+        # the static current before the first edge stands for leakage in both windows
+        leak = -values["still"] * vdd * times["window"] * 1e-9
+        drawn = -values[f"supply{edge}"] * vdd - leak
+        energy = drawn - (load * vdd * vdd if out_rises else 0.0)
+        kind = "rise" if out_rises else "fall"
+        result[kind] = {
+            "delay": values[f"delay{edge}"] * 1e9,
+            "slew": values[f"slew{edge}"] * 1e9,
+            "energy": energy * 1e12,
+        }
+        input_kind = "rise" if edge == 1 else "fall"
+        result[f"input_{input_kind}"] = abs(values[f"input{edge}"]) / vdd * 1e12
+    return result
+
+
+def run_leakage(job):
+    deck, _ = leakage_deck(job)
+    folder = job["folder"]
+    values = ngspice(folder, deck, job["pdk_root"])
+    text = (folder / "run.log").read_text()
+    match = re.search(r"^\s*i\(vvdd\)\s*=\s*([-+0-9.eE]+)", text, re.M)
+    if not match:
+        raise CharacterisationError(f"{folder}/run.log: no supply current")
+    return {"power": abs(float(match.group(1))) * job["corner"]["vdd"] * 1e12}
+
+
+def max_step_ns(load):
+    """About a tenth of the output's 20-80% time, within 1 and 10 ps."""
+    return round(max(0.001, min(0.01, (0.005 + 2.5 * load) / 10)), 4)
+
+
+def window_ns(corner, load, ramp):
+    return 2.0 + ramp + 40.0 * load * 3.3 / corner["vdd"]
+
+
+# planning
+
+def plan(root, names, run_root, pdk_root):
+    jobs = []
+    for corner in corners(root):
+        header = models(corner, pdk_root)
+        for name in names:
+            cell = function.load(root, name)
+            if cell.role:
+                continue
+            netlist = (root / "build" / "extracted" / f"{name}.spice").resolve()
+            pins = ports(netlist, name)
+            undeclared = set(pins) - set(cell.inputs) - set(cell.outputs) - set(function.SUPPLIES)
+            if undeclared or set(cell.inputs + cell.outputs) - set(pins):
+                raise CharacterisationError(f"cells/{name}/cell.yaml: pins {sorted(cell.inputs + cell.outputs)} "
+                                            f"do not match the netlist's {pins}")
+            common = {"corner": corner, "cell": name, "pins": pins, "netlist": netlist, "models": header, "pdk_root": pdk_root}
+            for state in cell.states():
+                folder = run_root / corner["name"] / name / f"leak_{function.when(state).replace('!', 'n').replace('&', '_')}"
+                jobs.append({**common, "kind": "leakage", "state": state, "folder": folder})
+            for output, pin, sense, sides in cell.arcs():
+                for number, side in enumerate(sides):
+                    expression = cell.functions[output]
+                    rises_first = expression.value({**side, pin: 1}) > expression.value({**side, pin: 0})
+                    for i, slew in enumerate(SLEWS):
+                        for j, load in enumerate(LOADS):
+                            folder = run_root / corner["name"] / name / f"{pin}_{output}_side{number}_s{i}_l{j}"
+                            jobs.append({**common, "kind": "transition", "output": output, "input": pin, "sense": sense,
+                                         "side": side, "side_number": number, "rises_first": rises_first,
+                                         "slew": slew, "load": load, "i": i, "j": j, "folder": folder,
+                                         "window": window_ns(corner, load, slew / (HIGH - LOW))})
+    return jobs
+
+
+def execute(jobs, workers, out=print):
+    results = [None] * len(jobs)
+    step = max(1, len(jobs) // 10)
+    done = 0
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {pool.submit(run_transition if job["kind"] == "transition" else run_leakage, job): position
+                   for position, job in enumerate(jobs)}
+        for future in as_completed(futures):
+            results[futures[future]] = future.result()
+            done += 1
+            if done % step == 0 or done == len(jobs):
+                out(f"lib: {done}/{len(jobs)} runs")
+    return results
+
+
+# assembly
+
+def slowest(points):
+    """Per grid point, the figures of the side state with the longest delay."""
+    picked = {}
+    for point, figures in points:
+        if point not in picked or figures["delay"] > picked[point]["delay"]:
+            picked[point] = figures
+    return picked
+
+
+def lef_areas(root):
+    path = root / "build" / "lef" / "crivet.lef"
+    try:
+        text = path.read_text()
+    except OSError:
+        raise CharacterisationError("build/lef/crivet.lef is missing; run crivet cells first") from None
+    found = {}
+    for name, body in re.findall(r"^MACRO (\S+)\n(.*?)^END \1", text, re.S | re.M):
+        size = re.search(r"SIZE ([\d.]+) BY ([\d.]+) ;", body)
+        if not size:
+            raise CharacterisationError(f"build/lef/crivet.lef: MACRO {name} has no SIZE")
+        found[name] = round(float(size.group(1)) * float(size.group(2)), 6)
+    return found
+
+
+def assemble(root, names, corner, jobs, results):
+    slews, loads = SLEWS, LOADS
+    areas = lef_areas(root)
+    if missing := [name for name in names if name not in areas]:
+        raise CharacterisationError(f"build/lef/crivet.lef has no MACRO {', '.join(missing)}")
+    cells = []
+    for name in names:
+        cell = function.load(root, name)
+        area = areas[name]
+        entry = {"name": name, "area": area}
+        if cell.role:
+            entry["role"] = cell.role
+            cells.append(entry)
+            continue
+        mine = [(job, result) for job, result in zip(jobs, results) if job["cell"] == name and job["corner"]["name"] == corner["name"]]
+        entry["leakage"] = [(function.when(job["state"]), result["power"]) for job, result in mine if job["kind"] == "leakage"]
+        charges = {}
+        pins = []
+        for output in cell.outputs:
+            pin_entry = {"name": output, "direction": "output", "function": cell.functions[output].text, "timing": [], "power": []}
+            for arc_output, pin, sense, _sides in cell.arcs():
+                if arc_output != output:
+                    continue
+                points = [(job, result) for job, result in mine if job["kind"] == "transition"
+                          and job["output"] == output and job["input"] == pin]
+                arc = {"related": pin, "sense": sense}
+                power = {"related": pin}
+                for edge in ("rise", "fall"):
+                    picked = slowest([((job["i"], job["j"]), result[edge]) for job, result in points])
+                    for table, key, target in ((f"cell_{edge}", "delay", arc), (f"{edge}_transition", "slew", arc),
+                                               (f"{edge}_power", "energy", power)):
+                        target[table] = [[picked[(i, j)][key] for j in range(len(loads))] for i in range(len(slews))]
+                for job, result in points:
+                    charges.setdefault(pin, {"rise": [], "fall": []})
+                    charges[pin]["rise"].append((job["i"], job["j"], result["input_rise"]))
+                    charges[pin]["fall"].append((job["i"], job["j"], result["input_fall"]))
+                pin_entry["timing"].append(arc)
+                pin_entry["power"].append(power)
+            pins.append(pin_entry)
+        inputs = []
+        for pin in cell.inputs:
+            picks = {edge: [value for i, j, value in charges[pin][edge] if (i, j) == (CAP_SLEW, CAP_LOAD)] for edge in ("rise", "fall")}
+            rise, fall = max(picks["rise"]), max(picks["fall"])
+            inputs.append({"name": pin, "direction": "input", "rise_capacitance": rise, "fall_capacitance": fall,
+                           "capacitance": (rise + fall) / 2})
+        entry["pins"] = inputs + pins
+        cells.append(entry)
+    return {"name": library_name(corner), "corner": corner, "slews": slews, "loads": loads, "cells": cells}
+
+
+def extract(root, names):
+    try:
+        done = subprocess.run(["signoff", "extract", str(CONFIG), *names], cwd=root, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise CharacterisationError("signoff is not on PATH") from None
+    if done.returncode != 0:
+        last = (done.stdout + done.stderr).strip().splitlines()[-1:] or ["no output"]
+        raise CharacterisationError(f"signoff extract failed: {last[0]}")
+    for name in names:
+        if not (root / "build" / "extracted" / f"{name}.spice").is_file():
+            raise CharacterisationError(f"signoff extract wrote no build/extracted/{name}.spice")
+
+
+def characterise(root, workers=None, out=print):
+    root = Path(root)
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root or not (Path(pdk_root) / "ihp-sg13g2").is_dir():
+        raise CharacterisationError("PDK_ROOT must name the folder that holds ihp-sg13g2")
+    names = project.cells(root)
+    for stale in (*(root / "build" / "lib").glob("*.lib"), root / "build" / "verilog" / "crivet.v", *(root / "build" / "doc" / "cells").glob("*.rst")):
+        stale.unlink()
+    extract(root, names)
+    run_root = root / "build" / "lib" / "runs"
+    shutil.rmtree(run_root, ignore_errors=True)
+    jobs = plan(root, names, run_root, pdk_root)
+    results = execute(jobs, workers or os.cpu_count() or 1, out)
+    written = []
+    for corner in corners(root):
+        library = assemble(root, names, corner, jobs, results)
+        path = root / "build" / "lib" / f"{library['name']}.lib"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        text = f"/* generated by crivet/lib.py (crivet lib) from build/extracted; do not edit */\n" + liberty.write(library)
+        liberty.parse(text, str(path))
+        path.write_text(text)
+        written.append(path)
+        out(f"wrote {path.relative_to(root)}")
+    return written

@@ -1,0 +1,31 @@
+export PLATFORM = ihp-sg13g2
+export DESIGN_NAME = inverter_block
+export DESIGN_NICKNAME = crivet_inverters
+
+FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
+
+# a structural netlist of INV_2, so Yosys does not remap it
+export SYNTH_NETLIST_FILES = $(FLOW_DIR)/inverter_block.v
+export SDC_FILE = $(FLOW_DIR)/constraint.sdc
+
+# six rows of 200 sites, on the row pitch from the die origin
+export DIE_AREA = 0 0 105.6 57.12
+export CORE_AREA = 4.8 7.14 100.8 49.98
+export PLACE_DENSITY = 0.45
+
+# The library has no buffer, tie or diode cell, and an INV_2 taken as a buffer would invert its net.
+# These skip port buffering, timing repair, tie and antenna repair and timing-driven placement, and
+# no_buffer.tcl stands in for the two calls that no variable skips.
+export DONT_BUFFER_PORTS = 1
+export REMOVE_ABC_BUFFERS = 1
+export SKIP_REPAIR_TIE_FANOUT = 1
+export GPL_TIMING_DRIVEN = 0
+export SKIP_CTS_REPAIR_TIMING = 1
+export SKIP_INCREMENTAL_REPAIR = 1
+export SKIP_GATE_CLONING = 1
+export SKIP_PIN_SWAP = 1
+export SKIP_LAST_GASP = 1
+export SKIP_ANTENNA_REPAIR = 1
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1
+export PRE_RESIZE_TCL = $(FLOW_DIR)/no_buffer.tcl
+export PRE_CTS_TCL = $(FLOW_DIR)/no_buffer.tcl

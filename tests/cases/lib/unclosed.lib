@@ -1,0 +1,4 @@
+library (unclosed) {
+  time_unit : "1ns";
+  cell (INV_2) {
+    area : 17.136;

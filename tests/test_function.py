@@ -1,0 +1,60 @@
+from pathlib import Path
+
+import pytest
+
+from crivet import function
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+@pytest.mark.parametrize("text, state, value", [
+    ("!A", {"A": 0}, True), ("!A", {"A": 1}, False),
+    ("A&B|C", {"A": 1, "B": 0, "C": 0}, False), ("A&B|C", {"A": 0, "B": 0, "C": 1}, True),
+    ("A^B", {"A": 1, "B": 1}, False), ("!(A&B)", {"A": 1, "B": 0}, True),
+])
+def test_expressions_evaluate(text, state, value):
+    assert function.Expression(text).value(state) is value
+
+
+@pytest.mark.parametrize("text", ["A&", "(A|B", "A B", "A+B", ""])
+def test_garbled_expressions_fail(text):
+    with pytest.raises(function.FunctionError):
+        function.Expression(text)
+
+
+def test_senses_and_side_states():
+    inverter = function.CellFunction("INV", functions={"Y": "!A"})
+    assert inverter.arcs() == [("Y", "A", "negative_unate", [{}])]
+    gate = function.CellFunction("AND", functions={"Y": "A&B"})
+    assert gate.arcs()[0] == ("Y", "A", "positive_unate", [{"B": 1}])
+    xor = function.CellFunction("XOR", functions={"Y": "A^B"})
+    assert xor.arcs()[0] == ("Y", "A", "non_unate", [{"B": 0}, {"B": 1}])
+    mux = function.CellFunction("MUX", functions={"Y": "S&A1|!S&A0"})
+    arcs = {pin: (sense, sides) for _, pin, sense, sides in mux.arcs()}
+    assert arcs["A1"] == ("positive_unate", [{"A0": 0, "S": 1}, {"A0": 1, "S": 1}])
+    assert arcs["S"][0] == "non_unate"
+
+
+def test_verilog_expression():
+    assert function.Expression("!A").verilog() == "~A"
+    assert function.Expression("S&A1|!S&A0").verilog() == "(S & A1) | (~S & A0)"
+
+
+def test_the_library_cells_declare_their_roles():
+    assert function.load(ROOT, "TAP").role == "tap"
+    assert function.load(ROOT, "FILL_1").role == "filler"
+    assert function.load(ROOT, "INV_2").outputs == ["Y"]
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "missing"), ("role: anchor\n", "not one of"), ("role: tap\nfunction: {Y: A}\n", "either"),
+    ("function: {Y: '!A&'}\n", "ends too early"), ("function: {A: '!A'}\n", "both an input and an output"),
+    ("function: [Y]\n", "map each output"), ("function: {Y: '!A'\n", "unreadable"),
+])
+def test_bad_cell_files_fail(tmp_path, text, message):
+    folder = tmp_path / "cells" / "X"
+    folder.mkdir(parents=True)
+    if text is not None:
+        (folder / "cell.yaml").write_text(text)
+    with pytest.raises(function.FunctionError, match=message):
+        function.load(tmp_path, "X")
