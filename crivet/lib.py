@@ -352,14 +352,20 @@ def extract(root, names):
             raise CharacterisationError(f"signoff extract wrote no build/extracted/{name}.spice")
 
 
+def remove_stale(root):
+    """The views of an earlier run, so that a failed run leaves none of them behind."""
+    build = Path(root) / "build"
+    for stale in (*(build / "lib").glob("*.lib"), build / "verilog" / "crivet.v", *(build / "doc" / "cells").glob("*.rst")):
+        stale.unlink(missing_ok=True)
+
+
 def characterise(root, workers=None, out=print):
     root = Path(root)
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root or not (Path(pdk_root) / "ihp-sg13g2").is_dir():
         raise CharacterisationError("PDK_ROOT must name the folder that holds ihp-sg13g2")
     names = project.cells(root)
-    for stale in (*(root / "build" / "lib").glob("*.lib"), root / "build" / "verilog" / "crivet.v", *(root / "build" / "doc" / "cells").glob("*.rst")):
-        stale.unlink()
+    remove_stale(root)
     extract(root, names)
     run_root = root / "build" / "lib" / "runs"
     shutil.rmtree(run_root, ignore_errors=True)

@@ -23,4 +23,7 @@ def main(jobs=None):
     except ERRORS as error:
         print(f"crivet: {' '.join(str(error).split())}", file=sys.stderr)
         return 1
+    except OSError as error:
+        print(f"crivet: {error.filename or 'build'}: {error.strerror}", file=sys.stderr)
+        return 1
     return 0

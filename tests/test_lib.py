@@ -124,3 +124,20 @@ def test_extraction_without_signoff_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(lib.CharacterisationError, match="signoff is not on PATH"):
         lib.extract(tmp_path, ["INV_2"])
+
+
+def test_stale_views_go_and_a_clean_folder_is_no_error(tmp_path):
+    lib.remove_stale(tmp_path)
+    for path in ("build/lib/crivet_typ_3p30V_25C.lib", "build/verilog/crivet.v", "build/doc/cells/INV_2.rst", "build/lef/crivet.lef"):
+        (tmp_path / path).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / path).write_text("old")
+    lib.remove_stale(tmp_path)
+    assert [path.name for path in (tmp_path / "build").rglob("*") if path.is_file()] == ["crivet.lef"]
+
+
+def test_lib_in_a_folder_it_cannot_write_fails_in_one_line(tmp_path, monkeypatch, capsys):
+    from crivet import views
+    monkeypatch.setattr(lib, "characterise", lambda root, jobs, out: (_ for _ in ()).throw(PermissionError(13, "Permission denied", str(tmp_path / "build"))))
+    monkeypatch.chdir(ROOT)
+    assert views.main() == 1
+    assert capsys.readouterr().err.strip() == f"crivet: {tmp_path / 'build'}: Permission denied"
