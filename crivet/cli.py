@@ -152,7 +152,27 @@ def main(argv=None):
     characterise = commands.add_parser("lib", help="characterise the extracted cells into build/lib, then write build/verilog and the datasheets")
     characterise.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: every core)")
     commands.add_parser("block", help="place and route the inverter block into build/block with OpenROAD-flow-scripts")
+    security = commands.add_parser("margin", help="the security margin S of a filtering latch at one pulse width")
+    security.add_argument("name", metavar="NAME")
+    security.add_argument("--width", default="2n", help="pulse width D (default 2n)")
+    security.add_argument("--corner", default="typ,slow,fast", help="corners, comma separated (default typ,slow,fast)")
+    security.add_argument("--extracted", action="store_true", help="use build/extracted/NAME.spice, not the schematic")
+    security.add_argument("--compare", action="store_true", help="also bisect the pulse width at the window found")
+    security.add_argument("--cases", action="store_true", help="then run the datasheet cases (late data, t_cq, t_res, long windows)")
     args = parser.parse_args(argv)
+
+    if args.command == "margin":
+        from . import margin
+        try:
+            root, width = project.find(), margin.parse_width(args.width)
+            corners = [name for name in args.corner.split(",") if name]
+            margin.measure(root, args.name, width, corners, args.extracted, args.compare)
+            if args.cases:
+                margin.run_cases(root, args.name, width, corners)
+        except (margin.MarginError, project.ProjectError, *ERRORS) as error:
+            print(f"crivet: {' '.join(str(error).split())}", file=sys.stderr)
+            return 1
+        return 0
 
     if args.command == "block":
         from . import block

@@ -41,6 +41,15 @@ def corners(root):
     return found
 
 
+# the fast corner of the plan's operating conditions, used by crivet margin before it is characterised
+FAST = {"name": "fast", "process": "ff", "vdd": 3.6, "temp": -40, "res": "bcs", "cap": "bcs", "hbt": "bcs"}
+
+
+def every_corner(root):
+    found = corners(root)
+    return found + ([FAST] if all(corner["name"] != "fast" for corner in found) else [])
+
+
 def library_name(corner):
     def text(value, digits):
         return f"{abs(value):.{digits}f}".replace(".", "p") if digits else f"{'m' if value < 0 else ''}{abs(value):g}"
@@ -136,11 +145,14 @@ MEASURE = re.compile(r"^\s*([a-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+
 
 
 def ngspice(folder, deck, pdk_root):
+    """One batch run in folder; with pdk_root the folder gets the kit's OSDI models in its own .spiceinit."""
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit(pdk_root))
     (folder / "run.sp").write_text(deck)
-    env = {**os.environ, "PDK": "ihp-sg13g2", "PDK_ROOT": str(pdk_root), "OMP_NUM_THREADS": "1"}
-    env.pop("SPICE_USERINIT_DIR", None)
+    env = {**os.environ, "OMP_NUM_THREADS": "1"}
+    if pdk_root:
+        (folder / ".spiceinit").write_text(spiceinit(pdk_root))
+        env.update({"PDK": "ihp-sg13g2", "PDK_ROOT": str(pdk_root)})
+        env.pop("SPICE_USERINIT_DIR", None)
     try:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env, capture_output=True, text=True,
                               timeout=NGSPICE_MINUTES * 60)

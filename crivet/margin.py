@@ -1,0 +1,461 @@
+import os
+import re
+import shutil
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import lib
+
+PRECHARGE_NS = 5.0
+EDGE_NS = 0.1
+SETTLE_NS = 1.0
+POSITIONS = (0.0, 0.25, 0.5, 0.75, 1.0)
+VALUES = (1, 0)
+VALID = 0.1
+SEARCH_STEPS = 9
+FIRST_S = 4.0
+LARGEST_S = 6.0
+# the lines move over nanoseconds and the PWL corners are breakpoints, so 100 ps steps move S by under 0.01
+MAX_STEP_NS = 0.1
+AGREEMENT = 0.05
+
+
+class MarginError(RuntimeError):
+    pass
+
+
+def cases(positions=POSITIONS, values=VALUES):
+    return [(value, position) for value in values for position in positions]
+
+
+class Schedule:
+    """CLK and D of a run: for each case a clean window that stores the opposite value, a precharge,
+    the window under test with one pulse of the opposite value, and a precharge before Q is read."""
+
+    def __init__(self, window, width, cases, precharge=PRECHARGE_NS, edge=EDGE_NS):
+        if not width > 0 or not window > 0:
+            raise MarginError(f"window {window} ns and pulse width {width} ns must be positive")
+        if width > window:
+            raise MarginError(f"a pulse of {width} ns does not fit a window of {window} ns")
+        if width < 2 * edge:
+            raise MarginError(f"a pulse of {width} ns is shorter than its two {edge} ns edges")
+        self.window, self.width, self.precharge, self.edge = window, width, precharge, edge
+        self.clock = [(0.0, 0)]
+        self.data = []
+        self.samples = []
+        time = precharge
+        for value, position in cases:
+            if not 0.0 <= position <= 1.0:
+                raise MarginError(f"pulse position {position} lies outside the window")
+            self.level(self.data, time - precharge / 2, 1 - value)
+            self.open(time)
+            time += window + precharge
+            self.level(self.data, time - precharge / 2, value)
+            start = time + position * (window - width)
+            self.open(time)
+            self.level(self.data, start, 1 - value)
+            self.level(self.data, start + width, value)
+            time += window + precharge
+            self.samples.append((time - edge, value))
+        self.stop = time
+
+    def open(self, time):
+        self.level(self.clock, time, 1)
+        self.level(self.clock, time + self.window, 0)
+
+    def level(self, points, time, value):
+        """A straight edge of EDGE_NS whose 50% point is at time."""
+        if points and points[-1][1] == value:
+            return
+        points.append((time - self.edge / 2, 1 - value))
+        points.append((time + self.edge / 2, value))
+
+    def edges(self, points):
+        """The 50% time and new value of each edge."""
+        found = points[1:] if points and points[0][0] == 0.0 and len(points) % 2 else points
+        return [(start + self.edge / 2, value) for (start, _), (_, value) in zip(found[::2], found[1::2])]
+
+    def pwl(self, points, vdd, first=None):
+        if first is not None and (not points or points[0][0] > 0):
+            points = [(0.0, first)] + points
+        return " ".join(f"{time:.4f}n {vdd if value else 0}" for time, value in points)
+
+
+def deck(schedule, include, cell, vdd, title):
+    lines = [f"* {title}", *include,
+             f"xdut d clk q vdd vss {cell}", "vvdd vdd 0 {vdd}", "vvss vss 0 0",
+             f"vclk clk 0 pwl({schedule.pwl(schedule.clock, vdd)})",
+             f"vd d 0 pwl({schedule.pwl(schedule.data, vdd, first=schedule.data[0][1] if schedule.data else 0)})",
+             f".tran 5p {schedule.stop:.4f}n 0 {MAX_STEP_NS}n"]
+    for number, (time, _value) in enumerate(schedule.samples):
+        lines.append(f".meas tran q{number} find v(q) at={time:.4f}n")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def verdicts(values, schedule, vdd):
+    """Each case read from the measures: True where Q holds the value that D held, within 10% of its rail."""
+    found = []
+    for number, (_time, expected) in enumerate(schedule.samples):
+        name = f"q{number}"
+        if name not in values:
+            raise MarginError(f"no measure {name} of Q")
+        level = values[name]
+        found.append(level >= (1 - VALID) * vdd if expected else level <= VALID * vdd)
+    return found
+
+
+class Bench:
+    """One netlist at one corner; every ngspice run gets a folder of its own under folder."""
+
+    def __init__(self, include, cell, vdd, folder, pdk_root):
+        self.include, self.cell, self.vdd = include, cell, vdd
+        self.folder, self.pdk_root = Path(folder), pdk_root
+        self.runs = 0
+
+    def run(self, window, width, chosen):
+        schedule = Schedule(window, width, chosen)
+        self.runs += 1
+        folder = self.folder / f"run{self.runs:03d}"
+        text = deck(schedule, self.include, self.cell, self.vdd, f"{self.cell} window {window:.4f} ns pulse {width:.4f} ns")
+        return verdicts(simulate(folder, text, self.pdk_root), schedule, self.vdd)
+
+    def rejects(self, window, width, chosen=None):
+        return all(self.run(window, width, chosen or cases()))
+
+
+def simulate(folder, text, pdk_root):
+    try:
+        return lib.ngspice(folder, text, pdk_root)
+    except lib.CharacterisationError as error:
+        raise MarginError(str(error)) from None
+
+
+def boundary(holds, good, bad, steps=SEARCH_STEPS):
+    """The last value found to hold, by bisection between good, where holds is true, and bad, where it is not."""
+    for _ in range(steps):
+        middle = (good + bad) / 2
+        if holds(middle):
+            good = middle
+        else:
+            bad = middle
+    return good
+
+
+def search_window(rejects, width, largest=LARGEST_S, steps=SEARCH_STEPS):
+    """S: the shortest window, over D, at which every case is rejected, by bisection between S = 1 and largest."""
+    low, high = width, min(FIRST_S, largest) * width
+    if not rejects(high, width):
+        low, high = high, largest * width
+        if not rejects(high, width):
+            raise MarginError(f"no window up to {largest:g} times the pulse width rejects a pulse of {width:g} ns")
+    return boundary(lambda window: rejects(window, width), high, low, steps) / width
+
+
+def search_width(rejects, window, steps=SEARCH_STEPS):
+    """The widest pulse that a fixed window rejects, by bisection between zero and the window."""
+    low, high = 2 * EDGE_NS, window
+    if not rejects(window, low):
+        raise MarginError(f"a window of {window:g} ns rejects no pulse")
+    return boundary(lambda pulse: rejects(window, pulse), low, high, steps)
+
+
+def agree(first, second, limit=AGREEMENT):
+    return abs(first - second) <= limit * abs(second) * (1 + 1e-9)
+
+
+# the command
+
+def parse_width(text):
+    """A width in ns from '2n', '2ns', '2000p' or '2'."""
+    units = {"": 1.0, "n": 1.0, "ns": 1.0, "p": 1e-3, "ps": 1e-3}
+    found = re.fullmatch(r"\s*([0-9]*\.?[0-9]+(?:[eE][-+]?\d+)?)\s*([a-z]*)\s*", text or "")
+    if not found or found[2] not in units or not float(found[1]) > 0:
+        raise MarginError(f"width '{text}' is not a positive time such as 2n")
+    return float(found[1]) * units[found[2]]
+
+
+def netlist_for(root, name, extracted):
+    if extracted:
+        path = root / "build" / "extracted" / f"{name}.spice"
+        if not path.is_file():
+            raise MarginError(f"build/extracted/{name}.spice does not exist; run signoff extract first")
+    else:
+        path = root / "cells" / name / f"{name}.cdl"
+        if not path.is_file():
+            raise MarginError(f"cells/{name}/{name}.cdl does not exist")
+    try:
+        lib.ports(path, name)
+    except lib.CharacterisationError as error:
+        raise MarginError(str(error)) from None
+    return path.resolve()
+
+
+def measure(root, name, width, corner_names, extracted=False, compare=False, out=print):
+    """S at each corner named, and with compare the pulse width that the window of S rejects."""
+    root = Path(root)
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root or not (Path(pdk_root) / "ihp-sg13g2").is_dir():
+        raise MarginError("PDK_ROOT must name the folder that holds ihp-sg13g2")
+    known = {corner["name"]: corner for corner in lib.every_corner(root)}
+    if unknown := [corner for corner in corner_names if corner not in known]:
+        raise MarginError(f"unknown corner {', '.join(unknown)}; known are {', '.join(known)}")
+    netlist = netlist_for(root, name, extracted)
+    folder = root / "build" / "margin" / name / "search"
+    shutil.rmtree(folder, ignore_errors=True)
+
+    def one(corner_name):
+        corner = known[corner_name]
+        bench = Bench([*lib.models(corner, pdk_root), f".include {netlist}"], name, corner["vdd"], folder / corner_name, pdk_root)
+        value = search_window(bench.rejects, width)
+        result = {"corner": corner_name, "s": value, "runs": bench.runs}
+        if compare:
+            widest = search_width(bench.rejects, value * width)
+            result["widest"] = widest
+            result["runs"] = bench.runs
+        return result
+
+    with ThreadPoolExecutor(max_workers=len(corner_names)) as pool:
+        futures = [pool.submit(one, corner) for corner in corner_names]
+        results = []
+        for future in futures:
+            results.append(future.result())
+            done = results[-1]
+            out(f"{name} {done['corner']}: S = {done['s']:.3f} (window {done['s'] * width:.3f} ns, {done['runs']} runs)")
+            if compare:
+                second = done["s"] * width / done["widest"]
+                verdict = "agree" if agree(done["s"], second) else "disagree"
+                out(f"{name} {done['corner']}: that window rejects pulses up to {done['widest']:.3f} ns, so S = {second:.3f}; "
+                    f"the two searches {verdict}")
+                if verdict == "disagree":
+                    raise MarginError(f"at {done['corner']} the window search gives S = {done['s']:.3f} and the width search "
+                                      f"{second:.3f}, more than {AGREEMENT:.0%} apart")
+    worst = worst_corner(results)
+    out(f"{name}: worst S = {worst['s']:.3f} at {worst['corner']}")
+    return results
+
+
+def worst_corner(results):
+    if not results:
+        raise MarginError("no corner was measured")
+    return max(results, key=lambda result: result["s"])
+
+
+# cases beyond S
+
+class Waveforms:
+    """Free CLK and D edges with reads of Q, for the cases that the margin schedule does not cover."""
+
+    def __init__(self, edge=EDGE_NS):
+        self.edge = edge
+        self.clock, self.data, self.lines = [(0.0, 0)], [(0.0, 0)], []
+        self.stop = 0.0
+
+    def set(self, which, time, value):
+        points = self.clock if which == "clk" else self.data
+        if points[-1][1] != value:
+            points.append((time - self.edge / 2, 1 - value))
+            points.append((time + self.edge / 2, value))
+        self.stop = max(self.stop, time + self.edge)
+
+    def measure(self, line):
+        self.lines.append(line)
+
+    def deck(self, include, cell, vdd, title, max_step=MAX_STEP_NS):
+        def pwl(points):
+            return " ".join(f"{time:.4f}n {vdd if value else 0}" for time, value in points)
+        return "\n".join([f"* {title}", *include, f"xdut d clk q vdd vss {cell}", "vvdd vdd 0 {vdd}", "vvss vss 0 0",
+                          f"vclk clk 0 pwl({pwl(self.clock)})", f"vd d 0 pwl({pwl(self.data)})",
+                          f".tran 5p {self.stop:.4f}n 0 {max_step}n", *self.lines, ".end"]) + "\n"
+
+
+def run_waveforms(bench, waveforms, title, max_step=MAX_STEP_NS):
+    bench.runs += 1
+    text = waveforms.deck(bench.include, bench.cell, bench.vdd, title, max_step)
+    return simulate(bench.folder / f"case{bench.runs:03d}", text, bench.pdk_root)
+
+
+def stored(level, value, vdd):
+    return level >= (1 - VALID) * vdd if value else level <= VALID * vdd
+
+
+def primed(waveforms, value, window, start=PRECHARGE_NS):
+    """A clean window that stores the opposite of value, then a precharge; returns the next opening edge."""
+    waveforms.set("d", start / 2, 1 - value)
+    waveforms.set("clk", start, 1)
+    waveforms.set("clk", start + window, 0)
+    waveforms.set("d", start + window + PRECHARGE_NS / 2, value)
+    return start + window + PRECHARGE_NS
+
+
+def late_case(bench, value, window, lateness):
+    """D holds the old value past the opening edge and changes lateness ns into the window: is the new value stored?"""
+    waveforms = Waveforms()
+    opening = primed(waveforms, value, window)
+    waveforms.data[-2:] = []
+    waveforms.set("d", opening + lateness, value)
+    waveforms.set("clk", opening, 1)
+    waveforms.set("clk", opening + window, 0)
+    read = opening + window + PRECHARGE_NS - EDGE_NS
+    waveforms.stop = read + EDGE_NS
+    waveforms.measure(f".meas tran q find v(q) at={read:.4f}n")
+    values = run_waveforms(bench, waveforms, f"late D by {lateness:.3f} ns")
+    if "q" not in values:
+        raise MarginError("no measure of Q")
+    return stored(values["q"], value, bench.vdd)
+
+
+def latest_arrival(bench, window, steps=SEARCH_STEPS):
+    """t_late: the largest lateness after the opening edge at which both values are still stored."""
+    def taken(lateness):
+        return all(late_case(bench, value, window, lateness) for value in VALUES)
+    if not taken(0.0):
+        raise MarginError(f"a window of {window:g} ns does not store D that is steady from its opening edge")
+    return boundary(taken, 0.0, window, steps)
+
+
+def edge_delays(bench, window, width):
+    """t_cq from the opening edge of a clean window, and t_res from the closing edge after the worst corrupted window."""
+    vdd = bench.vdd
+    found = {"t_cq": [], "t_res": []}
+    for value in VALUES:
+        waveforms = Waveforms()
+        opening = primed(waveforms, value, window)
+        waveforms.set("clk", opening, 1)
+        waveforms.set("clk", opening + window, 0)
+        waveforms.stop = opening + window + PRECHARGE_NS
+        edge = "rise" if value else "fall"
+        waveforms.measure(f".meas tran t_cq trig v(clk) val={vdd / 2} rise=2 targ v(q) val={vdd / 2} {edge}=1")
+        values = run_waveforms(bench, waveforms, "clean window")
+        if "t_cq" not in values:
+            raise MarginError(f"Q did not {edge} in a clean window")
+        found["t_cq"].append(values["t_cq"] * 1e9)
+        for position in POSITIONS:
+            schedule = Schedule(window, width, [(value, position)])
+            waveforms = Waveforms()
+            waveforms.clock, waveforms.data = list(schedule.clock), [(0.0, schedule.data[0][1])] + list(schedule.data)
+            waveforms.stop = schedule.stop
+            closing = schedule.stop - PRECHARGE_NS
+            waveforms.measure(f".meas tran q find v(q) at={schedule.stop - EDGE_NS:.4f}n")
+            waveforms.measure(f".meas tran last when v(q)={vdd / 2} {edge}=last")
+            values = run_waveforms(bench, waveforms, f"corrupted window, pulse at {position}")
+            if "q" not in values or not stored(values["q"], value, vdd):
+                raise MarginError(f"a window of {window:g} ns does not reject a {width:g} ns pulse at {position}")
+            if "last" in values:
+                found["t_res"].append(values["last"] * 1e9 - closing)
+    return max(found["t_cq"]), max(found["t_res"]) if found["t_res"] else float("-inf")
+
+
+def long_window(bench, window_ns, width, pulses_ns, value):
+    """One window of window_ns with pulses of the opposite value starting at pulses_ns: is D still stored?"""
+    waveforms = Waveforms()
+    opening = primed(waveforms, value, 5.0)
+    waveforms.set("clk", opening, 1)
+    for start in pulses_ns:
+        waveforms.set("d", opening + start, 1 - value)
+        waveforms.set("d", opening + start + width, value)
+    closing = opening + window_ns
+    waveforms.set("clk", closing, 0)
+    read = closing + PRECHARGE_NS - EDGE_NS
+    waveforms.stop = read + EDGE_NS
+    waveforms.measure(f".meas tran q find v(q) at={read:.4f}n")
+    # steps of up to 10 ns across the idle microseconds; every edge is a breakpoint
+    values = run_waveforms(bench, waveforms, f"window of {window_ns:g} ns", max_step=10.0 if window_ns > 1000 else MAX_STEP_NS)
+    if "q" not in values:
+        raise MarginError("no measure of Q")
+    return stored(values["q"], value, bench.vdd)
+
+
+DESIGN_S = 2.5
+LONG_WINDOW_NS = 1.0e6
+LONG_PULSES_NS = (10.0, 50010.0)
+WIDE_WINDOW_NS = 12.0
+
+
+def run_cases(root, name, width, corner_names, out=print):
+    """The cases of the datasheet at the corners named: lines of text, and whether each case held."""
+    root = Path(root)
+    pdk_root = os.environ.get("PDK_ROOT")
+    known = {corner["name"]: corner for corner in lib.every_corner(root)}
+    netlist = netlist_for(root, name, False)
+    window = DESIGN_S * width
+    folder = root / "build" / "margin" / name / "cases"
+    shutil.rmtree(folder, ignore_errors=True)
+
+    def one(corner_name):
+        corner = known[corner_name]
+        bench = Bench([*lib.models(corner, pdk_root), f".include {netlist}"], name, corner["vdd"], folder / corner_name, pdk_root)
+        rows = []
+        if corner_name == "fast":
+            value = search_window(lambda window_ns, pulse: bench.rejects(window_ns, pulse, cases((0.0,))), width)
+            rows.append(("a", f"pulse at the opening edge, keepers in place: S = {value:.3f}", value <= DESIGN_S))
+        if corner_name == "slow":
+            held = all(long_window(bench, LONG_WINDOW_NS, width, LONG_PULSES_NS, value) for value in VALUES)
+            rows.append(("b", f"1 ms window, pulses at 10 ns and 50.01 us: Q {'correct' if held else 'wrong'}", held))
+        late = latest_arrival(bench, window)
+        lost = not all(late_case(bench, value, window, late + 0.25) for value in VALUES)
+        rows.append(("c", f"t_late = {late:.3f} ns in a {window:g} ns window; a change 0.25 ns later is "
+                          f"{'lost' if lost else 'still stored'}", lost))
+        t_cq, t_res = edge_delays(bench, window, width)
+        rows.append(("d", f"t_cq = {t_cq:.3f} ns, t_res = {t_res:.3f} ns, t_res below t_late", t_res < late))
+        gap = recovery(bench, width)
+        rows.append(("recovery", f"two pulses of {width:g} ns do not add up once {gap:.3f} ns apart", True))
+        extremes = [pulse_pair(bench, 100.0, width, 40.0, value)[2] for value in VALUES]
+        steady = all(stored(level, value, bench.vdd) for level, value in zip(extremes, VALUES))
+        rows.append(("steady", f"Q through a pulse after D is stored: lowest {extremes[0]:.3f} V while 1, "
+                               f"highest {extremes[1]:.3f} V while 0", steady))
+        wide = bench.rejects(WIDE_WINDOW_NS, width)
+        rows.append(("e", f"{WIDE_WINDOW_NS:g} ns window rejects every pulse position: {'yes' if wide else 'no'}", wide))
+        return corner_name, rows
+
+    lines = []
+    with ThreadPoolExecutor(max_workers=len(corner_names)) as pool:
+        for corner_name, rows in pool.map(one, corner_names):
+            for case, text, held in rows:
+                line = f"{name} {corner_name} case {case}: {text}{'' if held else ' (MISS)'}"
+                lines.append((line, held))
+                out(line)
+    (folder / "cases.txt").write_text("\n".join(line for line, _ in lines) + "\n")
+    return lines
+
+
+RECOVERED = 0.05
+
+
+def pulse_pair(bench, window_ns, width, gap, value, first=10.0):
+    """Two pulses of the opposite value, gap ns apart, in one window: the lowest level of the corrupted line
+    during each pulse, and the extreme of Q from the first pulse on."""
+    waveforms = Waveforms()
+    opening = primed(waveforms, value, 5.0)
+    waveforms.set("clk", opening, 1)
+    starts = (first, first + width + gap)
+    for start in starts:
+        waveforms.set("d", opening + start, 1 - value)
+        waveforms.set("d", opening + start + width, value)
+    closing = opening + window_ns
+    waveforms.set("clk", closing, 0)
+    waveforms.stop = closing + PRECHARGE_NS
+    line = "xdut.rb" if value else "xdut.sb"
+    for number, start in enumerate(starts):
+        waveforms.measure(f".meas tran low{number} min v({line}) from={opening + start:.4f}n to={opening + start + width + 0.5:.4f}n")
+    waveforms.measure(f".meas tran q {'min' if value else 'max'} v(q) from={opening + first:.4f}n to={waveforms.stop:.4f}n")
+    values = run_waveforms(bench, waveforms, f"two pulses {gap:.3f} ns apart")
+    if not {"low0", "low1", "q"} <= set(values):
+        raise MarginError("no measure of the corrupted line or of Q")
+    return values["low0"], values["low1"], values["q"]
+
+
+def recovery(bench, width, window_ns=100.0, longest=40.0, steps=SEARCH_STEPS):
+    """The shortest gap at which a second pulse takes the corrupted line no lower than the first did
+    (within 5% of VDD), for both values: the keeper's recovery time."""
+    def apart(gap):
+        for value in VALUES:
+            first, second, _ = pulse_pair(bench, window_ns, width, gap, value)
+            if second < first - RECOVERED * bench.vdd:
+                return False
+        return True
+    if not apart(longest):
+        raise MarginError(f"two pulses {longest:g} ns apart still add up")
+    if apart(0.0):
+        return 0.0
+    return boundary(apart, longest, 0.0, steps)

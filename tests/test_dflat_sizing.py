@@ -1,0 +1,42 @@
+import importlib.util
+import os
+from pathlib import Path
+
+import pytest
+
+from crivet import lib
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases" / "margin"
+PDK_ROOT = os.environ["PDK_ROOT"]
+TYP = {"name": "typ", "process": "tt", "vdd": 3.3, "temp": 25, "res": "typ", "cap": "typ", "hbt": "typ"}
+
+spec = importlib.util.spec_from_file_location("dflat_sizing", ROOT / "benches" / "dflat_sizing.py")
+sizing = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(sizing)
+
+
+def test_line_capacitance_of_a_plain_capacitor(tmp_path):
+    run = sizing.bench(tmp_path, TYP, sizing.exposed(CASES / "line_50ff.cdl"), PDK_ROOT, "plain")
+    assert sizing.line_capacitance(run, TYP, PDK_ROOT) == pytest.approx(50.0, rel=0.01)
+
+
+def test_ports_of_the_lines_are_added_once():
+    text = sizing.exposed(ROOT / "cells" / "DFLAT_1" / "DFLAT_1.cdl")
+    assert ".subckt DFLAT_1 D CLK Q VDD VSS SB RB\n" in text
+    assert text.count(" SB RB\n") == 1
+
+
+def test_missing_subcircuit_and_device_fail(tmp_path):
+    netlist = tmp_path / "other.cdl"
+    netlist.write_text(".subckt INV_2 A Y VDD VSS\n.ends INV_2\n")
+    with pytest.raises(sizing.SizingError, match="no .subckt DFLAT_1"):
+        sizing.exposed(netlist)
+    with pytest.raises(sizing.SizingError, match="no device XKS"):
+        sizing.device(netlist, "XKS")
+    assert sizing.device(ROOT / "cells" / "DFLAT_1" / "DFLAT_1.cdl", "XKS") == (0.3, 0.65)
+
+
+def test_missing_netlist_fails_in_one_line(tmp_path, capsys):
+    assert sizing.main([str(tmp_path / "none.cdl")]) == 1
+    assert capsys.readouterr().err.startswith("dflat_sizing: ")

@@ -1,0 +1,112 @@
+import os
+from pathlib import Path
+
+import pytest
+
+from crivet import lib, margin
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases" / "margin"
+PDK_ROOT = os.environ["PDK_ROOT"]
+TYP = {"name": "typ", "process": "tt", "vdd": 3.3, "temp": 25, "res": "typ", "cap": "typ", "hbt": "typ"}
+
+
+def test_schedule_stores_the_opposite_then_pulses_inside_the_window():
+    schedule = margin.Schedule(5.0, 2.0, [(1, 0.0), (0, 1.0)])
+    opens = [time for time, value in schedule.edges(schedule.clock) if value == 1]
+    assert opens == pytest.approx([5.0, 15.0, 25.0, 35.0])
+    data = [(round(time, 6), value) for time, value in schedule.edges(schedule.data)]
+    assert (15.0, 0) in data and (17.0, 1) in data
+    assert (38.0, 1) in data and (40.0, 0) in data
+    assert schedule.samples == [(pytest.approx(25.0 - schedule.edge), 1), (pytest.approx(45.0 - schedule.edge), 0)]
+
+
+@pytest.mark.parametrize("window, width, position, message", [
+    (2.0, 2.1, 0.0, "does not fit"), (5.0, 0.0, 0.0, "positive"), (5.0, 0.19, 0.0, "shorter than its two"), (5.0, 2.0, 1.01, "outside the window"),
+    (5.0, 2.0, -0.01, "outside the window"),
+])
+def test_schedule_refuses_what_does_not_fit(window, width, position, message):
+    with pytest.raises(margin.MarginError, match=message):
+        margin.Schedule(window, width, [(1, position)])
+
+
+def test_verdicts_within_ten_percent_of_a_rail():
+    schedule = margin.Schedule(5.0, 2.0, [(1, 0.0), (0, 0.0)])
+    assert margin.verdicts({"q0": 0.9 * 3.3, "q1": 0.1 * 3.3}, schedule, 3.3) == [True, True]
+    assert margin.verdicts({"q0": 0.89 * 3.3, "q1": 0.11 * 3.3}, schedule, 3.3) == [False, False]
+    with pytest.raises(margin.MarginError, match="no measure q1"):
+        margin.verdicts({"q0": 3.3}, schedule, 3.3)
+
+
+def threshold(limit):
+    return lambda window, width: window / width >= limit
+
+
+def test_window_search_finds_the_threshold():
+    assert margin.search_window(threshold(2.37), 2.0) == pytest.approx(2.37, abs=0.01)
+
+
+def test_a_latch_that_never_rejects_fails_with_no_bracket():
+    with pytest.raises(margin.MarginError) as error:
+        margin.search_window(lambda window, width: False, 2.0)
+    assert str(error.value) == "no window up to 6 times the pulse width rejects a pulse of 2 ns"
+
+
+def test_width_search_finds_the_widest_pulse():
+    assert margin.search_width(lambda window, width: width <= 2.1, 5.0) == pytest.approx(2.1, abs=0.01)
+    with pytest.raises(margin.MarginError, match="rejects no pulse"):
+        margin.search_width(lambda window, width: False, 5.0)
+
+
+@pytest.mark.parametrize("first, second, expected", [(2.1, 2.0, True), (2.11, 2.0, False), (1.9, 2.0, True), (1.89, 2.0, False)])
+def test_two_searches_agree_within_five_percent(first, second, expected):
+    assert margin.agree(first, second) is expected
+
+
+def test_worst_corner_in_either_order():
+    slow, typ = {"corner": "slow", "s": 2.44}, {"corner": "typ", "s": 2.31}
+    assert margin.worst_corner([slow, typ]) is slow
+    assert margin.worst_corner([typ, slow]) is slow
+    with pytest.raises(margin.MarginError):
+        margin.worst_corner([])
+
+
+def test_one_failing_case_fails_the_window_wherever_it_stands(monkeypatch):
+    bench = margin.Bench([], "DFLAT_1", 3.3, Path("unused"), PDK_ROOT)
+    for verdicts in ([False, True, True], [True, True, False]):
+        monkeypatch.setattr(bench, "run", lambda window, width, chosen, found=verdicts: found)
+        assert bench.rejects(5.0, 2.0) is False
+    monkeypatch.setattr(bench, "run", lambda window, width, chosen: [True, True, True])
+    assert bench.rejects(5.0, 2.0) is True
+
+
+@pytest.mark.parametrize("text, value", [("2n", 2.0), ("2ns", 2.0), ("2000p", 2.0), ("1.5", 1.5)])
+def test_widths(text, value):
+    assert margin.parse_width(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["2u", "x", "0n", "-2n", ""])
+def test_bad_widths(text):
+    with pytest.raises(margin.MarginError):
+        margin.parse_width(text)
+
+
+def test_missing_and_garbled_netlists_fail(tmp_path):
+    with pytest.raises(margin.MarginError, match="does not exist"):
+        margin.netlist_for(tmp_path, "DFLAT_1", False)
+    (tmp_path / "cells" / "DFLAT_1").mkdir(parents=True)
+    (tmp_path / "cells" / "DFLAT_1" / "DFLAT_1.cdl").write_text("* nothing here\n")
+    with pytest.raises(margin.MarginError, match="no .subckt DFLAT_1"):
+        margin.netlist_for(tmp_path, "DFLAT_1", False)
+    with pytest.raises(margin.MarginError, match="build/extracted/DFLAT_1.spice"):
+        margin.netlist_for(tmp_path, "DFLAT_1", True)
+    bench = margin.Bench([*lib.models(TYP, PDK_ROOT), f".include {CASES / 'garbled.cdl'}"], "DFLAT_1", 3.3, tmp_path / "garbled", PDK_ROOT)
+    with pytest.raises(margin.MarginError, match="ngspice failed"):
+        bench.rejects(5.0, 2.0, margin.cases((0.0,)))
+
+
+def test_a_stuck_latch_in_ngspice_rejects_nothing(tmp_path):
+    bench = margin.Bench([*lib.models(TYP, PDK_ROOT), f".include {CASES / 'stuck_latch.cdl'}"], "DFLAT_1", 3.3, tmp_path, PDK_ROOT)
+    assert bench.run(12.0, 2.0, margin.cases((0.0,))) == [False, True]
+    with pytest.raises(margin.MarginError, match="^no window up to 6 times"):
+        margin.search_window(lambda window, width: bench.rejects(window, width, margin.cases((0.0,))), 2.0)
