@@ -325,10 +325,13 @@ def edge_delays(bench, window, width):
         waveforms.set("clk", opening + window, 0)
         waveforms.stop = opening + window + PRECHARGE_NS
         edge = "rise" if value else "fall"
-        waveforms.measure(f".meas tran t_cq trig v(clk) val={vdd / 2} rise=2 targ v(q) val={vdd / 2} {edge}=1")
+        # both ends counted from just before the opening edge, because Q may settle from its initial state earlier
+        start = opening - EDGE_NS
+        waveforms.measure(f".meas tran t_cq trig v(clk) val={vdd / 2} rise=1 td={start:.4f}n "
+                          f"targ v(q) val={vdd / 2} {edge}=1 td={start:.4f}n")
         values = run_waveforms(bench, waveforms, "clean window")
-        if "t_cq" not in values:
-            raise MarginError(f"Q did not {edge} in a clean window")
+        if "t_cq" not in values or not values["t_cq"] > 0:
+            raise MarginError(f"Q did not {edge} after the opening edge of a clean window")
         found["t_cq"].append(values["t_cq"] * 1e9)
         for position in POSITIONS:
             schedule = Schedule(window, width, [(value, position)])
@@ -336,14 +339,16 @@ def edge_delays(bench, window, width):
             waveforms.clock, waveforms.data = list(schedule.clock), [(0.0, schedule.data[0][1])] + list(schedule.data)
             waveforms.stop = schedule.stop
             closing = schedule.stop - PRECHARGE_NS
+            opening = closing - window
             waveforms.measure(f".meas tran q find v(q) at={schedule.stop - EDGE_NS:.4f}n")
-            waveforms.measure(f".meas tran last when v(q)={vdd / 2} {edge}=last")
+            waveforms.measure(f".meas tran last when v(q)={vdd / 2} {edge}=last td={opening - EDGE_NS:.4f}n")
             values = run_waveforms(bench, waveforms, f"corrupted window, pulse at {position}")
             if "q" not in values or not stored(values["q"], value, vdd):
                 raise MarginError(f"a window of {window:g} ns does not reject a {width:g} ns pulse at {position}")
-            if "last" in values:
-                found["t_res"].append(values["last"] * 1e9 - closing)
-    return max(found["t_cq"]), max(found["t_res"]) if found["t_res"] else float("-inf")
+            if "last" not in values:
+                raise MarginError(f"Q did not {edge} after the opening edge of the window with a pulse at {position}")
+            found["t_res"].append(values["last"] * 1e9 - closing)
+    return max(found["t_cq"]), max(found["t_res"])
 
 
 def long_window(bench, window_ns, width, pulses_ns, value):

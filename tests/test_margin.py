@@ -110,3 +110,40 @@ def test_a_stuck_latch_in_ngspice_rejects_nothing(tmp_path):
     assert bench.run(12.0, 2.0, margin.cases((0.0,))) == [False, True]
     with pytest.raises(margin.MarginError, match="^no window up to 6 times"):
         margin.search_window(lambda window, width: bench.rejects(window, width, margin.cases((0.0,))), 2.0)
+
+
+def typical_bench(folder):
+    cdl = ROOT / "cells" / "DFLAT_1" / "DFLAT_1.cdl"
+    return margin.Bench([*lib.models(TYP, PDK_ROOT), f".include {cdl}"], "DFLAT_1", 3.3, folder, PDK_ROOT)
+
+
+def test_t_cq_against_the_waveform(tmp_path):
+    # the .meas of edge_delays against crossings found in the written waveform, both values
+    bench = typical_bench(tmp_path / "measured")
+    t_cq, _ = margin.edge_delays(bench, 5.0, 2.0)
+    crossings = []
+    for value in margin.VALUES:
+        waveforms = margin.Waveforms()
+        opening = margin.primed(waveforms, value, 5.0)
+        waveforms.set("clk", opening, 1)
+        waveforms.set("clk", opening + 5.0, 0)
+        waveforms.stop = opening + 5.0 + margin.PRECHARGE_NS
+        text = waveforms.deck(bench.include, "DFLAT_1", 3.3, "waveform").replace(
+            "\n.end\n", "\n.control\nrun\nwrdata wave.txt v(clk) v(q)\n.endc\n.end\n")
+        folder = tmp_path / f"wave{value}"
+        lib.ngspice(folder, text, PDK_ROOT)
+        rows = [list(map(float, line.split())) for line in (folder / "wave.txt").read_text().splitlines()]
+        time = [row[0] * 1e9 for row in rows]
+        q = [row[3] for row in rows]
+        start = next(i for i, t in enumerate(time) if t > opening)
+        cross = next(i for i in range(start, len(q)) if (q[i] - 1.65) * (q[i - 1] - 1.65) <= 0 and (q[i] > q[i - 1]) == bool(value))
+        crossings.append(time[cross - 1] + (1.65 - q[cross - 1]) / (q[cross] - q[cross - 1]) * (time[cross] - time[cross - 1]) - opening)
+    assert t_cq == pytest.approx(max(crossings), rel=0.02)
+
+
+def test_t_late_against_a_pulse_at_the_opening_edge(tmp_path):
+    # D that arrives t late is a pulse of width t at the opening edge, so both searches find one limit
+    bench = typical_bench(tmp_path)
+    late = margin.latest_arrival(bench, 5.0, steps=7)
+    widest = margin.search_width(lambda window, width: bench.rejects(window, width, margin.cases((0.0,))), 5.0, steps=7)
+    assert late == pytest.approx(widest, rel=0.05)
