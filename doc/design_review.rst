@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table holds every finding against the plan, with its fix and what covers it. Rows 1 to 9 are the review of the plan by three reviewers given only the specification and the plan. Rows T1 to T4 are the review of the template change that puts ties in every cell, by one reviewer given the specification, the plan and the change. Rows C1 to C4 are the cases of a second reading of the plan. Rows 10 to 12 are the findings of the plan's second review that bear on the template. Rows R1 to R8 are the review of the 17-track template inside DigiBnd, by one reviewer given the specification, the plan and the change, who drew trial ring cells and rows and ran the kit's DRC on them. Row F1 was found while the floor plan was redrawn, and rows U1 to U3 by using the ``crivet`` command as a new user would and by a random draw of faults. Rows B1 and B2 were found while the inverter block was routed. A row is open where the part that covers it is not built yet, and the part is named.
+The table holds every finding against the plan, with its fix and what covers it. Rows 1 to 9 are the review of the plan by three reviewers given only the specification and the plan. Rows T1 to T4 are the review of the template change that puts ties in every cell, by one reviewer given the specification, the plan and the change. Rows C1 to C4 are the cases of a second reading of the plan. Rows 10 to 12 are the findings of the plan's second review that bear on the template. Rows R1 to R8 are the review of the 17-track template inside DigiBnd, by one reviewer given the specification, the plan and the change, who drew trial ring cells and rows and ran the kit's DRC on them. Row F1 was found while the floor plan was redrawn, and rows U1 to U3 by using the ``crivet`` command as a new user would and by a random draw of faults. Rows B1 and B2 were found while the inverter block was routed. Rows 15 and 16 are findings of the plan's second review that bear on the DFLAT_1 schematic, and row D1 was found by the cases of ``crivet margin`` while it was sized. A row is open where the part that covers it is not built yet, and the part is named.
 
 .. list-table::
    :header-rows: 1
@@ -16,17 +16,17 @@ The table holds every finding against the plan, with its fix and what covers it.
      - DFLAT_1 modelled as a transparent latch with a closing-edge setup stores the wrong value for late data and long windows.
      - serious
      - Liberty stores D at the closing edge, setup is against the opening edge and hold against the closing edge, vectors move D only while CLK is low, and the margin bench judges window, setup and hold.
-     - open: DFLAT_1 Liberty, logic item and margin bench cases for late arrival and a long window
+     - ``crivet margin --cases`` on the schematic: late data (t_late 2.06 to 2.18 ns, a change 0.25 ns later lost), a 12 ns window and a 1 ms window at three corners (doc/cells/DFLAT_1.rst); open: DFLAT_1 Liberty and its logic item
    * - 2
      - A precharge phase shorter than the filter slope leaves a residue of the old value, and S was defined without the preceding cycle.
      - serious
      - S and the reject row start from the opposite stored value after exactly 5.0 ns of precharge, min_pulse_width low is 5.0 ns and the block clock is 20 ns at 50% duty.
-     - open: dflat_s_margin and dflat_reject_yield benches
+     - dflat_s_margin on the schematic at typ and slow, and ``crivet margin`` at the fast corner, each case after a clean window that stores the opposite value and exactly 5.0 ns of precharge (crivet/margin.py, tests/test_margin.py); open: dflat_reject_yield bench
    * - 3
      - Sizing at the optimum u of equation 23 leaves no rejecting window at the fast corner, because the thick-oxide stack is a current source.
      - serious
-     - Size for equation 18 at the fast corner (0.5 V left after D) and check equation 23 at the slow corner.
-     - open: ``crivet margin`` at slow, typical and fast
+     - Size for equation 18 at the fast corner (0.5 V left after D) and check equation 23 at the slow corner. The schematic leaves 0.81 V at the fast corner, and its equivalent u at the slow corner is 0.50 against the optimum 0.81 (doc/theory.rst).
+     - ``crivet margin`` on the schematic: S 2.295 at typ, 2.436 at slow, 2.453 at fast; benches/dflat_sizing.py
    * - 4
      - SLOWLAT_1 sized for the critical charge alone rejects no pulse, so S and the area times setup goal have no value.
      - serious
@@ -41,7 +41,7 @@ The table holds every finding against the plan, with its fix and what covers it.
      - SB and RB are held only by the weak precharge PMOS in the hold phase, and 20 fF of filter capacitance is upset by 54 fC.
      - moderate
      - dflat_qcrit_fc covers every node whose hit changes the state, SB and RB included, and the filter capacitance is at least 45 fF per line at the slow corner.
-     - open: dflat_strike bench
+     - each line carries 58.7 fF at the slow corner (benches/dflat_sizing.py); open: dflat_strike bench
    * - 7
      - The height budget omitted pSD.j1, pSD.i1 and the gate contacts, and did not fit 18 tracks.
      - moderate
@@ -156,7 +156,7 @@ The table holds every finding against the plan, with its fix and what covers it.
      - In a long evaluation window nothing restores the undischarged line, so separate short pulses add up. At the slow corner one 2.0 ns pulse left RB of a study latch at 0.64 V and a second 50 µs later at 0.03 V, and Q came out wrong. Leakage alone over 10 ms pulled the floating line up, not down, at the slow corner.
      - serious
      - Each filter line of DFLAT_1 and of the DFFR_1 master gets a weak PMOS keeper gated by the other line, and the margin bench gets a case with a millisecond window and two separated pulses at the slow corner.
-     - benches/review/case1_two_pulses.sp; open: DFLAT_1 and DFFR_1 margin benches
+     - benches/review/case1_two_pulses.sp; case (b) of ``crivet margin --cases``: the DFLAT_1 schematic stores both values through a 1 ms window with pulses 50 µs apart at the slow corner; open: DFFR_1 margin bench
    * - C2
      - DFLAT_1 stages on one clock phase race, because Q follows D inside the window. In a study pair at the typical corner Q1 rose 1.31 ns after the opening edge and the second stage stored 1 where it should have kept 0, while the flip-flop model and timing analysis pass it.
      - serious
@@ -182,5 +182,20 @@ The table holds every finding against the plan, with its fix and what covers it.
      - moderate
      - The flow's own variables skip port buffering, timing repair, tie and antenna repair, flow/no_buffer.tcl stands in for the two calls, and ``crivet block`` fails when the routed netlist connects other instances or pins than flow/inverter_block.v.
      - tests/test_block.py (a netlist with two added inverters fails); tests/routed/test_routed_block.py on every build
+   * - 15
+     - The plan's Liberty and Verilog stored D at the falling edge, while Q follows a steady D from the opening edge, so a same-phase pair hides its race and a two-phase pair is flagged.
+     - serious
+     - Liberty stores D at the opening edge, the Verilog model takes late data within t_late and drives Q to x for a later change, and t_res stays below t_late.
+     - case (c) and (d) of ``crivet margin --cases``: t_res 0.80 to 0.95 ns below t_late 2.06 to 2.18 ns at three corners; open: DFLAT_1 Liberty, Verilog and the phase check
+   * - 16
+     - A keeper of the correct line, turned on by the corrupted line after a pulse at the opening edge, fights the set branch at the fast corner.
+     - serious
+     - The keeper is the weakest that restores a line within one 5.0 ns window at the slow corner (0.3/0.65 µm, 4.82 ns, where 0.3/0.70 µm takes 5.10 ns). At the fast corner it sources 0.52 of the branch current. A keeper of 0.3/0.6 µm raised S at the fast corner to 2.51.
+     - case (a) of ``crivet margin --cases``: S of the opening-edge pulse alone 2.395 at the fast corner; benches/dflat_sizing.py
+   * - D1
+     - With quantizer pull-downs of 0.3/0.8 µm, a 2.0 ns pulse after a 1 was stored dipped RB far enough to flip RQ for a moment, and Q fell to 0.50 V at the fast corner, although the stored value came back.
+     - moderate
+     - Quantizer pull-downs of 0.3/0.5 µm. Q then stays at 3.33 V or above at the fast corner, and S is 2.453 there.
+     - the steady case of ``crivet margin --cases`` at three corners
 
 The study figures of rows C1 to C3 come from the decks in benches/review/ run with ngspice 45 on commit 96cf8d3. The study latch is a rough schematic with ideal 45 fF filter capacitors and minimum branch devices, not the DFLAT_1 design, so its figures show the mechanism and not the cell's margins.
