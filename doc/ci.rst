@@ -6,7 +6,7 @@ Continuous integration
 Stage times
 -----------
 
-Both runs were made on commit 637749e from a fresh clone with an empty HOME. The first used all 8 cores of the machine, the second was held to two cores with ``taskset -c 0,1``. CPU is user plus system time of the stage and everything it started. Both ended in SIGNOFF OPEN with 182 unit tests passed.
+Both runs were made on commit b49e3ef from a fresh clone with an empty HOME. The first used all 8 cores of the machine, the second was held to two cores with ``taskset -c 0,1`` while other work ran on the remaining six, which may have lengthened its wall times. CPU is user plus system time of the stage and everything it started. Both ended in SIGNOFF OPEN with 655 unit tests passed.
 
 .. list-table::
    :header-rows: 1
@@ -17,49 +17,49 @@ Both runs were made on commit 637749e from a fresh clone with an empty HOME. The
      - Wall, 2 cores (s)
      - CPU, 2 cores (s)
    * - install
-     - 11.6
-     - 11.4
-     - 13.1
-     - 12.9
+     - 13.7
+     - 13.4
+     - 10.6
+     - 10.2
    * - unit tests
-     - 55.1
-     - 57.9
-     - 61.8
-     - 62.6
+     - 84.4
+     - 87.7
+     - 80.8
+     - 81.5
    * - library (devices, layouts, LEF of 3 cells)
-     - 1.7
-     - 1.7
-     - 2.0
-     - 2.0
+     - 1.9
+     - 1.9
+     - 1.8
+     - 1.8
    * - lib (extraction and characterisation at typ and slow, Verilog, datasheets)
-     - 8.8
-     - 37.3
-     - 21.5
-     - 38.4
+     - 10.1
+     - 44.2
+     - 25.4
+     - 45.8
    * - block (synthesis, placement and routing of the inverter block)
-     - 38.2
-     - 41.5
-     - 39.9
-     - 42.3
+     - 37.3
+     - 40.3
+     - 47.8
+     - 48.9
    * - routed (tests of the routed block)
-     - 0.8
-     - 0.8
-     - 1.0
-     - 1.0
+     - 0.7
+     - 0.7
+     - 1.1
+     - 1.1
    * - signoff
-     - 71.8
-     - 157.6
-     - 111.3
-     - 157.8
+     - 73.4
+     - 241.5
+     - 167.7
+     - 302.7
    * - whole run
-     - 188.1
-     - 308.1
-     - 250.5
-     - 316.8
+     - 221.7
+     - 429.8
+     - 335.2
+     - 492.0
 
-Inside signoff the kit's DRC of the three cells took 13 s of wall time, the abutment array 15 s, the routed check of the block 17 s and the faults 54 s on 8 cores (45 s, 24 s, 49 s and 61 s on two). The kit's deck runs in one process (``--mp=1``) on the rows with no TAP, so the no-TAP row study in its unit tests (``tests/test_tapless_rows.py``) and in the fault no_substrate_tie stays near 90 s of CPU together, against a bound of 3 CPU-minutes.
+Inside signoff the kit's DRC of the three drawn cells took 16 s of wall time, the abutment array 14 s, the routed check 23 s, the spec rows 24 s and the faults 48 s on 8 cores (79 s, 73 s, 91 s, 81 s and 75 s on two). The spec rows now run the DFLAT_1 margin bench on the schematic at typ and slow, about 10 transients of 10 cases each per corner. The faults stage plants the halved filter capacitor, which runs that bench again in a copy, beside the no-TAP row study. The unit tests grew by the filter theory, the margin search and its ngspice cases (``tests/test_margin.py`` about 35 s of CPU).
 
 Against the budget
 ------------------
 
-The plan's budget for the finished library is 115 CPU-minutes, and this run spends 5.3. Characterisation of the three cells at two corners takes 0.6 CPU-minutes of the 30 set aside for extraction and characterisation, and the inverter block 0.7 of its 8. The drawn checks, the abutment array and the routed check take about 1 CPU-minute of their 20. The unit tests and install take 1.3 CPU-minutes of their 4, of which the kit's DRC in the no-TAP row test is about half. The faults stage spends about 1 CPU-minute of its 10, which leaves room for the three faults of DFLAT_1. The spec rows of DFLAT_1 have not run yet.
+The plan's budget for the finished library is 115 CPU-minutes, and this run spends 8.2 on two cores. Characterisation of the three cells at two corners takes 0.8 CPU-minutes of the 30 set aside for extraction and characterisation, and the inverter block 0.8 of its 8. The drawn checks, the abutment array and the routed check take about 1.5 CPU-minutes of their 20. The unit tests and install take 1.5 CPU-minutes of their 4. The spec rows and the faults together take about 3 CPU-minutes of their 40, which leaves room for the reject row's 800 transients, the strike bench and the other two faults of DFLAT_1.
