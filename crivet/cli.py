@@ -159,7 +159,22 @@ def main(argv=None):
     security.add_argument("--extracted", action="store_true", help="use build/extracted/NAME.spice, not the schematic")
     security.add_argument("--compare", action="store_true", help="also bisect the pulse width at the window found")
     security.add_argument("--cases", action="store_true", help="then run the datasheet cases (late data, t_cq, t_res, long windows)")
+    hit = commands.add_parser("strike", help="critical charge of every node of a cell, with CLK low and high")
+    hit.add_argument("name", metavar="NAME")
+    hit.add_argument("--node", default="all", choices=["all"], help="nodes to strike (all)")
+    hit.add_argument("--corner", default="typ,slow", help="corners, comma separated (default typ,slow)")
+    hit.add_argument("--extracted", action="store_true", help="use build/extracted/NAME.spice, not the schematic")
+    hit.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: every core)")
     args = parser.parse_args(argv)
+
+    if args.command == "strike":
+        from . import strike
+        try:
+            strike.measure(project.find(), args.name, [name for name in args.corner.split(",") if name], args.extracted, args.jobs)
+        except (strike.StrikeError, project.ProjectError) as error:
+            print(f"crivet: {' '.join(str(error).split())}", file=sys.stderr)
+            return 1
+        return 0
 
     if args.command == "margin":
         from . import margin

@@ -177,6 +177,8 @@ def write_all(root, written, out_folder=None):
     paths = []
     for name in project.cells(root):
         cell = function.load(root, name)
+        if cell.role in function.UNCHARACTERISED:
+            continue
         kit = {}
         if not cell.role:
             typical = libraries["typ"]

@@ -3,7 +3,9 @@ import re
 
 import yaml
 
-ROLES = ("tap", "filler")
+ROLES = ("tap", "filler", "latch")
+# cells that crivet lib leaves out: a latch gets its own timing model, not combinational tables
+UNCHARACTERISED = ("latch",)
 SUPPLIES = ("VDD", "VSS")
 
 

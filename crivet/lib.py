@@ -309,6 +309,8 @@ def assemble(root, names, corner, jobs, results):
     cells = []
     for name in names:
         cell = function.load(root, name)
+        if cell.role in function.UNCHARACTERISED:
+            continue
         area = areas[name]
         entry = {"name": name, "area": area}
         if cell.role:

@@ -86,6 +86,8 @@ def write(root, lib_path, out_path):
              "`timescale 1ns/1ps", ""]
     for name in project.cells(root):
         cell = function.load(root, name)
+        if cell.role in function.UNCHARACTERISED:
+            continue
         group = library.child("cell", name)
         if group is None:
             raise VerilogError(f"{origin}: no cell {name}")

@@ -62,4 +62,4 @@ Inside signoff the kit's DRC of the three drawn cells took 16 s of wall time, th
 Against the budget
 ------------------
 
-The plan's budget for the finished library is 115 CPU-minutes, and this run spends 8.2 on two cores. Characterisation of the three cells at two corners takes 0.8 CPU-minutes of the 30 set aside for extraction and characterisation, and the inverter block 0.8 of its 8. The drawn checks, the abutment array and the routed check take about 1.5 CPU-minutes of their 20. The unit tests and install take 1.5 CPU-minutes of their 4. The spec rows and the faults together take about 3 CPU-minutes of their 40, which leaves room for the reject row's 800 transients, the strike bench and the other two faults of DFLAT_1.
+The plan's budget for the finished library is 115 CPU-minutes, and this run spends 8.2 on two cores. Characterisation of the three cells at two corners takes 0.8 CPU-minutes of the 30 set aside for extraction and characterisation, and the inverter block 0.8 of its 8. Signoff as a whole takes 5.0 CPU-minutes on two cores, against the 20 set aside for the drawn checks, abutment and the routed check and the 40 for the spec rows and faults together. Its CPU was not split by check, so the share of the margin bench and of the halved-capacitor fault is not known. The unit tests and install take 1.5 CPU-minutes of their 4.
