@@ -165,7 +165,14 @@ def main(argv=None):
     hit.add_argument("--corner", default="typ,slow", help="corners, comma separated (default typ,slow)")
     hit.add_argument("--extracted", action="store_true", help="use build/extracted/NAME.spice, not the schematic")
     hit.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: every core)")
+    judge = commands.add_parser("check", help="signoff's drawn and model checks, then the hardening deck on build/gds/NAME.gds")
+    judge.add_argument("name", metavar="NAME")
+    judge.add_argument("--corner", default="typ,slow", help="corners whose open items of NAME are listed (default typ,slow)")
     args = parser.parse_args(argv)
+
+    if args.command == "check":
+        from . import check
+        return check.main(args.name, args.corner)
 
     if args.command == "strike":
         from . import strike

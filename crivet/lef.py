@@ -33,7 +33,8 @@ def rects(region):
     if region.is_empty():
         return []
     whole = region.bbox()
-    edges = sorted({point.y for polygon in region.each() for point in polygon.each_point_hull()})
+    # hole edges split the slabs too, so that a ring gives no box over its inside
+    edges = sorted({y for edge in region.edges().each() for y in (edge.p1.y, edge.p2.y)})
     slabs = []
     for low, high in zip(edges, edges[1:]):
         band = (region & db.Region(db.Box(whole.left, low, whole.right, high))).merged()
@@ -134,6 +135,7 @@ def macro(gds, cdl, template):
     if strangers := set(labels) - set(order):
         raise LefError(f"{name}: labels {sorted(strangers)} name no port of {cdl}")
     inner = metal - used
+    upper = region("Metal2").merged()
     areas = antenna(layout, cell)
 
     kind = CLASSES.get(name, "CORE")
@@ -156,9 +158,12 @@ def macro(gds, cdl, template):
         lines += ["    PORT", "      LAYER Metal1 ;"]
         lines += [f"        RECT {um(b.left)} {um(b.bottom)} {um(b.right)} {um(b.top)} ;" for b in rects(pins[port])]
         lines += ["    END", f"  END {port}"]
-    if not inner.is_empty():
-        lines += ["  OBS", "    LAYER Metal1 ;"]
-        lines += [f"      RECT {um(b.left)} {um(b.bottom)} {um(b.right)} {um(b.top)} ;" for b in rects(inner)]
+    if not (inner.is_empty() and upper.is_empty()):
+        lines.append("  OBS")
+        for layer, shapes in (("Metal1", inner), ("Metal2", upper)):
+            if not shapes.is_empty():
+                lines.append(f"    LAYER {layer} ;")
+                lines += [f"      RECT {um(b.left)} {um(b.bottom)} {um(b.right)} {um(b.top)} ;" for b in rects(shapes)]
         lines.append("  END")
     lines.append(f"END {name}")
     return "\n".join(lines)

@@ -1,0 +1,151 @@
+DRAIN_SPACE = 2.0
+CONTACT_GAP = 0.50
+LINES = %w[SB RB]
+SUPPLIES = %w[VSS VDD]
+LABEL_LAYERS = [[8, 0], [8, 25], [10, 0], [10, 25]]
+
+CATEGORIES = {
+  "drain_spacing" => "SB and RB source/drain diffusion closer than #{DRAIN_SPACE} um",
+  "drain_missing" => "a storage line with no source/drain diffusion on its net",
+  "lines_shorted" => "SB and RB on one net",
+  "nmos_activ_ring" => "storage NMOS not inside a closed p+ Activ ring tied to VSS",
+  "pmos_activ_ring" => "storage PMOS not inside a closed n+ Activ ring tied to VDD",
+  "nmos_metal1_ring" => "storage NMOS not inside a closed Metal1 ring over its p+ ring",
+  "pmos_metal1_ring" => "storage PMOS not inside a closed Metal1 ring over its n+ ring",
+  "ring_contact_gap" => "ring contacts more than #{CONTACT_GAP} um apart along the ring",
+}
+
+$summary ||= $report && $report.sub(/\.lyrdb\z/, "") + ".txt"
+
+def summarise(lines)
+  text = lines.join("\n") + "\n"
+  puts text
+  File.write($summary, text) if $summary
+end
+
+def stop(reason)
+  summarise(["cell #{$cell}", "layout #{$input}", "HARDENING ERROR #{reason}"])
+  exit(2)
+end
+
+begin
+  stop("no layout given (-rd input=...)") if !$input || $input.empty?
+  stop("no cell given (-rd cell=...)") if !$cell || $cell.empty?
+  stop("no report given (-rd report=...)") if !$report || $report.empty?
+  stop("no layout #{$input}") unless File.file?($input)
+  stop("cannot read #{$input}") unless File.readable?($input)
+
+  begin
+    source($input, $cell)
+  rescue StandardError => error
+    stop("cannot read #{$cell} from #{$input}: #{error.message.lines.first.strip}")
+  end
+  report("hardening of #{$cell}", $report)
+  verbose(false)
+
+  # labels of the top cell
+  texts = Hash.new { |hash, key| hash[key] = 0 }
+  LABEL_LAYERS.each do |number, datatype|
+    index = source.layout.find_layer(number, datatype)
+    next unless index
+    source.cell_obj.shapes(index).each(RBA::Shapes::STexts) { |shape| texts[shape.text_string] += 1 }
+  end
+  (LINES + SUPPLIES).each do |name|
+    stop("no label #{name} on Metal1 or Metal2 in the top cell #{$cell}") if texts[name].zero?
+  end
+
+  activ = input(1, 0)
+  poly = input(5, 0)
+  cont = input(6, 0)
+  metal1 = input(8, 0)
+  via1 = input(19, 0)
+  metal2 = input(10, 0)
+  psd = input(14, 0)
+  nwell = input(31, 0)
+
+  gate = activ & poly
+  diffusion = activ - poly
+
+  # nets from the layout's own connectivity
+  connect(diffusion, cont)
+  connect(cont, metal1)
+  connect(metal1, via1)
+  connect(via1, metal2)
+  connect(metal1, labels(8, 0))
+  connect(metal1, labels(8, 25))
+  connect(metal2, labels(10, 0))
+  connect(metal2, labels(10, 25))
+
+  extracted = l2n_data
+  nets = extracted.netlist.top_circuit.each_net.to_a
+  labelled = lambda { |names| nets.select { |net| (net.name.to_s.split(",") & names).any? } }
+  (LINES + SUPPLIES).each do |name|
+    stop("label #{name} lies on no Metal1 or Metal2 shape") if labelled.call([name]).empty?
+  end
+
+  # Net shapes are taken from the extracted netlist, because joining two layers from DRC's nets() kept only
+  # the first of them in KLayout 0.30.8.
+  on = lambda do |layers, names|
+    region = RBA::Region.new
+    labelled.call(names).each do |net|
+      layers.each { |layer| region += extracted.shapes_of_net(net, layer.data, true) }
+    end
+    DRC::DRCLayer.new(self, region)
+  end
+
+  found = {}
+  count = lambda do |category, layer|
+    layer.output(category, CATEGORIES[category])
+    found[category] = (found[category] || 0) + layer.data.count
+  end
+
+  # drain spacing
+  if labelled.call(["SB"]).any? { |net| net.name.to_s.split(",").include?("RB") }
+    count.call("lines_shorted", on.call([metal1, metal2], ["SB"]).interacting(on.call([metal1, metal2], ["RB"])))
+  end
+  drains = LINES.to_h { |name| [name, on.call([diffusion], [name])] }
+  LINES.each do |name|
+    count.call("drain_missing", on.call([metal1, metal2], [name])) if drains[name].is_empty?
+  end
+  count.call("drain_spacing", drains["SB"].separation(drains["RB"], DRAIN_SPACE.um))
+  count.call("drain_spacing", drains["SB"] & drains["RB"])
+
+  # storage transistors and their rings
+  storage_activ = activ.interacting(gate).interacting(on.call([diffusion], LINES))
+  storage = gate.inside(storage_activ)
+  nmos = storage.not_overlapping(nwell)
+  pmos = storage.overlapping(nwell)
+
+  tap = activ.not_interacting(gate)
+  p_ring = tap.interacting(on.call([diffusion], ["VSS"])).overlapping(psd).not_overlapping(nwell)
+  n_ring = tap.interacting(on.call([diffusion], ["VDD"])).overlapping(nwell).not_overlapping(psd)
+
+  count.call("nmos_activ_ring", nmos.not_inside(p_ring.holes))
+  count.call("pmos_activ_ring", pmos.not_inside(n_ring.holes))
+  count.call("nmos_metal1_ring", nmos.not_inside(metal1.overlapping(p_ring).holes))
+  count.call("pmos_metal1_ring", pmos.not_inside(metal1.overlapping(n_ring).holes))
+
+  # contacts along each ring around a storage pair
+  # Every contact is grown by half the gap, so a stretch of ring left uncovered is a gap over the limit where it
+  # runs across the ring, from a hole to the outside or to another hole.
+  around = p_ring.holes.interacting(nmos) + n_ring.holes.interacting(pmos)
+  rings = (p_ring + n_ring).interacting(around.sized(0.001.um))
+  uncovered = rings - (cont & rings).sized((CONTACT_GAP / 2).um)
+  holes = rings.holes
+  outside = rings.hulls.sized(0.01.um) - rings.hulls
+  touching = uncovered.sized(0.001.um)
+  count.call("ring_contact_gap", uncovered.interacting(touching.interacting(holes, 2) +
+                                                       touching.interacting(holes).interacting(outside)))
+
+  lines = ["cell #{$cell}", "layout #{$input}",
+           "storage transistors #{nmos.data.count} NMOS, #{pmos.data.count} PMOS in #{rings.data.count} rings"]
+  CATEGORIES.each_key { |category| lines << "#{category} #{found[category] || 0}" }
+  total = found.values.sum
+  lines << (total.zero? ? "HARDENING PASS" : "HARDENING FAIL #{total} violations")
+  summarise(lines)
+  exit(total.zero? ? 0 : 1)
+rescue SystemExit
+  raise
+rescue StandardError => error
+  stop("#{error.class}: #{error.message.lines.first.to_s.strip}")
+end

@@ -1,0 +1,3 @@
+.subckt DFLAT_1 D CLK Q VDD VSS
+L1 Q X 1n
+.ends DFLAT_1
