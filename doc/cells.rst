@@ -24,8 +24,8 @@ Every cell is drawn in the row template of doc/template.rst, 17 tracks tall insi
      - drawn, characterised, routed
    * - DFLAT_1
      - double-filter latch, Q takes the level that D held over the CLK high window
-     - about 40
-     - schematic
+     - 77
+     - drawn
    * - MUX2_1
      - Y = S ? A1 : A0
      -

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table holds every finding against the plan, with its fix and what covers it. Rows 1 to 9 are the review of the plan by three reviewers given only the specification and the plan. Rows T1 to T4 are the review of the template change that puts ties in every cell, by one reviewer given the specification, the plan and the change. Rows C1 to C4 are the cases of a second reading of the plan. Rows 10 to 12 are the findings of the plan's second review that bear on the template. Rows R1 to R8 are the review of the 17-track template inside DigiBnd, by one reviewer given the specification, the plan and the change, who drew trial ring cells and rows and ran the kit's DRC on them. Row F1 was found while the floor plan was redrawn, and rows U1 to U3 by using the ``crivet`` command as a new user would and by a random draw of faults. Rows B1 and B2 were found while the inverter block was routed. Rows 15 and 16 are findings of the plan's second review that bear on the DFLAT_1 schematic, and row D1 was found by the cases of ``crivet margin`` while it was sized. A row is open where the part that covers it is not built yet, and the part is named.
+The table holds every finding against the plan, with its fix and what covers it. Rows 1 to 9 are the review of the plan by three reviewers given only the specification and the plan. Rows T1 to T4 are the review of the template change that puts ties in every cell, by one reviewer given the specification, the plan and the change. Rows C1 to C4 are the cases of a second reading of the plan. Rows 10 to 12 are the findings of the plan's second review that bear on the template. Rows R1 to R8 are the review of the 17-track template inside DigiBnd, by one reviewer given the specification, the plan and the change, who drew trial ring cells and rows and ran the kit's DRC on them. Row F1 was found while the floor plan was redrawn, and rows U1 to U3 by using the ``crivet`` command as a new user would and by a random draw of faults. Rows B1 and B2 were found while the inverter block was routed. Rows 15 and 16 are findings of the plan's second review that bear on the DFLAT_1 schematic, rows D1 and D2 were found by the cases of ``crivet margin`` and by ``crivet strike`` while it was sized, and row D3 when it was drawn. A row is open where the part that covers it is not built yet, and the part is named.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The table holds every finding against the plan, with its fix and what covers it.
      - DFLAT_1 modelled as a transparent latch with a closing-edge setup stores the wrong value for late data and long windows.
      - serious
      - Liberty stores D at the closing edge, setup is against the opening edge and hold against the closing edge, vectors move D only while CLK is low, and the margin bench judges window, setup and hold.
-     - ``crivet margin --cases`` on the schematic: late data (t_late 2.06 to 2.18 ns, a change 0.25 ns later lost), a 12 ns window and a 1 ms window at three corners (doc/cells/DFLAT_1.rst); open: DFLAT_1 Liberty and its logic item
+     - ``crivet margin --cases`` on the schematic: late data (t_late 2.05 to 2.12 ns, a change 0.25 ns later lost), a 12 ns window and a 1 ms window at three corners (doc/cells/DFLAT_1.rst); open: DFLAT_1 Liberty and its logic item
    * - 2
      - A precharge phase shorter than the filter slope leaves a residue of the old value, and S was defined without the preceding cycle.
      - serious
@@ -25,8 +25,8 @@ The table holds every finding against the plan, with its fix and what covers it.
    * - 3
      - Sizing at the optimum u of equation 23 leaves no rejecting window at the fast corner, because the thick-oxide stack is a current source.
      - serious
-     - Size for equation 18 at the fast corner (0.5 V left after D) and check equation 23 at the slow corner. The schematic leaves 0.81 V at the fast corner, and its equivalent u at the slow corner is 0.50 against the optimum 0.81 (doc/theory.rst).
-     - ``crivet margin`` on the schematic: S 2.295 at typ, 2.436 at slow, 2.453 at fast; benches/dflat_sizing.py
+     - Size for equation 18 at the fast corner (0.5 V left after D) and check equation 23 at the slow corner. The schematic leaves 0.58 V at the fast corner, and its equivalent u at the slow corner is 0.59 against the optimum 0.81 (doc/theory.rst).
+     - ``crivet margin`` on the schematic: S 2.371 at typ, 2.424 at slow, 2.488 at fast; benches/dflat_sizing.py
    * - 4
      - SLOWLAT_1 sized for the critical charge alone rejects no pulse, so S and the area times setup goal have no value.
      - serious
@@ -41,7 +41,7 @@ The table holds every finding against the plan, with its fix and what covers it.
      - SB and RB are held only by the weak precharge PMOS in the hold phase, and 20 fF of filter capacitance is upset by 54 fC.
      - moderate
      - dflat_qcrit_fc covers every node whose hit changes the state, SB and RB included, and the filter capacitance is at least 45 fF per line at the slow corner.
-     - each line carries 58.7 fF at the slow corner (benches/dflat_sizing.py); open: dflat_strike bench
+     - each line carries 58.7 fF at the slow corner (benches/dflat_sizing.py); ``crivet strike`` on the schematic: SB 176.6 fC and RB 180.5 fC at the slow corner, least of all nodes 113.9 fC (SQ, row D2); the dflat_strike bench for dflat_qcrit_fc
    * - 7
      - The height budget omitted pSD.j1, pSD.i1 and the gate contacts, and did not fit 18 tracks.
      - moderate
@@ -186,16 +186,26 @@ The table holds every finding against the plan, with its fix and what covers it.
      - The plan's Liberty and Verilog stored D at the falling edge, while Q follows a steady D from the opening edge, so a same-phase pair hides its race and a two-phase pair is flagged.
      - serious
      - Liberty stores D at the opening edge, the Verilog model takes late data within t_late and drives Q to x for a later change, and t_res stays below t_late.
-     - case (c) and (d) of ``crivet margin --cases``: t_res 0.80 to 0.95 ns below t_late 2.06 to 2.18 ns at three corners; open: DFLAT_1 Liberty, Verilog and the phase check
+     - case (c) and (d) of ``crivet margin --cases``: t_res 0.29 to 0.35 ns below t_late 2.05 to 2.12 ns at three corners; open: DFLAT_1 Liberty, Verilog and the phase check
    * - 16
      - A keeper of the correct line, turned on by the corrupted line after a pulse at the opening edge, fights the set branch at the fast corner.
      - serious
-     - The keeper is the weakest that restores a line within one 5.0 ns window at the slow corner (0.3/0.65 µm, 4.82 ns, where 0.3/0.70 µm takes 5.10 ns). At the fast corner it sources 0.52 of the branch current. A keeper of 0.3/0.6 µm raised S at the fast corner to 2.51.
-     - case (a) of ``crivet margin --cases``: S of the opening-edge pulse alone 2.395 at the fast corner; benches/dflat_sizing.py
+     - The keeper is the weakest that restores a line within one 5.0 ns window at the slow corner (0.3/0.60 µm, 4.90 ns, where 0.3/0.65 µm takes 5.21 ns with the stack of row D2). At the fast corner it sources 0.59 of the branch current.
+     - case (a) of ``crivet margin --cases``: S of the opening-edge pulse alone 2.430 at the fast corner; benches/dflat_sizing.py
    * - D1
      - With quantizer pull-downs of 0.3/0.8 µm, a 2.0 ns pulse after a 1 was stored dipped RB far enough to flip RQ for a moment, and Q fell to 0.50 V at the fast corner, although the stored value came back.
      - moderate
-     - Quantizer pull-downs of 0.3/0.5 µm. Q then stays at 3.33 V or above at the fast corner, and S is 2.453 there.
-     - the steady case of ``crivet margin --cases`` at three corners
+     - Quantizer pull-downs of 0.3/0.5 µm kept Q at 3.33 V or above. The faster stack of row D2 (L = 0.7 µm) brought the dip back, and Q of a stored 1 falls to 0.24 V at the fast corner. The stored value is right after the window, and a DFLAT_1 on the other clock phase is closed while it happens, but logic that reads Q inside the window sees the glitch. Open: a fix that keeps S, the keeper and the critical charge.
+     - the steady case of ``crivet margin --cases``, a listed miss at the fast corner (signoff/pending)
+   * - D2
+     - In the first schematic the low node of the quantizer was held in the hold phase only by its weak series pull-downs (0.3/0.5 µm), so a hit pulling RQ up flipped the cell at 91.2 fC at the typical corner and 72.5 fC at the slow corner, under the 100 fC of dflat_qcrit_fc.
+     - serious
+     - Hold-phase pull-downs of 1.0/0.45 µm on SQ and RQ, switched by CLKB so the quantizer's threshold in the window is unchanged, with the stacks shortened to L = 0.7 µm and the keepers to 0.6 µm to win back S at the slow corner. Capacitors of 3 µm² on both nodes instead raised S at the slow corner to between 2.56 and 2.70. The least critical charge of the schematic is now 113.9 fC at the slow corner and 160.3 fC at the typical corner.
+     - dflat_strike bench (dflat_qcrit_fc); ``crivet strike DFLAT_1``
+   * - D3
+     - The plan expected DFLAT_1 near 40 sites, but each 6.0/2.0 µm filter capacitor folds into four 1.5 µm NMOS fingers in the bottom row, so the cell is 77 sites (36.96 µm) with the PMOS band above the capacitors nearly empty.
+     - minor
+     - None yet: the width is under the 82 sites that the tap pitch allows. A capacitor that can use the PMOS band would have to hold its value with the line near VDD, which a PMOS gate does not.
+     - drc and abutment of DFLAT_1; goal dflat_area_setup_gain, open until SLOWLAT_1 exists
 
 The study figures of rows C1 to C3 come from the decks in benches/review/ run with ngspice 45 on commit 96cf8d3. The study latch is a rough schematic with ideal 45 fF filter capacitors and minimum branch devices, not the DFLAT_1 design, so its figures show the mechanism and not the cell's margins.

@@ -29,6 +29,8 @@ def test_specify_delays_are_the_tables_at_the_reference_point(tmp_path):
     assert f"(A => Y) = ({rise:.4f}, {fall:.4f});" in text
     assert re.search(r"module TAP \(\);\s*endmodule", text)
     assert "assign Y = ~A;" in text
+    # a latch waits for its own timing model
+    assert "module DFLAT_1" not in text
 
 
 def test_icarus_runs_the_model_with_its_delays(tmp_path):

@@ -1,6 +1,6 @@
 import klayout.db as db
 
-from crivet.layout import Cell, nm
+from crivet.layout import Cell, box, nm
 
 SITES = 77
 STRIP = 0.30
@@ -10,6 +10,7 @@ RING_WIDTH = RING_INSIDE + 2 * STRIP
 CONTACT_PITCH = 0.60
 WIRE = 0.20
 VIA = 0.19
+METAL2_LABEL = (10, 25)
 
 # Activ of a filter capacitor (four 2.0 um fingers) and half the quantizer's NMOS row
 CAP_WIDTH = 9.82
@@ -33,6 +34,15 @@ TRACKS = {"low": 1.0, "drain": 2.7, "set": 4.1, "reset": 4.8, "clock": 5.22, "ou
 
 VIA_COLUMN = 2.50
 SET_RING = 2.81
+SQ_TRACK = 3.45
+
+# hold devices over the reset capacitor, in a notch of the NWell
+HOLD_BOTTOM = 2.88
+HOLD_GATE = 4.10
+HOLD_PMOS = 4.18
+HOLD_CLOCK = 3.78
+CLOCKB_RAIL = 6.405
+NWELL_SPACE = 0.31
 
 
 def snap(value):
@@ -68,6 +78,16 @@ class Drawing:
 
     def pad(self, x, y, width=0.43, height=0.21):
         self.rect("Metal1", x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+    def name(self, text, x, y):
+        """A net label on Metal2, because the LEF writer takes every Metal1 label for a port."""
+        self.cell.top.shapes(self.cell.layout.layer(*METAL2_LABEL)).insert(db.Text(text, db.Trans(nm(x), nm(y))))
+
+    def node(self, text, x, y, width, height, upper="h"):
+        """A labelled via on a net with no Metal2 of its own, its Metal2 pad grown to the least area (M2.d)."""
+        self.via(x, y, upper=upper)
+        self.rect("Metal2", x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+        self.name(text, x, y)
 
     def strap(self, x, y1, y2, width=0.26):
         self.rect("Metal1", x - width / 2, y1, x + width / 2, y2)
@@ -133,8 +153,10 @@ def draw(template=None):
     right = reset_ring + RING_WIDTH
     output = right + 0.68
 
+    # no band pSD from the quantizer PMOS's own to the reset ring, over the hold NMOS
     cuts = [(set_ring - 0.34, t.psd_edge, set_ring + RING_WIDTH + 0.34, top),
-            (reset_ring - 0.34, t.psd_edge, reset_ring + RING_WIDTH + 0.34, top)]
+            (reset_ring - 0.34, t.psd_edge, reset_ring + RING_WIDTH + 0.34, top),
+            (quantizer + QUANTIZER_HALF + 0.08, t.psd_edge, reset_ring, top)]
     cell.frame(psd_cuts=cuts)
     for x in (set_ring, reset_ring):
         ring(drawing, t, x, "p")
@@ -167,8 +189,10 @@ def draw(template=None):
     branch(drawing, t, reset_centre, "reset")
 
     # filter capacitors, gates joined by a poly bar above the Activ
+    capacitors = {}
     for centre, line in ((set_cap + CAP_WIDTH / 2, "set"), (reset_cap + CAP_WIDTH / 2, "reset")):
         capacitor = cell.device("sg13_hv_nmos", 1.5, 2.0, 4, centre, t.nmos_band[0])
+        capacitors[line] = capacitor
         for column in capacitor.columns:
             drawing.strap(column, 0, capacitor.top - 0.07)
         drawing.rect("GatPoly", capacitor.gates[0][0], GATE_BAR - 0.15, capacitor.gates[-1][1], GATE_BAR + 0.15)
@@ -187,9 +211,10 @@ def draw(template=None):
             drawing.rect("Metal1", quantizer + 1.15, GATE_BAR - 0.105, capacitor.gates[-1][1] - 0.37, GATE_BAR + 0.105)
             tap = capacitor.activ.right - 1.0
             drawing.via(tap, GATE_BAR, upper="v")
-            drawing.metal2((tap, GATE_BAR), (tap, TRACKS["drain"]), (reset_centre - 1.18, TRACKS["drain"]))
+            drawing.metal2((tap, GATE_BAR), (tap, TRACKS["drain"]), (reset_centre - 1.08, TRACKS["drain"]))
 
     quantizer_block(drawing, t, quantizer)
+    hold_block(drawing, t, capacitors["reset"], quantizer)
 
     # long tracks between the branches
     drawing.metal2((set_centre + 0.67, TRACKS["reset"]), (reset_centre + 0.1, TRACKS["reset"]))
@@ -202,7 +227,8 @@ def draw(template=None):
     drawing.via(drop, TRACKS["inverse"])
     drawing.rect("Metal1", drop - 0.145, TRACKS["low"] - 0.105, drop + 0.145, TRACKS["inverse"] + 0.105)
     drawing.via(drop, TRACKS["low"])
-    drawing.metal2((reset_centre - 0.59, TRACKS["low"]), (drop, TRACKS["low"]))
+    drawing.name("DB", drop, TRACKS["low"])
+    drawing.metal2((reset_centre - 0.54, TRACKS["low"]), (drop, TRACKS["low"]))
 
     # output inverter, gate contact over the source column
     nmos = cell.device("sg13_hv_nmos", 1.0, 0.45, 1, output + 0.565, t.nmos_band[0])
@@ -224,7 +250,7 @@ def draw(template=None):
 def branch(drawing, template, centre, name):
     """The devices and wiring of one storage pair inside its rings."""
     cell = drawing.cell
-    stack = cell.device("sg13_hv_nmos", 0.3, 0.8, 2, centre, STACK[0])
+    stack = cell.device("sg13_hv_nmos", 0.3, 0.7, 2, centre, STACK[0])
 
     # set: VSS, CLK, XS, D, SB from the left; reset: RB, DB, XR, CLK, VSS
     if name == "set":
@@ -245,11 +271,11 @@ def branch(drawing, template, centre, name):
     # precharge and keeper, drains facing each other
     if name == "set":
         precharge = cell.device("sg13_hv_pmos", 0.5, 0.45, 1, centre - 0.77, PMOS_BOTTOM)
-        keeper = cell.device("sg13_hv_pmos", 0.3, 0.65, 1, centre + 0.67, PMOS_BOTTOM)
+        keeper = cell.device("sg13_hv_pmos", 0.3, 0.6, 1, centre + 0.67, PMOS_BOTTOM)
         supplies = (precharge.columns[0], keeper.columns[1])
         drains = (precharge.columns[1], keeper.columns[0])
     else:
-        keeper = cell.device("sg13_hv_pmos", 0.3, 0.65, 1, centre - 0.67, PMOS_BOTTOM)
+        keeper = cell.device("sg13_hv_pmos", 0.3, 0.6, 1, centre - 0.67, PMOS_BOTTOM)
         precharge = cell.device("sg13_hv_pmos", 0.5, 0.45, 1, centre + 0.77, PMOS_BOTTOM)
         supplies = (keeper.columns[0], precharge.columns[1])
         drains = (keeper.columns[1], precharge.columns[0])
@@ -269,7 +295,7 @@ def branch(drawing, template, centre, name):
     data_x = (data_gate[0] + data_gate[1]) / 2
     precharge_x = (precharge.gates[0][0] + precharge.gates[0][1]) / 2
     keeper_x = (keeper.gates[0][0] + keeper.gates[0][1]) / 2
-    tap = (drains[0] + drains[1]) / 2
+    tap = snap((drains[0] + drains[1]) / 2)
     drawing.via(tap, 4.1)
 
     # clock bar joins both gates and climbs to the clock track
@@ -287,9 +313,10 @@ def branch(drawing, template, centre, name):
         drawing.metal2((tap, 4.1), (tap, TRACKS["reset"]))
         drawing.metal2((keeper_x, PMOS_GATE), (keeper_x, TRACKS["set"]))
 
-    # line label on Metal2, because the LEF writer takes every Metal1 label for a port
-    label = db.Text("SB" if name == "set" else "RB", db.Trans(nm(tap), nm(4.1)))
-    cell.top.shapes(cell.layout.layer(10, 25)).insert(label)
+    drawing.name("SB" if name == "set" else "RB", tap, 4.1)
+
+    # stack node label, on a via clear of the D track and the clock bar
+    drawing.node("XS" if name == "set" else "XR", middle, 1.56, 0.30, 0.49, upper="v")
 
 
 def quantizer_block(drawing, template, centre):
@@ -309,8 +336,9 @@ def quantizer_block(drawing, template, centre):
     drawing.strap(n[2], 0, 0.81)
     for column in (p[0], p[2], p[4]):
         drawing.strap(column, pmos.top - 0.07, template.height)
-    for column in (n[1], n[3]):
+    for column, node in ((n[1], "N1"), (n[3], "N2")):
         drawing.rect("Metal1", column - 0.155, 0.50, column + 0.155, 0.81)
+        drawing.node(node, column, 0.655, 0.49, 0.30)
 
     # SB and RB gates take the capacitor bars
     for x in (gates[0], gates[3]):
@@ -320,11 +348,11 @@ def quantizer_block(drawing, template, centre):
     drawing.strap(n[0], 0.50, 1.78)
     drawing.rect("Metal1", n[0] - 0.13, 1.62, p[1] + 0.13, 1.78)
     drawing.strap(p[1], 1.62, pmos.bottom + 0.07)
-    drawing.via(p[1], 3.3)
+    drawing.via(p[1], SQ_TRACK)
     cell.poly_contact(gates[2], GATE_BAR)
     drawing.via(gates[2], GATE_BAR)
     drawing.pad(gates[2], GATE_BAR)
-    drawing.metal2((p[1], 3.3), (gates[2], 3.3), (gates[2], GATE_BAR))
+    drawing.metal2((p[1], SQ_TRACK), (gates[2], SQ_TRACK), (gates[2], GATE_BAR))
 
     # RQ: gate line to the right NMOS drain, up to the PMOS drain through Metal2
     cell.poly_contact(gates[1], 1.10)
@@ -335,3 +363,83 @@ def quantizer_block(drawing, template, centre):
     drawing.via(p[3] + 0.27, 2.9)
     drawing.metal2((n[4], 1.0), (n[4], 2.9), (p[3] + 0.27, 2.9))
     drawing.via(p[3], TRACKS["output"])
+
+
+def notch(cell, boxes):
+    """Cuts boxes out of the template's NWell, for NMOS placed above the logic band."""
+    layer = cell.layer("NWell")
+    nwell = db.Region(cell.top.shapes(layer))
+    for corners in boxes:
+        nwell -= db.Region(box(*corners))
+    cell.top.shapes(layer).clear()
+    cell.top.shapes(layer).insert(nwell.merged())
+
+
+def hold_block(drawing, template, capacitor, quantizer):
+    """CLK inverter and the two CLKB pull-down stacks of the quantizer, in the NWell notch over the reset capacitor.
+    Stack from the left: RQ, SQ gate, N4, CLKB, VSS, CLKB, N3, RQ gate, SQ."""
+    cell = drawing.cell
+    ground = capacitor.columns[1]
+    stack = cell.device("sg13_hv_nmos", 1.0, 0.45, 4, ground, HOLD_BOTTOM)
+    inverter = stack.activ.right + 2 * NWELL_SPACE + 0.565
+    nmos = cell.device("sg13_hv_nmos", 0.5, 0.45, 1, inverter, HOLD_BOTTOM)
+    pmos = cell.device("sg13_hv_pmos", 1.0, 0.45, 1, inverter, HOLD_PMOS)
+    column = stack.columns
+    centres = [(x1 + x2) / 2 for x1, x2 in stack.gates]
+
+    # n+ Activ keeps NW.d1.dig to the NWell, the CLK PMOS keeps NW.c1.dig inside it
+    step = stack.activ.right + NWELL_SPACE
+    notch(cell, [(stack.activ.left - NWELL_SPACE, template.nwell_edge, step, stack.top + NWELL_SPACE),
+                 (step, template.nwell_edge, nmos.activ.right + NWELL_SPACE, HOLD_CLOCK)])
+
+    # VSS from the capacitor's source columns over the RB bar on Metal2
+    low = 1.85
+    drawing.via(ground, low)
+    drawing.via(ground, 3.0)
+    drawing.metal2((ground, low), (ground, 3.0))
+    source, tie = nmos.columns[1], capacitor.columns[2]
+    drawing.via(tie, low)
+    drawing.via(source, 3.0)
+    drawing.metal2((tie, low), (tie, 2.55), (source, 2.55), (source, 3.0))
+
+    # gate contacts above the stack, CLKB fingers joined over the VSS column
+    for index in (0, 3):
+        drawing.gate(centres[index], HOLD_GATE, stack.gates[index], stack.top)
+    drawing.rect("GatPoly", stack.gates[1][0], HOLD_GATE - 0.15, stack.gates[2][1], HOLD_GATE + 0.15)
+    cell.poly_contact(ground, HOLD_GATE)
+    drawing.pad(ground, HOLD_GATE)
+
+    # SQ from the quantizer on its track, to the right end column and the left gate
+    drawing.metal2((quantizer, SQ_TRACK), (column[4], SQ_TRACK))
+    drawing.via(column[4], SQ_TRACK)
+    drawing.name("SQ", column[4], SQ_TRACK)
+    drawing.via(centres[0], SQ_TRACK, lower="v")
+    drawing.strap(centres[0], SQ_TRACK - 0.145, HOLD_GATE + 0.145, width=0.21)
+
+    # RQ from the output track, to the left end column and the right gate
+    output = TRACKS["output"]
+    drawing.strap(column[0], stack.top - 0.07, output + 0.105)
+    drawing.via(column[0], output)
+    drawing.strap(centres[3], HOLD_GATE - 0.145, output + 0.145, width=0.21)
+    drawing.via(centres[3], output, lower="v")
+    drawing.name("RQ", centres[3], output)
+
+    # CLK inverter, NMOS below the PMOS on one gate, contact past the source column
+    finger = nmos.gates[0]
+    drawing.rect("GatPoly", finger[0], nmos.top, finger[1], pmos.bottom)
+    clock = nmos.columns[1] + 0.44
+    drawing.rect("GatPoly", finger[0], HOLD_CLOCK - 0.15, clock + 0.15, HOLD_CLOCK + 0.15)
+    cell.poly_contact(clock, HOLD_CLOCK)
+    drawing.strap(clock, HOLD_CLOCK - 0.145, TRACKS["clock"] + 0.145, width=0.21)
+    drawing.via(clock, TRACKS["clock"], lower="v")
+    drawing.strap(nmos.columns[1], pmos.top - 0.07, template.height)
+
+    # CLKB from the inverter drains over the stack to its gate contact
+    drain = nmos.columns[0]
+    drawing.strap(drain, nmos.bottom + 0.07, CLOCKB_RAIL + 0.105)
+    drawing.strap(ground, HOLD_GATE, CLOCKB_RAIL + 0.105, width=0.21)
+    drawing.rect("Metal1", ground - 0.105, CLOCKB_RAIL - 0.105, drain + 0.13, CLOCKB_RAIL + 0.105)
+
+    # node labels on Metal2 pads of their own
+    for x, node in ((drain, "CLKB"), (column[1], "N4"), (column[3], "N3")):
+        drawing.node(node, x, 3.0, 0.74, 0.20)
