@@ -190,7 +190,7 @@ def main(argv=None):
             corners = [name for name in args.corner.split(",") if name]
             margin.measure(root, args.name, width, corners, args.extracted, args.compare)
             if args.cases:
-                margin.run_cases(root, args.name, width, corners)
+                margin.run_cases(root, args.name, width, corners, args.extracted)
         except (margin.MarginError, project.ProjectError, *ERRORS) as error:
             print(f"crivet: {' '.join(str(error).split())}", file=sys.stderr)
             return 1

@@ -341,10 +341,13 @@ def edge_delays(bench, window, width):
             closing = schedule.stop - PRECHARGE_NS
             opening = closing - window
             waveforms.measure(f".meas tran q find v(q) at={schedule.stop - EDGE_NS:.4f}n")
-            waveforms.measure(f".meas tran last when v(q)={vdd / 2} {edge}=last td={opening - EDGE_NS:.4f}n")
             values = run_waveforms(bench, waveforms, f"corrupted window, pulse at {position}")
             if "q" not in values or not stored(values["q"], value, vdd):
                 raise MarginError(f"a window of {window:g} ns does not reject a {width:g} ns pulse at {position}")
+
+            # ngspice fails a run whose crossing measure finds nothing, so it is asked only once Q is known to be right
+            waveforms.measure(f".meas tran last when v(q)={vdd / 2} {edge}=last td={opening - EDGE_NS:.4f}n")
+            values = run_waveforms(bench, waveforms, f"corrupted window, pulse at {position}")
             if "last" not in values:
                 raise MarginError(f"Q did not {edge} after the opening edge of the window with a pulse at {position}")
             found["t_res"].append(values["last"] * 1e9 - closing)
@@ -377,12 +380,12 @@ LONG_PULSES_NS = (10.0, 50010.0)
 WIDE_WINDOW_NS = 12.0
 
 
-def run_cases(root, name, width, corner_names, out=print):
+def run_cases(root, name, width, corner_names, extracted=False, out=print):
     """The cases of the datasheet at the corners named: lines of text, and whether each case held."""
     root = Path(root)
     pdk_root = os.environ.get("PDK_ROOT")
     known = {corner["name"]: corner for corner in lib.every_corner(root)}
-    netlist = netlist_for(root, name, False)
+    netlist = netlist_for(root, name, extracted)
     window = DESIGN_S * width
     folder = root / "build" / "margin" / name / "cases"
     shutil.rmtree(folder, ignore_errors=True)
@@ -401,8 +404,11 @@ def run_cases(root, name, width, corner_names, out=print):
         lost = not all(late_case(bench, value, window, late + 0.25) for value in VALUES)
         rows.append(("c", f"t_late = {late:.3f} ns in a {window:g} ns window; a change 0.25 ns later is "
                           f"{'lost' if lost else 'still stored'}", lost))
-        t_cq, t_res = edge_delays(bench, window, width)
-        rows.append(("d", f"t_cq = {t_cq:.3f} ns, t_res = {t_res:.3f} ns, t_res below t_late", t_res < late))
+        try:
+            t_cq, t_res = edge_delays(bench, window, width)
+            rows.append(("d", f"t_cq = {t_cq:.3f} ns, t_res = {t_res:.3f} ns, t_res below t_late", t_res < late))
+        except MarginError as error:
+            rows.append(("d", f"t_cq and t_res not measured: {error}", False))
         gap = recovery(bench, width)
         rows.append(("recovery", f"two pulses of {width:g} ns do not add up once {gap:.3f} ns apart", True))
         extremes = [pulse_pair(bench, 100.0, width, 40.0, value)[2] for value in VALUES]

@@ -14,8 +14,11 @@ STRIKE_INTO_WINDOW_NS = 6.0
 STRIKE_INTO_HOLD_NS = 2.0
 READ_AFTER_NS = 4.5
 LEAST_FC = 1.0
-MOST_FC = 2000.0
-STEPS = 10
+MOST_FC = 1000.0
+# eight halvings of ln(1000) leave the charge within 3%
+STEPS = 8
+# steps of 50 ps moved a critical charge by under 2% against 20 ps
+MAX_STEP_NS = 0.05
 PORTS = {"D", "CLK", "VDD", "VSS"}
 SKIPPED = {"0", "untied_substrate"}
 
@@ -129,7 +132,7 @@ class Bench:
             ends = f"{target} 0" if sense == "down" else f"0 {target}"
             amplitude = current(charge_fc)
             lines.append(f"istrike {ends} exp(0 {amplitude:.6e} {hit:.4f}n {TAU_RISE_NS}n {hit:.4f}n {TAU_FALL_NS}n)")
-        lines += [f".tran 2p {waveforms.stop:.4f}n 0 {margin.MAX_STEP_NS / 5}n",
+        lines += [f".tran 2p {waveforms.stop:.4f}n 0 {MAX_STEP_NS}n",
                   f".meas tran q find v({pins[self.output]}) at={read:.4f}n", ".end"]
         return "\n".join(lines) + "\n"
 
@@ -234,7 +237,8 @@ def measure(root, name, corner_names, extracted=False, workers=None, out=print):
         raise StrikeError(str(error)) from None
     folder = root / "build" / "strike" / name
     shutil.rmtree(folder, ignore_errors=True)
-    geometry = layout_facts(root, name)
+    # extraction may lower the case of net names, so nodes and labels are matched without it
+    geometry = {node.lower(): facts for node, facts in layout_facts(root, name).items()}
     lines = []
     for corner_name in corner_names:
         results = run_corner(netlist, name, known[corner_name], folder / corner_name, pdk_root, workers or os.cpu_count() or 1,
@@ -245,7 +249,7 @@ def measure(root, name, corner_names, extracted=False, workers=None, out=print):
                      f"Q = {key[2]}, CLK {key[3]})")
         lines.append(f"{'node':8} {'CLK low (fC)':>13} {'CLK high (fC)':>14} {'nearest drain (um)':>19}  ring")
         for node, row in rows.items():
-            facts = geometry.get(node, {})
+            facts = geometry.get(node.lower(), {})
             shown = [f"{row[phase]:.1f}" if row[phase] is not None else "none" for phase in ("low", "high")]
             distance = facts.get("distance")
             lines.append(f"{node:8} {shown[0]:>13} {shown[1]:>14} {distance if distance is not None else '-':>19}  "

@@ -17,7 +17,8 @@ spec.loader.exec_module(layouts)
 
 
 def test_bisection_finds_the_threshold_in_log_space():
-    assert strike.critical_charge(lambda fc: fc >= 100.0) == pytest.approx(100.0, rel=0.01)
+    assert strike.critical_charge(lambda fc: fc >= 100.0) == pytest.approx(100.0, rel=0.03)
+    assert strike.critical_charge(lambda fc: fc >= 100.0) >= 100.0
     assert strike.critical_charge(lambda fc: False) is None
     assert strike.critical_charge(lambda fc: True) == strike.LEAST_FC
 

@@ -10,7 +10,8 @@ LIBERTY = [ROOT / "build" / "lib" / "crivet_typ_3p30V_25C.lib", ROOT / "build" /
 def test_routed_block_holds_only_crivet_cells():
     names = project.cells(ROOT)
     counts = block.library_cells(BLOCK / "6_final.v", names)
-    assert set(counts) == set(names)
+    # DFLAT_1 has no Liberty yet, so the inverter block places every other row cell
+    assert set(counts) == set(names) - {"DFLAT_1"}
     block.same_logic(ROOT / block.NETLIST, BLOCK / "6_final.v")
 
 
