@@ -195,7 +195,7 @@ The table holds every finding against the plan, with its fix and what covers it.
    * - D1
      - With quantizer pull-downs of 0.3/0.8 µm, a 2.0 ns pulse after a 1 was stored dipped RB far enough to flip RQ for a moment, and Q fell to 0.50 V at the fast corner, although the stored value came back.
      - moderate
-     - Quantizer pull-downs of 0.3/0.5 µm kept Q at 3.33 V or above. The faster stack of row D2 (L = 0.7 µm) brought the dip back, and Q of a stored 1 falls to 0.24 V at the fast corner. The stored value is right after the window, and a DFLAT_1 on the other clock phase is closed while it happens, but logic that reads Q inside the window sees the glitch. Open: a fix that keeps S, the keeper and the critical charge.
+     - Quantizer pull-downs of 0.3/0.5 µm kept Q at 3.33 V or above. The faster stack of row D2 (L = 0.7 µm) brought the dip back, and Q of a stored 1 falls to 0.24 V at the fast corner. The stored value is right after the window, and a DFLAT_1 on the other clock phase is closed while it happens, but logic that reads Q inside the window sees the glitch. The extracted netlist keeps Q at 3.58 V, so the miss is the schematic's. Open: a fix that keeps S, the keeper and the critical charge.
      - the steady case of ``crivet margin --cases``, a listed miss at the fast corner (signoff/pending)
    * - D2
      - In the first schematic the low node of the quantizer was held in the hold phase only by its weak series pull-downs (0.3/0.5 µm), so a hit pulling RQ up flipped the cell at 91.2 fC at the typical corner and 72.5 fC at the slow corner, under the 100 fC of dflat_qcrit_fc.
