@@ -29,8 +29,8 @@ GATE_BAR = 2.30
 QUANTIZER_N = (0.58, 0.88)
 QUANTIZER_P = 3.08
 
-# Metal2 tracks
-TRACKS = {"low": 1.0, "drain": 2.7, "set": 4.1, "reset": 4.8, "clock": 5.22, "output": 5.64, "inverse": 6.06}
+# Metal2 tracks, CLK kept off the lines by a VDD shield
+TRACKS = {"low": 1.0, "drain": 2.7, "set": 3.87, "reset": 4.52, "shield": 5.12, "clock": 5.54, "output": 5.96, "inverse": 6.48}
 
 VIA_COLUMN = 2.50
 SET_RING = 2.81
@@ -218,6 +218,8 @@ def draw(template=None):
 
     # long tracks between the branches
     drawing.metal2((set_centre + 0.67, TRACKS["reset"]), (reset_centre + 0.1, TRACKS["reset"]))
+    drawing.metal2((set_centre + 0.1, TRACKS["shield"]), (reset_centre + 0.1, TRACKS["shield"]))
+    drawing.via(quantizer, TRACKS["shield"])
     drawing.metal2((set_centre - 0.68, TRACKS["clock"]), (reset_centre + 0.68, TRACKS["clock"]))
     drawing.metal2((VIA_COLUMN, TRACKS["inverse"]), (right + 0.31, TRACKS["inverse"]))
     drawing.metal2((quantizer + 0.83, TRACKS["output"]), (output + 0.17, TRACKS["output"]), (output + 0.17, 2.5))
