@@ -30,7 +30,7 @@ QUANTIZER_N = (0.58, 0.88)
 QUANTIZER_P = 3.08
 
 # Metal2 tracks, CLK kept off the lines by a VDD shield
-TRACKS = {"low": 1.0, "drain": 2.7, "set": 3.87, "reset": 4.52, "shield": 5.12, "clock": 5.54, "output": 5.96, "inverse": 6.48}
+TRACKS = {"low": 1.0, "drain": 2.7, "set": 3.87, "reset": 4.52, "shield": 4.94, "clock": 5.36, "output": 5.78, "inverse": 6.48}
 
 VIA_COLUMN = 2.50
 SET_RING = 2.81
