@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table holds every finding against the plan, with its fix and what covers it. Rows 1 to 9 are the review of the plan by three reviewers given only the specification and the plan. Rows T1 to T4 are the review of the template change that puts ties in every cell, by one reviewer given the specification, the plan and the change. Rows C1 to C4 are the cases of a second reading of the plan. Rows 10 to 12 are the findings of the plan's second review that bear on the template. Rows R1 to R8 are the review of the 17-track template inside DigiBnd, by one reviewer given the specification, the plan and the change, who drew trial ring cells and rows and ran the kit's DRC on them. Row F1 was found while the floor plan was redrawn, and rows U1 to U3 by using the ``crivet`` command as a new user would and by a random draw of faults. Rows B1 and B2 were found while the inverter block was routed. Rows 15 and 16 are findings of the plan's second review that bear on the DFLAT_1 schematic, rows D1 and D2 were found by the cases of ``crivet margin`` and by ``crivet strike`` while it was sized, and row D3 when it was drawn. A row is open where the part that covers it is not built yet, and the part is named.
+The table holds every finding against the plan, with its fix and what covers it. Rows 1 to 9 are the review of the plan by three reviewers given only the specification and the plan. Rows T1 to T4 are the review of the template change that puts ties in every cell, by one reviewer given the specification, the plan and the change. Rows C1 to C4 are the cases of a second reading of the plan. Rows 10 to 12 are the findings of the plan's second review that bear on the template. Rows R1 to R8 are the review of the 17-track template inside DigiBnd, by one reviewer given the specification, the plan and the change, who drew trial ring cells and rows and ran the kit's DRC on them. Row F1 was found while the floor plan was redrawn, and rows U1 to U3 by using the ``crivet`` command as a new user would and by a random draw of faults. Rows B1 and B2 were found while the inverter block was routed. Rows 15 and 16 are findings of the plan's second review that bear on the DFLAT_1 schematic, rows D1 and D2 were found by the cases of ``crivet margin`` and by ``crivet strike`` while it was sized, and rows D3 and D4 when it was drawn and extracted. A row is open where the part that covers it is not built yet, and the part is named.
 
 .. list-table::
    :header-rows: 1
@@ -207,5 +207,10 @@ The table holds every finding against the plan, with its fix and what covers it.
      - minor
      - None yet: the width is under the 82 sites that the tap pitch allows. A capacitor that can use the PMOS band would have to hold its value with the line near VDD, which a PMOS gate does not.
      - drc and abutment of DFLAT_1; goal dflat_area_setup_gain, open until SLOWLAT_1 exists
+   * - D4
+     - After extraction S at the slow corner rose from 2.424 to 2.910. RB carried 15.2 fF of wiring against 9.8 fF on SB, and 6.6 fF of it coupled to CLK, whose Metal2 track ran beside RB across the cell, so the opening edge lifted RB above VDD and the line needed longer to fall.
+     - serious
+     - A VDD shield track between RB and CLK (RB–CLK 0.5 fF), SB and DB moved off the lines: S at the slow corner 2.717, at typ 2.295, at fast 2.389. Still missed at the slow corner, where RB carries 15.3 fF, mostly to the supplies, and RQ couples 3.2 fF to CLK. Trimming the filter capacitors on the extracted netlist traded the slow corner against the fast one. Open: separate CLK from RQ and shorten the Metal1 bars over the capacitors.
+     - dflat_s_margin on the extracted netlist, pending at the slow corner
 
 The study figures of rows C1 to C3 come from the decks in benches/review/ run with ngspice 45 on commit 96cf8d3. The study latch is a rough schematic with ideal 45 fF filter capacitors and minimum branch devices, not the DFLAT_1 design, so its figures show the mechanism and not the cell's margins.

@@ -71,7 +71,7 @@ Layout
 
 .. image:: DFLAT_1.png
 
-The picture is made by ``klayout -zz -r doc/plots/cell_picture.py -rd gds=build/gds/DFLAT_1.gds -rd cell=DFLAT_1 -rd out=doc/cells/DFLAT_1.png`` from the layout of commit 919e91e.
+The picture is made by ``klayout -zz -r doc/plots/cell_picture.py -rd gds=build/gds/DFLAT_1.gds -rd cell=DFLAT_1 -rd out=doc/cells/DFLAT_1.png`` from the layout of commit 6636b28.
 
 The cell is 77 sites wide (36.96 × 7.14 µm, 263.89 µm²). From the left it holds the D and CLK pins and the input inverter, the set branch in its rings (the stack in a closed p+ ring, the precharge PMOS and the keeper in a closed n+ ring, each under a closed Metal1 ring on its supply), the set capacitor, the quantizer, the reset capacitor with the hold devices above it, the reset branch in its rings, and the output inverter with the Q pin. The drains on SB and RB are 25.5 µm apart. The two filter capacitors, four fingers of 1.5 µm each in the NMOS band, set the width, and the PMOS band above them is nearly empty (design review, row D3). The hold devices sit in a notch of the NWell (doc/template.rst). The hardening deck (doc/hardening.rst) passes on the layout: 4 NMOS and 4 PMOS of the branches in 2 rings, every category at zero.
 
@@ -114,7 +114,7 @@ The keeper is the weakest PMOS that restores a line within one 5.0 ns window at 
 Security margin
 ---------------
 
-S is the shortest CLK high window, over D, at which every case is stored correctly: a pulse of the opposite value of width D at five positions from the opening to the closing edge, for both values, each after a clean window that stores the opposite value and 5.0 ns of precharge. ``crivet margin DFLAT_1 --width 2n --corner typ,slow,fast --compare`` gave these on the schematic (commit 0a61ce4) and, with ``--extracted``, on the netlist of ``signoff extract`` (commit 919e91e):
+S is the shortest CLK high window, over D, at which every case is stored correctly: a pulse of the opposite value of width D at five positions from the opening to the closing edge, for both values, each after a clean window that stores the opposite value and 5.0 ns of precharge. ``crivet margin DFLAT_1 --width 2n --corner typ,slow,fast --compare`` gave these on the schematic (commit 0a61ce4) and, with ``--extracted``, on the netlist of ``signoff extract`` (commit 6636b28):
 
 .. list-table::
    :header-rows: 1
@@ -127,25 +127,25 @@ S is the shortest CLK high window, over D, at which every case is stored correct
    * - typ
      - 2.371
      - 2.381
-     - 2.424
-     - 2.427
+     - 2.295
+     - 2.294
    * - slow
      - 2.424
      - 2.427
-     - 2.910
-     - 2.910
+     - 2.717
+     - 2.718
    * - fast
      - 2.488
      - 2.499
      - 2.389
      - 2.392
 
-The second search fixes the window found and bisects on the pulse width, and the two agree within 0.5% against the 5% the command allows. signoff's spec row dflat_s_margin (at most 2.5) runs the same search through ``benches/dflat_margin.py`` on the extracted netlist at typ and slow, and gave 2.4238 and 2.9102. The row is missed at the slow corner. The layout adds 15.2 fF of wiring to RB and 9.8 fF to SB, and 6.6 fF of RB's couples to CLK, whose Metal2 track runs beside RB across the cell. With the wiring of SB and RB taken out of the extracted netlist, S at the slow corner is 2.471. The stretch row (at most 2.2) is missed at both corners.
+The second search fixes the window found and bisects on the pulse width, and the two agree within 0.5% against the 5% the command allows. signoff's spec row dflat_s_margin (at most 2.5) runs the same search through ``benches/dflat_margin.py`` on the extracted netlist at typ and slow. The row is met at typ and missed at the slow corner. The wiring of the lines is the cause. In the first layout 6.6 fF of RB's 15.2 fF of wiring coupled to CLK, whose Metal2 track ran beside RB across the cell, and S at the slow corner was 2.910. A VDD shield track between RB and CLK took that coupling to 0.5 fF and S to 2.717, but RB still carries 15.3 fF of wiring against 10.9 fF on SB, mostly to the supplies, and RQ couples 3.2 fF to CLK. With the wiring of SB and RB taken out of the first extracted netlist S at the slow corner was 2.471. The stretch row (at most 2.2) is missed at both corners.
 
 Cases
 -----
 
-``crivet margin DFLAT_1 --width 2n --corner typ,slow,fast --cases`` ran these cases in a 5.0 ns window (2.5·D) unless a case names another, on the schematic (commit 0a61ce4) and on the extracted netlist (``--extracted``, commit 919e91e). A cell with two figures gives the schematic's first.
+``crivet margin DFLAT_1 --width 2n --corner typ,slow,fast --cases`` ran these cases in a 5.0 ns window (2.5·D) unless a case names another, on the schematic (commit 0a61ce4) and on the extracted netlist (``--extracted``, commit 6636b28). A cell with two figures gives the schematic's first.
 
 .. list-table::
    :header-rows: 1
@@ -157,25 +157,25 @@ Cases
    * - (a) pulse at the opening edge with the keepers in place: S of that position alone
      -
      -
-     - 2.430, 2.301
+     - 2.430, 2.377
    * - (b) 1 ms window with 2.0 ns pulses at 10 ns and 50.01 µs, both values
      -
      - Q correct, Q correct
      -
    * - (c) t_late, the latest change of D after the opening edge that is still stored (ns)
-     - 2.119, 2.168
-     - 2.109, 1.289
-     - 2.051, 2.100
+     - 2.119, 2.148
+     - 2.109, 1.592
+     - 2.051, 2.051
    * - (c) a change 0.25 ns after t_late
      - lost, lost
      - lost, lost
      - lost, lost
    * - (d) t_cq, opening edge to Q in a clean window, the slower value (ns)
-     - 2.073, 2.338
+     - 2.073, 2.381
      - 3.122, not measured
-     - 1.454, 1.649
+     - 1.454, 1.659
    * - (d) t_res, closing edge to the last Q crossing after a corrupted window, the worst position and value (ns)
-     - 0.292, 0.258
+     - 0.292, 0.271
      - 0.349, not measured
      - 0.292, 0.243
    * - (e) 12 ns window, every pulse position and value
@@ -184,19 +184,19 @@ Cases
      - stored, stored
    * - keeper recovery, the shortest gap between two 2.0 ns pulses at which the second takes the corrupted line no lower than the first (ns)
      - 1.56, 1.72
-     - 2.27, 2.50
+     - 2.27, 2.42
      - 1.25, 1.33
    * - Q through a pulse after D is stored: lowest while 1 (V)
      - 3.296, 3.282
      - 2.999, 2.976
-     - 0.243 (miss), 3.578
+     - 0.243 (miss), 3.573
 
-On the extracted netlist at the slow corner the 5.0 ns window does not reject every pulse (S is 2.910 there), so t_cq and t_res are not measured and t_late falls to 1.289 ns. Elsewhere t_res lies below t_late, which a pair of DFLAT_1 stages on alternate clock phases needs. On the schematic at the fast corner a pulse after a 1 is stored dips RB far enough to flip RQ for a moment, and Q falls to 0.24 V inside the window before it returns, although the stored value is right (design review, row D1). The extracted netlist does not show it. The t_cq measure was checked once against the crossing found in the written waveform, and t_late against the widest pulse at the opening edge that a 5.0 ns window rejects (tests/test_margin.py).
+On the extracted netlist at the slow corner the 5.0 ns window does not reject every pulse (S is 2.717 there), so t_cq and t_res are not measured and t_late falls to 1.592 ns. Elsewhere t_res lies below t_late, which a pair of DFLAT_1 stages on alternate clock phases needs. On the schematic at the fast corner a pulse after a 1 is stored dips RB far enough to flip RQ for a moment, and Q falls to 0.24 V inside the window before it returns, although the stored value is right (design review, row D1). The extracted netlist does not show it. The t_cq measure was checked once against the crossing found in the written waveform, and t_late against the widest pulse at the opening edge that a 5.0 ns window rejects (tests/test_margin.py).
 
 Critical charge
 ---------------
 
-``crivet strike DFLAT_1 --extracted --corner typ,slow`` on commit 919e91e injects a double-exponential current (rise 20 ps, fall 200 ps) into every node of the extracted netlist, pulling it down and up, with a stored 1 and a stored 0, with CLK low (2 ns into the hold phase) and with CLK high (6 ns into a 10 ns window), and bisects to the least charge that changes Q after the hit. A node with no entry is not upset by 1 pC in that phase. The least charge is 164.0 fC at typ and 121.9 fC at slow, on SQ pulled up with a stored 0 while CLK is low. The distance is from the node's source and drain diffusion to the nearest diffusion of another labelled node, and the rings are those that enclose its diffusion, both read from the layout.
+``crivet strike DFLAT_1 --extracted --corner typ,slow`` on commit 6636b28 injects a double-exponential current (rise 20 ps, fall 200 ps) into every node of the extracted netlist, pulling it down and up, with a stored 1 and a stored 0, with CLK low (2 ns into the hold phase) and with CLK high (6 ns into a 10 ns window), and bisects to the least charge that changes Q after the hit. A node with no entry is not upset by 1 pC in that phase. The least charge is 164.0 fC at typ and 121.9 fC at slow, on SQ pulled up with a stored 0 while CLK is low. The distance is from the node's source and drain diffusion to the nearest diffusion of another labelled node, and the rings are those that enclose its diffusion, both read from the layout.
 
 .. list-table::
    :header-rows: 1
@@ -209,31 +209,31 @@ Critical charge
      - Nearest other drain (µm)
      - Rings
    * - SB
-     - 239.3
-     - 322.0
+     - 245.8
+     - 330.8
      - 198.1
-     - 239.3
+     - 245.8
      - 0.7
      - Activ and Metal1 rings
    * - RB
      - 252.5
-     - 296.9
+     - 322.0
      - 209.1
-     - 232.9
+     - 245.8
      - 0.7
      - Activ and Metal1 rings
    * - XS
      - 552.3
-     - 784.4
+     - 805.8
      - 523.3
-     - 667.1
+     - 704.1
      - 0.7
      - Activ and Metal1 rings
    * - XR
      - 582.9
-     - 723.4
+     - 763.5
      - 552.3
-     - 632.1
+     - 685.4
      - 0.7
      - Activ and Metal1 rings
    * - SQ
@@ -244,9 +244,9 @@ Critical charge
      - 0.45
      - none
    * - RQ
-     - 192.8
+     - 187.7
      -
-     - 143.3
+     - 139.5
      -
      - 0.45
      - none
@@ -260,7 +260,7 @@ Critical charge
    * - N2
      - 537.6
      -
-     - 482.6
+     - 457.3
      -
      - 0.5
      - none
@@ -274,7 +274,7 @@ Critical charge
    * - N4
      - 922.2
      -
-     - 850.5
+     - 827.9
      -
      - 0.45
      - none
@@ -300,7 +300,7 @@ Critical charge
      - 2.77
      - none
 
-signoff's spec row dflat_qcrit_fc (at least 100 fC) runs the same search through ``benches/dflat_strike.py`` on the extracted netlist, and in CI on commit b56a110 gave 164.0 fC at typ and 121.88 fC at slow, so it is met. The stretch row (at least 250 fC) is missed. The search was checked once against C·ΔV on a 50 fF node with no restoring drive (tests/test_strike.py).
+signoff's spec row dflat_qcrit_fc (at least 100 fC) runs the same search through ``benches/dflat_strike.py`` on the extracted netlist, and in CI on commit b56a110, before the shield track, gave 164.0 fC at typ and 121.88 fC at slow, so it is met. The stretch row (at least 250 fC) is missed. The search was checked once against C·ΔV on a 50 fF node with no restoring drive (tests/test_strike.py).
 
 Not measured yet
 ----------------
