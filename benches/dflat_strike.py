@@ -1,28 +1,20 @@
 """Least critical charge of DFLAT_1, for signoff's command form: python3 benches/dflat_strike.py"""
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from crivet import margin, strike  # noqa: E402
+from crivet import bench, margin, strike  # noqa: E402
 
 WORKERS = 4
 
 
 def main():
     try:
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        corner = {"name": os.environ.get("SIGNOFF_CORNER", "corner"), "vdd": float(os.environ["SIGNOFF_VDD"])}
-    except (KeyError, ValueError) as error:
-        print(f"dflat_strike: signoff's environment lacks {error}", file=sys.stderr)
+        header, netlist, folder, corner = bench.environment()
+    except bench.BenchError as error:
+        print(f"dflat_strike: {error}", file=sys.stderr)
         return 1
-    for path in (header, netlist):
-        if not path.is_file():
-            print(f"dflat_strike: {path} does not exist", file=sys.stderr)
-            return 1
     try:
         # signoff's run folder holds its own .spiceinit, so the runs write none
         results = strike.run_corner(netlist, "DFLAT_1", corner, folder / "strike", None, WORKERS, models=[f".include {header}"])

@@ -1,7 +1,7 @@
 import klayout.db as db
 
 from .layout import LAYERS
-from .lef import LefError, read_cell
+from .lef import LefError, connectivity, read_cell
 
 SUPPLIES = {"VDD", "VSS"}
 FAR_UM = 100.0
@@ -13,33 +13,13 @@ class DrainError(ValueError):
 
 def nets(layout, cell):
     """Labelled nets of the cell with their source and drain diffusion, and the cell's Activ and Metal1."""
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
-    l2n.threads = 1
-
-    def layer(name):
-        index = layout.find_layer(*LAYERS[name])
-        return l2n.make_layer(index, name) if index is not None else l2n.make_layer(name)
-
-    activ, poly, contact = layer("Activ"), layer("GatPoly"), layer("Cont")
-    metal1, via1, metal2 = layer("Metal1"), layer("Via1"), layer("Metal2")
-    texts = []
-    for name, (number, datatype) in (("Metal1.label", LAYERS["Metal1.label"]), ("Metal2.label", (10, 25))):
-        index = layout.find_layer(number, datatype)
-        texts.append(l2n.make_text_layer(index, name) if index is not None else l2n.make_text_layer(name))
-    diffusion = activ - poly
-    l2n.register(diffusion, "diffusion")
-    for one in (diffusion, poly, metal1, metal2):
-        l2n.connect(one)
-    for upper, lower in ((contact, diffusion), (contact, poly), (metal1, contact), (metal1, via1), (via1, metal2)):
-        l2n.connect(upper, lower)
-    l2n.connect(metal1, texts[0])
-    l2n.connect(metal2, texts[1])
-    l2n.extract_netlist()
+    l2n, layers = connectivity(layout, cell, (("Metal1.label", LAYERS["Metal1.label"], "Metal1"),
+                                             ("Metal2.label", (10, 25), "Metal2")))
     found = {}
     for circuit in l2n.netlist().each_circuit():
         for net in circuit.each_net():
             if net.name:
-                found[net.name] = l2n.shapes_of_net(net, diffusion, True).dup()
+                found[net.name] = l2n.shapes_of_net(net, layers["diffusion"], True).dup()
 
     def whole(name):
         index = layout.find_layer(*LAYERS[name])

@@ -65,8 +65,8 @@ def read_cell(gds, name):
     return layout, cell
 
 
-def antenna(layout, cell):
-    """Nets of the cell by Metal1 label, with gate and diffusion area (um2) on each."""
+def connectivity(layout, cell, labels=(("Metal1.label", (8, 25), "Metal1"),)):
+    """The cell's nets from diffusion to Metal2, named by text labels given as (name, layer, metal it sits on)."""
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
     l2n.threads = 1
 
@@ -74,18 +74,26 @@ def antenna(layout, cell):
         index = layout.find_layer(*LAYERS[name])
         return l2n.make_layer(index, name) if index is not None else l2n.make_layer(name)
 
-    activ, poly, contact = layer("Activ"), layer("GatPoly"), layer("Cont")
-    metal1, via1, metal2 = layer("Metal1"), layer("Via1"), layer("Metal2")
-    index = layout.find_layer(*LAYERS["Metal1.label"])
-    labels = l2n.make_text_layer(index, "labels") if index is not None else l2n.make_text_layer("labels")
-    diffusion = activ - poly
+    found = {name: layer(name) for name in ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2")}
+    diffusion = found["Activ"] - found["GatPoly"]
     l2n.register(diffusion, "diffusion")
-    for one in (diffusion, poly, metal1, metal2):
-        l2n.connect(one)
-    for upper, lower in ((contact, diffusion), (contact, poly), (metal1, contact), (metal1, via1), (via1, metal2)):
-        l2n.connect(upper, lower)
-    l2n.connect(metal1, labels)
+    found["diffusion"] = diffusion
+    for one in ("diffusion", "GatPoly", "Metal1", "Metal2"):
+        l2n.connect(found[one])
+    for upper, lower in (("Cont", "diffusion"), ("Cont", "GatPoly"), ("Metal1", "Cont"), ("Metal1", "Via1"), ("Via1", "Metal2")):
+        l2n.connect(found[upper], found[lower])
+    for name, (number, datatype), metal in labels:
+        index = layout.find_layer(number, datatype)
+        text = l2n.make_text_layer(index, name) if index is not None else l2n.make_text_layer(name)
+        l2n.connect(found[metal], text)
     l2n.extract_netlist()
+    return l2n, found
+
+
+def antenna(layout, cell):
+    """Nets of the cell by Metal1 label, with gate and diffusion area (um2) on each."""
+    l2n, layers = connectivity(layout, cell)
+    poly, diffusion = layers["GatPoly"], layers["diffusion"]
 
     index = layout.find_layer(*LAYERS["Activ"])
     channel = db.Region(cell.begin_shapes_rec(index)) if index is not None else db.Region()

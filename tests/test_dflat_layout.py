@@ -3,6 +3,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from crivet import drains as crivet_drains
 from crivet import lef
 from crivet.layout import LAYERS, nm
 from crivet.template import load
@@ -32,31 +33,8 @@ def texts(layout, cell, layer):
 
 
 def drains(layout, cell):
-    """Source and drain diffusion of each net named by a Metal2 label."""
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
-    l2n.threads = 1
-
-    def layer(name):
-        index = layout.find_layer(*LAYERS[name])
-        return l2n.make_layer(index, name)
-
-    activ, poly, contact = layer("Activ"), layer("GatPoly"), layer("Cont")
-    metal1, via1, metal2 = layer("Metal1"), layer("Via1"), layer("Metal2")
-    labels = l2n.make_text_layer(layout.find_layer(*METAL2_LABEL), "labels")
-    diffusion = activ - poly
-    l2n.register(diffusion, "diffusion")
-    for one in (diffusion, poly, metal1, metal2):
-        l2n.connect(one)
-    for upper, lower in ((contact, diffusion), (contact, poly), (metal1, contact), (metal1, via1), (via1, metal2)):
-        l2n.connect(upper, lower)
-    l2n.connect(metal2, labels)
-    l2n.extract_netlist()
-    found = {}
-    for circuit in l2n.netlist().each_circuit():
-        for net in circuit.each_net():
-            if net.name:
-                found[net.name] = l2n.shapes_of_net(net, diffusion, True)
-    return found
+    """Source and drain diffusion of each labelled net."""
+    return crivet_drains.nets(layout, cell)[0]
 
 
 def test_width_within_the_tap_pitch(dflat):

@@ -1,0 +1,23 @@
+import os
+from pathlib import Path
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment():
+    """Header, netlist, run folder and corner that signoff gives a bench of its command form."""
+    try:
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        corner = {"name": os.environ.get("SIGNOFF_CORNER", "corner"), "vdd": float(os.environ["SIGNOFF_VDD"])}
+    except KeyError as error:
+        raise BenchError(f"signoff's environment lacks {error}") from None
+    except ValueError:
+        raise BenchError(f"SIGNOFF_VDD '{os.environ.get('SIGNOFF_VDD')}' is not a number") from None
+    for path in (header, netlist):
+        if not path.is_file():
+            raise BenchError(f"{path} does not exist")
+    return header, netlist, folder, corner
