@@ -10,7 +10,7 @@ library:
 lib: library
 	@$(TIMED) $(PYTHON) -m crivet.cli lib
 
-# another Liberty can stand in, for example make block CRIVET_TYP_LIB=/tmp/typ.lib CRIVET_SLOW_LIB=/tmp/slow.lib
+# another Liberty pair can stand in: make block CRIVET_TYP_LIB=other_typ.lib CRIVET_SLOW_LIB=other_slow.lib
 CRIVET_TYP_LIB ?= build/lib/crivet_typ_3p30V_25C.lib
 CRIVET_SLOW_LIB ?= build/lib/crivet_slow_3p00V_125C.lib
 

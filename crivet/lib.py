@@ -77,12 +77,35 @@ def spiceinit(pdk_root):
     return "\n".join(["set num_threads=1", "set ng_nomodcheck", *(f"osdi {osdi / name}" for name in names)]) + "\n"
 
 
-def ports(netlist, name):
-    for line in netlist.read_text().splitlines():
+def subcircuit(netlist, name):
+    """Ports and body lines of .subckt name, continuation lines joined."""
+    try:
+        text = Path(netlist).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise CharacterisationError(f"{netlist}: unreadable ({getattr(error, 'strerror', None) or error})") from None
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    inside, ports, body = False, None, []
+    for line in lines:
         words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
-            return words[2:]
-    raise CharacterisationError(f"{netlist}: no .subckt {name}")
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
+            inside, ports = True, words[2:]
+            continue
+        if inside and words[0].lower() == ".ends":
+            return ports, body
+        if inside:
+            body.append(words)
+    raise CharacterisationError(f"{netlist}: no .subckt {name} ended by .ends")
+
+
+def ports(netlist, name):
+    return subcircuit(netlist, name)[0]
 
 
 # decks
@@ -116,8 +139,7 @@ def transition_deck(job):
     lines.append(f".tran 1p {stop + 0.01}n 0 {max_step_ns(job['load'])}n")
     lines.append(f".meas tran still find i(vvdd) at={first / 2}n")
     half, low, high = vdd / 2, LOW * vdd, HIGH * vdd
-    for number, (edge, out_edge, start, end) in enumerate(((" rise", out_first, first, second), (" fall", out_second, second, stop)), 1):
-        edge = edge.strip()
+    for number, (edge, out_edge, start, end) in enumerate((("rise", out_first, first, second), ("fall", out_second, second, stop)), 1):
         lines += [
             f".meas tran delay{number} trig v({pin}) val={half} {edge}=1 targ v({output}) val={half} {out_edge}=1",
             f".meas tran slew{number} trig v({output}) val={low if out_edge == 'rise' else high} {out_edge}=1 "
@@ -175,7 +197,7 @@ def settled(values, rises_first, vdd):
 
 def run_transition(job):
     vdd = job["corner"]["vdd"]
-    for attempt in range(SETTLE_TRIES):
+    for _ in range(SETTLE_TRIES):
         deck, times = transition_deck(job)
         values = ngspice(job["folder"], deck, job["pdk_root"])
         needed = [f"{kind}{edge}" for kind in ("delay", "slew", "supply", "input", "final") for edge in (1, 2)] + ["still"]

@@ -28,30 +28,10 @@ class StrikeError(RuntimeError):
 
 
 def subcircuit(netlist, name):
-    """Ports and body lines of .subckt name, continuation lines joined."""
     try:
-        text = Path(netlist).read_text()
-    except OSError as error:
-        raise StrikeError(f"{netlist}: unreadable ({error.strerror or error})") from None
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    inside, ports, body = False, None, []
-    for line in lines:
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
-            inside, ports = True, words[2:]
-            continue
-        if inside and words[0].lower() == ".ends":
-            return ports, body
-        if inside:
-            body.append(words)
-    raise StrikeError(f"{netlist}: no complete .subckt {name}")
+        return lib.subcircuit(netlist, name)
+    except lib.CharacterisationError as error:
+        raise StrikeError(str(error)) from None
 
 
 def nodes(netlist, name):

@@ -1,6 +1,6 @@
 from pathlib import Path
 
-from . import function, liberty, project
+from . import function, lib, liberty, project
 
 REFERENCE_SLEW_NS = 0.1
 FANOUT = 4
@@ -65,12 +65,10 @@ def module(cell, pins, cell_group, origin):
 
 
 def cdl_ports(root, name):
-    path = root / "cells" / name / f"{name}.cdl"
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
-            return words[2:]
-    raise VerilogError(f"{path.relative_to(root)}: no .subckt {name}")
+    try:
+        return lib.ports(root / "cells" / name / f"{name}.cdl", name)
+    except lib.CharacterisationError as error:
+        raise VerilogError(str(error)) from None
 
 
 def write(root, lib_path, out_path):

@@ -47,7 +47,7 @@ def test_nodes_of_the_schematic():
 def test_garbled_and_missing_netlists_fail(tmp_path):
     with pytest.raises(strike.StrikeError, match="cannot read the element"):
         strike.nodes(CASES / "unknown_element.cdl", "DFLAT_1")
-    with pytest.raises(strike.StrikeError, match="no complete .subckt"):
+    with pytest.raises(strike.StrikeError, match="no .subckt INV_9"):
         strike.nodes(CASES / "garbled.cdl", "INV_9")
     with pytest.raises(strike.StrikeError, match="unreadable"):
         strike.nodes(tmp_path / "none.cdl", "DFLAT_1")
