@@ -62,8 +62,8 @@ class Span:
 
 def numbers(values, path, what):
     try:
-        found = [float(word) for value in values for word in value.replace(",", " ").split()]
-    except ValueError:
+        found = liberty.numbers(values, f"{path}: {what}")
+    except liberty.LibertyError:
         raise CoverError(f"{path}: {what} is not a list of numbers") from None
     if not found:
         raise CoverError(f"{path}: {what} is empty")

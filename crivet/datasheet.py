@@ -41,7 +41,7 @@ def direct_deck(cell_name, pins, netlist, models, related, output, sides, rises_
     return "\n".join(lines) + "\n", (first_out, second_out)
 
 
-def direct_delay(root, cell, group, corner, output, related, load_pf, folder):
+def direct_delay(root, cell, corner, output, related, load_pf, folder):
     pdk_root = os.environ["PDK_ROOT"]
     netlist = (root / "build" / "extracted" / f"{cell.name}.spice").resolve()
     pins = characterisation.ports(netlist, cell.name)
@@ -187,7 +187,7 @@ def write_all(root, written, out_folder=None):
             for output, related, _sense, _sides in cell.arcs():
                 load, rise, fall = fo4(group, typical[0].name, output, related)
                 folder = root / "build" / "lib" / "runs" / "direct" / f"{name}_{related}_{output}"
-                direct_rise, direct_fall = direct_delay(root, cell, group, corners["typ"], output, related, load, folder)
+                direct_rise, direct_fall = direct_delay(root, cell, corners["typ"], output, related, load, folder)
                 table_mean, direct_mean = (rise + fall) / 2 * 1e3, (direct_rise + direct_fall) / 2 * 1e3
                 if not agrees(table_mean, direct_mean):
                     raise DatasheetError(f"{name} {related} to {output}: Liberty gives {table_mean:.1f} ps and a direct run "

@@ -39,7 +39,7 @@ def test_direct_check_agrees_with_the_characteriser_edge_by_edge(tmp_path):
     (tmp_path / "build" / "extracted").mkdir(parents=True)
     shutil.copy(ROOT / "cells" / "INV_2" / "INV_2.cdl", tmp_path / "build" / "extracted" / "INV_2.spice")
     cell = function.load(ROOT, "INV_2")
-    rise, fall = datasheet.direct_delay(tmp_path, cell, None, TYP, "Y", "A", 0.0636, tmp_path / "direct")
+    rise, fall = datasheet.direct_delay(tmp_path, cell, TYP, "Y", "A", 0.0636, tmp_path / "direct")
     point = {"corner": TYP, "cell": "INV_2", "pins": ["A", "Y", "VDD", "VSS"], "netlist": tmp_path / "build" / "extracted" / "INV_2.spice",
              "models": lib.models(TYP, PDK_ROOT), "pdk_root": PDK_ROOT, "output": "Y", "input": "A", "side": {},
              "rises_first": False, "slew": 0.1, "load": 0.0636, "folder": tmp_path / "table",
