@@ -18,10 +18,12 @@ XKR RB SB VDD VDD sg13_hv_pmos w=0.3u l=0.6u ng=1 m=1
 * quantizer: NAND2 pair, strong pull-ups so that a line flips it well above VDD/2
 XP1A SQ SB VDD VDD sg13_hv_pmos w=3.0u l=0.45u ng=2 m=1
 XP1B SQ RQ VDD VDD sg13_hv_pmos w=3.0u l=0.45u ng=2 m=1
+XP1C SQ SB VDD VDD sg13_hv_pmos w=6.8u l=0.45u ng=2 m=1
 XN1A SQ SB N1 VSS sg13_hv_nmos w=0.3u l=0.5u ng=1 m=1
 XN1B N1 RQ VSS VSS sg13_hv_nmos w=0.3u l=0.5u ng=1 m=1
 XP2A RQ RB VDD VDD sg13_hv_pmos w=3.0u l=0.45u ng=2 m=1
 XP2B RQ SQ VDD VDD sg13_hv_pmos w=3.0u l=0.45u ng=2 m=1
+XP2C RQ RB VDD VDD sg13_hv_pmos w=6.8u l=0.45u ng=2 m=1
 XN2A RQ RB N2 VSS sg13_hv_nmos w=0.3u l=0.5u ng=1 m=1
 XN2B N2 SQ VSS VSS sg13_hv_nmos w=0.3u l=0.5u ng=1 m=1
 * hold-phase pull-downs: CLKB turns them on only while CLK is low, so the quantizer's decision in the window keeps its threshold

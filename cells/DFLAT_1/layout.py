@@ -36,6 +36,14 @@ VIA_COLUMN = 2.50
 SET_RING = 2.81
 SQ_TRACK = 3.45
 
+# second line-gated pull-ups of the quantizer, two fingers each over the filter capacitors
+PULLUP_W = 3.4
+PULLUP_HALF = 0.98
+PULLUP_GAP = 0.40
+# Activ of the reset one from the hold block's CLK strap: Metal1 space to its supply column, and NW.c1.dig to the notch
+PULLUP_CLEAR = 0.70
+PULLUP_SQ = 2.85
+
 # hold devices over the reset capacitor, in a notch of the NWell
 HOLD_BOTTOM = 2.88
 HOLD_GATE = 4.10
@@ -213,8 +221,9 @@ def draw(template=None):
             drawing.via(tap, GATE_BAR, upper="v")
             drawing.metal2((tap, GATE_BAR), (tap, TRACKS["drain"]), (reset_centre - 1.08, TRACKS["drain"]))
 
-    quantizer_block(drawing, t, quantizer)
-    hold_block(drawing, t, capacitors["reset"], quantizer)
+    sq_column = quantizer_block(drawing, t, quantizer)
+    clock_strap = hold_block(drawing, t, capacitors["reset"], quantizer)
+    line_pullups(drawing, t, quantizer, sq_column, clock_strap)
 
     # long tracks between the branches
     drawing.metal2((set_centre + 0.67, TRACKS["reset"]), (reset_centre + 0.1, TRACKS["reset"]))
@@ -365,6 +374,29 @@ def quantizer_block(drawing, template, centre):
     drawing.via(p[3] + 0.27, 2.9)
     drawing.metal2((n[4], 1.0), (n[4], 2.9), (p[3] + 0.27, 2.9))
     drawing.via(p[3], TRACKS["output"])
+    return p[1]
+
+
+def line_pullups(drawing, template, quantizer, sq_column, clock_strap):
+    """The wide second fingers of the quantizer's line-gated pull-ups, in the PMOS band over the filter capacitors:
+    gate SB over the set capacitor with its drain on SQ, gate RB over the reset capacitor with its drain on RQ.
+    Their poly drops onto the capacitor's gate bar, which is the line itself."""
+    cell = drawing.cell
+    top = template.height
+    # the set one ends clear of the quantizer's PMOS; the reset one starts clear of the CLK strap of the hold block
+    for line, x in (("set", quantizer - QUANTIZER_HALF - PULLUP_GAP - PULLUP_HALF), ("reset", clock_strap + PULLUP_CLEAR + PULLUP_HALF)):
+        pmos = cell.device("sg13_hv_pmos", PULLUP_W, 0.45, 2, x, QUANTIZER_P)
+        supply_left, drain, supply_right = pmos.columns
+        for finger in pmos.gates:
+            drawing.rect("GatPoly", finger[0], GATE_BAR, finger[1], pmos.bottom + 0.05)
+        for column in (supply_left, supply_right):
+            drawing.strap(column, pmos.top - 0.07, top)
+        if line == "set":
+            # SQ on Metal1 under the quantizer's VDD column to its SQ column
+            drawing.strap(drain, PULLUP_SQ - 0.105, pmos.bottom + 0.07)
+            drawing.rect("Metal1", drain - 0.13, PULLUP_SQ - 0.105, sq_column + 0.13, PULLUP_SQ + 0.105)
+        else:
+            drawing.via(drain, TRACKS["output"])
 
 
 def notch(cell, boxes):
@@ -445,3 +477,4 @@ def hold_block(drawing, template, capacitor, quantizer):
     # node labels on Metal2 pads of their own
     for x, node in ((drain, "CLKB"), (column[1], "N4"), (column[3], "N3")):
         drawing.node(node, x, 3.0, 0.74, 0.20)
+    return clock
