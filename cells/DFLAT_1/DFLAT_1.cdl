@@ -8,13 +8,13 @@ XPS SB CLK VDD VDD sg13_hv_pmos w=0.5u l=0.45u ng=1 m=1
 XNS1 SB D XS VSS sg13_hv_nmos w=0.3u l=0.7u ng=1 m=1
 XNS2 XS CLK VSS VSS sg13_hv_nmos w=0.3u l=0.7u ng=1 m=1
 XCS VSS SB VSS VSS sg13_hv_nmos w=6.0u l=2.0u ng=1 m=1
-XKS SB RB VDD VDD sg13_hv_pmos w=0.3u l=0.6u ng=1 m=1
+XKS SB RB VDD VDD sg13_hv_pmos w=0.3u l=0.5u ng=1 m=1
 * reset branch
 XPR RB CLK VDD VDD sg13_hv_pmos w=0.5u l=0.45u ng=1 m=1
 XNR1 RB DB XR VSS sg13_hv_nmos w=0.3u l=0.7u ng=1 m=1
 XNR2 XR CLK VSS VSS sg13_hv_nmos w=0.3u l=0.7u ng=1 m=1
 XCR VSS RB VSS VSS sg13_hv_nmos w=6.0u l=2.0u ng=1 m=1
-XKR RB SB VDD VDD sg13_hv_pmos w=0.3u l=0.6u ng=1 m=1
+XKR RB SB VDD VDD sg13_hv_pmos w=0.3u l=0.5u ng=1 m=1
 * quantizer: NAND2 pair, strong pull-ups so that a line flips it well above VDD/2
 XP1A SQ SB VDD VDD sg13_hv_pmos w=3.0u l=0.45u ng=2 m=1
 XP1B SQ RQ VDD VDD sg13_hv_pmos w=3.0u l=0.45u ng=2 m=1

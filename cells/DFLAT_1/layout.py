@@ -282,11 +282,11 @@ def branch(drawing, template, centre, name):
     # precharge and keeper, drains facing each other
     if name == "set":
         precharge = cell.device("sg13_hv_pmos", 0.5, 0.45, 1, centre - 0.77, PMOS_BOTTOM)
-        keeper = cell.device("sg13_hv_pmos", 0.3, 0.6, 1, centre + 0.67, PMOS_BOTTOM)
+        keeper = cell.device("sg13_hv_pmos", 0.3, 0.5, 1, centre + 0.67, PMOS_BOTTOM)
         supplies = (precharge.columns[0], keeper.columns[1])
         drains = (precharge.columns[1], keeper.columns[0])
     else:
-        keeper = cell.device("sg13_hv_pmos", 0.3, 0.6, 1, centre - 0.67, PMOS_BOTTOM)
+        keeper = cell.device("sg13_hv_pmos", 0.3, 0.5, 1, centre - 0.67, PMOS_BOTTOM)
         precharge = cell.device("sg13_hv_pmos", 0.5, 0.45, 1, centre + 0.77, PMOS_BOTTOM)
         supplies = (keeper.columns[0], precharge.columns[1])
         drains = (keeper.columns[1], precharge.columns[0])
