@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table holds every finding against the plan, with its fix and what covers it. Rows 1 to 9 are the review of the plan by three reviewers given only the specification and the plan. Rows T1 to T4 are the review of the template change that puts ties in every cell, by one reviewer given the specification, the plan and the change. Rows C1 to C4 are the cases of a second reading of the plan. Rows 10 to 12 are the findings of the plan's second review that bear on the template. Rows R1 to R8 are the review of the 17-track template inside DigiBnd, by one reviewer given the specification, the plan and the change, who drew trial ring cells and rows and ran the kit's DRC on them. Row F1 was found while the floor plan was redrawn, and rows U1 to U3 by using the ``crivet`` command as a new user would and by a random draw of faults. Rows B1 and B2 were found while the inverter block was routed. Rows 15 and 16 are findings of the plan's second review that bear on the DFLAT_1 schematic, rows D1 and D2 were found by the cases of ``crivet margin`` and by ``crivet strike`` while it was sized, and rows D3 and D4 when it was drawn and extracted. A row is open where the part that covers it is not built yet, and the part is named.
+The table holds every finding against the plan, with its fix and what covers it. Rows 1 to 9 are the review of the plan by three reviewers given only the specification and the plan. Rows T1 to T4 are the review of the template change that puts ties in every cell, by one reviewer given the specification, the plan and the change. Rows C1 to C4 are the cases of a second reading of the plan. Rows 10 to 12 are the findings of the plan's second review that bear on the template. Rows R1 to R8 are the review of the 17-track template inside DigiBnd, by one reviewer given the specification, the plan and the change, who drew trial ring cells and rows and ran the kit's DRC on them. Row F1 was found while the floor plan was redrawn, and rows U1 to U3 by using the ``crivet`` command as a new user would and by a random draw of faults. Rows B1 and B2 were found while the inverter block was routed. Rows 15 and 16 are findings of the plan's second review that bear on the DFLAT_1 schematic, rows D1 and D2 were found by the cases of ``crivet margin`` and by ``crivet strike`` while it was sized, and rows D3 and D4 when it was drawn and extracted, and row D5 when its faults were planted again. A row is open where the part that covers it is not built yet, and the part is named.
 
 .. list-table::
    :header-rows: 1
@@ -25,8 +25,8 @@ The table holds every finding against the plan, with its fix and what covers it.
    * - 3
      - Sizing at the optimum u of equation 23 leaves no rejecting window at the fast corner, because the thick-oxide stack is a current source.
      - serious
-     - Size for equation 18 at the fast corner (0.5 V left after D) and check equation 23 at the slow corner. The schematic leaves 0.58 V at the fast corner, and its equivalent u at the slow corner is 0.59 against the optimum 0.81 (doc/theory.rst).
-     - ``crivet margin`` on the schematic: S 2.371 at typ, 2.424 at slow, 2.488 at fast; benches/dflat_sizing.py
+     - Size for equation 18 at the fast corner (0.5 V left after D) and check equation 23 at the slow corner. The schematic leaves 0.98 V at the fast corner, and its equivalent u at the slow corner is 0.51 against the optimum 0.81 (doc/theory.rst).
+     - ``crivet margin`` on the schematic of commit 4afe4b3: S 2.277 at typ, 2.289 at slow, 2.459 at fast; benches/dflat_sizing.py
    * - 4
      - SLOWLAT_1 sized for the critical charge alone rejects no pulse, so S and the area times setup goal have no value.
      - serious
@@ -41,7 +41,7 @@ The table holds every finding against the plan, with its fix and what covers it.
      - SB and RB are held only by the weak precharge PMOS in the hold phase, and 20 fF of filter capacitance is upset by 54 fC.
      - moderate
      - dflat_qcrit_fc covers every node whose hit changes the state, SB and RB included, and the filter capacitance is at least 45 fF per line at the slow corner.
-     - each line carries 58.7 fF at the slow corner (benches/dflat_sizing.py); ``crivet strike`` on the schematic: SB 176.6 fC and RB 180.5 fC at the slow corner, least of all nodes 113.9 fC (SQ, row D2); the dflat_strike bench for dflat_qcrit_fc
+     - each line carries 71.4 fF at the slow corner (benches/dflat_sizing.py); ``crivet strike`` on the schematic of commit 4afe4b3: SB and RB 143.3 fC at the slow corner, least of all nodes 128.6 fC (SQ, row D2); the dflat_strike bench for dflat_qcrit_fc
    * - 7
      - The height budget omitted pSD.j1, pSD.i1 and the gate contacts, and did not fit 18 tracks.
      - moderate
@@ -190,27 +190,32 @@ The table holds every finding against the plan, with its fix and what covers it.
    * - 16
      - A keeper of the correct line, turned on by the corrupted line after a pulse at the opening edge, fights the set branch at the fast corner.
      - serious
-     - The keeper is the weakest that restores a line within one 5.0 ns window at the slow corner (0.3/0.60 µm, 4.90 ns, where 0.3/0.65 µm takes 5.21 ns with the stack of row D2). At the fast corner it sources 0.59 of the branch current.
-     - case (a) of ``crivet margin --cases``: S of the opening-edge pulse alone 2.430 at the fast corner; benches/dflat_sizing.py
+     - The keeper is the weakest that restores a line within one 5.0 ns window at the slow corner: 0.3/0.50 µm, 4.81 ns, where 0.3/0.55 µm takes 5.17 ns. It was 0.3/0.60 µm until the wide pull-ups of row D4 added about 13 fF to each line and its restore grew to 5.53 ns. At the fast corner it sources 0.53 of the branch current.
+     - case (a) of ``crivet margin --cases`` on the schematic of commit 4afe4b3: S of the opening-edge pulse alone 2.400 at the fast corner; benches/dflat_sizing.py
    * - D1
      - With quantizer pull-downs of 0.3/0.8 µm, a 2.0 ns pulse after a 1 was stored dipped RB far enough to flip RQ for a moment, and Q fell to 0.50 V at the fast corner, although the stored value came back.
      - moderate
-     - Quantizer pull-downs of 0.3/0.5 µm kept Q at 3.33 V or above. The faster stack of row D2 (L = 0.7 µm) brought the dip back, and Q of a stored 1 falls to 0.24 V at the fast corner. The stored value is right after the window, and a DFLAT_1 on the other clock phase is closed while it happens, but logic that reads Q inside the window sees the glitch. The extracted netlist keeps Q at 3.58 V, so the miss is the schematic's. Open: a fix that keeps S, the keeper and the critical charge.
+     - Quantizer pull-downs of 0.3/0.5 µm kept Q at 3.33 V or above. The faster stack of row D2 (L = 0.7 µm) brought the dip back, and Q of a stored 1 falls to 0.24 V at the fast corner. The stored value is right after the window, and a DFLAT_1 on the other clock phase is closed while it happens, but logic that reads Q inside the window sees the glitch. The wide line-gated pull-ups of row D4 raised the quantizer's threshold, so on commit 4afe4b3 Q falls to −0.001 V on the schematic and to 2.877 V after extraction (it stayed at 3.58 V before them). Open: a fix that keeps S, the keeper and the critical charge.
      - the steady case of ``crivet margin --cases``, a listed miss at the fast corner (signoff/pending)
    * - D2
      - In the first schematic the low node of the quantizer was held in the hold phase only by its weak series pull-downs (0.3/0.5 µm), so a hit pulling RQ up flipped the cell at 91.2 fC at the typical corner and 72.5 fC at the slow corner, under the 100 fC of dflat_qcrit_fc.
      - serious
-     - Hold-phase pull-downs of 1.0/0.45 µm on SQ and RQ, switched by CLKB so the quantizer's threshold in the window is unchanged, with the stacks shortened to L = 0.7 µm and the keepers to 0.6 µm to win back S at the slow corner. Capacitors of 3 µm² on both nodes instead raised S at the slow corner to between 2.56 and 2.70. The least critical charge of the schematic is now 113.9 fC at the slow corner and 160.3 fC at the typical corner.
+     - Hold-phase pull-downs of 1.0/0.45 µm on SQ and RQ, switched by CLKB so the quantizer's threshold in the window is unchanged, with the stacks shortened to L = 0.7 µm and the keepers to 0.6 µm (0.5 µm since row D4) to win back S at the slow corner. Capacitors of 3 µm² on both nodes instead raised S at the slow corner to between 2.56 and 2.70. The least critical charge of the schematic of commit 4afe4b3 is 128.6 fC at the slow corner and 168.5 fC at the typical corner.
      - dflat_strike bench (dflat_qcrit_fc); ``crivet strike DFLAT_1``
    * - D3
      - The plan expected DFLAT_1 near 40 sites, but each 6.0/2.0 µm filter capacitor folds into four 1.5 µm NMOS fingers in the bottom row, so the cell is 77 sites (36.96 µm) with the PMOS band above the capacitors nearly empty.
      - minor
-     - None yet: the width is under the 82 sites that the tap pitch allows. A capacitor that can use the PMOS band would have to hold its value with the line near VDD, which a PMOS gate does not.
+     - None yet: the width is under the 82 sites that the tap pitch allows. A capacitor that can use the PMOS band would have to hold its value with the line near VDD, which a PMOS gate does not. The band now also holds the second line-gated pull-ups of row D4.
      - drc and abutment of DFLAT_1; goal dflat_area_setup_gain, open until SLOWLAT_1 exists
    * - D4
      - After extraction S at the slow corner rose from 2.424 to 2.910. RB carried 15.2 fF of wiring against 9.8 fF on SB, and 6.6 fF of it coupled to CLK, whose Metal2 track ran beside RB across the cell, so the opening edge lifted RB above VDD and the line needed longer to fall.
      - serious
-     - A VDD shield track between RB and CLK (RB–CLK 0.5 fF), SB and DB moved off the lines: S at the slow corner 2.717, at typ 2.295, at fast 2.389. Still missed at the slow corner, where RB carries 15.3 fF, mostly to the supplies, and RQ couples 3.2 fF to CLK. Trimming the filter capacitors on the extracted netlist traded the slow corner against the fast one. Open: separate CLK from RQ and shorten the Metal1 bars over the capacitors.
-     - dflat_s_margin on the extracted netlist, pending at the slow corner
+     - A VDD shield track between RB and CLK (RB–CLK 0.5 fF), SB and DB moved off the lines: S at the slow corner 2.717. The worst slow cases were pulses at and just after the opening edge: the quantizer still held the old value when the window closed, so the hold devices kept it. Trimming the filter capacitors on the extracted netlist traded the slow corner against the fast one, but wider line-gated pull-ups helped both, because the quantizer then flips at a higher line voltage, inside the window. A second pull-up of 6.8/0.45 µm beside each of XP1A and XP2A (9.8 µm in all), drawn over the filter capacitors, and keepers shortened to 0.3/0.5 µm to restore the heavier lines in one window (row 16), give S 2.230 at typ, 2.441 at slow and 2.418 at fast after extraction, and 2.277, 2.289 and 2.459 on the schematic (commit 4afe4b3). RB still carries 16.1 fF of wiring against 11.9 fF on SB, and RQ couples 3.2 fF to CLK.
+     - dflat_s_margin on the extracted netlist at typ and slow; ``crivet margin --extracted`` at the fast corner
+   * - D5
+     - The fault patch that halves the set filter capacitor drew its fingers half as tall from the bottom, so their gates no longer reached the line's poly bar: the patched layout failed lvs, and the fault would have been caught by a broken netlist rather than by S.
+     - moderate
+     - The patched capacitor keeps its top edge, so the patched copy passes lvs with a 3.0 µm capacitor, and S after extraction rises to 2.910 at typ and 2.717 at slow (``signoff extract`` and the margin search of ``crivet.margin`` on a patched copy of commit ec16697).
+     - [[fault]] dflat_half_filter_cap, which expects spec:dflat_s_margin to fail
 
 The study figures of rows C1 to C3 come from the decks in benches/review/ run with ngspice 45 on commit 96cf8d3. The study latch is a rough schematic with ideal 45 fF filter capacitors and minimum branch devices, not the DFLAT_1 design, so its figures show the mechanism and not the cell's margins.

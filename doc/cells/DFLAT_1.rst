@@ -46,11 +46,17 @@ While CLK is low, a PMOS in each branch precharges the set line SB and the reset
      - 6.0/2.0, drawn as four fingers of 1.5 µm
      - filter capacitors
    * - XKS, XKR
-     - 0.3/0.6
+     - 0.3/0.5
      - keepers
-   * - XP1A, XP1B, XP2A, XP2B
+   * - XP1A, XP2A
      - 3.0/0.45
-     - quantizer pull-ups
+     - quantizer pull-ups gated by SB and RB
+   * - XP1C, XP2C
+     - 6.8/0.45, drawn as two fingers of 3.4 µm
+     - second pull-ups gated by SB and RB, beside XP1A and XP2A
+   * - XP1B, XP2B
+     - 3.0/0.45
+     - quantizer pull-ups gated by RQ and SQ
    * - XN1A, XN1B, XN2A, XN2B
      - 0.3/0.5
      - quantizer pull-downs
@@ -64,21 +70,21 @@ While CLK is low, a PMOS in each branch precharges the set line SB and the reset
      - 1.0/0.45, 3.0/0.45
      - output inverter
 
-The quantizer's pull-ups are strong and its pull-downs weak, so a falling line flips it while still well above VDD/2 and the correct line needs less time to decide. The weak pull-downs alone held the low quantizer node against 72.5 fC at the slow corner, so the hold-phase pull-downs carry it while CLK is low and are off in the window, where they would lower the quantizer's threshold. The storage devices fit the template's ring budget (Wn at most 1.21 µm and Wp at most 2.66 µm per finger).
+The quantizer's pull-ups are strong and its pull-downs weak, so a falling line flips it while still well above VDD/2 and the correct line needs less time to decide. The pull-ups gated by the lines are 9.8 µm wide in all (XP1A with XP1C, XP2A with XP2C), so that the quantizer decides inside the window after extraction (design review, row D4); the pull-ups gated by the other output stay at 3.0 µm, because a wider one slows the flip. The weak pull-downs alone held the low quantizer node against 72.5 fC at the slow corner, so the hold-phase pull-downs carry it while CLK is low and are off in the window, where they would lower the quantizer's threshold. The storage devices fit the template's ring budget (Wn at most 1.21 µm and Wp at most 2.66 µm per finger).
 
 Layout
 ------
 
 .. image:: DFLAT_1.png
 
-The picture is made by ``klayout -zz -r doc/plots/cell_picture.py -rd gds=build/gds/DFLAT_1.gds -rd cell=DFLAT_1 -rd out=doc/cells/DFLAT_1.png`` from the layout of commit 6636b28.
+The picture is made by ``klayout -zz -r doc/plots/cell_picture.py -rd gds=build/gds/DFLAT_1.gds -rd cell=DFLAT_1 -rd out=doc/cells/DFLAT_1.png`` from the layout of commit 4afe4b3.
 
-The cell is 77 sites wide (36.96 × 7.14 µm, 263.89 µm²). From the left it holds the D and CLK pins and the input inverter, the set branch in its rings (the stack in a closed p+ ring, the precharge PMOS and the keeper in a closed n+ ring, each under a closed Metal1 ring on its supply), the set capacitor, the quantizer, the reset capacitor with the hold devices above it, the reset branch in its rings, and the output inverter with the Q pin. The drains on SB and RB are 25.5 µm apart. The two filter capacitors, four fingers of 1.5 µm each in the NMOS band, set the width, and the PMOS band above them is nearly empty (design review, row D3). The hold devices sit in a notch of the NWell (doc/template.rst). The hardening deck (doc/hardening.rst) passes on the layout: 4 NMOS and 4 PMOS of the branches in 2 rings, every category at zero.
+The cell is 77 sites wide (36.96 × 7.14 µm, 263.89 µm²). From the left it holds the D and CLK pins and the input inverter, the set branch in its rings (the stack in a closed p+ ring, the precharge PMOS and the keeper in a closed n+ ring, each under a closed Metal1 ring on its supply), the set capacitor with the second SB-gated pull-up above it, the quantizer, the reset capacitor with the hold devices and the second RB-gated pull-up above it, the reset branch in its rings, and the output inverter with the Q pin. The drains on SB and RB are 25.5 µm apart. The two filter capacitors, four fingers of 1.5 µm each in the NMOS band, set the width, and the PMOS band above them holds only the second pull-ups and the hold devices (design review, row D3). The poly of each second pull-up drops onto its capacitor's gate bar, which is the line itself. The hold devices sit in a notch of the NWell (doc/template.rst). The hardening deck (doc/hardening.rst) passes on the layout: 4 NMOS and 4 PMOS of the branches in 2 rings, every category at zero.
 
 Sizing
 ------
 
-The figures below come from ``python3 benches/dflat_sizing.py`` on commit 0a61ce4, on the schematic. The corners are those of the operating conditions (typ: tt, 3.3 V, 25 °C; slow: ss, 3.0 V, 125 °C; fast: ff, 3.6 V, −40 °C).
+The figures below come from ``python3 benches/dflat_sizing.py`` on commit 4afe4b3, on the schematic. The corners are those of the operating conditions (typ: tt, 3.3 V, 25 °C; slow: ss, 3.0 V, 125 °C; fast: ff, 3.6 V, −40 °C).
 
 .. list-table::
    :header-rows: 1
@@ -89,32 +95,32 @@ The figures below come from ``python3 benches/dflat_sizing.py`` on commit 0a61ce
      - fast
      - Held to
    * - line capacitance, VDD to 0.5 V (fF)
-     - 61.4
-     - 58.7
-     - 64.7
+     - 74.8
+     - 71.4
+     - 78.9
      - at least 45 at slow
    * - corrupted line after a pulse of D at the opening edge (V)
-     - 1.18
-     - 1.67
-     - 0.58
+     - 1.48
+     - 1.80
+     - 0.98
      - at least 0.5 at fast (equation 18)
    * - equivalent u = ln(VDD/V) of that level
-     - 1.03
-     - 0.59
-     - 1.82
+     - 0.80
+     - 0.51
+     - 1.31
      - optimum of equation 23 at S = 2.5 is 0.81
    * - keeper restore, other line at VDD/2 to 90% of VDD (ns)
-     - 4.13
-     - 4.90
-     - 3.54
+     - 3.90
+     - 4.81
+     - 3.40
      - at most 5.0 (one window) at slow
 
-The keeper is the weakest PMOS that restores a line within one 5.0 ns window at the slow corner. At W = 0.3 µm, L = 0.6 µm restores in 4.90 ns and the next longer channel, 0.65 µm, takes 5.21 ns. At the fast corner, with its gate at the 0.58 V left by a pulse at the opening edge, the keeper sources 61.4 µA into a line at VDD/2, 0.59 of the 104.4 µA of the branch stack.
+The keeper is the weakest PMOS that restores a line within one 5.0 ns window at the slow corner. At W = 0.3 µm, L = 0.5 µm restores in 4.81 ns and the next longer channel, 0.55 µm, takes 5.17 ns. The gates of the wide line-gated pull-ups add about 13 fF to each line, so the keeper of the first drawing (L = 0.6 µm) took 5.53 ns (the same bench on commit 8bb3687) and was shortened. At the fast corner, with its gate at the 0.98 V left by a pulse at the opening edge, the keeper sources 55.1 µA into a line at VDD/2, 0.53 of the 104.4 µA of the branch stack.
 
 Security margin
 ---------------
 
-S is the shortest CLK high window, over D, at which every case is stored correctly: a pulse of the opposite value of width D at five positions from the opening to the closing edge, for both values, each after a clean window that stores the opposite value and 5.0 ns of precharge. ``crivet margin DFLAT_1 --width 2n --corner typ,slow,fast --compare`` gave these on the schematic (commit 0a61ce4) and, with ``--extracted``, on the netlist of ``signoff extract`` (commit 6636b28):
+S is the shortest CLK high window, over D, at which every case is stored correctly: a pulse of the opposite value of width D at five positions from the opening to the closing edge, for both values, each after a clean window that stores the opposite value and 5.0 ns of precharge. ``crivet margin DFLAT_1 --width 2n --corner typ,slow,fast --compare`` gave these on the schematic and, with ``--extracted``, on the netlist of ``signoff extract``, both on commit 4afe4b3:
 
 .. list-table::
    :header-rows: 1
@@ -125,27 +131,27 @@ S is the shortest CLK high window, over D, at which every case is stored correct
      - S, extracted
      - S from the widest pulse, extracted
    * - typ
-     - 2.371
-     - 2.381
-     - 2.295
-     - 2.294
+     - 2.277
+     - 2.284
+     - 2.230
+     - 2.233
    * - slow
-     - 2.424
-     - 2.427
-     - 2.717
-     - 2.718
+     - 2.289
+     - 2.294
+     - 2.441
+     - 2.439
    * - fast
-     - 2.488
-     - 2.499
-     - 2.389
-     - 2.392
+     - 2.459
+     - 2.463
+     - 2.418
+     - 2.416
 
-The second search fixes the window found and bisects on the pulse width, and the two agree within 0.5% against the 5% the command allows. signoff's spec row dflat_s_margin (at most 2.5) runs the same search through ``benches/dflat_margin.py`` on the extracted netlist at typ and slow. The row is met at typ and missed at the slow corner. The wiring of the lines is the cause. In the first layout 6.6 fF of RB's 15.2 fF of wiring coupled to CLK, whose Metal2 track ran beside RB across the cell, and S at the slow corner was 2.910. A VDD shield track between RB and CLK took that coupling to 0.5 fF and S to 2.717, but RB still carries 15.3 fF of wiring against 10.9 fF on SB, mostly to the supplies, and RQ couples 3.2 fF to CLK. With the wiring of SB and RB taken out of the first extracted netlist S at the slow corner was 2.471. The stretch row (at most 2.2) is missed at both corners.
+The second search fixes the window found and bisects on the pulse width, and the two agree within 0.4% against the 5% the command allows. signoff's spec row dflat_s_margin (at most 2.5) runs the same search through ``benches/dflat_margin.py`` on the extracted netlist at typ and slow, and it is met at both. The wiring of the lines costs most at the slow corner, where the correct line falls slowest and the quantizer resolves last (design review, row D4). In the first layout 6.6 fF of RB's 15.2 fF of wiring coupled to CLK, and S at the slow corner was 2.910. A VDD shield track between RB and CLK took that coupling to 0.5 fF and S to 2.717. With the quantizer's line-gated pull-ups widened from 3.0 to 9.8 µm the quantizer flips at a higher line voltage, inside the window, and S after extraction is 2.441 at the slow corner, although RB still carries 16.1 fF of wiring against 11.9 fF on SB (figures of ``signoff extract`` on commit 4afe4b3). The stretch row (at most 2.2) is missed at both corners.
 
 Cases
 -----
 
-``crivet margin DFLAT_1 --width 2n --corner typ,slow,fast --cases`` ran these cases in a 5.0 ns window (2.5·D) unless a case names another, on the schematic (commit 0a61ce4) and on the extracted netlist (``--extracted``, commit 6636b28). A cell with two figures gives the schematic's first.
+``crivet margin DFLAT_1 --width 2n --corner typ,slow,fast --cases`` ran these cases in a 5.0 ns window (2.5·D) unless a case names another, on the schematic and on the extracted netlist (``--extracted``), both on commit 4afe4b3. A cell with two figures gives the schematic's first.
 
 .. list-table::
    :header-rows: 1
@@ -157,46 +163,46 @@ Cases
    * - (a) pulse at the opening edge with the keepers in place: S of that position alone
      -
      -
-     - 2.430, 2.377
+     - 2.400, 2.400
    * - (b) 1 ms window with 2.0 ns pulses at 10 ns and 50.01 µs, both values
      -
      - Q correct, Q correct
      -
    * - (c) t_late, the latest change of D after the opening edge that is still stored (ns)
-     - 2.119, 2.148
-     - 2.109, 1.592
-     - 2.051, 2.051
+     - 2.188, 2.188
+     - 2.207, 2.031
+     - 2.061, 2.051
    * - (c) a change 0.25 ns after t_late
      - lost, lost
      - lost, lost
      - lost, lost
    * - (d) t_cq, opening edge to Q in a clean window, the slower value (ns)
-     - 2.073, 2.381
-     - 3.122, not measured
-     - 1.454, 1.659
+     - 1.953, 2.169
+     - 2.965, 3.336
+     - 1.364, 1.508
    * - (d) t_res, closing edge to the last Q crossing after a corrupted window, the worst position and value (ns)
-     - 0.292, 0.271
-     - 0.349, not measured
-     - 0.292, 0.243
+     - 0.363, 0.332
+     - 0.399, 0.404
+     - 0.465, 0.412
    * - (e) 12 ns window, every pulse position and value
      - stored, stored
      - stored, stored
      - stored, stored
    * - keeper recovery, the shortest gap between two 2.0 ns pulses at which the second takes the corrupted line no lower than the first (ns)
+     - 0.94, 1.09
      - 1.56, 1.72
-     - 2.27, 2.42
-     - 1.25, 1.33
+     - 0.86, 0.78
    * - Q through a pulse after D is stored: lowest while 1 (V)
-     - 3.296, 3.282
-     - 2.999, 2.976
-     - 0.243 (miss), 3.573
+     - 3.289, 3.284
+     - 2.999, 2.978
+     - −0.001 (miss), 2.877 (miss)
 
-On the extracted netlist at the slow corner the 5.0 ns window does not reject every pulse (S is 2.717 there), so t_cq and t_res are not measured and t_late falls to 1.592 ns. Elsewhere t_res lies below t_late, which a pair of DFLAT_1 stages on alternate clock phases needs. On the schematic at the fast corner a pulse after a 1 is stored dips RB far enough to flip RQ for a moment, and Q falls to 0.24 V inside the window before it returns, although the stored value is right (design review, row D1). The extracted netlist does not show it. The t_cq measure was checked once against the crossing found in the written waveform, and t_late against the widest pulse at the opening edge that a 5.0 ns window rejects (tests/test_margin.py).
+t_res lies below t_late at every corner, which a pair of DFLAT_1 stages on alternate clock phases needs. At the fast corner a pulse after a 1 is stored dips RB far enough to flip RQ for a moment, and Q falls inside the window before it returns, to −0.001 V on the schematic and to 2.877 V after extraction, although the stored value is right (design review, row D1). The wide line-gated pull-ups that bring S in after extraction raise the quantizer's threshold, so a shallower dip of RB flips it: before them Q fell to 0.24 V on the schematic and stayed at 3.57 V after extraction. The t_cq measure was checked once against the crossing found in the written waveform, and t_late against the widest pulse at the opening edge that a 5.0 ns window rejects (tests/test_margin.py).
 
 Critical charge
 ---------------
 
-``crivet strike DFLAT_1 --extracted --corner typ,slow`` on commit 6636b28 injects a double-exponential current (rise 20 ps, fall 200 ps) into every node of the extracted netlist, pulling it down and up, with a stored 1 and a stored 0, with CLK low (2 ns into the hold phase) and with CLK high (6 ns into a 10 ns window), and bisects to the least charge that changes Q after the hit. A node with no entry is not upset by 1 pC in that phase. The least charge is 164.0 fC at typ and 121.9 fC at slow, on SQ pulled up with a stored 0 while CLK is low. The distance is from the node's source and drain diffusion to the nearest diffusion of another labelled node, and the rings are those that enclose its diffusion, both read from the layout.
+``crivet strike DFLAT_1 --extracted --corner typ,slow`` on commit 4afe4b3 injects a double-exponential current (rise 20 ps, fall 200 ps) into every node of the extracted netlist, pulling it down and up, with a stored 1 and a stored 0, with CLK low (2 ns into the hold phase) and with CLK high (6 ns into a 10 ns window), and bisects to the least charge that changes Q after the hit. A node with no entry is not upset by 1 pC in that phase. The least charge is 173.1 fC at typ and 143.3 fC at slow, on SQ pulled up with a stored 0 while CLK is low. The wide line-gated pull-ups raised SQ and RQ (from 121.9 and 139.5 fC at slow on commit 6636b28) and lowered SB and RB in the hold phase (from 198.1 and 209.1 fC), because a line pulled down now turns on more pull-up current into its quantizer output. The distance is from the node's source and drain diffusion to the nearest diffusion of another labelled node, and the rings are those that enclose its diffusion, both read from the layout.
 
 .. list-table::
    :header-rows: 1
@@ -209,72 +215,72 @@ Critical charge
      - Nearest other drain (µm)
      - Rings
    * - SB
-     - 245.8
-     - 330.8
-     - 198.1
-     - 245.8
+     - 187.7
+     - 368.5
+     - 155.4
+     - 281.3
      - 0.7
      - Activ and Metal1 rings
    * - RB
-     - 252.5
-     - 322.0
-     - 209.1
-     - 245.8
+     - 198.1
+     - 368.5
+     - 164.0
+     - 281.3
      - 0.7
      - Activ and Metal1 rings
    * - XS
-     - 552.3
-     - 805.8
-     - 523.3
-     - 704.1
+     - 445.1
+     - 850.5
+     - 433.2
+     - 743.2
      - 0.7
      - Activ and Metal1 rings
    * - XR
-     - 582.9
-     - 763.5
-     - 552.3
-     - 685.4
+     - 457.3
+     - 827.9
+     - 445.1
+     - 723.4
      - 0.7
      - Activ and Metal1 rings
    * - SQ
-     - 164.0
+     - 173.1
      -
-     - 121.9
+     - 143.3
      -
      - 0.45
      - none
    * - RQ
-     - 187.7
+     - 198.1
      -
-     - 139.5
+     - 164.0
      -
      - 0.45
      - none
    * - N1
-     - 523.3
+     - 537.6
      -
-     - 433.2
+     - 567.4
      -
      - 0.5
      - none
    * - N2
-     - 537.6
+     - 567.4
      -
-     - 457.3
+     - 582.9
      -
      - 0.5
      - none
    * - N3
-     - 897.7
+     - 922.2
      -
-     - 784.4
+     - 947.5
      -
      - 0.45
      - none
    * - N4
-     - 922.2
+     - 947.5
      -
-     - 827.9
+     - 1000.0
      -
      - 0.45
      - none
