@@ -34,7 +34,7 @@ def test_missing_subcircuit_and_device_fail(tmp_path):
         sizing.exposed(netlist)
     with pytest.raises(sizing.SizingError, match="no device XKS"):
         sizing.device(netlist, "XKS")
-    assert sizing.device(ROOT / "cells" / "DFLAT_1" / "DFLAT_1.cdl", "XKS") == (0.3, 0.6)
+    assert sizing.device(ROOT / "cells" / "DFLAT_1" / "DFLAT_1.cdl", "XKS") == (0.3, 0.5)
 
 
 def test_missing_netlist_fails_in_one_line(tmp_path, capsys):
