@@ -33,7 +33,7 @@ XN1C SQ RQ N3 VSS sg13_hv_nmos w=1.0u l=0.45u ng=1 m=1
 XN1D N3 CLKB VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=1 m=1
 XN2C RQ SQ N4 VSS sg13_hv_nmos w=1.0u l=0.45u ng=1 m=1
 XN2D N4 CLKB VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=1 m=1
-* output inverter
-XNO Q RQ VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=1 m=1
+* output inverter, its NMOS narrow so that Q does not follow a partial rise of RQ inside the window
+XNO Q RQ VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
 XPO Q RQ VDD VDD sg13_hv_pmos w=3.0u l=0.45u ng=1 m=1
 .ends DFLAT_1

@@ -38,6 +38,7 @@ SQ_TRACK = 3.45
 
 # second line-gated pull-ups of the quantizer, two fingers each over the filter capacitors
 PULLUP_W = 3.4
+# half the Activ width of a two-finger device
 PULLUP_HALF = 0.98
 PULLUP_GAP = 0.40
 # Activ of the reset one from the hold block's CLK strap: Metal1 space to its supply column, and NW.c1.dig to the notch
@@ -241,8 +242,8 @@ def draw(template=None):
     drawing.name("DB", drop, TRACKS["low"])
     drawing.metal2((reset_centre - 0.54, TRACKS["low"]), (drop, TRACKS["low"]))
 
-    # output inverter, gate contact over the source column
-    nmos = cell.device("sg13_hv_nmos", 1.0, 0.45, 1, output + 0.565, t.nmos_band[0])
+    # output inverter, gate contact over the source column; a narrow NMOS keeps Q from following a partial rise of RQ
+    nmos = cell.device("sg13_hv_nmos", 0.5, 0.45, 1, output + 0.565, t.nmos_band[0])
     pmos = cell.device("sg13_hv_pmos", 3.0, 0.45, 1, output + 0.565, t.pmos_band[1], anchor="top")
     source, drain = nmos.columns
     drawing.strap(source, 0, nmos.top - 0.07)
@@ -378,9 +379,9 @@ def quantizer_block(drawing, template, centre):
 
 
 def line_pullups(drawing, template, quantizer, sq_column, clock_strap):
-    """The wide second fingers of the quantizer's line-gated pull-ups, in the PMOS band over the filter capacitors:
-    gate SB over the set capacitor with its drain on SQ, gate RB over the reset capacitor with its drain on RQ.
-    Their poly drops onto the capacitor's gate bar, which is the line itself."""
+    """The second line-gated pull-ups of the quantizer (XP1C, XP2C), two fingers each, in the PMOS band over the filter
+    capacitors: gate SB over the set capacitor with its drain on SQ, gate RB over the reset capacitor with its drain on
+    RQ. Their poly drops onto the capacitor's gate bar, which is the line itself."""
     cell = drawing.cell
     top = template.height
     # the set one ends clear of the quantizer's PMOS; the reset one starts clear of the CLK strap of the hold block
@@ -411,7 +412,7 @@ def notch(cell, boxes):
 
 def hold_block(drawing, template, capacitor, quantizer):
     """CLK inverter and the two CLKB pull-down stacks of the quantizer, in the NWell notch over the reset capacitor.
-    Stack from the left: RQ, SQ gate, N4, CLKB, VSS, CLKB, N3, RQ gate, SQ."""
+    Stack from the left: RQ, SQ gate, N4, CLKB, VSS, CLKB, N3, RQ gate, SQ. Returns the x of the CLK strap."""
     cell = drawing.cell
     ground = capacitor.columns[1]
     stack = cell.device("sg13_hv_nmos", 1.0, 0.45, 4, ground, HOLD_BOTTOM)
