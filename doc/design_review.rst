@@ -26,7 +26,7 @@ The table holds every finding against the plan, with its fix and what covers it.
      - Sizing at the optimum u of equation 23 leaves no rejecting window at the fast corner, because the thick-oxide stack is a current source.
      - serious
      - Size for equation 18 at the fast corner (0.5 V left after D) and check equation 23 at the slow corner. The schematic leaves 0.98 V at the fast corner, and its equivalent u at the slow corner is 0.51 against the optimum 0.81 (doc/theory.rst).
-     - ``crivet margin`` on the schematic of commit 4afe4b3: S 2.277 at typ, 2.289 at slow, 2.459 at fast; benches/dflat_sizing.py
+     - ``crivet margin`` on the schematic of commit 053fc03: S 2.277 at typ, 2.277 at slow, 2.459 at fast; benches/dflat_sizing.py
    * - 4
      - SLOWLAT_1 sized for the critical charge alone rejects no pulse, so S and the area times setup goal have no value.
      - serious
@@ -41,7 +41,7 @@ The table holds every finding against the plan, with its fix and what covers it.
      - SB and RB are held only by the weak precharge PMOS in the hold phase, and 20 fF of filter capacitance is upset by 54 fC.
      - moderate
      - dflat_qcrit_fc covers every node whose hit changes the state, SB and RB included, and the filter capacitance is at least 45 fF per line at the slow corner.
-     - each line carries 71.4 fF at the slow corner (benches/dflat_sizing.py); ``crivet strike`` on the schematic of commit 4afe4b3: SB and RB 143.3 fC at the slow corner, least of all nodes 128.6 fC (SQ, row D2); the dflat_strike bench for dflat_qcrit_fc
+     - each line carries 71.4 fF at the slow corner (benches/dflat_sizing.py); ``crivet strike`` on the schematic of commit 053fc03: SB and RB 143.3 fC at the slow corner, least of all nodes 128.6 fC (SQ, row D2); the dflat_strike bench for dflat_qcrit_fc
    * - 7
      - The height budget omitted pSD.j1, pSD.i1 and the gate contacts, and did not fit 18 tracks.
      - moderate
@@ -191,16 +191,16 @@ The table holds every finding against the plan, with its fix and what covers it.
      - A keeper of the correct line, turned on by the corrupted line after a pulse at the opening edge, fights the set branch at the fast corner.
      - serious
      - The keeper is the weakest that restores a line within one 5.0 ns window at the slow corner: 0.3/0.50 µm, 4.81 ns, where 0.3/0.55 µm takes 5.17 ns. It was 0.3/0.60 µm until the wide pull-ups of row D4 added about 13 fF to each line and its restore grew to 5.53 ns. At the fast corner it sources 0.53 of the branch current.
-     - case (a) of ``crivet margin --cases`` on the schematic of commit 4afe4b3: S of the opening-edge pulse alone 2.400 at the fast corner; benches/dflat_sizing.py
+     - case (a) of ``crivet margin --cases`` on the schematic of commit 053fc03: S of the opening-edge pulse alone 2.400 at the fast corner; benches/dflat_sizing.py
    * - D1
      - With quantizer pull-downs of 0.3/0.8 µm, a 2.0 ns pulse after a 1 was stored dipped RB far enough to flip RQ for a moment, and Q fell to 0.50 V at the fast corner, although the stored value came back.
      - moderate
-     - Quantizer pull-downs of 0.3/0.5 µm kept Q at 3.33 V or above. The faster stack of row D2 (L = 0.7 µm) brought the dip back, and Q of a stored 1 falls to 0.24 V at the fast corner. The stored value is right after the window, and a DFLAT_1 on the other clock phase is closed while it happens, but logic that reads Q inside the window sees the glitch. The wide line-gated pull-ups of row D4 raised the quantizer's threshold, so on commit 4afe4b3 Q falls to −0.001 V on the schematic and to 2.877 V after extraction (it stayed at 3.58 V before them). Open: a fix that keeps S, the keeper and the critical charge.
+     - Quantizer pull-downs of 0.3/0.5 µm kept Q at 3.33 V or above. The faster stack of row D2 (L = 0.7 µm) brought the dip back, and Q of a stored 1 falls to 0.24 V at the fast corner. The stored value is right after the window, and a DFLAT_1 on the other clock phase is closed while it happens, but logic that reads Q inside the window sees the glitch. The wide line-gated pull-ups of row D4 raised the quantizer's threshold, so on commit 4afe4b3 Q fell to −0.001 V on the schematic and to 2.877 V after extraction (it stayed at 3.58 V before them). An output NMOS of 0.5 µm instead of 1.0 µm raises the output inverter's threshold, and on commit 053fc03 Q stays at 3.317 V after extraction and falls to −0.006 V on the schematic; the fall drive of Q is about halved. Quantizer pull-downs of 0.6/0.5 µm also keep the schematic's Q at 3.25 V, but raise S after extraction to 2.506 at the slow corner (``crivet.margin`` on edited copies of the schematic and the extracted netlist of commit 4afe4b3). Open: the schematic's glitch, with a fix that keeps S, the keeper and the critical charge.
      - the steady case of ``crivet margin --cases``, a listed miss at the fast corner (signoff/pending)
    * - D2
      - In the first schematic the low node of the quantizer was held in the hold phase only by its weak series pull-downs (0.3/0.5 µm), so a hit pulling RQ up flipped the cell at 91.2 fC at the typical corner and 72.5 fC at the slow corner, under the 100 fC of dflat_qcrit_fc.
      - serious
-     - Hold-phase pull-downs of 1.0/0.45 µm on SQ and RQ, switched by CLKB so the quantizer's threshold in the window is unchanged, with the stacks shortened to L = 0.7 µm and the keepers to 0.6 µm (0.5 µm since row D4) to win back S at the slow corner. Capacitors of 3 µm² on both nodes instead raised S at the slow corner to between 2.56 and 2.70. The least critical charge of the schematic of commit 4afe4b3 is 128.6 fC at the slow corner and 168.5 fC at the typical corner.
+     - Hold-phase pull-downs of 1.0/0.45 µm on SQ and RQ, switched by CLKB so the quantizer's threshold in the window is unchanged, with the stacks shortened to L = 0.7 µm and the keepers to 0.6 µm (0.5 µm since row D4) to win back S at the slow corner. Capacitors of 3 µm² on both nodes instead raised S at the slow corner to between 2.56 and 2.70. The least critical charge of the schematic of commit 053fc03 is 128.6 fC at the slow corner and 164.0 fC at the typical corner.
      - dflat_strike bench (dflat_qcrit_fc); ``crivet strike DFLAT_1``
    * - D3
      - The plan expected DFLAT_1 near 40 sites, but each 6.0/2.0 µm filter capacitor folds into four 1.5 µm NMOS fingers in the bottom row, so the cell is 77 sites (36.96 µm) with the PMOS band above the capacitors nearly empty.
@@ -210,7 +210,7 @@ The table holds every finding against the plan, with its fix and what covers it.
    * - D4
      - After extraction S at the slow corner rose from 2.424 to 2.910. RB carried 15.2 fF of wiring against 9.8 fF on SB, and 6.6 fF of it coupled to CLK, whose Metal2 track ran beside RB across the cell, so the opening edge lifted RB above VDD and the line needed longer to fall.
      - serious
-     - A VDD shield track between RB and CLK (RB–CLK 0.5 fF), SB and DB moved off the lines: S at the slow corner 2.717. The worst slow cases were pulses at and just after the opening edge: the quantizer still held the old value when the window closed, so the hold devices kept it. Trimming the filter capacitors on the extracted netlist traded the slow corner against the fast one, but wider line-gated pull-ups helped both, because the quantizer then flips at a higher line voltage, inside the window. A second pull-up of 6.8/0.45 µm beside each of XP1A and XP2A (9.8 µm in all), drawn over the filter capacitors, and keepers shortened to 0.3/0.5 µm to restore the heavier lines in one window (row 16), give S 2.230 at typ, 2.441 at slow and 2.418 at fast after extraction, and 2.277, 2.289 and 2.459 on the schematic (commit 4afe4b3). RB still carries 16.1 fF of wiring against 11.9 fF on SB, and RQ couples 3.2 fF to CLK.
+     - A VDD shield track between RB and CLK (RB–CLK 0.5 fF), SB and DB moved off the lines: S at the slow corner 2.717. The worst slow cases were pulses at and just after the opening edge: the quantizer still held the old value when the window closed, so the hold devices kept it. Trimming the filter capacitors on the extracted netlist traded the slow corner against the fast one, but wider line-gated pull-ups helped both, because the quantizer then flips at a higher line voltage, inside the window. A second pull-up of 6.8/0.45 µm beside each of XP1A and XP2A (9.8 µm in all), drawn over the filter capacitors, and keepers shortened to 0.3/0.5 µm to restore the heavier lines in one window (row 16), give S 2.230 at typ, 2.441 at slow and 2.418 at fast after extraction, and 2.277, 2.289 and 2.459 on the schematic (commit 4afe4b3); with the narrow output NMOS of row D1, 2.230, 2.436 and 2.418 after extraction and 2.277, 2.277 and 2.459 on the schematic (commit 053fc03). RB still carries 16.1 fF of wiring against 11.9 fF on SB, and RQ couples 3.2 fF to CLK.
      - dflat_s_margin on the extracted netlist at typ and slow; ``crivet margin --extracted`` at the fast corner
    * - D5
      - The fault patch that halves the set filter capacitor drew its fingers half as tall from the bottom, so their gates no longer reached the line's poly bar: the patched layout failed lvs, and the fault would have been caught by a broken netlist rather than by S.
