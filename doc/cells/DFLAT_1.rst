@@ -306,7 +306,7 @@ Critical charge
      - 2.77
      - none
 
-signoff's spec row dflat_qcrit_fc (at least 100 fC) runs the same search through ``benches/dflat_strike.py`` on the extracted netlist, and in CI on a clean clone of commit 04b600b gave 173.09 fC at typ and 143.3 fC at slow, so it is met. The same run gave dflat_s_margin 2.2305 at typ and 2.4414 at slow, also met, and caught both faults of the cell (dflat_ring_contact through the hardening deck, dflat_half_filter_cap through dflat_s_margin). The stretch row (at least 250 fC) is missed. The search was checked once against C·ΔV on a 50 fF node with no restoring drive (tests/test_strike.py).
+signoff's spec row dflat_qcrit_fc (at least 100 fC) runs the same search through ``benches/dflat_strike.py`` on the extracted netlist, and in CI on a clean clone of commit ffcd3ec gave 173.09 fC at typ and 139.49 fC at slow, so it is met. The same run gave dflat_s_margin 2.2305 at typ and 2.4355 at slow, also met, and caught both faults of the cell (dflat_ring_contact through the hardening deck, dflat_half_filter_cap through dflat_s_margin). The stretch row (at least 250 fC) is missed. The search was checked once against C·ΔV on a 50 fF node with no restoring drive (tests/test_strike.py).
 
 Not measured yet
 ----------------
