@@ -14,7 +14,7 @@ class DrainError(ValueError):
 def nets(layout, cell):
     """Labelled nets of the cell with their source and drain diffusion, and the cell's Activ and Metal1."""
     l2n, layers = connectivity(layout, cell, (("Metal1.label", LAYERS["Metal1.label"], "Metal1"),
-                                             ("Metal2.label", (10, 25), "Metal2")))
+                                             ("Metal2.label", LAYERS["Metal2.label"], "Metal2")))
     found = {}
     for circuit in l2n.netlist().each_circuit():
         for net in circuit.each_net():

@@ -9,7 +9,7 @@ from . import devices, project
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
     "ThickGateOx": (44, 0), "Metal1": (8, 0), "Metal1.pin": (8, 2), "Metal1.label": (8, 25),
-    "Via1": (19, 0), "Metal2": (10, 0), "prBoundary": (189, 4), "DigiBnd": (16, 0),
+    "Via1": (19, 0), "Metal2": (10, 0), "Metal2.label": (10, 25), "prBoundary": (189, 4), "DigiBnd": (16, 0),
 }
 # the template draws NWell for the whole row; the generator's own follows the analog rules
 DROPPED = {LAYERS["NWell"]}

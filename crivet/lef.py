@@ -65,7 +65,7 @@ def read_cell(gds, name):
     return layout, cell
 
 
-def connectivity(layout, cell, labels=(("Metal1.label", (8, 25), "Metal1"),)):
+def connectivity(layout, cell, labels=(("Metal1.label", LAYERS["Metal1.label"], "Metal1"),)):
     """The cell's nets from diffusion to Metal2, named by text labels given as (name, layer, metal it sits on)."""
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
     l2n.threads = 1

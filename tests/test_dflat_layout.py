@@ -10,7 +10,7 @@ from crivet.template import load
 
 ROOT = Path(__file__).resolve().parents[1]
 TEMPLATE = load(ROOT / "template.yaml")
-METAL2_LABEL = (10, 25)
+METAL2_LABEL = LAYERS["Metal2.label"]
 DRAIN_SPACING = 2.0
 
 

@@ -10,7 +10,6 @@ RING_WIDTH = RING_INSIDE + 2 * STRIP
 CONTACT_PITCH = 0.60
 WIRE = 0.20
 VIA = 0.19
-METAL2_LABEL = (10, 25)
 
 # Activ of a filter capacitor (four 2.0 um fingers) and half the quantizer's NMOS row
 CAP_WIDTH = 9.82
@@ -90,7 +89,7 @@ class Drawing:
 
     def name(self, text, x, y):
         """A net label on Metal2, because the LEF writer takes every Metal1 label for a port."""
-        self.cell.top.shapes(self.cell.layout.layer(*METAL2_LABEL)).insert(db.Text(text, db.Trans(nm(x), nm(y))))
+        self.cell.top.shapes(self.cell.layer("Metal2.label")).insert(db.Text(text, db.Trans(nm(x), nm(y))))
 
     def node(self, text, x, y, width, height, upper="h"):
         """A labelled via on a net with no Metal2 of its own, its Metal2 pad grown to the least area (M2.d)."""
