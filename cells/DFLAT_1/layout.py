@@ -5,15 +5,18 @@ from crivet.layout import Cell, box, nm
 SITES = 77
 STRIP = 0.30
 RING_GAP = 0.21
-RING_INSIDE = 3.09
-RING_WIDTH = RING_INSIDE + 2 * STRIP
 CONTACT_PITCH = 0.60
 WIRE = 0.20
 VIA = 0.19
 
-# Activ of a filter capacitor (four 2.0 um fingers) and half the quantizer's NMOS row
-CAP_WIDTH = 9.82
-QUANTIZER_HALF = 1.91
+# ring interiors: a branch holds the keeper's 2.68 um Activ with 0.21 um to each side strip
+BRANCH_INSIDE = 3.11
+QUANTIZER_INSIDE = 9.02
+SET_RING = 3.42
+
+# filter capacitor: three 1.5/2.0 um fingers
+CAP_FINGERS = 3
+CAP_WIDTH = 7.44
 
 # ring bands, y from the VSS boundary
 STACK = (1.45, 1.75)
@@ -22,35 +25,33 @@ INNER_N = (3.01, 3.31)
 PMOS_BOTTOM = 3.90
 NMOS_GATE = 1.97
 PMOS_GATE = 3.68
-
-# logic bands
+PRECHARGE_ROW = 4.15
+STRAP_VIA = 4.40
+KEEPER_TOP = 6.56
+# each keeper's gate contact sits on the track of the other line
+KEEPER_GATE = {"set": 5.10, "reset": 5.55}
 GATE_BAR = 2.30
-QUANTIZER_N = (0.58, 0.88)
-QUANTIZER_P = 3.08
 
-# Metal2 tracks, CLK kept off the lines by a VDD shield
-TRACKS = {"low": 1.0, "drain": 2.7, "set": 3.87, "reset": 4.52, "shield": 4.94, "clock": 5.36, "output": 5.78, "inverse": 6.48}
+# the quantizer: hold stacks either side of the NAND2 pull-downs, ten pull-up fingers above
+QUANTIZER_PULLUP_W = 2.45
+HOLD_OFFSET = 3.10
+BRIDGE = 0.73
+RQ_LINK = 1.35
 
-VIA_COLUMN = 2.50
-SET_RING = 2.81
-SQ_TRACK = 3.45
-
-# second line-gated pull-ups of the quantizer, two fingers each over the filter capacitors
-PULLUP_W = 3.4
-# half the Activ width of a two-finger device
-PULLUP_HALF = 0.98
-PULLUP_GAP = 0.40
-# Activ of the reset one from the hold block's CLK strap: Metal1 space to its supply column, and NW.c1.dig to the notch
-PULLUP_CLEAR = 0.70
-PULLUP_SQ = 2.85
-
-# hold devices over the reset capacitor, in a notch of the NWell
-HOLD_BOTTOM = 2.88
-HOLD_GATE = 4.10
-HOLD_PMOS = 4.18
-HOLD_CLOCK = 3.78
-CLOCKB_RAIL = 6.405
+# output inverter over the reset capacitor, its NMOS in a notch of the NWell
+# NMOS poly clear of the capacitor's bar, PMOS pSD 0.40 um clear of the NMOS gate (pSD.j1)
+OUTPUT_NMOS = 2.82
+OUTPUT_PMOS = 4.62
+OUTPUT_GATE = 4.22
 NWELL_SPACE = 0.31
+NWELL_PAST_RING = 0.24
+
+# Metal2 tracks; CLK runs on Metal1 between the rings' inner strips, and over the quantizer on the highest track
+# that a via can reach beside the rail, with DB between it and the lines, because its edges coupled into both
+# lines cost the margin most
+TRACKS = {"clkb": 0.22, "d": 0.90, "sq": 1.40, "cap": 2.30, "line": 3.40, "bus": 4.60, "rb": 5.10, "sb": 5.55,
+          "db": 6.03, "clk": 6.45}
+CHANNEL = 2.77
 
 
 def snap(value):
@@ -69,6 +70,11 @@ class Drawing:
         half = WIRE / 2
         for (x1, y1), (x2, y2) in zip(points, points[1:]):
             self.rect("Metal2", min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
+    def metal1(self, *points, width=0.20):
+        half = width / 2
+        for (x1, y1), (x2, y2) in zip(points, points[1:]):
+            self.rect("Metal1", min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
 
     def via(self, x, y, lower="h", upper="h"):
         """Via1 with its Metal1 and Metal2 pads, each long in x (h) or in y (v)."""
@@ -105,7 +111,13 @@ class Drawing:
         length = max(abs(x2 - x1), abs(y2 - y1))
         count = max(1, int(length / CONTACT_PITCH + 0.999))
         for k in range(count + 1):
-            self.cell.contact(round(x1 + (x2 - x1) * k / count, 3), round(y1 + (y2 - y1) * k / count, 3))
+            self.cell.contact(snap(x1 + (x2 - x1) * k / count), snap(y1 + (y2 - y1) * k / count))
+
+    def gate_via(self, x, y, finger, toward):
+        """A contacted gate with a Metal1 pad of the least area and a Via1 up to Metal2."""
+        self.gate(x, y, finger, toward)
+        self.pad(x, y)
+        self.via(x, y, upper="v")
 
 
 def side_start(template, x, y):
@@ -116,287 +128,35 @@ def side_start(template, x, y):
     return y + 0.34 if y == 0 else y - 0.34
 
 
-def ring(drawing, template, x, kind):
+def ring(drawing, template, x, kind, inside):
     """A closed tap ring between the tie strip and the inner strip, covered by Metal1 over its contacts."""
-    left, right = x + STRIP / 2, x + RING_WIDTH - STRIP / 2
+    width = inside + 2 * STRIP
+    left, right = x + STRIP / 2, x + width - STRIP / 2
     if kind == "p":
         tie, inner = 0.0, INNER_P
         strip_y = (inner[0] + inner[1]) / 2
         drawing.rect("Activ", x, -STRIP / 2, x + STRIP, inner[1])
-        drawing.rect("Activ", x + RING_WIDTH - STRIP, -STRIP / 2, x + RING_WIDTH, inner[1])
-        drawing.rect("Activ", x, inner[0], x + RING_WIDTH, inner[1])
-        for side in (x, x + RING_WIDTH - STRIP):
+        drawing.rect("Activ", x + width - STRIP, -STRIP / 2, x + width, inner[1])
+        drawing.rect("Activ", x, inner[0], x + width, inner[1])
+        for side in (x, x + width - STRIP):
             drawing.rect("pSD", side - 0.03, -template.psd_vss_strip, side + STRIP + 0.03, inner[1] + 0.03)
-        drawing.rect("pSD", x - 0.03, inner[0] - 0.03, x + RING_WIDTH + 0.03, template.psd_edge)
+        drawing.rect("pSD", x - 0.03, inner[0] - 0.03, x + width + 0.03, template.psd_edge)
     else:
         tie, inner = template.height, INNER_N
         strip_y = (inner[0] + inner[1]) / 2
         drawing.rect("Activ", x, inner[0], x + STRIP, tie + STRIP / 2)
-        drawing.rect("Activ", x + RING_WIDTH - STRIP, inner[0], x + RING_WIDTH, tie + STRIP / 2)
-        drawing.rect("Activ", x, inner[0], x + RING_WIDTH, inner[1])
-        drawing.rect("pSD", x + STRIP + 0.03, inner[1] + 0.03, x + RING_WIDTH - STRIP - 0.03, tie - template.psd_below_top)
+        drawing.rect("Activ", x + width - STRIP, inner[0], x + width, tie + STRIP / 2)
+        drawing.rect("Activ", x, inner[0], x + width, inner[1])
+        drawing.rect("pSD", x + STRIP + 0.03, inner[1] + 0.03, x + width - STRIP - 0.03, tie - template.psd_below_top)
 
+    # the corner pads are long in x only, so that a Metal1 wire can pass between the two inner strips
     half = 0.08
     for column in (left, right):
         drawing.contacts(column, side_start(template, column, tie), column, strip_y)
         drawing.rect("Metal1", column - half, min(tie, strip_y), column + half, max(tie, strip_y))
-        drawing.rect("Metal1", column - 0.13, strip_y - 0.13, column + 0.13, strip_y + 0.13)
+        drawing.rect("Metal1", column - 0.13, strip_y - half, column + 0.13, strip_y + half)
     drawing.contacts(left, strip_y, right, strip_y)
     drawing.rect("Metal1", left, strip_y - half, right, strip_y + half)
-
-
-def draw(template=None):
-    cell = Cell("DFLAT_1", SITES, template)
-    t = cell.template
-    top = t.height
-    drawing = Drawing(cell)
-
-    set_ring = SET_RING
-    set_centre = set_ring + RING_WIDTH / 2
-    set_cap = set_ring + RING_WIDTH + RING_GAP
-    quantizer = set_cap + CAP_WIDTH + RING_GAP + QUANTIZER_HALF
-    reset_cap = quantizer + QUANTIZER_HALF + RING_GAP
-    reset_ring = reset_cap + CAP_WIDTH + RING_GAP
-    reset_centre = reset_ring + RING_WIDTH / 2
-    right = reset_ring + RING_WIDTH
-    output = right + 0.68
-
-    # no band pSD from the quantizer PMOS's own to the reset ring, over the hold NMOS
-    cuts = [(set_ring - 0.34, t.psd_edge, set_ring + RING_WIDTH + 0.34, top),
-            (reset_ring - 0.34, t.psd_edge, reset_ring + RING_WIDTH + 0.34, top),
-            (quantizer + QUANTIZER_HALF + 0.08, t.psd_edge, reset_ring, top)]
-    cell.frame(psd_cuts=cuts)
-    for x in (set_ring, reset_ring):
-        ring(drawing, t, x, "p")
-        ring(drawing, t, x, "n")
-
-    # input inverter, DB on the left column
-    inverter = 0.11 + 0.565
-    nmos = cell.device("sg13_hv_nmos", 0.5, 0.45, 1, inverter, t.nmos_band[0])
-    pmos = cell.device("sg13_hv_pmos", 1.5, 0.45, 1, inverter, t.pmos_band[1], anchor="top")
-    drain, source = nmos.columns
-    drawing.strap(source, 0, nmos.top - 0.07)
-    drawing.strap(source, pmos.bottom + 0.07, top)
-    drawing.strap(drain, nmos.bottom + 0.07, pmos.top - 0.07)
-    finger = nmos.gates[0]
-    drawing.rect("GatPoly", finger[0], nmos.top, finger[1], pmos.bottom)
-    drawing.rect("GatPoly", finger[0], 1.65, source + 0.15, 1.95)
-    cell.poly_contact(source, 1.80)
-    cell.pin("D", drain + 0.13 + 0.18, 1.65, drain + 0.31 + t.pin_min_width, 1.95)
-    drawing.rect("Metal1", source, 1.65, VIA_COLUMN + 0.145, 1.95)
-    drawing.rect("Metal1", VIA_COLUMN - 0.145, TRACKS["low"] - 0.105, VIA_COLUMN + 0.145, 1.95)
-    drawing.via(VIA_COLUMN, TRACKS["low"])
-    cell.pin("CLK", 1.45, 2.55, 2.14, 2.85)
-    drawing.rect("Metal1", 2.14, 2.55, VIA_COLUMN + 0.145, 2.85)
-    drawing.via(VIA_COLUMN, TRACKS["drain"])
-    drawing.rect("Metal1", drain - 0.13, 4.395, VIA_COLUMN + 0.145, 4.605)
-    drawing.rect("Metal1", VIA_COLUMN - 0.145, 4.395, VIA_COLUMN + 0.145, TRACKS["inverse"] + 0.105)
-    drawing.via(VIA_COLUMN, TRACKS["inverse"])
-
-    branch(drawing, t, set_centre, "set")
-    branch(drawing, t, reset_centre, "reset")
-
-    # filter capacitors, gates joined by a poly bar above the Activ
-    capacitors = {}
-    for centre, line in ((set_cap + CAP_WIDTH / 2, "set"), (reset_cap + CAP_WIDTH / 2, "reset")):
-        capacitor = cell.device("sg13_hv_nmos", 1.5, 2.0, 4, centre, t.nmos_band[0])
-        capacitors[line] = capacitor
-        for column in capacitor.columns:
-            drawing.strap(column, 0, capacitor.top - 0.07)
-        drawing.rect("GatPoly", capacitor.gates[0][0], GATE_BAR - 0.15, capacitor.gates[-1][1], GATE_BAR + 0.15)
-        for x1, x2 in capacitor.gates:
-            for x in (x1 + 0.5, (x1 + x2) / 2, x2 - 0.5):
-                cell.contact(x, GATE_BAR)
-        if line == "set":
-            drawing.rect("Metal1", capacitor.gates[0][0] + 0.37, GATE_BAR - 0.105, quantizer - 1.15, GATE_BAR + 0.105)
-            tap = capacitor.activ.left + 1.0
-            drawing.via(tap, GATE_BAR, upper="v")
-            drawing.metal2((tap, GATE_BAR), (tap, TRACKS["drain"]))
-            jog = capacitor.activ.right - 0.4
-            drawing.metal2((set_centre - 0.1, TRACKS["drain"]), (jog, TRACKS["drain"]), (jog, TRACKS["set"]),
-                           (reset_centre - 0.67, TRACKS["set"]))
-        else:
-            drawing.rect("Metal1", quantizer + 1.15, GATE_BAR - 0.105, capacitor.gates[-1][1] - 0.37, GATE_BAR + 0.105)
-            tap = capacitor.activ.right - 1.0
-            drawing.via(tap, GATE_BAR, upper="v")
-            drawing.metal2((tap, GATE_BAR), (tap, TRACKS["drain"]), (reset_centre - 1.08, TRACKS["drain"]))
-
-    sq_column = quantizer_block(drawing, t, quantizer)
-    clock_strap = hold_block(drawing, t, capacitors["reset"], quantizer)
-    line_pullups(drawing, t, quantizer, sq_column, clock_strap)
-
-    # long tracks between the branches
-    drawing.metal2((set_centre + 0.67, TRACKS["reset"]), (reset_centre + 0.1, TRACKS["reset"]))
-    drawing.metal2((set_centre + 0.1, TRACKS["shield"]), (reset_centre + 0.1, TRACKS["shield"]))
-    drawing.via(quantizer, TRACKS["shield"])
-    drawing.metal2((set_centre - 0.68, TRACKS["clock"]), (reset_centre + 0.68, TRACKS["clock"]))
-    drawing.metal2((VIA_COLUMN, TRACKS["inverse"]), (right + 0.31, TRACKS["inverse"]))
-    drawing.metal2((quantizer + 0.83, TRACKS["output"]), (output + 0.17, TRACKS["output"]), (output + 0.17, 2.5))
-
-    # DB drops outside the reset ring on Metal1
-    drop = right + 0.31
-    drawing.via(drop, TRACKS["inverse"])
-    drawing.rect("Metal1", drop - 0.145, TRACKS["low"] - 0.105, drop + 0.145, TRACKS["inverse"] + 0.105)
-    drawing.via(drop, TRACKS["low"])
-    drawing.name("DB", drop, TRACKS["low"])
-    drawing.metal2((reset_centre - 0.54, TRACKS["low"]), (drop, TRACKS["low"]))
-
-    # output inverter, gate contact over the source column; a narrow NMOS keeps Q from following a partial rise of RQ
-    nmos = cell.device("sg13_hv_nmos", 0.5, 0.45, 1, output + 0.565, t.nmos_band[0])
-    pmos = cell.device("sg13_hv_pmos", 3.0, 0.45, 1, output + 0.565, t.pmos_band[1], anchor="top")
-    source, drain = nmos.columns
-    drawing.strap(source, 0, nmos.top - 0.07)
-    drawing.strap(source, pmos.bottom + 0.07, top)
-    drawing.strap(drain, nmos.bottom + 0.07, pmos.top - 0.07)
-    finger = nmos.gates[0]
-    drawing.rect("GatPoly", finger[0], nmos.top, finger[1], pmos.bottom)
-    drawing.rect("GatPoly", source - 0.15, 2.35, finger[1], 2.65)
-    cell.poly_contact(source, 2.5)
-    drawing.via(source, 2.5, upper="v")
-    drawing.pad(source + 0.07, 2.5)
-    cell.pin("Q", drain - 0.13, 2.35, drain - 0.13 + t.pin_min_width, 2.65)
-    return cell
-
-
-def branch(drawing, template, centre, name):
-    """The devices and wiring of one storage pair inside its rings."""
-    cell = drawing.cell
-    stack = cell.device("sg13_hv_nmos", 0.3, 0.7, 2, centre, STACK[0])
-
-    # set: VSS, CLK, XS, D, SB from the left; reset: RB, DB, XR, CLK, VSS
-    if name == "set":
-        source, middle, drain = stack.columns
-        clock_gate, data_gate = stack.gates
-    else:
-        drain, middle, source = stack.columns
-        data_gate, clock_gate = stack.gates
-    drawing.strap(source, 0, STACK[1] - 0.07)
-    drawing.rect("Metal1", middle - 0.13, 1.30, middle + 0.13, STACK[1] - 0.07)
-    drawing.rect("Metal1", drain - 0.155, STACK[0], drain + 0.155, STACK[1])
-    drawing.via(drain, 1.6, lower="h", upper="v")
-    for finger in (clock_gate, data_gate):
-        x = (finger[0] + finger[1]) / 2
-        drawing.gate(x, NMOS_GATE, finger, STACK[1])
-        drawing.via(x, NMOS_GATE, upper="v")
-
-    # precharge and keeper, drains facing each other
-    if name == "set":
-        precharge = cell.device("sg13_hv_pmos", 0.5, 0.45, 1, centre - 0.77, PMOS_BOTTOM)
-        keeper = cell.device("sg13_hv_pmos", 0.3, 0.5, 1, centre + 0.67, PMOS_BOTTOM)
-        supplies = (precharge.columns[0], keeper.columns[1])
-        drains = (precharge.columns[1], keeper.columns[0])
-    else:
-        keeper = cell.device("sg13_hv_pmos", 0.3, 0.5, 1, centre - 0.67, PMOS_BOTTOM)
-        precharge = cell.device("sg13_hv_pmos", 0.5, 0.45, 1, centre + 0.77, PMOS_BOTTOM)
-        supplies = (keeper.columns[0], precharge.columns[1])
-        drains = (keeper.columns[1], precharge.columns[0])
-    for column in supplies:
-        drawing.strap(column, PMOS_BOTTOM + 0.07, template.height)
-    drawing.rect("Metal1", min(drains) - 0.13, 3.97, max(drains) + 0.13, 4.23)
-    for device in (precharge, keeper):
-        finger = device.gates[0]
-        x = (finger[0] + finger[1]) / 2
-        drawing.gate(x, PMOS_GATE, finger, PMOS_BOTTOM)
-        drawing.pad(x, PMOS_GATE)
-        drawing.via(x, PMOS_GATE, upper="v")
-    for finger in (clock_gate, data_gate):
-        drawing.pad((finger[0] + finger[1]) / 2, NMOS_GATE)
-
-    clock_x = (clock_gate[0] + clock_gate[1]) / 2
-    data_x = (data_gate[0] + data_gate[1]) / 2
-    precharge_x = (precharge.gates[0][0] + precharge.gates[0][1]) / 2
-    keeper_x = (keeper.gates[0][0] + keeper.gates[0][1]) / 2
-    tap = snap((drains[0] + drains[1]) / 2)
-    drawing.via(tap, 4.1)
-
-    # clock bar joins both gates and climbs to the clock track
-    low, high = min(clock_x, precharge_x) - WIRE / 2, max(clock_x, precharge_x) + WIRE / 2
-    drawing.rect("Metal2", low, NMOS_GATE - 0.145, high, TRACKS["clock"] + WIRE / 2)
-
-    # drain of the stack up to the drain track, then to the PMOS drains
-    drawing.metal2((drain, 1.6), (drain, TRACKS["drain"]), (tap, TRACKS["drain"]), (tap, 4.1))
-    drawing.metal2((data_x, NMOS_GATE), (data_x, TRACKS["low"]))
-    if name == "set":
-        drawing.metal2((VIA_COLUMN, TRACKS["low"]), (data_x, TRACKS["low"]))
-        drawing.metal2((VIA_COLUMN, TRACKS["drain"]), (low, TRACKS["drain"]))
-        drawing.metal2((keeper_x, PMOS_GATE), (keeper_x, TRACKS["reset"]))
-    else:
-        drawing.metal2((tap, 4.1), (tap, TRACKS["reset"]))
-        drawing.metal2((keeper_x, PMOS_GATE), (keeper_x, TRACKS["set"]))
-
-    drawing.name("SB" if name == "set" else "RB", tap, 4.1)
-
-    # stack node label, on a via clear of the D track and the clock bar
-    drawing.node("XS" if name == "set" else "XR", middle, 1.56, 0.30, 0.49, upper="v")
-
-
-def quantizer_block(drawing, template, centre):
-    """Cross-coupled NAND2 pair: gates SB, RQ, SQ, RB from the left, NMOS stacks under one PMOS row."""
-    cell = drawing.cell
-    nmos = cell.device("sg13_hv_nmos", 0.3, 0.5, 4, centre, QUANTIZER_N[0])
-    pmos = cell.device("sg13_hv_pmos", 3.0, 0.45, 4, centre, QUANTIZER_P)
-    n = nmos.columns
-    p = pmos.columns
-    join = 2.0
-    for lower, upper in zip(nmos.gates, pmos.gates):
-        drawing.rect("GatPoly", lower[0], QUANTIZER_N[1], lower[1], join + 0.05)
-        drawing.rect("GatPoly", upper[0], join - 0.05, upper[1], QUANTIZER_P)
-    gates = [snap((lower[0] + lower[1] + upper[0] + upper[1]) / 4) for lower, upper in zip(nmos.gates, pmos.gates)]
-
-    # supplies
-    drawing.strap(n[2], 0, 0.81)
-    for column in (p[0], p[2], p[4]):
-        drawing.strap(column, pmos.top - 0.07, template.height)
-    for column, node in ((n[1], "N1"), (n[3], "N2")):
-        drawing.rect("Metal1", column - 0.155, 0.50, column + 0.155, 0.81)
-        drawing.node(node, column, 0.655, 0.49, 0.30)
-
-    # SB and RB gates take the capacitor bars
-    for x in (gates[0], gates[3]):
-        cell.poly_contact(x, GATE_BAR)
-
-    # SQ: left NMOS drain and PMOS drain on Metal1, its gate through Metal2
-    drawing.strap(n[0], 0.50, 1.78)
-    drawing.rect("Metal1", n[0] - 0.13, 1.62, p[1] + 0.13, 1.78)
-    drawing.strap(p[1], 1.62, pmos.bottom + 0.07)
-    drawing.via(p[1], SQ_TRACK)
-    cell.poly_contact(gates[2], GATE_BAR)
-    drawing.via(gates[2], GATE_BAR)
-    drawing.pad(gates[2], GATE_BAR)
-    drawing.metal2((p[1], SQ_TRACK), (gates[2], SQ_TRACK), (gates[2], GATE_BAR))
-
-    # RQ: gate line to the right NMOS drain, up to the PMOS drain through Metal2
-    cell.poly_contact(gates[1], 1.10)
-    drawing.rect("Metal1", gates[1] - 0.13, 1.02, n[4] + 0.145, 1.18)
-    drawing.rect("Metal1", n[4] - 0.145, 0.50, n[4] + 0.145, 1.18)
-    drawing.via(n[4], 1.0)
-    drawing.strap(p[3], 2.795, pmos.bottom + 0.07)
-    drawing.via(p[3] + 0.27, 2.9)
-    drawing.metal2((n[4], 1.0), (n[4], 2.9), (p[3] + 0.27, 2.9))
-    drawing.via(p[3], TRACKS["output"])
-    return p[1]
-
-
-def line_pullups(drawing, template, quantizer, sq_column, clock_strap):
-    """The second line-gated pull-ups of the quantizer (XP1C, XP2C), two fingers each, in the PMOS band over the filter
-    capacitors: gate SB over the set capacitor with its drain on SQ, gate RB over the reset capacitor with its drain on
-    RQ. Their poly drops onto the capacitor's gate bar, which is the line itself."""
-    cell = drawing.cell
-    top = template.height
-    # the set one ends clear of the quantizer's PMOS; the reset one starts clear of the CLK strap of the hold block
-    for line, x in (("set", quantizer - QUANTIZER_HALF - PULLUP_GAP - PULLUP_HALF), ("reset", clock_strap + PULLUP_CLEAR + PULLUP_HALF)):
-        pmos = cell.device("sg13_hv_pmos", PULLUP_W, 0.45, 2, x, QUANTIZER_P)
-        supply_left, drain, supply_right = pmos.columns
-        for finger in pmos.gates:
-            drawing.rect("GatPoly", finger[0], GATE_BAR, finger[1], pmos.bottom + 0.05)
-        for column in (supply_left, supply_right):
-            drawing.strap(column, pmos.top - 0.07, top)
-        if line == "set":
-            # SQ on Metal1 under the quantizer's VDD column to its SQ column
-            drawing.strap(drain, PULLUP_SQ - 0.105, pmos.bottom + 0.07)
-            drawing.rect("Metal1", drain - 0.13, PULLUP_SQ - 0.105, sq_column + 0.13, PULLUP_SQ + 0.105)
-        else:
-            drawing.via(drain, TRACKS["output"])
 
 
 def notch(cell, boxes):
@@ -409,72 +169,301 @@ def notch(cell, boxes):
     cell.top.shapes(layer).insert(nwell.merged())
 
 
-def hold_block(drawing, template, capacitor, quantizer):
-    """CLK inverter and the two CLKB pull-down stacks of the quantizer, in the NWell notch over the reset capacitor.
-    Stack from the left: RQ, SQ gate, N4, CLKB, VSS, CLKB, N3, RQ gate, SQ. Returns the x of the CLK strap."""
+def draw(template=None):
+    cell = Cell("DFLAT_1", SITES, template)
+    t = cell.template
+    drawing = Drawing(cell)
+
+    branch_width = BRANCH_INSIDE + 2 * STRIP
+    quantizer_width = QUANTIZER_INSIDE + 2 * STRIP
+    set_ring = SET_RING
+    set_cap = set_ring + branch_width + RING_GAP
+    quantizer_ring = set_cap + CAP_WIDTH + RING_GAP
+    reset_cap = quantizer_ring + quantizer_width + RING_GAP
+    reset_ring = reset_cap + CAP_WIDTH + RING_GAP
+    set_centre = set_ring + branch_width / 2
+    quantizer = quantizer_ring + quantizer_width / 2
+    reset_centre = reset_ring + branch_width / 2
+    output = quantizer_ring + quantizer_width + NWELL_PAST_RING + NWELL_SPACE + 0.565
+
+    # no band pSD around the PMOS rings, nor over the output inverter, which brings its own
+    cuts = [(ring_x - 0.34, t.psd_edge, ring_x + width + 0.34, t.height)
+            for ring_x, width in ((set_ring, branch_width), (reset_ring, branch_width))]
+    cuts.append((quantizer_ring - 0.34, t.psd_edge, output + 0.415 + 0.98 + 0.18, t.height))
+    cell.frame(psd_cuts=cuts)
+    for x, inside in ((set_ring, BRANCH_INSIDE), (quantizer_ring, QUANTIZER_INSIDE), (reset_ring, BRANCH_INSIDE)):
+        ring(drawing, t, x, "p", inside)
+        ring(drawing, t, x, "n", inside)
+
+    inverters(drawing, t, set_centre)
+    branch(drawing, t, set_centre, "set")
+    branch(drawing, t, reset_centre, "reset")
+    set_bar = capacitor(drawing, t, set_cap, "set")
+    reset_bar = capacitor(drawing, t, reset_cap, "reset")
+    quantizer_block(drawing, t, quantizer)
+    output_gate = output_inverter(drawing, t, output, quantizer_ring + quantizer_width, reset_cap + 0.15)
+
+    # the lines: to their capacitor bars, into the quantizer, and across to the other branch's keeper
+    sb_drain, rb_drain = set_centre + 1.08, reset_centre - 1.08
+    sb_riser, clock_riser = set_cap + 2.2, quantizer_ring - 0.6
+    clock_return, rb_riser = reset_cap + 3.0, reset_cap + 4.0
+    drawing.metal2((sb_drain, TRACKS["cap"]), (set_bar, TRACKS["cap"]))
+    drawing.metal2((rb_drain, TRACKS["cap"]), (reset_bar, TRACKS["cap"]))
+    drawing.metal2((sb_drain, TRACKS["line"]), (quantizer - 3.735, TRACKS["line"]), (quantizer - 3.735, PMOS_GATE))
+    drawing.metal2((rb_drain, TRACKS["line"]), (quantizer + 3.735, TRACKS["line"]), (quantizer + 3.735, PMOS_GATE))
+    riser(drawing, sb_riser, TRACKS["line"], TRACKS["sb"])
+    riser(drawing, rb_riser, TRACKS["line"], TRACKS["rb"])
+    drawing.metal2((sb_riser, TRACKS["sb"]), (reset_centre - 0.5, TRACKS["sb"]), (reset_centre - 0.5, KEEPER_GATE["reset"]))
+    drawing.metal2((rb_riser, TRACKS["rb"]), (set_centre + 0.5, TRACKS["rb"]))
+
+    # CLK: Metal1 between the inner strips from the pin to each branch, Metal2 over the quantizer
+    drawing.rect("Metal1", 0.13, CHANNEL - 0.10, clock_riser + 0.13, CHANNEL + 0.10)
+    drawing.rect("Metal1", clock_return - 0.13, CHANNEL - 0.10, reset_centre + 0.54 + 0.145, CHANNEL + 0.10)
+    riser(drawing, clock_riser, CHANNEL, TRACKS["clk"], bottom_via=False)
+    riser(drawing, clock_return, CHANNEL, TRACKS["clk"], bottom_via=False)
+    drawing.metal2((clock_riser, TRACKS["clk"]), (clock_return, TRACKS["clk"]))
+
+    # D from its pin under the set branch's clock gate; DB over the top and down through the reset branch
+    drawing.metal2((2.95, 1.85), (2.95, TRACKS["d"]), (set_centre + 0.54, TRACKS["d"]), (set_centre + 0.54, NMOS_GATE))
+    drawing.via(2.95, 1.85, upper="v")
+    drawing.metal2((2.43, TRACKS["db"]), (reset_centre - 0.05, TRACKS["db"]), (reset_centre - 0.05, 2.2),
+                   (reset_centre - 0.54, 2.2), (reset_centre - 0.54, NMOS_GATE))
+    drawing.name("DB", reset_centre - 0.05, 4.8)
+
+    # CLKB under everything to the quantizer's hold stacks
+    drawing.metal2((1.09, TRACKS["clkb"]), (quantizer + 3.515, TRACKS["clkb"]))
+    drawing.name("CLKB", set_cap + 1.0, TRACKS["clkb"])
+
+    # RQ from the quantizer's pull-up drains to the output gate
+    drawing.metal2((quantizer + 4.15, TRACKS["bus"]), (output_gate, TRACKS["bus"]), (output_gate, OUTPUT_GATE))
+    return cell
+
+
+def riser(drawing, x, low, high, bottom_via=True):
+    """A Metal1 run between two Metal2 tracks, under the tracks that cross it."""
+    drawing.strap(x, low - 0.105, high + 0.105)
+    if bottom_via:
+        drawing.via(x, low)
+    drawing.via(x, high)
+
+
+def inverters(drawing, template, set_centre):
+    """CLK inverter (CLK to CLKB) at the cell's edge and the input inverter (D to DB) beside it, their drains joined on
+    Metal2, and the D and CLK pins."""
     cell = drawing.cell
-    ground = capacitor.columns[1]
-    stack = cell.device("sg13_hv_nmos", 1.0, 0.45, 4, ground, HOLD_BOTTOM)
-    inverter = stack.activ.right + 2 * NWELL_SPACE + 0.565
-    nmos = cell.device("sg13_hv_nmos", 0.5, 0.45, 1, inverter, HOLD_BOTTOM)
-    pmos = cell.device("sg13_hv_pmos", 1.0, 0.45, 1, inverter, HOLD_PMOS)
-    column = stack.columns
-    centres = [(x1 + x2) / 2 for x1, x2 in stack.gates]
+    top = template.height
+    for centre, pmos_w, net in ((0.675, 1.0, "CLKB"), (2.015, 1.5, "DB")):
+        nmos = cell.device("sg13_hv_nmos", 0.5, 0.45, 1, centre, template.nmos_band[0])
+        pmos = cell.device("sg13_hv_pmos", pmos_w, 0.45, 1, centre, template.pmos_band[1], anchor="top")
+        source, drain = nmos.columns
+        drawing.strap(source, 0, nmos.top - 0.07)
+        drawing.strap(source, pmos.bottom + 0.07, top)
+        finger = nmos.gates[0]
+        drawing.rect("GatPoly", finger[0], nmos.top, finger[1], pmos.bottom)
+        y = CHANNEL if net == "CLKB" else 1.85
+        drawing.rect("GatPoly", source - 0.15, y - 0.15, finger[1], y + 0.15)
+        cell.poly_contact(source, y)
+        drawing.via(drain, (nmos.top + nmos.bottom) / 2, upper="v")
+        drawing.via(drain, (pmos.top + pmos.bottom) / 2, upper="v")
+        if net == "CLKB":
+            drawing.metal2((drain, (pmos.top + pmos.bottom) / 2), (drain, TRACKS["clkb"]))
+        else:
+            drawing.metal2((drain, (nmos.top + nmos.bottom) / 2), (drain, TRACKS["db"]))
 
-    # n+ Activ keeps NW.d1.dig to the NWell, the CLK PMOS keeps NW.c1.dig inside it
-    step = stack.activ.right + NWELL_SPACE
-    notch(cell, [(stack.activ.left - NWELL_SPACE, template.nwell_edge, step, stack.top + NWELL_SPACE),
-                 (step, template.nwell_edge, nmos.activ.right + NWELL_SPACE, HOLD_CLOCK)])
+    # D reaches the input inverter's gate on Metal1
+    drawing.rect("Metal1", 1.47, 1.745, 2.62, 1.955)
+    cell.pin("D", 2.62, 1.70, 2.62 + template.pin_min_width, 2.00)
+    cell.pin("CLK", 2.62, 2.62, 2.62 + template.pin_min_width, 2.92)
 
-    # VSS from the capacitor's source columns over the RB bar on Metal2
-    low = 1.85
-    drawing.via(ground, low)
-    drawing.via(ground, 3.0)
-    drawing.metal2((ground, low), (ground, 3.0))
-    source, tie = nmos.columns[1], capacitor.columns[2]
-    drawing.via(tie, low)
-    drawing.via(source, 3.0)
-    drawing.metal2((tie, low), (tie, 2.55), (source, 2.55), (source, 3.0))
 
-    # gate contacts above the stack, CLKB fingers joined over the VSS column
-    for index in (0, 3):
-        drawing.gate(centres[index], HOLD_GATE, stack.gates[index], stack.top)
-    drawing.rect("GatPoly", stack.gates[1][0], HOLD_GATE - 0.15, stack.gates[2][1], HOLD_GATE + 0.15)
-    cell.poly_contact(ground, HOLD_GATE)
-    drawing.pad(ground, HOLD_GATE)
+def branch(drawing, template, centre, name):
+    """One storage pair in its rings: the stack under the precharge PMOS with the keeper stacked above it.
+    The line's side faces the branch's capacitor (right for set, left for reset)."""
+    cell = drawing.cell
+    side = 1 if name == "set" else -1
+    line = "SB" if name == "set" else "RB"
+    stack = cell.device("sg13_hv_nmos", 0.3, 0.7, 2, centre, STACK[0])
+    low, middle, high = stack.columns
+    source, drain = (low, high) if side > 0 else (high, low)
+    left_gate, right_gate = stack.gates
+    clock_gate, data_gate = (left_gate, right_gate) if side > 0 else (right_gate, left_gate)
+    drawing.strap(source, 0, STACK[1] - 0.07)
+    drawing.rect("Metal1", middle - 0.13, 1.30, middle + 0.13, STACK[1] - 0.07)
+    drawing.rect("Metal1", drain - 0.155, STACK[0], drain + 0.155, STACK[1])
+    drawing.via(drain, 1.6, lower="h", upper="v")
+    for finger in (clock_gate, data_gate):
+        drawing.gate_via(centre + (0.54 if finger == right_gate else -0.54), NMOS_GATE, finger, STACK[1])
+    drawing.node("XS" if name == "set" else "XR", middle, 1.56, 0.30, 0.49, upper="v")
 
-    # SQ from the quantizer on its track, to the right end column and the left gate
-    drawing.metal2((quantizer, SQ_TRACK), (column[4], SQ_TRACK))
-    drawing.via(column[4], SQ_TRACK)
-    drawing.name("SQ", column[4], SQ_TRACK)
-    drawing.via(centres[0], SQ_TRACK, lower="v")
-    drawing.strap(centres[0], SQ_TRACK - 0.145, HOLD_GATE + 0.145, width=0.21)
+    # precharge at the bottom of the PMOS band, keeper at its top, drains on the line's side
+    precharge = cell.device("sg13_hv_pmos", 0.5, 0.45, 1, centre, PMOS_BOTTOM)
+    keeper = cell.device("sg13_hv_pmos", 0.3, 2.0, 1, centre, KEEPER_TOP, anchor="top")
+    supply_side = -side
+    supply_column = centre + supply_side * 1.19
+    line_column = centre + side * 1.19
+    for column, near in ((supply_column, centre + supply_side * 0.415), (line_column, centre + side * 0.415)):
+        drawing.rect("Metal1", min(column, near) - 0.13, PRECHARGE_ROW - 0.13, max(column, near) + 0.13, PRECHARGE_ROW + 0.13)
+    drawing.strap(supply_column, PRECHARGE_ROW - 0.13, template.height)
+    drawing.strap(line_column, PRECHARGE_ROW - 0.13, keeper.top - 0.07)
 
-    # RQ from the output track, to the left end column and the right gate
-    output = TRACKS["output"]
-    drawing.strap(column[0], stack.top - 0.07, output + 0.105)
-    drawing.via(column[0], output)
-    drawing.strap(centres[3], HOLD_GATE - 0.145, output + 0.145, width=0.21)
-    drawing.via(centres[3], output, lower="v")
-    drawing.name("RQ", centres[3], output)
+    # CLK at the precharge gate, beside the supply, and the other line at the keeper gate, beside the line
+    clock_x = centre - side * 0.54
+    finger = precharge.gates[0]
+    drawing.rect("GatPoly", min(clock_x - 0.15, finger[0]), PMOS_GATE - 0.15, max(clock_x + 0.15, finger[1]), PMOS_GATE + 0.15)
+    drawing.rect("GatPoly", finger[0], PMOS_GATE, finger[1], PMOS_BOTTOM)
+    cell.poly_contact(clock_x, PMOS_GATE)
+    drawing.pad(clock_x, PMOS_GATE)
+    drawing.via(clock_x, PMOS_GATE, upper="v")
+    keeper_x, keeper_y = centre + side * 0.5, KEEPER_GATE[name]
+    drawing.rect("GatPoly", keeper_x - 0.15, keeper_y - 0.15, keeper_x + 0.15, keeper.bottom)
+    cell.poly_contact(keeper_x, keeper_y)
+    drawing.pad(keeper_x, keeper_y)
+    drawing.via(keeper_x, keeper_y, upper="v")
 
-    # CLK inverter, NMOS below the PMOS on one gate, contact past the source column
+    # CLK from the Metal1 channel to both gates; the line from the stack drain to the PMOS drains
+    drawing.metal2((clock_x, NMOS_GATE), (clock_x, PMOS_GATE))
+    drawing.via(clock_x, CHANNEL)
+    drawing.metal2((drain, 1.6), (drain, STRAP_VIA), (line_column, STRAP_VIA))
+    drawing.via(line_column, STRAP_VIA, lower="v")
+    drawing.name(line, drain, 3.0)
+
+
+def capacitor(drawing, template, x, line):
+    """A filter capacitor of three fingers, VSS on every diffusion, its gates joined by a poly bar contacted at
+    the branch's end. Returns the x of the bar contact."""
+    cell = drawing.cell
+    capacitor = cell.device("sg13_hv_nmos", 1.5, 2.0, CAP_FINGERS, x + CAP_WIDTH / 2, template.nmos_band[0])
+    for column in capacitor.columns:
+        drawing.strap(column, 0, capacitor.top - 0.07)
+    drawing.rect("GatPoly", capacitor.gates[0][0], GATE_BAR - 0.15, capacitor.gates[-1][1], GATE_BAR + 0.15)
+    contact = capacitor.gates[0][0] + 0.35 if line == "set" else capacitor.gates[-1][1] - 0.35
+    cell.contact(contact, GATE_BAR)
+    drawing.pad(contact, GATE_BAR)
+    drawing.via(contact, GATE_BAR)
+    return contact
+
+
+def quantizer_block(drawing, template, centre):
+    """Cross-coupled NAND2 pair and its CLKB hold stacks inside one pair of rings. NMOS from the left: hold stack
+    of SQ (VSS, N3, SQ), the NAND2 pull-downs (SQ, N1, VSS, N2, RQ) and the hold stack of RQ (RQ, N4, VSS). PMOS:
+    ten fingers, SQ on the left (four gated by SB, one by RQ), RQ on the right (one by SQ, four by RB)."""
+    cell = drawing.cell
+    top = template.height
+    base = template.nmos_band[0]
+    hold_sq = cell.device("sg13_hv_nmos", 1.0, 0.45, 2, centre - HOLD_OFFSET, base)
+    nand = cell.device("sg13_hv_nmos", 0.3, 0.5, 4, centre, base)
+    hold_rq = cell.device("sg13_hv_nmos", 1.0, 0.45, 2, centre + HOLD_OFFSET, base)
+    pullups = cell.device("sg13_hv_pmos", QUANTIZER_PULLUP_W, 0.45, 10, centre, KEEPER_TOP, anchor="top")
+
+    # NMOS supplies and drain bridges across the Activ gaps
+    for column in (hold_sq.columns[0], nand.columns[2], hold_rq.columns[2]):
+        drawing.strap(column, 0, base + 0.23)
+    drawing.rect("Metal1", hold_sq.columns[2] - 0.13, BRIDGE - 0.11, nand.columns[0] + 0.13, BRIDGE + 0.11)
+    drawing.rect("Metal1", nand.columns[4] - 0.13, BRIDGE - 0.11, hold_rq.columns[0] + 0.13, BRIDGE + 0.11)
+
+    # NMOS gates, each with its via: CLKB, RQ | SB, RQ, SQ, RB | SQ, CLKB
+    gates = {}
+    for label, device, index in (("clkb_left", hold_sq, 0), ("rq_hold", hold_sq, 1), ("sb", nand, 0), ("rq", nand, 1),
+                                 ("sq", nand, 2), ("rb", nand, 3), ("sq_hold", hold_rq, 0), ("clkb_right", hold_rq, 1)):
+        finger = device.gates[index]
+        x = snap((finger[0] + finger[1]) / 2)
+        if label in ("rq", "sq"):
+            x = centre + (-0.43 if label == "rq" else 0.43)
+        elif label in ("sb", "rb"):
+            x = centre + (-1.28 if label == "sb" else 1.28)
+        drawing.gate_via(x, NMOS_GATE, finger, device.top)
+        gates[label] = x
+
+    # PMOS: VDD up to the rail, SB and RB bars under their fingers, RQ and SQ gates in the middle
+    columns = pullups.columns
+    for column in columns[1::2]:
+        drawing.strap(column, pullups.top - 0.07, top)
+    for fingers, ends in ((pullups.gates[0:4], (centre - 3.735, centre - 1.28)), (pullups.gates[6:10], (centre + 1.28, centre + 3.735))):
+        drawing.rect("GatPoly", fingers[0][0], PMOS_GATE - 0.15, fingers[-1][1], PMOS_GATE + 0.15)
+        for finger in fingers:
+            drawing.rect("GatPoly", finger[0], PMOS_GATE, finger[1], pullups.bottom)
+        for x in ends:
+            cell.contact(x, PMOS_GATE)
+            drawing.pad(x, PMOS_GATE)
+            drawing.via(x, PMOS_GATE, upper="v")
+    for finger, x in ((pullups.gates[4], centre - 0.43), (pullups.gates[5], centre + 0.43)):
+        drawing.gate_via(x, PMOS_GATE, finger, pullups.bottom)
+
+    # SB and RB from the PMOS bars down to the NAND2 pull-downs
+    drawing.metal2((centre - 1.28, PMOS_GATE), (centre - 1.28, NMOS_GATE))
+    drawing.metal2((centre + 1.28, PMOS_GATE), (centre + 1.28, NMOS_GATE))
+
+    # SQ: pull-up drains on a bus, down the left to the drain bridge, across to the cross-coupled gates
+    for column in columns[0:5:2]:
+        drawing.via(column, TRACKS["bus"])
+    drawing.metal2((columns[0], TRACKS["bus"]), (columns[4], TRACKS["bus"]))
+    drawing.via(centre - 2.0, BRIDGE, upper="v")
+    drawing.metal2((centre - 2.0, BRIDGE), (centre - 2.0, TRACKS["bus"]))
+    drawing.metal2((centre - 2.0, TRACKS["sq"]), (centre + 0.43, TRACKS["sq"]), (centre + 0.43, PMOS_GATE))
+    drawing.name("SQ", centre - 2.0, 3.0)
+
+    # RQ: the same on the right, and on Metal1 over the pull-downs to the RQ gates left of the middle
+    for column in columns[6::2]:
+        drawing.via(column, TRACKS["bus"])
+    drawing.metal2((columns[6], TRACKS["bus"]), (columns[10], TRACKS["bus"]))
+    drawing.via(centre + 2.0, BRIDGE, upper="v")
+    drawing.metal2((centre + 2.0, BRIDGE), (centre + 2.0, TRACKS["bus"]))
+    drawing.metal2((centre - 0.43, NMOS_GATE), (centre - 0.43, PMOS_GATE))
+    drawing.strap(nand.columns[4], BRIDGE, RQ_LINK + 0.08, width=0.26)
+    drawing.rect("Metal1", centre - 0.43 - 0.13, RQ_LINK - 0.08, nand.columns[4] + 0.13, RQ_LINK + 0.08)
+    drawing.strap(centre - 0.43, RQ_LINK - 0.08, NMOS_GATE, width=0.26)
+    drawing.name("RQ", centre + 2.0, 3.0)
+
+    # the far hold gates cross the other node's riser on Metal1 between the inner strips
+    for near, far in ((centre - 0.43, gates["rq_hold"]), (centre + 0.43, gates["sq_hold"])):
+        drawing.via(near, CHANNEL)
+        drawing.via(far, CHANNEL)
+        drawing.rect("Metal1", min(near, far) - 0.145, CHANNEL - 0.105, max(near, far) + 0.145, CHANNEL + 0.105)
+        drawing.metal2((far, NMOS_GATE), (far, CHANNEL))
+
+    # CLKB up from its track to both hold stacks
+    for label in ("clkb_left", "clkb_right"):
+        drawing.metal2((gates[label], TRACKS["clkb"]), (gates[label], NMOS_GATE))
+
+    # labels of the stack nodes, on narrow Metal2 pads clear of the CLKB risers
+    for text, x in (("N1", nand.columns[1]), ("N2", nand.columns[3])):
+        drawing.pad(x, BRIDGE)
+        drawing.node(text, x, BRIDGE, 0.49, 0.30)
+    for text, x in (("N3", hold_sq.columns[1]), ("N4", hold_rq.columns[1])):
+        drawing.via(x, 1.08, upper="v")
+        drawing.rect("Metal2", x - 0.10, 0.72, x + 0.10, 1.44)
+        drawing.name(text, x, 1.08)
+
+
+def output_inverter(drawing, template, centre, ring_right, capacitor_strap):
+    """Q from RQ over the reset capacitor: the NMOS in a notch of the NWell, the PMOS two fingers above it with
+    its middle drain over the NMOS drain. Returns the x of the gate contact."""
+    cell = drawing.cell
+    nmos = cell.device("sg13_hv_nmos", 1.0, 0.45, 1, centre, OUTPUT_NMOS)
+    source, drain = nmos.columns
+    pmos = cell.device("sg13_hv_pmos", 1.5, 0.45, 2, drain, OUTPUT_PMOS)
+    notch(cell, [(ring_right + NWELL_PAST_RING, template.nwell_edge, nmos.activ.right + NWELL_SPACE, nmos.top + NWELL_SPACE)])
+    # the generator's pSD steps in at the ends, which leaves a notch against the band pSD beside it
+    drawing.rect("pSD", pmos.activ.left - 0.18, pmos.bottom - 0.40, pmos.activ.right + 0.18, pmos.top + 0.40)
+
+    # VSS down to the capacitor's first strap, VDD up to the rail, Q on one strap between the drains
+    drawing.strap(source, 0, nmos.top - 0.07)
+    drawing.rect("Metal1", capacitor_strap - 0.13, 0, source + 0.13, template.nmos_band[0] + 1.5 - 0.07)
+    for column in (pmos.columns[0], pmos.columns[2]):
+        drawing.strap(column, pmos.top - 0.07, template.height)
+    drawing.strap(drain, nmos.bottom + 0.07, pmos.top - 0.07)
+
+    # one poly bar joins the NMOS finger and both PMOS fingers, contacted beside the Q strap
     finger = nmos.gates[0]
     drawing.rect("GatPoly", finger[0], nmos.top, finger[1], pmos.bottom)
-    clock = nmos.columns[1] + 0.44
-    drawing.rect("GatPoly", finger[0], HOLD_CLOCK - 0.15, clock + 0.15, HOLD_CLOCK + 0.15)
-    cell.poly_contact(clock, HOLD_CLOCK)
-    drawing.strap(clock, HOLD_CLOCK - 0.145, TRACKS["clock"] + 0.145, width=0.21)
-    drawing.via(clock, TRACKS["clock"], lower="v")
-    drawing.strap(nmos.columns[1], pmos.top - 0.07, template.height)
-
-    # CLKB from the inverter drains over the stack to its gate contact
-    drain = nmos.columns[0]
-    drawing.strap(drain, nmos.bottom + 0.07, CLOCKB_RAIL + 0.105)
-    drawing.strap(ground, HOLD_GATE, CLOCKB_RAIL + 0.105, width=0.21)
-    drawing.rect("Metal1", ground - 0.105, CLOCKB_RAIL - 0.105, drain + 0.13, CLOCKB_RAIL + 0.105)
-
-    # node labels on Metal2 pads of their own
-    for x, node in ((drain, "CLKB"), (column[1], "N4"), (column[3], "N3")):
-        drawing.node(node, x, 3.0, 0.74, 0.20)
-    return clock
+    gate_x = source + 0.04
+    drawing.rect("GatPoly", gate_x - 0.15, OUTPUT_GATE - 0.15, pmos.gates[-1][1], OUTPUT_GATE + 0.15)
+    for upper in pmos.gates:
+        drawing.rect("GatPoly", upper[0], OUTPUT_GATE, upper[1], pmos.bottom)
+    cell.poly_contact(gate_x, OUTPUT_GATE)
+    drawing.pad(gate_x, OUTPUT_GATE)
+    drawing.via(gate_x, OUTPUT_GATE, upper="v")
+    # the pin reaches below the NMOS, so that a via on it keeps its Metal2 clear of the RB track
+    cell.pin("Q", drain - template.pin_min_width / 2, nmos.bottom - 0.20, drain + template.pin_min_width / 2,
+             nmos.bottom + 0.13)
+    return gate_x
