@@ -49,8 +49,8 @@ NWELL_PAST_RING = 0.24
 # Metal2 tracks; CLK runs on Metal1 between the rings' inner strips, and over the quantizer on the highest track
 # that a via can reach beside the rail, with DB between it and the lines, because its edges coupled into both
 # lines cost the margin most
-TRACKS = {"clkb": 0.22, "d": 0.90, "sq": 1.40, "cap": 2.30, "line": 3.40, "bus": 4.60, "rb": 5.10, "sb": 5.55,
-          "db": 6.03, "clk": 6.45}
+TRACKS = {"clkb": 0.22, "d": 0.90, "sq": 1.40, "cap": 2.30, "line": 3.40, "bus": 4.60, "clkb_lane": 4.60, "rb": 5.10,
+          "sb": 5.55, "db": 6.03, "clk": 6.45}
 CHANNEL = 2.77
 
 
@@ -203,48 +203,70 @@ def draw(template=None):
     quantizer_block(drawing, t, quantizer)
     output_gate = output_inverter(drawing, t, output, quantizer_ring + quantizer_width, reset_cap + 0.15)
 
-    # the lines: to their capacitor bars, into the quantizer, and across to the other branch's keeper
+    # Long runs cross the rings and the output inverter on Metal2 and the capacitors' empty PMOS band on Metal1,
+    # with their hops at the ends, so that the vertical Metal2 tracks over the capacitors stay free.
     sb_drain, rb_drain = set_centre + 1.08, reset_centre - 1.08
-    sb_riser, clock_riser = set_cap + 2.2, quantizer_ring - 0.6
-    clock_return, rb_riser = reset_cap + 3.0, reset_cap + 4.0
-    drawing.metal2((sb_drain, TRACKS["cap"]), (set_bar, TRACKS["cap"]))
-    drawing.metal2((rb_drain, TRACKS["cap"]), (reset_bar, TRACKS["cap"]))
-    drawing.metal2((sb_drain, TRACKS["line"]), (quantizer - 3.735, TRACKS["line"]), (quantizer - 3.735, PMOS_GATE))
-    drawing.metal2((rb_drain, TRACKS["line"]), (quantizer + 3.735, TRACKS["line"]), (quantizer + 3.735, PMOS_GATE))
-    riser(drawing, sb_riser, TRACKS["line"], TRACKS["sb"])
-    riser(drawing, rb_riser, TRACKS["line"], TRACKS["rb"])
-    drawing.metal2((sb_riser, TRACKS["sb"]), (reset_centre - 0.5, TRACKS["sb"]), (reset_centre - 0.5, KEEPER_GATE["reset"]))
-    drawing.metal2((rb_riser, TRACKS["rb"]), (set_centre + 0.5, TRACKS["rb"]))
+    hop_set, clkb_up = set_cap - RING_GAP + 0.32, set_cap - RING_GAP + 0.80
+    clock_up, clkb_down, sb_up, rb_in = (quantizer_ring - 2.2, quantizer_ring - 1.7, quantizer_ring - 1.2,
+                                         quantizer_ring - 0.7)
+    hop_out = output + 1.75
+    clock_down, hop_reset = hop_out + 0.5, reset_ring - 0.32
+
+    # SB: to its capacitor bar, into the quantizer, and across to the reset keeper
+    drawing.metal2((sb_drain, TRACKS["cap"]), (hop_set, TRACKS["cap"]))
+    hop(drawing, hop_set, set_bar, TRACKS["cap"], end_via=False)
+    drawing.metal2((sb_drain, TRACKS["line"]), (hop_set, TRACKS["line"]))
+    hop(drawing, hop_set, sb_up, TRACKS["line"])
+    drawing.metal2((sb_up, TRACKS["line"]), (quantizer - 3.735, TRACKS["line"]), (quantizer - 3.735, PMOS_GATE))
+    drawing.metal2((sb_up, TRACKS["line"]), (sb_up, TRACKS["sb"]), (hop_out, TRACKS["sb"]))
+    hop(drawing, hop_out, hop_reset, TRACKS["sb"])
+    drawing.metal2((hop_reset, TRACKS["sb"]), (reset_centre - 0.5, TRACKS["sb"]))
+
+    # RB: the same from the right, across to the set keeper on its own track
+    drawing.metal2((rb_drain, TRACKS["cap"]), (hop_reset, TRACKS["cap"]))
+    hop(drawing, hop_reset, reset_bar, TRACKS["cap"], end_via=False)
+    drawing.metal2((rb_drain, TRACKS["line"]), (hop_reset, TRACKS["line"]))
+    hop(drawing, hop_reset, hop_out, TRACKS["line"])
+    drawing.metal2((hop_out, TRACKS["line"]), (quantizer + 3.735, TRACKS["line"]), (quantizer + 3.735, PMOS_GATE))
+    drawing.metal2((hop_out, TRACKS["line"]), (hop_out, TRACKS["rb"]), (rb_in, TRACKS["rb"]))
+    hop(drawing, rb_in, hop_set, TRACKS["rb"])
+    drawing.metal2((hop_set, TRACKS["rb"]), (set_centre + 0.5, TRACKS["rb"]))
 
     # CLK: Metal1 between the inner strips from the pin to each branch, Metal2 over the quantizer
-    drawing.rect("Metal1", 0.13, CHANNEL - 0.10, clock_riser + 0.13, CHANNEL + 0.10)
-    drawing.rect("Metal1", clock_return - 0.13, CHANNEL - 0.10, reset_centre + 0.54 + 0.145, CHANNEL + 0.10)
-    riser(drawing, clock_riser, CHANNEL, TRACKS["clk"], bottom_via=False)
-    riser(drawing, clock_return, CHANNEL, TRACKS["clk"], bottom_via=False)
-    drawing.metal2((clock_riser, TRACKS["clk"]), (clock_return, TRACKS["clk"]))
+    drawing.rect("Metal1", 0.13, CHANNEL - 0.10, clock_up, CHANNEL + 0.10)
+    drawing.rect("Metal1", clock_down, CHANNEL - 0.10, reset_centre + 0.54 + 0.145, CHANNEL + 0.10)
+    for x in (clock_up, clock_down):
+        drawing.via(x, CHANNEL)
+    drawing.metal2((clock_up, CHANNEL), (clock_up, TRACKS["clk"]), (clock_down, TRACKS["clk"]), (clock_down, CHANNEL))
 
     # D from its pin under the set branch's clock gate; DB over the top and down through the reset branch
     drawing.metal2((2.95, 1.85), (2.95, TRACKS["d"]), (set_centre + 0.54, TRACKS["d"]), (set_centre + 0.54, NMOS_GATE))
     drawing.via(2.95, 1.85, upper="v")
-    drawing.metal2((2.43, TRACKS["db"]), (reset_centre - 0.05, TRACKS["db"]), (reset_centre - 0.05, 2.2),
+    drawing.metal2((2.43, TRACKS["db"]), (hop_set, TRACKS["db"]))
+    hop(drawing, hop_set, rb_in, TRACKS["db"])
+    drawing.metal2((rb_in, TRACKS["db"]), (hop_out, TRACKS["db"]))
+    hop(drawing, hop_out, hop_reset, TRACKS["db"])
+    drawing.metal2((hop_reset, TRACKS["db"]), (reset_centre - 0.05, TRACKS["db"]), (reset_centre - 0.05, 2.2),
                    (reset_centre - 0.54, 2.2), (reset_centre - 0.54, NMOS_GATE))
     drawing.name("DB", reset_centre - 0.05, 4.8)
 
-    # CLKB under everything to the quantizer's hold stacks
-    drawing.metal2((1.09, TRACKS["clkb"]), (quantizer + 3.515, TRACKS["clkb"]))
-    drawing.name("CLKB", set_cap + 1.0, TRACKS["clkb"])
+    # CLKB under the set branch, over the set capacitor, and under the quantizer to both hold stacks
+    drawing.metal2((1.09, TRACKS["clkb"]), (clkb_up, TRACKS["clkb"]), (clkb_up, TRACKS["clkb_lane"]))
+    hop(drawing, clkb_up, clkb_down, TRACKS["clkb_lane"])
+    drawing.metal2((clkb_down, TRACKS["clkb_lane"]), (clkb_down, TRACKS["clkb"]), (quantizer + 3.515, TRACKS["clkb"]))
+    drawing.name("CLKB", clkb_down, 1.0)
 
     # RQ from the quantizer's pull-up drains to the output gate
     drawing.metal2((quantizer + 4.15, TRACKS["bus"]), (output_gate, TRACKS["bus"]), (output_gate, OUTPUT_GATE))
     return cell
 
 
-def riser(drawing, x, low, high, bottom_via=True):
-    """A Metal1 run between two Metal2 tracks, under the tracks that cross it."""
-    drawing.strap(x, low - 0.105, high + 0.105)
-    if bottom_via:
-        drawing.via(x, low)
-    drawing.via(x, high)
+def hop(drawing, x1, x2, y, end_via=True):
+    """A Metal1 run at y from a Via1 at x1 to one at x2 (or to a Metal1 contact pad at x2)."""
+    drawing.via(x1, y)
+    if end_via:
+        drawing.via(x2, y)
+    drawing.rect("Metal1", min(x1, x2) - 0.145, y - 0.10, max(x1, x2) + 0.145, y + 0.10)
 
 
 def inverters(drawing, template, set_centre):
@@ -339,7 +361,6 @@ def capacitor(drawing, template, x, line):
     contact = capacitor.gates[0][0] + 0.35 if line == "set" else capacitor.gates[-1][1] - 0.35
     cell.contact(contact, GATE_BAR)
     drawing.pad(contact, GATE_BAR)
-    drawing.via(contact, GATE_BAR)
     return contact
 
 
