@@ -409,12 +409,24 @@ def run_cases(root, name, width, corner_names, extracted=False, out=print):
             rows.append(("d", f"t_cq = {t_cq:.3f} ns, t_res = {t_res:.3f} ns, t_res below t_late", t_res < late))
         except MarginError as error:
             rows.append(("d", f"t_cq and t_res not measured: {error}", False))
-        gap = recovery(bench, width)
-        rows.append(("recovery", f"two pulses of {width:g} ns do not add up once {gap:.3f} ns apart", True))
-        extremes = [pulse_pair(bench, 100.0, width, 40.0, value)[2] for value in VALUES]
-        steady = all(stored(level, value, bench.vdd) for level, value in zip(extremes, VALUES))
-        rows.append(("steady", f"Q through a pulse after D is stored: lowest {extremes[0]:.3f} V while 1, "
-                               f"highest {extremes[1]:.3f} V while 0", steady))
+        try:
+            gap = recovery(bench, width)
+            rows.append(("recovery", f"two pulses of {width:g} ns do not add up once {gap:.3f} ns apart "
+                                     f"(at most {RECOVERY_LIMIT_NS:g} ns)", gap <= RECOVERY_LIMIT_NS))
+        except MarginError as error:
+            rows.append(("recovery", f"no recovery found: {error}", False))
+        found = {value: disturbance(bench, width, value) for value in VALUES}
+        rows.append(("steady", "Q through a pulse 10 ns into a 100 ns window, after D is stored: lowest "
+                               f"{found[1][0]:.3f} V and {found[1][1]:.2f} ns under VDD/2 while 1, highest "
+                               f"{found[0][0]:.3f} V and {found[0][1]:.2f} ns over VDD/2 while 0; stored value "
+                               f"{'kept' if found[1][2] and found[0][2] else 'lost'}", found[1][2] and found[0][2]))
+        try:
+            stored_after, settled = least_low(bench, window), least_low(bench, window, inside=True)
+            rows.append(("low", f"least CLK low before a clean {window:g} ns window: {stored_after:.3f} ns for D to be "
+                                f"stored, {settled:.3f} ns for Q to hold D at the closing edge (Liberty "
+                                f"min_pulse_width low {PRECHARGE_NS:g} ns)", settled <= PRECHARGE_NS))
+        except MarginError as error:
+            rows.append(("low", f"least CLK low not found: {error}", False))
         wide = bench.rejects(WIDE_WINDOW_NS, width)
         rows.append(("e", f"{WIDE_WINDOW_NS:g} ns window rejects every pulse position: {'yes' if wide else 'no'}", wide))
         return corner_name, rows
@@ -431,6 +443,9 @@ def run_cases(root, name, width, corner_names, extracted=False, out=print):
 
 
 RECOVERED = 0.05
+# the keeper must let two pulses stop adding up within ten design windows at the slow corner
+RECOVERY_LIMIT_NS = 50.0
+RECOVERY_LONGEST_NS = 60.0
 
 
 def pulse_pair(bench, window_ns, width, gap, value, first=10.0):
@@ -456,7 +471,7 @@ def pulse_pair(bench, window_ns, width, gap, value, first=10.0):
     return values["low0"], values["low1"], values["q"]
 
 
-def recovery(bench, width, window_ns=100.0, longest=40.0, steps=SEARCH_STEPS):
+def recovery(bench, width, window_ns=100.0, longest=RECOVERY_LONGEST_NS, steps=SEARCH_STEPS):
     """The shortest gap at which a second pulse takes the corrupted line no lower than the first did
     (within 5% of VDD), for both values: the keeper's recovery time."""
     def apart(gap):
@@ -470,3 +485,89 @@ def recovery(bench, width, window_ns=100.0, longest=40.0, steps=SEARCH_STEPS):
     if apart(0.0):
         return 0.0
     return boundary(apart, longest, 0.0, steps)
+
+
+def excursion(rows, vdd, value, start, stop):
+    """How far Q went from the rail of value between start and stop (ns), and for how long it stood past VDD/2:
+    (extreme in V, time in ns). rows are (time in ns, Q in V) in rising time."""
+    inside = [(time, level) for time, level in rows if start <= time <= stop]
+    if len(inside) < 2:
+        raise MarginError(f"no waveform of Q between {start:g} and {stop:g} ns")
+    if any(later[0] < earlier[0] for earlier, later in zip(inside, inside[1:])):
+        raise MarginError("the waveform of Q does not run forward in time")
+    half = vdd / 2
+
+    def past(level):
+        return level < half if value else level > half
+
+    duration = 0.0
+    for (t1, q1), (t2, q2) in zip(inside, inside[1:]):
+        if past(q1) and past(q2):
+            duration += t2 - t1
+        elif past(q1) != past(q2):
+            crossing = t1 + (half - q1) / (q2 - q1) * (t2 - t1)
+            duration += (crossing - t1) if past(q1) else (t2 - crossing)
+    levels = [level for _, level in inside]
+    return (min(levels) if value else max(levels)), duration
+
+
+def disturbance(bench, width, value, window_ns=100.0, at=10.0):
+    """A window that stores value with one pulse of the opposite value at ns after the opening edge, well after
+    the decision: the extreme of Q and its time past VDD/2 until the closing edge, and whether value is stored."""
+    waveforms = Waveforms()
+    opening = primed(waveforms, value, 5.0)
+    waveforms.set("clk", opening, 1)
+    waveforms.set("d", opening + at, 1 - value)
+    waveforms.set("d", opening + at + width, value)
+    closing = opening + window_ns
+    waveforms.set("clk", closing, 0)
+    read = closing + PRECHARGE_NS - EDGE_NS
+    waveforms.stop = read + EDGE_NS
+    waveforms.measure(f".meas tran q find v(q) at={read:.4f}n")
+    bench.runs += 1
+    folder = bench.folder / f"case{bench.runs:03d}"
+    text = waveforms.deck(bench.include, bench.cell, bench.vdd, f"pulse {at:g} ns into a stored {value}").replace(
+        "\n.end\n", "\n.control\nrun\nwrdata q.txt v(q)\n.endc\n.end\n")
+    values = simulate(folder, text, bench.pdk_root)
+    if "q" not in values:
+        raise MarginError("no measure of Q")
+    try:
+        rows = [tuple(map(float, line.split()[:2])) for line in (folder / "q.txt").read_text().splitlines() if line.strip()]
+    except (OSError, ValueError) as error:
+        raise MarginError(f"{folder}/q.txt: unreadable waveform ({error})") from None
+    extreme, duration = excursion([(time * 1e9, level) for time, level in rows], bench.vdd, value, opening + at, closing)
+    return extreme, duration, stored(values["q"], value, bench.vdd)
+
+
+def low_case(bench, value, window, low, inside=False):
+    """A clean window that stores the opposite of value, CLK low for low ns, then a clean window with D = value:
+    is value stored, or with inside, does Q already hold it at the closing edge?"""
+    waveforms = Waveforms()
+    waveforms.set("d", PRECHARGE_NS / 2, 1 - value)
+    waveforms.set("clk", PRECHARGE_NS, 1)
+    closing = PRECHARGE_NS + window
+    waveforms.set("clk", closing, 0)
+    waveforms.set("d", closing + low / 2, value)
+    opening = closing + low
+    waveforms.set("clk", opening, 1)
+    waveforms.set("clk", opening + window, 0)
+    read = opening + window - EDGE_NS if inside else opening + window + PRECHARGE_NS - EDGE_NS
+    waveforms.stop = opening + window + PRECHARGE_NS
+    waveforms.measure(f".meas tran q find v(q) at={read:.4f}n")
+    values = run_waveforms(bench, waveforms, f"CLK low {low:.3f} ns")
+    if "q" not in values:
+        raise MarginError("no measure of Q")
+    return stored(values["q"], value, bench.vdd)
+
+
+def least_low(bench, window, steps=SEARCH_STEPS, case=low_case, inside=False):
+    """The shortest CLK low phase after which a clean window still stores both values (with inside, holds them
+    on Q at its closing edge)."""
+    def taken(low):
+        return all(case(bench, value, window, low, inside) for value in VALUES)
+    shortest = 2 * EDGE_NS
+    if not taken(PRECHARGE_NS):
+        raise MarginError(f"a CLK low phase of {PRECHARGE_NS:g} ns does not let the next window store D")
+    if taken(shortest):
+        return shortest
+    return boundary(taken, PRECHARGE_NS, shortest, steps)

@@ -147,3 +147,87 @@ def test_t_late_against_a_pulse_at_the_opening_edge(tmp_path):
     late = margin.latest_arrival(bench, 5.0, steps=7)
     widest = margin.search_width(lambda window, width: bench.rejects(window, width, margin.cases((0.0,))), 5.0, steps=7)
     assert late == pytest.approx(widest, rel=0.05)
+
+
+# keeper recovery, disturbance of Q and the least CLK low
+
+def pairs_recovering_at(limits):
+    """A stand-in for pulse_pair: the second pulse takes the line lower until the gap reaches the value's limit."""
+    def pulse_pair(bench, window_ns, width, gap, value, first=10.0):
+        return 1.0, (1.0 if gap >= limits[value] else 0.5), 0.0
+    return pulse_pair
+
+
+@pytest.mark.parametrize("limits", [{1: 20.0, 0: 55.0}, {1: 55.0, 0: 20.0}])
+def test_recovery_takes_the_slower_value_past_fifty_nanoseconds(monkeypatch, limits):
+    monkeypatch.setattr(margin, "pulse_pair", pairs_recovering_at(limits))
+    bench = margin.Bench([], "DFLAT_1", 3.3, Path("unused"), PDK_ROOT)
+    assert margin.recovery(bench, 2.0) == pytest.approx(55.0, abs=0.2)
+
+
+def test_recovery_past_its_search_fails(monkeypatch):
+    monkeypatch.setattr(margin, "pulse_pair", pairs_recovering_at({1: 20.0, 0: margin.RECOVERY_LONGEST_NS + 0.1}))
+    bench = margin.Bench([], "DFLAT_1", 3.3, Path("unused"), PDK_ROOT)
+    with pytest.raises(margin.MarginError, match="60 ns apart still add up"):
+        margin.recovery(bench, 2.0)
+
+
+def dip(low, start=1.0, end=3.0):
+    return [(0.0, 3.3), (start, 3.3), ((start + end) / 2, low), (end, 3.3), (4.0, 3.3)]
+
+
+def test_excursion_of_a_dip():
+    assert margin.excursion(dip(0.0), 3.3, 1, 0.0, 4.0) == (0.0, pytest.approx(1.0))
+    assert margin.excursion(dip(1.66), 3.3, 1, 0.0, 4.0) == (1.66, 0.0)
+    extreme, duration = margin.excursion(dip(1.64), 3.3, 1, 0.0, 4.0)
+    assert extreme == 1.64 and 0.0 < duration < 0.02
+
+
+def test_excursion_of_a_stored_zero_and_of_two_dips():
+    rise = [(time, 3.3 - level) for time, level in dip(0.0)]
+    assert margin.excursion(rise, 3.3, 0, 0.0, 4.0) == (3.3, pytest.approx(1.0))
+    twice = dip(0.0)[:-1] + [(time + 3.0, level) for time, level in dip(0.0)[1:]]
+    assert margin.excursion(twice, 3.3, 1, 0.0, 7.0)[1] == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("rows", [[], [(1.0, 3.3)], [(2.0, 3.3), (1.0, 3.3), (3.0, 3.3)]])
+def test_garbled_waveform_fails(rows):
+    with pytest.raises(margin.MarginError):
+        margin.excursion(rows, 3.3, 1, 0.0, 4.0)
+
+
+def low_cases(limits):
+    return lambda bench, value, window, low, inside=False: low >= limits[value]
+
+
+@pytest.mark.parametrize("limits", [{1: 2.1, 0: 1.3}, {1: 1.3, 0: 2.1}])
+def test_least_low_takes_the_slower_value(limits):
+    assert margin.least_low(None, 5.0, case=low_cases(limits)) == pytest.approx(2.1, abs=0.01)
+
+
+def test_least_low_at_its_ends():
+    assert margin.least_low(None, 5.0, case=low_cases({1: 0.0, 0: 0.0})) == 2 * margin.EDGE_NS
+    with pytest.raises(margin.MarginError, match="does not let the next window store D"):
+        margin.least_low(None, 5.0, case=low_cases({1: margin.PRECHARGE_NS + 0.01, 0: 0.0}))
+
+
+def test_disturbance_and_least_low_against_direct_runs(tmp_path):
+    # the waveform's time under VDD/2 against ngspice's own crossings, and the least low bracketed by two runs
+    bench = typical_bench(tmp_path / "disturbance")
+    lowest, duration, kept = margin.disturbance(bench, 2.0, 1)
+    assert kept and lowest < 1.65
+    waveforms = margin.Waveforms()
+    opening = margin.primed(waveforms, 1, 5.0)
+    waveforms.set("clk", opening, 1)
+    waveforms.set("d", opening + 10.0, 0)
+    waveforms.set("d", opening + 12.0, 1)
+    waveforms.set("clk", opening + 100.0, 0)
+    waveforms.stop = opening + 105.0
+    waveforms.measure(f".meas tran down when v(q)=1.65 fall=1 td={opening + 10.0:.4f}n")
+    waveforms.measure(f".meas tran up when v(q)=1.65 rise=1 td={opening + 10.0:.4f}n")
+    values = margin.run_waveforms(bench, waveforms, "crossings")
+    assert duration == pytest.approx((values["up"] - values["down"]) * 1e9, abs=0.05)
+
+    settled = margin.least_low(bench, 5.0, steps=5, inside=True)
+    assert all(margin.low_case(bench, value, 5.0, settled, inside=True) for value in margin.VALUES)
+    assert not all(margin.low_case(bench, value, 5.0, settled - 0.2, inside=True) for value in margin.VALUES)
