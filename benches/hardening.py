@@ -13,6 +13,10 @@ def main(argv):
         return 2
     root = project.find(Path(__file__).resolve().parent)
     try:
+        if not check.storage_nodes(root, argv[0]):
+            # nothing to judge, which is neither a pass nor a failure of the cell
+            print(check.no_storage(argv[0]))
+            return 0
         passed, lines, _report = check.harden(root, argv[0])
     except check.CheckError as error:
         print(f"HARDENING ERROR {error}")

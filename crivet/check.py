@@ -6,7 +6,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import project
+from . import function, project
 
 CONFIG = Path("signoff") / "crivet.toml"
 DECK = Path("rules") / "hardening.drc"
@@ -17,7 +17,8 @@ FAILED = {"FAIL", "ERROR"}
 SIGNOFF_LIMIT = 4 * 3600
 DECK_LIMIT = 600
 
-SUMMARY_LINE = re.compile(r"(cell|layout) .*|storage transistors \d+ NMOS, \d+ PMOS in \d+ rings|(\w+) (\d+)")
+SUMMARY_LINE = re.compile(r"(cell|layout) .*|storage nodes (\w+(?:, \w+)*)|"
+                          r"storage diffusions \d+ n\+, \d+ p\+ in \d+ rings|(\w+) (\d+)")
 RESULT = re.compile(r"HARDENING (?:(PASS)|(FAIL) (\d+) violations|(ERROR) (.+))")
 
 
@@ -110,8 +111,8 @@ def summary(text):
         found = SUMMARY_LINE.fullmatch(line)
         if not found:
             raise CheckError(f"the hardening summary holds an unknown line '{line}'")
-        if found[3] is not None:
-            counts += int(found[3])
+        if found[4] is not None:
+            counts += int(found[4])
     result = RESULT.fullmatch(lines[-1])
     if not result:
         raise CheckError(f"the hardening summary ends in '{lines[-1]}', not in a result")
@@ -123,8 +124,26 @@ def summary(text):
     return violations == 0, violations, lines
 
 
-def harden(root, name, gds=None, folder=None):
-    """Runs the hardening deck on a layout; returns (passed, summary lines, report path)."""
+def storage_nodes(root, name):
+    """The storage nodes that cells/NAME/cell.yaml names, an empty list when it names none."""
+    try:
+        return function.load(root, name).storage
+    except function.FunctionError as error:
+        raise CheckError(str(error)) from None
+
+
+def no_storage(name):
+    """The one line that stands for the deck on a cell that names no storage nodes."""
+    return (f"hardening: no storage pair to check in {name}, because cells/{name}/cell.yaml names no storage nodes; "
+            "the deck is not run")
+
+
+def harden(root, name, gds=None, folder=None, storage=None):
+    """Runs the hardening deck on a layout, on the storage nodes given or else on those of cells/NAME/cell.yaml;
+    returns (passed, summary lines, report path)."""
+    nodes = storage_nodes(root, name) if storage is None else list(storage)
+    if not nodes:
+        raise CheckError(no_storage(name))
     deck = root / DECK
     gds = Path(gds or root / "build" / "gds" / f"{name}.gds")
     folder = Path(folder or root / "build" / "check" / name)
@@ -140,7 +159,8 @@ def harden(root, name, gds=None, folder=None):
     for old in (report, text):
         old.unlink(missing_ok=True)
     command = ["klayout", "-b", "-r", str(deck.resolve()), "-rd", f"input={gds.resolve()}", "-rd", f"cell={name}",
-               "-rd", f"report={report.resolve()}", "-rd", f"summary={text.resolve()}"]
+               "-rd", f"report={report.resolve()}", "-rd", f"summary={text.resolve()}",
+               "-rd", f"storage={','.join(nodes)}"]
     try:
         done = subprocess.run(command, cwd=root, capture_output=True, text=True, stdin=subprocess.DEVNULL,
                               timeout=DECK_LIMIT)
@@ -160,7 +180,8 @@ def harden(root, name, gds=None, folder=None):
 
 
 def run(root, name, chosen, out=print):
-    """signoff's verdict, then the hardening deck; True when neither failed."""
+    """signoff's verdict, then the hardening deck; True when neither failed. A cell that names no storage nodes
+    has no deck run, and signoff alone decides."""
     names = project.cells(root) + project.schematics(root)
     if name not in names:
         raise CheckError(f"{name} is not in {project.LIST}")
@@ -172,6 +193,9 @@ def run(root, name, chosen, out=print):
         signed = False
 
     try:
+        if not storage_nodes(root, name):
+            out(no_storage(name))
+            return signed
         passed, lines, report = harden(root, name)
     except CheckError as error:
         out(f"HARDENING ERROR {error}")

@@ -7,6 +7,9 @@ ROLES = ("tap", "filler", "latch")
 # cells that crivet lib leaves out: a latch gets its own timing model, not combinational tables
 UNCHARACTERISED = ("latch",)
 SUPPLIES = ("VDD", "VSS")
+# beside 'role' or 'function', the nodes that the hardening deck checks
+KEYS = {"role", "function", "storage"}
+NET_NAME = re.compile(r"[A-Za-z_]\w*")
 
 
 class FunctionError(ValueError):
@@ -106,11 +109,13 @@ class Expression:
 
 
 class CellFunction:
-    """What cells/NAME/cell.yaml declares: a role with no logic, or an output function per pin."""
+    """What cells/NAME/cell.yaml declares: a role with no logic, or an output function per pin, and the storage
+    nodes that the hardening deck checks (empty when it names none)."""
 
-    def __init__(self, name, role=None, functions=None):
+    def __init__(self, name, role=None, functions=None, storage=()):
         self.name = name
         self.role = role
+        self.storage = list(storage)
         self.functions = {pin: Expression(text) for pin, text in (functions or {}).items()}
 
     @property
@@ -164,19 +169,35 @@ def load(root, name):
         raise FunctionError(f"{shown}: missing; it declares the cell's function or its role") from None
     except (OSError, UnicodeDecodeError, yaml.YAMLError) as error:
         raise FunctionError(f"{shown}: unreadable ({' '.join(str(error).split())})") from None
-    if not isinstance(data, dict) or len(data) != 1 or not set(data) <= {"role", "function"}:
-        raise FunctionError(f"{shown}: must hold either 'role' ({' or '.join(ROLES)}) or 'function', and nothing else")
+    if not isinstance(data, dict) or len(set(data) & {"role", "function"}) != 1 or not set(data) <= KEYS:
+        raise FunctionError(f"{shown}: must hold either 'role' ({' or '.join(ROLES)}) or 'function', and beside it "
+                            "only 'storage'")
+    storage = nodes(shown, data["storage"]) if "storage" in data else []
     if "role" in data:
         if data["role"] not in ROLES:
             raise FunctionError(f"{shown}: role '{data['role']}' is not one of {', '.join(ROLES)}")
-        return CellFunction(name, role=data["role"])
+        return CellFunction(name, role=data["role"], storage=storage)
     functions = data["function"]
     if not isinstance(functions, dict) or not functions or not all(isinstance(text, str) for text in functions.values()):
         raise FunctionError(f"{shown}: 'function' must map each output pin to a Liberty expression")
     try:
-        cell = CellFunction(name, functions=functions)
+        cell = CellFunction(name, functions=functions, storage=storage)
     except FunctionError as error:
         raise FunctionError(f"{shown}: {error}") from None
     if clash := set(cell.outputs) & set(cell.inputs):
         raise FunctionError(f"{shown}: {', '.join(sorted(clash))} is both an input and an output")
     return cell
+
+
+def nodes(shown, value):
+    """The storage key: a non-empty list of distinct net names, none of them a supply."""
+    if (not isinstance(value, list) or not value
+            or not all(isinstance(node, str) and NET_NAME.fullmatch(node) for node in value)):
+        given = " ".join(repr(value).split())
+        raise FunctionError(f"{shown}: 'storage' must list the cell's storage nodes by net name, for example "
+                            f"[SB, RB], not {given if len(given) <= 60 else given[:57] + '...'}")
+    if twice := sorted({node for node in value if value.count(node) > 1}):
+        raise FunctionError(f"{shown}: 'storage' names {', '.join(twice)} twice")
+    if supplies := [node for node in value if node in SUPPLIES]:
+        raise FunctionError(f"{shown}: 'storage' names the supply {', '.join(supplies)}")
+    return list(value)

@@ -46,15 +46,42 @@ def test_the_library_cells_declare_their_roles():
     assert function.load(ROOT, "INV_2").outputs == ["Y"]
 
 
+def test_the_latch_names_its_storage_nodes():
+    latch = function.load(ROOT, "DFLAT_1")
+    assert (latch.role, latch.storage) == ("latch", ["SB", "RB", "SQ", "RQ"])
+    assert function.load(ROOT, "INV_2").storage == []
+    assert function.load(ROOT, "TAP").storage == []
+
+
+@pytest.mark.parametrize("text, role, outputs, storage", [
+    ("role: latch\nstorage: [SB, RB]\n", "latch", [], ["SB", "RB"]),
+    ("storage: [X1]\nfunction: {Y: '!A'}\n", None, ["Y"], ["X1"]),
+])
+def test_storage_beside_role_or_function(tmp_path, text, role, outputs, storage):
+    folder = tmp_path / "cells" / "X"
+    folder.mkdir(parents=True)
+    (folder / "cell.yaml").write_text(text)
+    cell = function.load(tmp_path, "X")
+    assert (cell.role, cell.outputs, cell.storage) == (role, outputs, storage)
+
+
 @pytest.mark.parametrize("text, message", [
     (None, "missing"), ("role: anchor\n", "not one of"), ("role: tap\nfunction: {Y: A}\n", "either"),
     ("function: {Y: '!A&'}\n", "ends too early"), ("function: {A: '!A'}\n", "both an input and an output"),
     ("function: [Y]\n", "map each output"), ("function: {Y: '!A'\n", "unreadable"),
+    ("role: latch\nhold: [SB]\n", "either"), ("storage: [SB, RB]\n", "either"),
+    ("role: latch\nfunction: {Y: A}\nstorage: [SB]\n", "either"),
+    ("role: latch\nstorage: SB\n", "'storage' must list"), ("role: latch\nstorage: []\n", "'storage' must list"),
+    ("role: latch\nstorage:\n", "'storage' must list"), ("role: latch\nstorage: [SB, 2]\n", "'storage' must list"),
+    ("role: latch\nstorage: [SB, R B]\n", "'storage' must list"),
+    ("role: latch\nstorage: {SB: RB}\n", "'storage' must list"),
+    ("role: latch\nstorage: [SB, RB, SB]\n", "names SB twice"), ("role: latch\nstorage: [SB, VSS]\n", "supply VSS"),
 ])
 def test_bad_cell_files_fail(tmp_path, text, message):
     folder = tmp_path / "cells" / "X"
     folder.mkdir(parents=True)
     if text is not None:
         (folder / "cell.yaml").write_text(text)
-    with pytest.raises(function.FunctionError, match=message):
+    with pytest.raises(function.FunctionError, match=message) as error:
         function.load(tmp_path, "X")
+    assert str(error.value).startswith("cells/X/cell.yaml: ") and "\n" not in str(error.value)

@@ -24,19 +24,41 @@ NMOS_ACTIV = (0.58, 1.79)
 PMOS_ACTIV = (3.90, 5.10)
 NWELL = (2.77, 7.53)
 
-# each case: drain spacing (um), contacts of the p+ ring, the ring opened in a layer, labels
+# the storage nodes a case names to the deck: the lines alone, or the lines on the NMOS drains and the quantizer's
+# SQ and RQ on the PMOS drains
+LINES = ("SB", "RB")
+QUANTIZER = ("SQ", "RQ")
+
+# each case: the drawing (drain spacing in um, contacts and implant of a ring, a ring opened in a layer, where the SB
+# drain lies, labels) and the storage nodes it names
 CASES = {
     "clean": {},
     "drain_spacing_inside": {"spacing": 2.005},
     "drain_spacing_past": {"spacing": 1.995},
     "contact_gap_inside": {"gap": 0.495},
     "contact_gap_past": {"gap": 0.505},
-    "contact_removed": {"removed": True},
+    "contact_removed": {"removed": NMOS_RING},
     "middle_strip_bare": {"bare_middle": True},
-    "activ_ring_open": {"open_activ": NMOS_RING},
-    "metal1_ring_open": {"open_metal1": NMOS_RING},
-    "n_activ_ring_open": {"open_activ": PMOS_RING},
+    "p_ring_open": {"open_activ": NMOS_RING},
+    "p_ring_metal1_open": {"open_metal1": NMOS_RING},
+    "n_ring_open": {"open_activ": PMOS_RING},
+    # the SB drain 0.21 um from the p+ ring, the least the drawing allows (Act.b 0.21, which is also pSD.d 0.18 to
+    # the ring's pSD 0.03 past its Activ): inside the ring's hole and outside the ring's outer edge
+    "drain_inside_ring": {"set_drain": "inside"},
+    "drain_outside_ring": {"set_drain": "outside"},
+    # RB joined to the SB drain, so that both lines hold one diffusion
+    "drains_shared": {"shared_drain": True},
+    "quantizer_clean": {"pmos_lines": QUANTIZER, "storage": LINES + QUANTIZER},
+    "pmos_metal1_open": {"pmos_lines": QUANTIZER, "open_metal1": PMOS_RING, "storage": LINES + QUANTIZER},
+    # the PMOS pair's ring drawn p+ (under pSD), tied to VDD like the n+ ring it stands for
+    "pmos_in_p_ring": {"pmos_lines": QUANTIZER, "p_plus": PMOS_RING, "storage": LINES + QUANTIZER},
+    "quantizer_contact_removed": {"pmos_lines": QUANTIZER, "removed": PMOS_RING, "storage": LINES + QUANTIZER},
+    # the ring Metal1 reaching over part of the SB drains: closed rings, but the drains lie under them, not in a hole
+    "metal1_over_drains": {"metal1_over_drains": True},
+    # SQ joined to VDD through the n+ ring, which the deck cannot judge
+    "sq_tied_to_ring": {"pmos_lines": QUANTIZER, "tied_to_ring": True, "storage": LINES + QUANTIZER},
     "no_sb_label": {"labels": ("RB", "VSS", "VDD")},
+    "no_sq_label": {"pmos_lines": QUANTIZER, "labels": ("SB", "RB", "RQ", "VSS", "VDD"), "storage": LINES + QUANTIZER},
 }
 
 
@@ -65,13 +87,19 @@ def site_grid(width):
 
 
 class Pair:
-    """Two ringed branches side by side, set (SB) on the left and reset (RB) on the right."""
+    """Two ringed branches side by side, set (SB) on the left and reset (RB) on the right. Each line joins its NMOS
+    drain to its PMOS drain, or with pmos_lines the PMOS drains are nodes of their own (SQ and RQ)."""
 
-    def __init__(self, spacing=2.40, gap=None, removed=False, bare_middle=False, open_activ=None, open_metal1=None,
-                 labels=("SB", "RB", "VSS", "VDD"), cell=CELL):
+    def __init__(self, spacing=2.40, gap=None, removed=None, bare_middle=False, open_activ=None, open_metal1=None,
+                 set_drain="middle", shared_drain=False, pmos_lines=None, p_plus=None, metal1_over_drains=False,
+                 tied_to_ring=False, labels=None, cell=CELL):
+        if set_drain not in ("middle", "inside", "outside"):
+            raise ValueError(f"set_drain {set_drain!r} is not middle, inside or outside")
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(cell)
+        if labels is None:
+            labels = (*LINES, *(pmos_lines or ()), "VSS", "VDD")
 
         # x of the device Activ and of the ring strips
         device = 2 * SOURCE_DRAIN + GATE
@@ -87,14 +115,36 @@ class Pair:
             self.ring(*band, cut=open_activ == band, layer="Activ")
             self.ring(*band, cut=open_metal1 == band, layer="Metal1")
             set_ring = band == NMOS_RING
-            self.ring_contacts(*band, gap if set_ring else None, removed and set_ring, bare_middle and set_ring)
-        self.implants()
+            self.ring_contacts(*band, gap if set_ring else None, removed == band, bare_middle and set_ring)
+        self.implants(p_plus)
 
-        nmos = [self.transistor(x, NMOS_ACTIV) for x in (self.left, self.right)]
+        # the set NMOS in its ring, or outside the ring's left edge with its right end toward it
+        set_x = -(RING_SPACE + device) if set_drain == "outside" else self.left
+        nmos = [self.transistor(x, NMOS_ACTIV) for x in (set_x, self.right)]
         pmos = [self.transistor(x, PMOS_ACTIV) for x in (self.left, self.right)]
-        # NMOS drains face the middle strip, PMOS drains sit at the outer ends
-        self.line("SB", nmos[0][1], pmos[0][0], "SB" in labels)
-        self.line("RB", nmos[1][0], pmos[1][1], "RB" in labels)
+        # NMOS drains face the middle strip, PMOS drains sit at the outer ends; the inside case takes the SB drain
+        # at the set NMOS's left end, by the ring
+        sb_drain = nmos[0][0] if set_drain == "inside" else nmos[0][1]
+        rb_drain = sb_drain if shared_drain else nmos[1][0]
+        if pmos_lines:
+            self.line("SB", [sb_drain], "SB" in labels)
+            self.line("RB", [rb_drain], "RB" in labels)
+            self.line(pmos_lines[0], [pmos[0][0]], pmos_lines[0] in labels)
+            self.line(pmos_lines[1], [pmos[1][1]], pmos_lines[1] in labels)
+        else:
+            self.line("SB", [sb_drain, pmos[0][0]], "SB" in labels)
+            self.line("RB", [rb_drain, pmos[1][1]], "RB" in labels)
+
+        if metal1_over_drains:
+            # 0.20 um tongues of the ring Metal1, 0.185 um clear of the drain pads (M1.b 0.18): from the middle strip
+            # over the lower end of the SB NMOS drain, and from the left strip over the lower end of the set PMOS drain
+            (x, y), (px, py) = sb_drain, pmos[0][0]
+            self.rect("Metal1", x - 0.16, y - 0.585, self.middle[0] + 0.10, y - 0.385)
+            self.rect("Metal1", STRIP / 2, py - 0.585, px + 0.09, py - 0.385)
+        if tied_to_ring:
+            # the set PMOS drain joined on Metal1 to the left strip of its n+ ring
+            x, y = pmos[0][0]
+            self.rect("Metal1", STRIP / 2, y - 0.10, x, y + 0.10)
 
         for name, y in (("VSS", 0.0), ("VDD", 7.14)):
             if name in labels:
@@ -156,12 +206,14 @@ class Pair:
         half = CONTACT / 2
         self.rect("Cont", x - half, y - half, x + half, y + half)
 
-    def implants(self):
+    def implants(self, p_plus=None):
+        """pSD over the p+ ring, and over the PMOS band's ring as well where p_plus names that band."""
         margin = 0.03
-        p_ring = db.Region(box(0, NMOS_RING[0], self.width, NMOS_RING[1]))
-        for hole in self.holes(*NMOS_RING):
-            p_ring -= db.Region(box(*hole))
-        self.top.shapes(self.layout.layer(*LAYERS["pSD"])).insert(p_ring.sized(nm(margin)))
+        for band in (NMOS_RING, p_plus) if p_plus else (NMOS_RING,):
+            p_ring = db.Region(box(0, band[0], self.width, band[1]))
+            for hole in self.holes(*band):
+                p_ring -= db.Region(box(*hole))
+            self.top.shapes(self.layout.layer(*LAYERS["pSD"])).insert(p_ring.sized(nm(margin)))
         for x in (self.left, self.right):
             self.rect("pSD", x - 0.18, PMOS_ACTIV[0] - 0.18, x + 2 * SOURCE_DRAIN + GATE + 0.18, PMOS_ACTIV[1] + 0.18)
         self.rect("NWell", -0.24, NWELL[0], self.width + 0.24, NWELL[1])
@@ -180,14 +232,17 @@ class Pair:
             ends.append((centre, y))
         return ends
 
-    def line(self, name, lower, upper, labelled):
-        """Joins an NMOS drain to a PMOS drain through Via1 and Metal2 over the rings."""
-        for x, y in (lower, upper):
-            self.rect("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-        (x1, y1), (x2, y2) = lower, upper
-        self.rect("Metal2", x1 - 0.10, y1 - 0.10, x1 + 0.10, y2 + 0.10)
-        self.rect("Metal2", x1, y2 - 0.10, x2, y2 + 0.10)
-        self.rect("Metal2", x2 - 0.10, y2 - 0.10, x2 + 0.10, y2 + 0.10)
+    def line(self, name, drains, labelled):
+        """A node on one drain, labelled on its Metal1, or on an NMOS and a PMOS drain joined through Via1 and
+        Metal2 over the rings."""
+        (x1, y1), *upper = drains
+        if upper:
+            (x2, y2), = upper
+            for x, y in drains:
+                self.rect("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+            self.rect("Metal2", x1 - 0.10, y1 - 0.10, x1 + 0.10, y2 + 0.10)
+            self.rect("Metal2", x1, y2 - 0.10, x2, y2 + 0.10)
+            self.rect("Metal2", x2 - 0.10, y2 - 0.10, x2 + 0.10, y2 + 0.10)
         if labelled:
             self.label(name, x1, y1)
 
@@ -198,8 +253,14 @@ class Pair:
         return path
 
 
+def storage(name):
+    """The storage nodes that a case names to the deck."""
+    return CASES[name].get("storage", LINES)
+
+
 def write(name, folder, cell=CELL):
-    return Pair(**CASES[name], cell=cell).write(Path(folder) / f"{name}.gds")
+    drawing = {key: value for key, value in CASES[name].items() if key != "storage"}
+    return Pair(**drawing, cell=cell).write(Path(folder) / f"{name}.gds")
 
 
 if __name__ == "__main__":
