@@ -18,6 +18,9 @@ LARGEST_S = 6.0
 # the lines move over nanoseconds and the PWL corners are breakpoints, so 100 ps steps move S by under 0.01
 MAX_STEP_NS = 0.1
 AGREEMENT = 0.05
+# the width search starts from a pulse with a flat top, because a 0.2 ns triangle on the schematic's bare DB node
+# stopped ngspice on a too small time step at the fast corner
+SHORTEST_PULSE_NS = 0.5
 
 
 class MarginError(RuntimeError):
@@ -153,8 +156,8 @@ def search_window(rejects, width, largest=LARGEST_S, steps=SEARCH_STEPS):
 
 
 def search_width(rejects, window, steps=SEARCH_STEPS):
-    """The widest pulse that a fixed window rejects, by bisection between zero and the window."""
-    low, high = 2 * EDGE_NS, window
+    """The widest pulse that a fixed window rejects, by bisection between a short pulse and the window."""
+    low, high = SHORTEST_PULSE_NS, window
     if not rejects(window, low):
         raise MarginError(f"a window of {window:g} ns rejects no pulse")
     return boundary(lambda pulse: rejects(window, pulse), low, high, steps)
