@@ -1,4 +1,4 @@
-"""Sizing figures of the DFLAT_1 schematic: python3 benches/dflat_sizing.py [NETLIST]"""
+"""Sizing figures of the DFLAT_1 schematic: python3 benches/dflat_sizing.py [NETLIST] [--sweep]"""
 import math
 import os
 import re
@@ -12,7 +12,6 @@ from crivet import lib, margin, project, theory  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 WIDTH_NS = 2.0
-RESTORE_LIMIT_NS = margin.DESIGN_S * WIDTH_NS
 DISCRIMINATION_S = (2.2, 2.5, 3.0, 3.5, 4.0, 5.0)
 
 
@@ -59,9 +58,7 @@ def line_capacitance(run, corner, pdk_root):
 
 
 def opening_pulse(run, corner, window_ns):
-    """Lowest level of the corrupted line (RB, for a stored 1) and the time the keeper takes to restore it to 90% of VDD
-    after SB crosses VDD/2, for a pulse at the opening edge."""
-    vdd = corner["vdd"]
+    """Lowest level of the corrupted line (RB, for a stored 1) after a pulse at the opening edge."""
     waveforms = margin.Waveforms()
     opening = margin.primed(waveforms, 1, window_ns)
     waveforms.data[-2:] = []
@@ -70,15 +67,10 @@ def opening_pulse(run, corner, window_ns):
     waveforms.set("clk", opening + window_ns, 0)
     waveforms.stop = opening + window_ns + margin.PRECHARGE_NS
     waveforms.measure(f".meas tran lowest min v(xdut.rb) from={opening:.4f}n to={opening + window_ns:.4f}n")
-    waveforms.measure(f".meas tran half when v(xdut.sb)={vdd / 2} fall=1 td={opening:.4f}n")
-    waveforms.measure(f".meas tran back when v(xdut.rb)={0.9 * vdd} rise=1 td={opening + WIDTH_NS:.4f}n")
     values = margin.run_waveforms(run, waveforms, "pulse at the opening edge")
-    if "lowest" not in values or "half" not in values:
-        raise SizingError("the set line never crossed VDD/2 after a pulse at the opening edge")
-    # a line that only the closing precharge restores has no keeper restore time
-    if "back" not in values or values["back"] * 1e9 > opening + window_ns:
-        return values["lowest"], math.inf
-    return values["lowest"], values["back"] * 1e9 - values["half"] * 1e9
+    if "lowest" not in values:
+        raise SizingError("no measure of the reset line after a pulse at the opening edge")
+    return values["lowest"]
 
 
 def currents(corner, netlist, pdk_root, folder, line_level, gate_level):
@@ -112,9 +104,64 @@ def discrimination(run, corner, window_ns):
     return (values["reset_line"] - values["set_line"]) / corner["vdd"]
 
 
+# one change at a time from the drawn design: (label, {device: (field, value)})
+SWEEP = [
+    ("keeper_l_0p5", {"XKS": ("l", 0.5), "XKR": ("l", 0.5)}),
+    ("keeper_l_1p0", {"XKS": ("l", 1.0), "XKR": ("l", 1.0)}),
+    ("keeper_l_1p5", {"XKS": ("l", 1.5), "XKR": ("l", 1.5)}),
+    ("drawn", {}),
+    ("capacitors_6p0", {"XCS": ("w", 6.0), "XCR": ("w", 6.0)}),
+    ("line_pullups_6p4", {"XP1A": ("w", 6.4), "XP2A": ("w", 6.4)}),
+    ("cross_pullups_3p0", {"XP1B": ("w", 3.0), "XP2B": ("w", 3.0)}),
+    ("output_nmos_0p5", {"XNO": ("w", 0.5)}),
+]
+KEEPER_VARIANTS = ("keeper_l_0p5", "keeper_l_1p0", "keeper_l_1p5", "drawn")
+
+
+def changed(text, changes):
+    """The schematic with one field of some devices set, each device found exactly once."""
+    for label, (field, value) in changes.items():
+        pattern = re.compile(rf"^({label}\s.*\s{field}=)([\d.]+)u", re.M)
+        text, count = pattern.subn(lambda match: f"{match[1]}{value:g}u", text)
+        if count != 1:
+            raise SizingError(f"no single device {label} with {field}= in the schematic")
+    return text
+
+
+def sweep(netlist, corners, pdk_root, folder, workers):
+    """S at every corner for each variant, and for the keeper variants the recovery time and the 1 ms case at slow."""
+    text = Path(netlist).read_text()
+    jobs = [(label, name) for label, _ in SWEEP for name in ("typ", "slow", "fast")]
+    jobs += [(label, "recovery") for label in KEEPER_VARIANTS] + [(label, "long") for label in KEEPER_VARIANTS]
+    variants = dict(SWEEP)
+
+    def one(job):
+        label, what = job
+        corner = corners["slow" if what in ("recovery", "long") else what]
+        run = bench(folder, corner, changed(text, variants[label]), pdk_root, f"{label}_{what}")
+        if what == "recovery":
+            return job, margin.recovery(run, WIDTH_NS)
+        if what == "long":
+            return job, all(margin.long_window(run, margin.LONG_WINDOW_NS, WIDTH_NS, margin.LONG_PULSES_NS, value)
+                            for value in margin.VALUES)
+        return job, margin.search_window(run.rejects, WIDTH_NS)
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        found = dict(pool.map(one, jobs))
+    lines = []
+    for label, _ in SWEEP:
+        lines += [f"sweep_{label}_s_{name} = {found[(label, name)]:.3f}" for name in ("typ", "slow", "fast")]
+        if label in KEEPER_VARIANTS:
+            lines.append(f"sweep_{label}_recovery_slow_ns = {found[(label, 'recovery')]:.2f}")
+            lines.append(f"sweep_{label}_long_window_slow_correct = {int(found[(label, 'long')])}")
+    return lines
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    netlist = Path(argv[0]) if argv else ROOT / "cells" / "DFLAT_1" / "DFLAT_1.cdl"
+    wanted_sweep = "--sweep" in argv
+    arguments = [argument for argument in argv if argument != "--sweep"]
+    netlist = Path(arguments[0]) if arguments else ROOT / "cells" / "DFLAT_1" / "DFLAT_1.cdl"
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root or not (Path(pdk_root) / "ihp-sg13g2").is_dir():
         print("dflat_sizing: PDK_ROOT must name the folder that holds ihp-sg13g2", file=sys.stderr)
@@ -124,33 +171,32 @@ def main(argv=None):
     try:
         text = Path(netlist).read_text()
         ports = exposed(netlist)
-        weaker = re.sub(r"^(X(?:KS|KR)\s.*\sl=)([\d.]+)u", lambda m: f"{m[1]}{float(m[2]) + 0.05:g}u", text, flags=re.M)
-        window = margin.DESIGN_S * WIDTH_NS
         lines = []
 
         def per_corner(name):
             corner = corners[name]
             run = bench(folder, corner, ports, pdk_root, "design")
             capacitance = line_capacitance(run, corner, pdk_root)
-            lowest, restore = opening_pulse(bench(folder, corner, text, pdk_root, "long"), corner, 12.0)
-            return name, capacitance, lowest, restore
+            lowest = opening_pulse(bench(folder, corner, text, pdk_root, "long"), corner, 12.0)
+            gap = margin.recovery(bench(folder, corner, text, pdk_root, "recovery"), WIDTH_NS)
+            return name, capacitance, lowest, gap
 
         with ThreadPoolExecutor(max_workers=3) as pool:
             measured = list(pool.map(per_corner, ("typ", "slow", "fast")))
-        for name, capacitance, lowest, restore in measured:
+        for name, capacitance, lowest, gap in measured:
             vdd = corners[name]["vdd"]
             lines += [f"{name}_line_capacitance_ff = {capacitance:.2f}", f"{name}_corrupted_line_v = {lowest:.3f}",
-                      f"{name}_equivalent_u = {math.log(vdd / max(lowest, 1e-3)):.3f}", f"{name}_keeper_restore_ns = {restore:.3f}"]
+                      f"{name}_equivalent_u = {math.log(vdd / max(lowest, 1e-3)):.3f}", f"{name}_keeper_recovery_ns = {gap:.2f}"]
         fast = next(row for row in measured if row[0] == "fast")
         keeper, branch = currents(corners["fast"], netlist, pdk_root, folder / "fast", corners["fast"]["vdd"] / 2, fast[2])
         lines += [f"fast_keeper_current_ua = {keeper:.2f}", f"fast_branch_current_ua = {branch:.2f}",
                   f"fast_keeper_share = {keeper / branch:.3f}"]
-        _, weaker_restore = opening_pulse(bench(folder, corners["slow"], weaker, pdk_root, "weaker"), corners["slow"], 12.0)
-        lines.append(f"slow_keeper_restore_weaker_ns = {weaker_restore:.3f}")
         lines.append(f"slow_optimum_u_at_s_2p5 = {theory.optimum_u(2.5):.3f}")
         typical = bench(folder, corners["typ"], text, pdk_root, "discrimination")
         for value in DISCRIMINATION_S:
             lines.append(f"typ_discrimination_s_{str(value).replace('.', 'p')} = {2 * discrimination(typical, corners['typ'], value * WIDTH_NS):.3f}")
+        if wanted_sweep:
+            lines += sweep(netlist, corners, pdk_root, folder / "sweep", len(os.sched_getaffinity(0)))
     except (SizingError, margin.MarginError, lib.CharacterisationError, OSError) as error:
         print(f"dflat_sizing: {error}", file=sys.stderr)
         return 1

@@ -34,9 +34,21 @@ def test_missing_subcircuit_and_device_fail(tmp_path):
         sizing.exposed(netlist)
     with pytest.raises(sizing.SizingError, match="no device XKS"):
         sizing.device(netlist, "XKS")
-    assert sizing.device(ROOT / "cells" / "DFLAT_1" / "DFLAT_1.cdl", "XKS") == (0.3, 0.5)
+    assert sizing.device(ROOT / "cells" / "DFLAT_1" / "DFLAT_1.cdl", "XKS") == (0.3, 2.0)
 
 
 def test_missing_netlist_fails_in_one_line(tmp_path, capsys):
     assert sizing.main([str(tmp_path / "none.cdl")]) == 1
     assert capsys.readouterr().err.startswith("dflat_sizing: ")
+
+
+def test_sweep_changes_one_device_field_each():
+    text = (ROOT / "cells" / "DFLAT_1" / "DFLAT_1.cdl").read_text()
+    changed = sizing.changed(text, {"XKS": ("l", 0.5), "XCR": ("w", 6.0)})
+    assert "XKS SB RB VDD VDD sg13_hv_pmos w=0.3u l=0.5u" in changed
+    assert "XCR VSS RB VSS VSS sg13_hv_nmos w=6u l=2.0u" in changed
+    assert "XKR RB SB VDD VDD sg13_hv_pmos w=0.3u l=2.0u" in changed
+    with pytest.raises(sizing.SizingError, match="no single device XK9"):
+        sizing.changed(text, {"XK9": ("l", 1.0)})
+    with pytest.raises(sizing.SizingError, match="no single device XKS with ad="):
+        sizing.changed(text, {"XKS": ("ad", 1.0)})
