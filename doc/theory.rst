@@ -96,35 +96,35 @@ Sizing of DFLAT_1
 
 The NMOS stack of CLK and D in each branch of DFLAT_1 is drawn with thick-oxide devices and behaves as a current source down to about 1.2 V. A branch is therefore closer to the double integrator of equations 16 to 19 than to the switched-RC pair of equations 20 to 23, and A5 is a lower bound of its discrimination, as the paper says of its Fig. 12. The branch current spreads by a factor of about 2 from the slow to the fast corner, so no single u is the optimum at every corner. In the design review a line sized at the optimum of equation 23 for S = 2.5 had u = 0.85 at the slow corner, 1.31 at the typical corner and 1.76 at the fast corner, where the corrupted line reaches 0 V within the pulse and no window rejects D (row 3).
 
-The line is therefore sized for equation 18 at the fast corner. After a pulse of width D at the opening edge the corrupted line of DFLAT_1 still holds 0.98 V at the fast corner, against the 0.5 V that the design asks. Read as an RC filter, whose line falls as VDD·exp(-t/RC), that level is u = ln(VDD/V) = 1.31 at the fast corner, 0.80 at the typical corner and 0.51 at the slow corner, where equation 23 is checked. Its optimum for S = 2.5 is u = 0.811, so the slow corner lies below the optimum, the typical corner on it and the fast corner above it:
+The line is therefore sized for equation 18 at the fast corner. After a pulse of width D at the opening edge the corrupted line of DFLAT_1 still holds 0.615 V at the fast corner, against the 0.5 V that the design asks. Read as an RC filter, whose line falls as VDD·exp(-t/RC), that level is u = ln(VDD/V) = 1.768 at the fast corner, 1.035 at the typical corner and 0.609 at the slow corner, where equation 23 is checked. Its optimum for S = 2.5 is u = 0.811, so the slow corner lies below the optimum and the typical and fast corners above it:
 
 =============================== ======= ============== ===========
 Point                           u       2·(V2 - V1)    Part of A5
 =============================== ======= ============== ===========
-slow corner                     0.510   0.2703         0.91
+slow corner                     0.609   0.2856         0.96
 optimum of equation 23          0.811   0.2963         1.00
-typical corner                  0.800   0.2963         1.00
-fast corner                     1.305   0.2599         0.88
+typical corner                  1.035   0.2870         0.97
+fast corner                     1.768   0.2003         0.68
 =============================== ======= ============== ===========
 
-The levels come from ``python3 benches/dflat_sizing.py`` on commit 4afe4b3, and the discriminations from ``crivet.theory.switched_rc_discrimination``.
+The levels come from ``python3 benches/dflat_sizing.py`` on the schematic of commit 5859406, and the discriminations from ``crivet.theory.switched_rc_discrimination``. The filter capacitors are three fingers of 1.5/2.0 µm (4.5 µm of width), a quarter less than the first drawing's four fingers, which left the corrupted line at 0.98 V at the fast corner. The smaller capacitor brings the slow corner closer to the optimum, and with the weaker keepers of the datasheet the fast corner keeps its margin although its u lies past the optimum.
 
 The theory assumes ideal switches. Both capacitors start each window fully discharged, and a branch that is not driven floats. In DFLAT_1 the precharge is finite and leaves part of the old value on a line, so S is measured from the opposite stored value after 5.0 ns of precharge (design review, row 2). Each line also has a keeper gated by the other line, which fights the correct branch after a pulse at the opening edge, so the opening edge becomes a worst position that the ideal pair does not have (design review, row 16). The margin bench measures S in that way and includes the opening-edge pulse with keepers at the fast corner.
 
 Simulated discrimination of DFLAT_1
 -----------------------------------
 
-The discrimination of the DFLAT_1 schematic is taken at the typical corner for a stored 1 corrupted by a 0 pulse of width D that ends at the closing edge. It is twice (RB - SB)/VDD just before the closing edge, so that it counts both polarities as A4 and A5 do. The figures come from ``python3 benches/dflat_sizing.py`` on commit 4afe4b3.
+The discrimination of the DFLAT_1 schematic is taken at the typical corner for a stored 1 corrupted by a 0 pulse of width D that ends at the closing edge. It is twice (RB - SB)/VDD just before the closing edge, so that it counts both polarities as A4 and A5 do. The figures come from ``python3 benches/dflat_sizing.py`` on the schematic of commit 5859406.
 
 ========= ============ ========= =========
 S         DFLAT_1      A4        A5
 ========= ============ ========= =========
-2.2       0.373        0.333     0.134
-2.5       0.724        0.667     0.296
-3.0       1.195        1.000     0.500
-3.5       1.369        1.200     0.651
-4.0       1.408        1.333     0.770
-5.0       1.419        1.500     0.945
+2.2       0.295        0.333     0.134
+2.5       0.603        0.667     0.296
+3.0       0.941        1.000     0.500
+3.5       1.019        1.200     0.651
+4.0       1.041        1.333     0.770
+5.0       1.055        1.500     0.945
 ========= ============ ========= =========
 
-Up to S = 4.0 the schematic discriminates more than the ideal double integrator, because the stack is a current source until the line is low and because the keeper restores the corrupted line once the correct line has fallen. Above S = 4.0 it saturates near 1.42. A4 takes the best gain K = 1/((S - 1)·D) at each S, so the corrupted branch falls by only 1/(S - 1) of the supply. DFLAT_1 has one fixed gain, sized for D = 2.0 ns at S = 2.5, so its correct line reaches VSS and its corrupted line is still about 1.0 V down from the pulse that ends at the closing edge, whatever the window.
+Up to S = 3.0 the schematic discriminates about as much as the ideal double integrator and far more than the switched-RC pair, because the stack is a current source until the line is low. Above S = 3.5 it saturates near 1.05. A4 takes the best gain K = 1/((S - 1)·D) at each S, so the corrupted branch falls by only 1/(S - 1) of the supply. DFLAT_1 has one fixed gain, sized for D = 2.0 ns at S = 2.5, so its correct line reaches VSS while its corrupted line is still down from the pulse that ends at the closing edge, whatever the window. The figures lie below those of the first drawing (0.724 at S = 2.5 on commit 4afe4b3) while its S is lower (2.154 against 2.277 at the typical corner), because the quantizer decides while the lines fall and not on their difference at the closing edge alone.

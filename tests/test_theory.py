@@ -263,7 +263,7 @@ def test_tables_of_the_reference_manual():
         assert printed == [f"{value:.4f}" for value in optima]
 
     # the corners' u as printed, from benches/dflat_sizing.py
-    points = {"slow corner": 0.510, "optimum of equation 23": theory.optimum_u(2.5), "typical corner": 0.800, "fast corner": 1.305}
+    points = {"slow corner": 0.609, "optimum of equation 23": theory.optimum_u(2.5), "typical corner": 1.035, "fast corner": 1.768}
     for point, u in points.items():
         line = next(line for line in text.splitlines() if line.startswith(point + " "))
         shown, value, part = line[len(point):].split()
