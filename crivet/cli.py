@@ -159,7 +159,7 @@ def main(argv=None):
     security.add_argument("--extracted", action="store_true", help="use build/extracted/NAME.spice, not the schematic")
     security.add_argument("--compare", action="store_true", help="also bisect the pulse width at the window found")
     security.add_argument("--cases", action="store_true", help="then run the datasheet cases (late data, t_cq, t_res, long windows)")
-    hit = commands.add_parser("strike", help="critical charge of every node of a cell, with CLK low and high")
+    hit = commands.add_parser("strike", help="least critical charge of every node of a cell over hit times with CLK low and high")
     hit.add_argument("name", metavar="NAME")
     hit.add_argument("--node", default="all", choices=["all"], help="nodes to strike (all)")
     hit.add_argument("--corner", default="typ,slow", help="corners, comma separated (default typ,slow)")

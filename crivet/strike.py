@@ -2,6 +2,9 @@ import math
 import os
 import re
 import shutil
+import threading
+import time
+from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -9,9 +12,13 @@ from . import lib, margin
 
 TAU_RISE_NS = 0.02
 TAU_FALL_NS = 0.2
-WINDOW_NS = 10.0
-STRIKE_INTO_WINDOW_NS = 6.0
-STRIKE_INTO_HOLD_NS = 2.0
+WINDOW_NS = 5.0
+HOLD_NS = margin.PRECHARGE_NS
+# each phase is searched from its first time, so the time likeliest to give the least comes first; in the window
+# a hit 1.25 to 2.0 ns in, while the line that overturns the stored value falls, needed the least charge at slow
+HOLD_HITS_NS = (4.5, 0.5, 1.0, 2.0, 3.0)
+WINDOW_HITS_NS = (2.0, 1.5, 1.0, 0.5, 3.0, 4.7)
+HISTORIES = ("overturn", "same")
 READ_AFTER_NS = 4.5
 LEAST_FC = 1.0
 MOST_FC = 1000.0
@@ -21,10 +28,44 @@ STEPS = 8
 MAX_STEP_NS = 0.05
 PORTS = {"D", "CLK", "VDD", "VSS"}
 SKIPPED = {"0", "untied_substrate"}
+SENSES = ("down", "up")
+VALUES = (1, 0)
 
 
 class StrikeError(RuntimeError):
     pass
+
+
+class Condition(namedtuple("Condition", "phase time history")):
+    """When a hit lands: CLK low (the hold phase) or high (the window), ns into that phase, and for the window
+    whether it keeps the stored value ("same") or overturns the opposite one ("overturn")."""
+
+    def __new__(cls, phase, time, history=""):
+        if phase not in ("low", "high"):
+            raise StrikeError(f"phase '{phase}' is neither low nor high")
+        try:
+            time = float(time)
+        except (TypeError, ValueError):
+            raise StrikeError(f"hit time '{time}' is not a number of ns") from None
+        length, name = (WINDOW_NS, "window") if phase == "high" else (HOLD_NS, "hold phase")
+        if not 0.0 <= time <= length:
+            raise StrikeError(f"a hit {time:g} ns into the {name} lies outside its {length:g} ns")
+        if phase == "high" and history not in HISTORIES:
+            raise StrikeError(f"a window hit needs a history of {' or '.join(HISTORIES)}, not '{history}'")
+        if phase == "low" and history:
+            raise StrikeError(f"a hold-phase hit takes no history, not '{history}'")
+        return super().__new__(cls, phase, time, history)
+
+    def __str__(self):
+        if self.phase == "low":
+            return f"CLK low {self.time:g} ns"
+        return f"CLK high {self.time:g} ns, {self.history}"
+
+
+def conditions(hold=HOLD_HITS_NS, window=WINDOW_HITS_NS, histories=HISTORIES):
+    """Every hit condition, in search order: the hold times, then each window time after each history."""
+    return ([Condition("low", time) for time in hold]
+            + [Condition("high", time, history) for history in histories for time in window])
 
 
 def subcircuit(netlist, name):
@@ -71,7 +112,7 @@ def current(charge_fc):
 
 
 class Bench:
-    """One cell at one corner with every hittable node brought out as a port."""
+    """One cell at one corner with every hittable node brought out as a port; runs may come from several threads."""
 
     def __init__(self, netlist, name, models, vdd, folder, pdk_root, output="Q"):
         self.name, self.vdd, self.folder, self.pdk_root, self.output = name, vdd, Path(folder), pdk_root, output
@@ -84,22 +125,27 @@ class Bench:
         copy.write_text(exposed(netlist, name, self.internal))
         self.include = [*models, f".include {copy}"]
         self.runs = 0
+        self.lock = threading.Lock()
 
-    def deck(self, value, clock_high, node=None, sense=None, charge_fc=0.0):
+    def deck(self, value, condition, node=None, sense=None, charge_fc=0.0):
         waveforms = margin.Waveforms()
         start = margin.PRECHARGE_NS
-        waveforms.set("d", start / 2, value)
-        waveforms.set("clk", start, 1)
-        if clock_high:
-            hit = start + WINDOW_NS + margin.PRECHARGE_NS + STRIKE_INTO_WINDOW_NS
-            waveforms.set("clk", start + WINDOW_NS, 0)
-            waveforms.set("clk", start + WINDOW_NS + margin.PRECHARGE_NS, 1)
-            close = start + 2 * WINDOW_NS + margin.PRECHARGE_NS
-            waveforms.set("clk", close, 0)
-            read = close + READ_AFTER_NS
+        if condition.history == "overturn":
+            opening = margin.primed(waveforms, value, WINDOW_NS, start)
         else:
-            waveforms.set("clk", start + WINDOW_NS, 0)
-            hit = start + WINDOW_NS + STRIKE_INTO_HOLD_NS
+            waveforms.set("d", start / 2, value)
+            opening = start
+            if condition.history == "same":
+                waveforms.set("clk", start, 1)
+                waveforms.set("clk", start + WINDOW_NS, 0)
+                opening = start + WINDOW_NS + margin.PRECHARGE_NS
+        close = opening + WINDOW_NS
+        waveforms.set("clk", opening, 1)
+        waveforms.set("clk", close, 0)
+        if condition.phase == "high":
+            hit, read = opening + condition.time, close + READ_AFTER_NS
+        else:
+            hit = close + condition.time
             read = hit + READ_AFTER_NS
         waveforms.stop = read + margin.EDGE_NS
         pins = {"D": "d", "CLK": "clk", "Q": "q", "VDD": "vdd", "VSS": "vss"}
@@ -116,91 +162,166 @@ class Bench:
                   f".meas tran q find v({pins[self.output]}) at={read:.4f}n", ".end"]
         return "\n".join(lines) + "\n"
 
-    def read(self, value, clock_high, node=None, sense=None, charge_fc=0.0):
-        self.runs += 1
-        values = margin.simulate(self.folder / f"run{self.runs:04d}", self.deck(value, clock_high, node, sense, charge_fc),
-                                 self.pdk_root)
+    def run(self, text, label):
+        with self.lock:
+            self.runs += 1
+            folder = self.folder / label / f"run{self.runs:05d}"
+        values = margin.simulate(folder, text, self.pdk_root)
         if "q" not in values:
-            raise StrikeError(f"{self.folder}/run{self.runs:04d}: no measure of {self.output}")
+            raise StrikeError(f"{folder}: no measure of {self.output}")
         return values["q"]
 
-    def reference(self, value, clock_high):
+    def read(self, value, condition, node=None, sense=None, charge_fc=0.0):
+        return self.run(self.deck(value, condition, node, sense, charge_fc), node or "reference")
+
+    def reference(self, value, condition):
         """The output that the state holds with no strike, which must sit within 10% of a rail."""
-        level = self.read(value, clock_high)
+        return self.held(self.read(value, condition))
+
+    def held(self, level):
         if margin.VALID * self.vdd < level < (1 - margin.VALID) * self.vdd:
             raise StrikeError(f"{self.name} holds {self.output} at {level:.3f} V with no strike, not near a rail")
         return level > self.vdd / 2
 
-    def upset(self, value, clock_high, node, sense, charge_fc, held):
-        return (self.read(value, clock_high, node, sense, charge_fc) > self.vdd / 2) != held
+    def upset(self, value, condition, node, sense, charge_fc, held):
+        return (self.read(value, condition, node, sense, charge_fc) > self.vdd / 2) != held
+
+
+def references(bench, chosen, pool):
+    """{(value, condition): whether Q is stored high} with no strike, each distinct deck run once."""
+    decks = {(value, condition): bench.deck(value, condition) for value in VALUES for condition in chosen}
+    texts = list(dict.fromkeys(decks.values()))
+    levels = dict(zip(texts, pool.map(lambda text: bench.run(text, "reference"), texts)))
+    held = {key: bench.held(levels[text]) for key, text in decks.items()}
+    for value in VALUES:
+        found = {held[(value, condition)] for condition in chosen}
+        if len(found) > 1:
+            raise StrikeError(f"{bench.name} does not store the same {bench.output} for D = {value} under every condition "
+                              f"({', '.join(f'{condition}: {int(held[(value, condition)])}' for condition in chosen)})")
+    return held
+
+
+def rung(index, least=LEAST_FC, most=MOST_FC, steps=STEPS):
+    """The charge at index of the log ladder that bisection walks, 0 at least and 2**steps at most."""
+    if index <= 0:
+        return least
+    if index >= 2 ** steps:
+        return most
+    return math.exp(math.log(least) + (math.log(most) - math.log(least)) * index / 2 ** steps)
+
+
+def lowest(upsets, high, least=LEAST_FC, most=MOST_FC, steps=STEPS):
+    """Index of the least rung that upsets, by bisection below high, a rung known to upset."""
+    if high == 0 or upsets(rung(0, least, most, steps)):
+        return 0
+    low = 0
+    while high - low > 1:
+        middle = (low + high) // 2
+        if upsets(rung(middle, least, most, steps)):
+            high = middle
+        else:
+            low = middle
+    return high
 
 
 def critical_charge(upsets, least=LEAST_FC, most=MOST_FC, steps=STEPS):
     """The least charge that upsets, by bisection in log space; None when the most charge does not."""
     if not upsets(most):
         return None
-    if upsets(least):
-        return least
-    low, high = math.log(least), math.log(most)
-    for _ in range(steps):
-        middle = (low + high) / 2
-        low, high = (low, middle) if upsets(math.exp(middle)) else (middle, high)
-    return math.exp(high)
+    return rung(lowest(upsets, 2 ** steps, least, most, steps), least, most, steps)
+
+
+def search(upsets, chosen, least=LEAST_FC, most=MOST_FC, steps=STEPS):
+    """Critical charge of each condition whose charge matters, {condition: fC or None}, with upsets(condition, fC).
+
+    The first condition is bisected in full. A further condition is tried on the rung below the least so far, or
+    on the least's own rung when it sorts ahead of the least's condition, and searched down only when that upsets.
+    The least over the conditions and its condition, ties going to the condition that sorts first, are then
+    those of a full search as long as more charge never upsets less. A condition left out upsets no lower."""
+    def charge(index):
+        return rung(index, least, most, steps)
+
+    found, best = {}, None
+    for condition in chosen:
+        def hit(charge_fc, condition=condition):
+            return upsets(condition, charge_fc)
+        if best is None:
+            if not hit(most):
+                found[condition] = None
+                continue
+            index = lowest(hit, 2 ** steps, least, most, steps)
+        else:
+            probe = best[0] if condition < best[1] else best[0] - 1
+            if probe < 0 or not hit(charge(probe)):
+                continue
+            # a near tie is the usual outcome, so the rung below is tried before a bisection
+            index = probe if probe == 0 or not hit(charge(probe - 1)) else lowest(hit, probe - 1, least, most, steps)
+        found[condition] = charge(index)
+        best = (index, condition)
+    return found
 
 
 def least(results):
-    """The node and figure of the least critical charge over results {key: charge or None}."""
+    """The least critical charge and its key over results {key: charge or None}."""
     found = [(charge, key) for key, charge in results.items() if charge is not None]
     if not found:
         raise StrikeError("no hit up to the largest charge changes the stored state")
     return min(found)
 
 
-def survey(bench, node_names=None, out=None):
-    """Critical charge of every node, sense, stored value and clock phase: {(node, sense, value, phase): fC or None}."""
+def survey(bench, node, sense, value, chosen, held):
+    """{(node, sense, value, condition): fC or None}, searched phase by phase."""
     results = {}
-    for clock_high in (False, True):
-        for value in (1, 0):
-            held = bench.reference(value, clock_high)
-            for node in node_names or bench.nodes:
-                for sense in ("down", "up"):
-                    charge = critical_charge(lambda fc: bench.upset(value, clock_high, node, sense, fc, held))
-                    results[(node, sense, value, "high" if clock_high else "low")] = charge
-                    if out:
-                        out(f"{node} {sense} Q={value} CLK {'high' if clock_high else 'low'}: "
-                            + ("no upset" if charge is None else f"{charge:.1f} fC"))
+    for phase in ("low", "high"):
+        inside = [condition for condition in chosen if condition.phase == phase]
+        found = search(lambda condition, fc: bench.upset(value, condition, node, sense, fc, held[(value, condition)]), inside)
+        results.update({(node, sense, value, condition): charge for condition, charge in found.items()})
     return results
 
 
-def node_survey(netlist, name, models, vdd, folder, pdk_root, node, out=None):
-    bench = Bench(netlist, name, models, vdd, folder / node, pdk_root)
-    return survey(bench, [node], out), bench.runs
-
-
-def run_corner(netlist, name, corner, folder, pdk_root, workers, out=None, models=None):
-    """{(node, sense, value, phase): fC or None} of every node at one corner, nodes spread over workers."""
+def run_corner(netlist, name, corner, folder, pdk_root, workers, out=None, models=None, chosen=None):
+    """({(node, sense, value, condition): fC or None}, ngspice runs) at one corner, the searches spread over workers."""
+    chosen = list(chosen) if chosen is not None else conditions()
+    for condition in chosen:
+        if not isinstance(condition, Condition):
+            raise StrikeError(f"'{condition}' is not a hit condition")
+    if not chosen:
+        raise StrikeError("no hit condition to survey")
     models = models if models is not None else lib.models(corner, pdk_root)
-    _, names = nodes(netlist, name)
-    results, runs = {}, 0
+    bench = Bench(netlist, name, models, corner["vdd"], folder, pdk_root)
+    jobs = [(node, sense, value) for node in bench.nodes for sense in SENSES for value in VALUES]
+    results = {}
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(node_survey, netlist, name, models, corner["vdd"], folder, pdk_root, node, out) for node in names]
-        for count, future in enumerate(futures, 1):
-            found, used = future.result()
-            results.update(found)
-            runs += used
-            if out:
-                out(f"strike {corner['name']}: {count}/{len(names)} nodes, {runs} runs")
-    return results
+        held = references(bench, chosen, pool)
+        futures = [pool.submit(survey, bench, *job, chosen, held) for job in jobs]
+        try:
+            for count, future in enumerate(futures, 1):
+                results.update(future.result())
+                if out:
+                    out(f"strike {corner['name']}: {count}/{len(jobs)} searches, {bench.runs} runs")
+        except BaseException:
+            pool.shutdown(cancel_futures=True)
+            raise
+    return results, bench.runs
 
 
 def table(results):
-    """Per node: least critical charge with CLK low and with CLK high (None where no hit upsets)."""
-    rows = {}
-    for (node, _sense, _value, phase), charge in results.items():
-        row = rows.setdefault(node, {"low": None, "high": None})
-        if charge is not None and (row[phase] is None or charge < row[phase]):
-            row[phase] = charge
+    """Per node and phase the least critical charge with its condition, (fC, condition), or None where no hit upsets."""
+    rows, picks = {}, {}
+    for (node, sense, value, condition), charge in results.items():
+        rows.setdefault(node, {"low": None, "high": None})
+        if charge is None:
+            continue
+        pick = (charge, condition, sense, value)
+        if (node, condition.phase) not in picks or pick < picks[(node, condition.phase)]:
+            picks[(node, condition.phase)] = pick
+            rows[node][condition.phase] = (charge, condition)
     return rows
+
+
+def describe(key):
+    node, sense, value, condition = key
+    return f"{node}, pulled {sense}, Q = {value}, {condition}"
 
 
 def measure(root, name, corner_names, extracted=False, workers=None, out=print):
@@ -215,26 +336,37 @@ def measure(root, name, corner_names, extracted=False, workers=None, out=print):
         netlist = margin.netlist_for(root, name, extracted)
     except margin.MarginError as error:
         raise StrikeError(str(error)) from None
+    chosen = conditions()
     folder = root / "build" / "strike" / name
     shutil.rmtree(folder, ignore_errors=True)
     # extraction may lower the case of net names, so nodes and labels are matched without it
     geometry = {node.lower(): facts for node, facts in layout_facts(root, name).items()}
     lines = []
     for corner_name in corner_names:
-        results = run_corner(netlist, name, known[corner_name], folder / corner_name, pdk_root, workers or os.cpu_count() or 1,
-                             out=None)
+        began = time.monotonic()
+        results, runs = run_corner(netlist, name, known[corner_name], folder / corner_name, pdk_root,
+                                   workers or os.cpu_count() or 1, chosen=chosen)
         rows = table(results)
         charge, key = least(results)
-        lines.append(f"{name} at {corner_name}: least critical charge {charge:.1f} fC ({key[0]}, pulled {key[1]}, "
-                     f"Q = {key[2]}, CLK {key[3]})")
-        lines.append(f"{'node':8} {'CLK low (fC)':>13} {'CLK high (fC)':>14} {'nearest drain (um)':>19}  ring")
+        first = len(lines)
+        lines.append(f"{name} at {corner_name}: least critical charge {charge:.1f} fC ({describe(key)}); "
+                     f"{runs} ngspice runs in {time.monotonic() - began:.0f} s")
+        lines.append(f"{'node':8} {'CLK low (fC)':>13} {'hit at':>8} {'CLK high (fC)':>14} {'hit at':>16} "
+                     f"{'nearest drain (um)':>19}  ring")
         for node, row in rows.items():
             facts = geometry.get(node.lower(), {})
-            shown = [f"{row[phase]:.1f}" if row[phase] is not None else "none" for phase in ("low", "high")]
+            shown = []
+            for phase in ("low", "high"):
+                if row[phase] is None:
+                    shown += ["none", "-"]
+                else:
+                    found, condition = row[phase]
+                    shown += [f"{found:.1f}", f"{condition.time:g} ns" + (f", {condition.history}" if condition.history else "")]
             distance = facts.get("distance")
-            lines.append(f"{node:8} {shown[0]:>13} {shown[1]:>14} {distance if distance is not None else '-':>19}  "
+            lines.append(f"{node:8} {shown[0]:>13} {shown[1]:>8} {shown[2]:>14} {shown[3]:>16} "
+                         f"{distance if distance is not None else '-':>19}  "
                          f"{facts.get('ring', 'no layout' if not geometry else 'not labelled')}")
-        for line in lines[-len(rows) - 2:]:
+        for line in lines[first:]:
             out(line)
     (folder / "report.txt").write_text("\n".join(lines) + "\n")
     return lines
