@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table holds every finding against the plan, with its fix and what covers it. Rows 1 to 9 are the review of the plan by three reviewers given only the specification and the plan. Rows T1 to T4 are the review of the template change that puts ties in every cell, by one reviewer given the specification, the plan and the change. Rows C1 to C4 are the cases of a second reading of the plan. Rows 10 to 12 are the findings of the plan's second review that bear on the template. Rows R1 to R8 are the review of the 17-track template inside DigiBnd, by one reviewer given the specification, the plan and the change, who drew trial ring cells and rows and ran the kit's DRC on them. Row F1 was found while the floor plan was redrawn, and rows U1 to U3 by using the ``crivet`` command as a new user would and by a random draw of faults. Rows B1 and B2 were found while the inverter block was routed. Rows 15 and 16 are findings of the plan's second review that bear on the DFLAT_1 schematic, rows D1 and D2 were found by the cases of ``crivet margin`` and by ``crivet strike`` while it was sized, and rows D3 and D4 when it was drawn and extracted, and row D5 when its faults were planted again. A row is open where the part that covers it is not built yet, and the part is named.
+The table holds every finding against the plan, with its fix and what covers it. Rows 1 to 9 are the review of the plan by three reviewers given only the specification and the plan. Rows T1 to T4 are the review of the template change that puts ties in every cell, by one reviewer given the specification, the plan and the change. Rows C1 to C4 are the cases of a second reading of the plan. Rows 10 to 12 are the findings of the plan's second review that bear on the template. Rows R1 to R8 are the review of the 17-track template inside DigiBnd, by one reviewer given the specification, the plan and the change, who drew trial ring cells and rows and ran the kit's DRC on them. Row F1 was found while the floor plan was redrawn, and rows U1 to U3 by using the ``crivet`` command as a new user would and by a random draw of faults. Rows B1 and B2 were found while the inverter block was routed. Rows 15 and 16 are findings of the plan's second review that bear on the DFLAT_1 schematic, rows D1 and D2 were found by the cases of ``crivet margin`` and by ``crivet strike`` while it was sized, and rows D3 and D4 when it was drawn and extracted, and row D5 when its faults were planted again. Rows 19 to 28 are the review of the plan's third change, after the first DFLAT_1 layout, by one reviewer given only the specification and the plan, and rows D6 to D9 were found while DFLAT_1 was drawn again for it. A row is open where the part that covers it is not built yet, and the part is named.
 
 .. list-table::
    :header-rows: 1
@@ -186,17 +186,17 @@ The table holds every finding against the plan, with its fix and what covers it.
      - The plan's Liberty and Verilog stored D at the falling edge, while Q follows a steady D from the opening edge, so a same-phase pair hides its race and a two-phase pair is flagged.
      - serious
      - Liberty stores D at the opening edge, the Verilog model takes late data within t_late and drives Q to x for a later change, and t_res stays below t_late.
-     - case (c) and (d) of ``crivet margin --cases``: t_res 0.29 to 0.35 ns below t_late 2.05 to 2.12 ns at three corners; open: DFLAT_1 Liberty, Verilog and the phase check
+     - case (c) and (d) of ``crivet margin --cases`` on the extracted netlist of commit c6cf59c: t_res 0.52 to 0.60 ns below t_late 2.31 to 2.36 ns at three corners; open: DFLAT_1 Liberty, Verilog and the phase check
    * - 16
      - A keeper of the correct line, turned on by the corrupted line after a pulse at the opening edge, fights the set branch at the fast corner.
      - serious
-     - The keeper is the weakest that restores a line within one 5.0 ns window at the slow corner: 0.3/0.50 µm, 4.81 ns, where 0.3/0.55 µm takes 5.17 ns. It was 0.3/0.60 µm until the wide pull-ups of row D4 added about 13 fF to each line and its restore grew to 5.53 ns. At the fast corner it sources 0.53 of the branch current.
-     - case (a) of ``crivet margin --cases`` on the schematic of commit 053fc03: S of the opening-edge pulse alone 2.400 at the fast corner; benches/dflat_sizing.py
+     - First the weakest keeper that restored a line within one window at the slow corner (0.3/0.5 µm), then, after rows 21 and 24, the weakest that fits its ring, 0.3/2.0 µm. At the fast corner it now sources 0.165 of the branch current.
+     - case (a) of ``crivet margin --cases`` on the extracted netlist of commit c6cf59c: S of the opening-edge pulse alone 2.143 at the fast corner; the keeper sweep of benches/dflat_sizing.py
    * - D1
      - With quantizer pull-downs of 0.3/0.8 µm, a 2.0 ns pulse after a 1 was stored dipped RB far enough to flip RQ for a moment, and Q fell to 0.50 V at the fast corner, although the stored value came back.
      - moderate
-     - Quantizer pull-downs of 0.3/0.5 µm kept Q at 3.33 V or above. The faster stack of row D2 (L = 0.7 µm) brought the dip back, and Q of a stored 1 falls to 0.24 V at the fast corner. The stored value is right after the window, and a DFLAT_1 on the other clock phase is closed while it happens, but logic that reads Q inside the window sees the glitch. The wide line-gated pull-ups of row D4 raised the quantizer's threshold, so on commit 4afe4b3 Q fell to −0.001 V on the schematic and to 2.877 V after extraction (it stayed at 3.58 V before them). An output NMOS of 0.5 µm instead of 1.0 µm raises the output inverter's threshold, and on commit 053fc03 Q stays at 3.317 V after extraction and falls to −0.006 V on the schematic; the fall drive of Q is about halved. Quantizer pull-downs of 0.6/0.5 µm also keep the schematic's Q at 3.25 V, but raise S after extraction to 2.506 at the slow corner (``crivet.margin`` on edited copies of the schematic and the extracted netlist of commit 4afe4b3). Open: the schematic's glitch, with a fix that keeps S, the keeper and the critical charge.
-     - the steady case of ``crivet margin --cases``, a listed miss at the fast corner (signoff/pending)
+     - Quantizer pull-downs of 0.3/0.5 µm and then a 0.5 µm output NMOS kept Q up after extraction, each at a cost in S or in drive. Row 26 ended the question: Q is valid only outside its own window, the disturbance is a figure of the datasheet, and the output NMOS is 1.0 µm again. After extraction on commit c6cf59c a pulse 10 ns after a stored 1 takes Q to ground for 5.06 ns at typ, 3.01 ns at slow and 6.20 ns at fast, and the stored value is right.
+     - the steady case of ``crivet margin --cases``
    * - D2
      - In the first schematic the low node of the quantizer was held in the hold phase only by its weak series pull-downs (0.3/0.5 µm), so a hit pulling RQ up flipped the cell at 91.2 fC at the typical corner and 72.5 fC at the slow corner, under the 100 fC of dflat_qcrit_fc.
      - serious
@@ -205,8 +205,8 @@ The table holds every finding against the plan, with its fix and what covers it.
    * - D3
      - The plan expected DFLAT_1 near 40 sites, but each 6.0/2.0 µm filter capacitor folds into four 1.5 µm NMOS fingers in the bottom row, so the cell is 77 sites (36.96 µm) with the PMOS band above the capacitors nearly empty.
      - minor
-     - None yet: the width is under the 82 sites that the tap pitch allows. A capacitor that can use the PMOS band would have to hold its value with the line near VDD, which a PMOS gate does not. The band now also holds the second line-gated pull-ups of row D4.
-     - drc and abutment of DFLAT_1; goal dflat_area_setup_gain, open until SLOWLAT_1 exists
+     - The capacitors are now three fingers (4.5/2.0 µm), sized again for equation 18 at the fast corner, and the band over them holds the output inverter and the Metal1 runs of the long nets. The ringed quantizer and the stacked keepers keep the cell at 77 sites.
+     - drc and abutment of DFLAT_1; crivet cell's width check; goal dflat_area_setup_gain, open until SLOWLAT_1 exists
    * - D4
      - After extraction S at the slow corner rose from 2.424 to 2.910. RB carried 15.2 fF of wiring against 9.8 fF on SB, and 6.6 fF of it coupled to CLK, whose Metal2 track ran beside RB across the cell, so the opening edge lifted RB above VDD and the line needed longer to fall.
      - serious
@@ -215,7 +215,77 @@ The table holds every finding against the plan, with its fix and what covers it.
    * - D5
      - The fault patch that halves the set filter capacitor drew its fingers half as tall from the bottom, so their gates no longer reached the line's poly bar: the patched layout failed lvs, and the fault would have been caught by a broken netlist rather than by S.
      - moderate
-     - The patched capacitor keeps its top edge, so the patched copy passes lvs with a 3.0 µm capacitor, and S after extraction rises to 2.910 at typ and 2.717 at slow (``signoff extract`` and the margin search of ``crivet.margin`` on a patched copy of commit ec16697).
+     - The patched capacitor keeps its top edge, so the patched copy passes lvs. On the first layout S after extraction rose to 2.910 at typ and 2.717 at slow (a patched copy of commit ec16697). For the redrawn cell see row D6.
      - [[fault]] dflat_half_filter_cap, which expects spec:dflat_s_margin to fail
+   * - 19
+     - The quantizer's outputs SQ and RQ hold the stored value while CLK is low, but none of their diffusions lay inside a ring, and their drains shared one PMOS Activ 1.28 µm apart. SQ was the cell's weakest node, and the hardening deck checked only SB and RB.
+     - serious
+     - Both storage pairs sit in closed Activ and Metal1 rings. cells/DFLAT_1/cell.yaml names SB, RB, SQ and RQ, and the deck checks that every source and drain diffusion on them lies in a hole of a closed Activ ring of the other type and of a closed Metal1 ring over it. On the first layout the deck now fails 8 of 14 such diffusions, and on commit c6cf59c it passes 16 of 16. SQ and RQ still share the quantizer's PMOS row inside its ring.
+     - the hardening deck, with a storage diffusion outside its ring and one 0.21 µm inside it, an open Metal1 ring, a PMOS pair in a p+ ring and shared SB and RB drains (tests/test_hardening.py); [[fault]] dflat_ring_contact
+   * - 20
+     - The critical charge was taken at one time in each phase. At the slow corner after extraction SQ pulled up with a stored 0 upset at 125.2 fC when hit 3.0 or 4.5 ns into the hold phase, against the 139.5 fC reported at 2.0 ns.
+     - moderate
+     - ``crivet strike`` hits at 0.5, 1.0, 2.0, 3.0 and 4.5 ns into the hold phase and at 0.5, 1.0, 1.5, 2.0, 3.0 and 4.7 ns into the window, and takes the least over them with the time that gave it. On the layout of commit c6cf59c the hold phase's least at the slow corner is 121.9 fC (SQ pulled up, 3.0 ns in), and dflat_strike takes the least over every time of both phases, 109.4 fC at slow and 168.5 fC at typ.
+     - dflat_strike (dflat_qcrit_fc); ``crivet strike DFLAT_1``; tests/test_strike.py (the least over times in both orders, a time outside its phase refused)
+   * - 21
+     - The one-window restore rule set the keepers at 0.3/0.5 µm. S after extraction was 2.436 at the slow corner, and ten mismatch samples there gave 2.428 to 2.492, so the reject-yield row had almost no room, while the strong keeper bought no hardness.
+     - serious
+     - The keeper is chosen for the margin between its ring and its recovery bound: 0.3/2.0 µm, recovery 9.4 ns at the slow corner, the 1 ms case correct. With the smaller capacitors and the compact quantizer of row 28, S after extraction is 2.102 at typ, 2.166 at slow and 2.160 at fast (commit c6cf59c), under the design target of 2.30.
+     - dflat_s_margin at typ and slow; ``crivet margin --extracted`` at three corners; the keeper sweep of benches/dflat_sizing.py
+   * - 22
+     - The precharge ramps the lines back at the filter slope, so the first layout needed most of the CLK low phase: 3.93 ns for a stored 0 and 3.61 ns for a 1 at the slow corner after extraction. The datasheet stated no minimum.
+     - moderate
+     - min_pulse_width low stays 5.0 ns, because S is measured after 5.0 ns of precharge. With the weaker keepers the redrawn cell stores D after 0.2 ns of CLK low, the shortest the bench drives, because the keeper of the old line restores it during the next window, and Q holds D at the closing edge after 1.55 ns at typ, 2.26 ns at slow and 0.95 ns at fast (commit c6cf59c, extracted). The datasheet states both.
+     - the case "low" of ``crivet margin --cases``; tests/test_margin.py (the least CLK low against direct runs either side of it)
+   * - 23
+     - The phase check covered DFLAT_1 endpoints only, while DFFR_1's master evaluates while CLK is low, so a DFLAT_1 on the inverted clock feeding it races like a same-phase pair.
+     - serious
+     - Each sequential cell's cell.yaml names the phase of its window, and the phase check reports every filtering stage fed from the same phase.
+     - open: DFLAT_1's timing model and its phase check
+   * - 24
+     - The keeper rule of row 21 alone picks about L = 10 µm, which does not fit its ring, and the recovery search stopped at 40 ns.
+     - serious
+     - The keeper also fits its ring stacked over the precharge PMOS (L at most 2.0 µm at W = 0.3 µm, an Activ of 2.68 µm in a 3.11 µm interior), and the recovery search reaches 60 ns against the bound of 50 ns.
+     - the recovery case of ``crivet margin --cases``; tests/test_margin.py (a recovery of 55 ns found, one past 60 ns refused); drc of DFLAT_1
+   * - 25
+     - Ringing the quantizer and 2.0 µm keepers beside the precharge PMOS would take DFLAT_1 past the 82 sites that fit between taps, and pull-ups of 3.4 µm per finger exceed the ring's 2.66 µm.
+     - moderate
+     - The keeper is stacked over the precharge PMOS, the capacitors are a quarter smaller, the pull-ups are one row of 2.45 µm fingers and the output inverter sits over the reset capacitor, so the cell stays 77 sites and the tap pitch stays 40 µm.
+     - crivet cell's width check; drc and abutment of DFLAT_1
+   * - 26
+     - A weaker keeper lets a rejected pulse after the decision move Q longer inside the window (at L = 2.0 µm on the schematic 0.49, 4.56 and 5.84 ns at slow, typ and fast).
+     - moderate
+     - Q of DFLAT_1 is valid only outside its own window, and the datasheet states the disturbance. After extraction on commit c6cf59c Q goes to ground for 5.06, 3.01 and 6.20 ns at typ, slow and fast after a stored 1 and does not move after a stored 0.
+     - the steady case of ``crivet margin --cases``
+   * - 27
+     - The strike bench's window hits followed a window that stored the same value, while the margin bench starts from the opposite one. From the opposite value a hit on a line 0.5 ns into the window needed 159.6 fC instead of 173.1 fC at the slow corner.
+     - minor
+     - Window hits follow both a window that stored the same value and one that stored the opposite value. The overturning window gave the least at slow: 109.4 fC on RB pulled up 2.0 ns in, which keeps the old value. The listed window times missed it until 1.5 and 2.0 ns were added after a probe between 1.0 and 3.0 ns.
+     - ``crivet strike DFLAT_1``; tests/test_strike.py
+   * - 28
+     - Extraction cost S at the slow corner mostly through the quantizer's outputs: with 2.0 µm keepers the first layout gave 2.400, and 2.266 with the wiring on SQ and RQ removed from its netlist.
+     - moderate
+     - The quantizer is drawn compact in its own rings, SQ and RQ short and away from CLK and DB. After extraction SQ and RQ carry 6.2 and 7.5 fF of wiring (10.2 fF on RQ before), and S at the slow corner is 2.166.
+     - dflat_s_margin after extraction
+   * - D6
+     - With the redrawn cell the planted fault dflat_half_filter_cap no longer breaks dflat_s_margin. A patched copy of commit 2000988 gives S after extraction of 2.312 at typ and 2.383 at slow, and 2.348, 2.465 and 2.154 on the schematic, all under 2.5, so signoff's faults check reports the fault as not caught.
+     - moderate
+     - None in the design, which is not weakened so that a fault gets caught. A quarter-size capacitor would be caught (2.664 at slow on the schematic), so the plan's fault table needs a fault that the margin row can see. Listed in signoff/pending.
+     - [[fault]] dflat_half_filter_cap, a listed miss
+   * - D7
+     - On the schematic at the fast corner the width search's first pulse, 0.2 ns with 0.1 ns edges, stopped ngspice on a too small time step at the bare DB node, so ``crivet margin --compare`` failed.
+     - minor
+     - The width search starts from a flat-topped pulse of 0.5 ns.
+     - ``crivet margin --compare`` on the schematic at three corners (commit 6269334)
+   * - D8
+     - A first version of the redrawn cell ran CLK over the quantizer on a Metal2 track between the RB and SB tracks. After extraction CLK coupled 4.5 fF to SB and 3.5 fF to RB, and S at the slow corner was 2.230, against 2.172 with those couplings removed from its netlist (study runs, not committed).
+     - moderate
+     - CLK crosses the quantizer on the highest track beside the VDD rail with DB between it and the lines, and the line and CLK runs go on Metal1 over the capacitors: S at the slow corner 2.166 (commit c6cf59c).
+     - dflat_s_margin after extraction
+   * - D9
+     - The redrawn cell with its long runs on Metal2 left 6 of 89 vertical Metal2 tracks free over the cell, fewer than the 8 of the first layout.
+     - minor
+     - The long runs cross the capacitors on Metal1 and hop to Metal2 only at their ends: 24 of 89 free (22 of 88 to 24 of 88 over the offsets to the site grid).
+     - ``python3 benches/free_tracks.py DFLAT_1``; tests/test_free_tracks.py
 
 The study figures of rows C1 to C3 come from the decks in benches/review/ run with ngspice 45 on commit 96cf8d3. The study latch is a rough schematic with ideal 45 fF filter capacitors and minimum branch devices, not the DFLAT_1 design, so its figures show the mechanism and not the cell's margins.

@@ -55,7 +55,7 @@ The PMOS generator draws NWell 0.62 µm around its Activ, the analog enclosure. 
 Ringed storage pairs
 --------------------
 
-The two filter branches of DFLAT_1 are the storage pairs. Each NMOS sits in a closed p+ Activ ring and each PMOS in a closed n+ ring, both covered by a closed Metal1 ring. The outer ring strips are the cell's tie strips, and the inner strips lie on either side of the NWell edge (2.23 to 2.53 µm and 3.01 to 3.31 µm). The limits are ``rings.nmos_max`` and ``rings.pmos_max`` in template.yaml.
+DFLAT_1 has two storage pairs, the lines SB and RB of its filter branches and the quantizer's outputs SQ and RQ. Every diffusion on them sits in a closed ring, NMOS in a p+ Activ ring and PMOS in an n+ ring, both covered by a closed Metal1 ring. The outer ring strips are the cell's tie strips, and the inner strips lie on either side of the NWell edge (2.23 to 2.53 µm and 3.01 to 3.31 µm). The limits are ``rings.nmos_max`` and ``rings.pmos_max`` in template.yaml.
 
 ==========================================  ===========  ========  ============================================
 Band                                        Height (µm)  Top (µm)  Rules (µm)
@@ -74,7 +74,7 @@ PMOS Activ to the outer n+ strip            0.58         7.14      pSD.i1 0.40, 
 
 The fixed bands take 3.27 µm, so a pair has Wn + Wp ≤ 3.87 µm per finger. The NWell edge is the same in every cell, so the inner strips fix the NMOS at 1.21 µm per finger and the height sets only the PMOS. The gates are contacted at their inner ends, because the rails cover the outer ends. Each gate contact carries Via1, because the closed Metal1 ring lets no net out on Metal1. The poly pad sets the gap to the inner strip at 0.44 µm, which also covers pSD.j1 and pSD.c1 (0.43 µm). The ring's Metal1 is 0.16 µm wide over the strip's contacts, because a Via1 pad on the gate contact (V1.a 0.19, V1.c 0.01) then needs 0.435 µm to keep M1.b (0.18 µm) to the ring, while a ring covering the whole strip would need 0.505 µm. The Via1 on a gate contact puts its Metal1 endcaps (V1.c1 0.05 µm) in x, and its Metal1 pad is at least 0.43 × 0.21 µm to meet M1.d. Below the PMOS the gap is 0.59 µm, which keeps 0.15 µm in reserve as the plan sets it, and the DFLAT_1 layout decides whether that is needed. A trial ring with the reserve taken out (Wp = 2.81 µm) passed the kit's DRC beside INV_2 and in a flipped row in the review of this template (doc/design_review.rst, row R8), so ``rings.pmos_max`` can rise to 2.81 µm if DFLAT_1 needs it. At the source and drain ends the ring strip is 0.21 µm from the device Activ (pSD.d or pSD.c 0.18, then pSD.c1 or pSD.d1 0.03). Inside a ring the template's pSD edge at 2.68 µm would cover the inner n+ strip, so a ringed cell passes the ring's outline to ``Cell.frame`` as a pSD cut and draws its own pSD there. The pSD over the inner p+ strip runs up to 2.68 µm and merges with the logic pSD, because the 0.12 µm left above 2.56 µm would break pSD.b. Around each PMOS ring the logic pSD is cut back 0.34 µm past the ring Activ (pSD.c1 and pSD.b), so that it cannot meet the p+ ring's pSD at a corner, and no logic PMOS may stand in that strip. The drains of the two branches are at least 2.0 µm apart.
 
-DFLAT_1 keeps the template's NWell and pSD at both of its side edges, so it abuts any cell. Inside, its hold devices (the CLK inverter and the two CLKB pull-down stacks of the quantizer) sit above the reset filter capacitor in a notch of the NWell, whose lower edge rises from 2.77 µm to 4.19 µm over the pull-down stacks and to 3.78 µm over the inverter's NMOS, with no band pSD between the quantizer's PMOS and the reset ring. The logic NMOS band has no room left for them beside the two 9.82 µm filter capacitors within 82 sites.
+DFLAT_1 keeps the template's NWell and pSD at both of its side edges, so it abuts any cell. Its three pairs of rings (the set branch, the quantizer and the reset branch) all use these bands, so a Metal1 wire 0.20 µm wide can pass at y = 2.77 µm between the inner p+ and n+ strips of every ring, 0.21 µm from the Metal1 over each strip. The ring's corner pads are 0.26 µm long in x and 0.16 µm in y, which keeps the endcap enclosure of the corner contact (M1.c1) and leaves that passage open. CLK runs there from its pin to both branches. The output inverter sits above the reset filter capacitor, its NMOS in a notch of the NWell whose lower edge rises from 2.77 µm to 4.13 µm, between 0.24 µm from the quantizer's n+ ring and 0.31 µm past the NMOS, with the band pSD cut over it and the PMOS carrying its own pSD 0.40 µm clear of the NMOS gate.
 
 Pins
 ----
