@@ -357,8 +357,10 @@ def edge_delays(bench, window, width):
     return max(found["t_cq"]), max(found["t_res"])
 
 
-def long_window(bench, window_ns, width, pulses_ns, value):
-    """One window of window_ns with pulses of the opposite value starting at pulses_ns: is D still stored?"""
+def pulsed(value, window_ns, width, pulses_ns):
+    """A window of window_ns that stores value, after a clean window of the opposite, with pulses of the opposite
+    value starting pulses_ns after its opening edge, and Q measured as q after the next precharge; returns the
+    waveforms and the opening and closing edges."""
     waveforms = Waveforms()
     opening = primed(waveforms, value, 5.0)
     waveforms.set("clk", opening, 1)
@@ -370,6 +372,12 @@ def long_window(bench, window_ns, width, pulses_ns, value):
     read = closing + PRECHARGE_NS - EDGE_NS
     waveforms.stop = read + EDGE_NS
     waveforms.measure(f".meas tran q find v(q) at={read:.4f}n")
+    return waveforms, opening, closing
+
+
+def long_window(bench, window_ns, width, pulses_ns, value):
+    """One window of window_ns with pulses of the opposite value starting at pulses_ns: is D still stored?"""
+    waveforms, _, _ = pulsed(value, window_ns, width, pulses_ns)
     # steps of up to 10 ns across the idle microseconds; every edge is a breakpoint
     values = run_waveforms(bench, waveforms, f"window of {window_ns:g} ns", max_step=10.0 if window_ns > 1000 else MAX_STEP_NS)
     if "q" not in values:
@@ -517,16 +525,7 @@ def excursion(rows, vdd, value, start, stop):
 def disturbance(bench, width, value, window_ns=100.0, at=10.0):
     """A window that stores value with one pulse of the opposite value at ns after the opening edge, well after
     the decision: the extreme of Q and its time past VDD/2 until the closing edge, and whether value is stored."""
-    waveforms = Waveforms()
-    opening = primed(waveforms, value, 5.0)
-    waveforms.set("clk", opening, 1)
-    waveforms.set("d", opening + at, 1 - value)
-    waveforms.set("d", opening + at + width, value)
-    closing = opening + window_ns
-    waveforms.set("clk", closing, 0)
-    read = closing + PRECHARGE_NS - EDGE_NS
-    waveforms.stop = read + EDGE_NS
-    waveforms.measure(f".meas tran q find v(q) at={read:.4f}n")
+    waveforms, opening, closing = pulsed(value, window_ns, width, (at,))
     bench.runs += 1
     folder = bench.folder / f"case{bench.runs:03d}"
     text = waveforms.deck(bench.include, bench.cell, bench.vdd, f"pulse {at:g} ns into a stored {value}").replace(

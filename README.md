@@ -48,7 +48,7 @@ The Liberty files hold 5 × 5 delay, transition and internal energy tables over 
 | `crivet cell NAME ...` | draws the cells named and rewrites the LEF from them and the other cells' current layouts |
 | `crivet lib [--jobs N]` | extracts every cell with `signoff extract`, characterises it with ngspice at the typical and slow corners into `build/lib/`, then writes `build/verilog/crivet.v` and the datasheets into `build/doc/cells/` |
 | `crivet margin NAME [--width 2n] [--corner typ,slow,fast] [--compare] [--cases]` | finds the security margin S of a filtering latch by bisection on the CLK high window at each corner; `--compare` also bisects the pulse width at the window found, `--cases` runs the datasheet's cases (late data, t_cq and t_res, long windows, the keeper's recovery time, Q's disturbance inside the window and the least CLK low) |
-| `crivet strike NAME --node all [--corner typ,slow]` | bisects the least charge of a double-exponential current (rise 20 ps, fall 200 ps) that changes the stored state, on every node, both senses, with CLK low and high, and reports each node's nearest other drain and rings from the layout |
+| `crivet strike NAME --node all [--corner typ,slow]` | bisects the least charge of a double-exponential current (rise 20 ps, fall 200 ps) that changes the stored state, on every node, both senses and both stored values, at five times in the hold phase and six in the window (after a window that stored the same value and after one that stored the opposite), and reports each node's least with the time that gave it, its nearest other drain and its rings from the layout |
 | `crivet check NAME` | runs signoff's drawn and model checks, prints its verdict as it is, then runs the hardening deck on `build/gds/NAME.gds` for the storage nodes of `cells/NAME/cell.yaml`, or says in one line that the cell names none |
 | `crivet block` | places and routes the inverter block into `build/block/` with OpenROAD-flow-scripts |
 
