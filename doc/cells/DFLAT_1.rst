@@ -229,7 +229,7 @@ S is the shortest CLK high window, over D, at which every case is stored correct
      - 2.160
      - 2.157
 
-The second search fixes the window found and bisects on the pulse width, and the two agree within 0.5% against the 5% the command allows. The design target of S at most 2.30 after extraction is met at every corner, and so is the stretch row of 2.2. signoff's spec row dflat_s_margin (at most 2.5) runs the same search through ``benches/dflat_margin.py`` on the extracted netlist at typ and slow.
+The second search fixes the window found and bisects on the pulse width, and the two agree within 0.5% against the 5% the command allows. The design target of S at most 2.30 after extraction is met at every corner, and so is the stretch row of 2.2. signoff's spec row dflat_s_margin (at most 2.5) runs the same search through ``benches/dflat_margin.py`` on the extracted netlist at typ and slow, and in CI on a clean clone of commit b67f210 it gave 2.1016 at typ and 2.166 at slow.
 
 Cases
 -----
@@ -409,7 +409,7 @@ Critical charge
 
 The least charge is 168.5 fC at typ, on RB pulled down with a stored 1, 3 ns into the hold phase (SB and SQ need the same 2 ns in), and 109.4 fC at slow, on RB pulled up 2.0 ns into a window that overturns a stored 1. That hit holds RB up while it should fall, so the window keeps the old value. In the hold phase the least at slow is 121.9 fC, on SQ pulled up with a stored 0 3.0 or 4.5 ns in (155.4 fC at 1.0 ns, 125.2 fC at 2.0 ns). The hit times 1.5 and 2.0 ns in the window were added after a probe at the slow corner found the window's least between 1.25 and 2.0 ns (112.4 fC at 1.25 ns on RB, no upset at 2.5 ns), which the times 0.5, 1.0, 3.0 and 4.7 ns alone missed. The distance is from the node's source and drain diffusion to the nearest diffusion of another labelled node, and the rings are those that enclose its diffusion, both read from the layout. Every node of both storage pairs now lies in both rings.
 
-signoff's spec row dflat_qcrit_fc (at least 100 fC) runs the same search through ``benches/dflat_strike.py`` on the extracted netlist at typ and slow, over the times of both phases, so its figure at slow is the window's 109.4 fC. The row is met with 9% to spare, and the stretch row (at least 250 fC) is missed. In the hold phase at the slow corner SQ is about where the first layout had it over the same times (121.9 against 125.2 fC, design review row 20), while SB and RB fell from 155.4 and 164.0 fC to 135.8 fC, with their line capacitance (60.5 fF at slow against 71.4 fF). The search was checked once against C·ΔV on a 50 fF node with no restoring drive (tests/test_strike.py).
+signoff's spec row dflat_qcrit_fc (at least 100 fC) runs the same search through ``benches/dflat_strike.py`` on the extracted netlist at typ and slow, over the times of both phases, so its figure at slow is the window's 109.4 fC. In CI on a clean clone of commit b67f210 the row gave 168.49 fC at typ and 109.41 fC at slow, so it is met with 9% to spare, and the stretch row (at least 250 fC) is missed. In the hold phase at the slow corner SQ is about where the first layout had it over the same times (121.9 against 125.2 fC, design review row 20), while SB and RB fell from 155.4 and 164.0 fC to 135.8 fC, with their line capacitance (60.5 fF at slow against 71.4 fF). The search was checked once against C·ΔV on a 50 fF node with no restoring drive (tests/test_strike.py).
 
 Filter capacitor halved
 -----------------------
