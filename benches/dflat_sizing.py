@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from crivet import lib, margin, project, theory  # noqa: E402
+from crivet import lib, margin, theory  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 WIDTH_NS = 2.0

@@ -195,7 +195,7 @@ def draw(template=None):
         ring(drawing, t, x, "p", inside)
         ring(drawing, t, x, "n", inside)
 
-    inverters(drawing, t, set_centre)
+    inverters(drawing, t)
     branch(drawing, t, set_centre, "set")
     branch(drawing, t, reset_centre, "reset")
     set_bar = capacitor(drawing, t, set_cap, "set")
@@ -269,7 +269,7 @@ def hop(drawing, x1, x2, y, end_via=True):
     drawing.rect("Metal1", min(x1, x2) - 0.145, y - 0.10, max(x1, x2) + 0.145, y + 0.10)
 
 
-def inverters(drawing, template, set_centre):
+def inverters(drawing, template):
     """CLK inverter (CLK to CLKB) at the cell's edge and the input inverter (D to DB) beside it, their drains joined on
     Metal2, and the D and CLK pins."""
     cell = drawing.cell
