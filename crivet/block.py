@@ -8,7 +8,7 @@ import time
 from collections import Counter
 from pathlib import Path
 
-from . import cli, cover, project
+from . import cover, library, project
 from .template import TemplateError
 
 FLOW = Path("flow")
@@ -120,8 +120,8 @@ def inputs(root, template):
     """The cells' layouts and LEF from the current template, and the block's own flow files."""
     try:
         for name in project.cells(root):
-            cli.current(root / "build" / "gds" / f"{name}.gds", name, template, root)
-    except cli.BuildError as error:
+            library.current(root / "build" / "gds" / f"{name}.gds", name, template, root)
+    except library.BuildError as error:
         raise BlockError(str(error)) from None
     lef = root / "build" / "lef" / "crivet.lef"
     if not lef.is_file():

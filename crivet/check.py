@@ -59,17 +59,21 @@ def cell_items(report, name, chosen, known):
     try:
         data = json.loads(Path(report).read_text())
         checks = data["checks"]
-    except (OSError, ValueError, KeyError, TypeError):
-        return []
+        entries = [(check, item) for check, body in checks.items() for item in body.get("items", [])]
+    except FileNotFoundError:
+        raise CheckError(f"signoff wrote no {report}") from None
+    except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
+        raise CheckError(f"{report}: unreadable report ({type(error).__name__}: {error})") from None
     found = []
-    for check, body in checks.items():
-        for item in body.get("items", []):
-            parts = str(item.get("name", "")).split("/")
-            if parts[0] != name or item.get("status") == "pass":
-                continue
-            if any(part in known and part not in chosen for part in parts[1:]):
-                continue
-            found.append(f"  {item.get('status')} {check} {item.get('name')}: {item.get('text', '')}")
+    for check, item in entries:
+        if not isinstance(item, dict):
+            raise CheckError(f"{report}: an item of {check} is not a table")
+        parts = str(item.get("name", "")).split("/")
+        if parts[0] != name or item.get("status") == "pass":
+            continue
+        if any(part in known and part not in chosen for part in parts[1:]):
+            continue
+        found.append(f"  {item.get('status')} {check} {item.get('name')}: {item.get('text', '')}")
     return found
 
 
@@ -199,6 +203,9 @@ def run(root, name, chosen, out=print):
         passed, lines, report = harden(root, name)
     except CheckError as error:
         out(f"HARDENING ERROR {error}")
+        return False
+    except OSError as error:
+        out(f"HARDENING ERROR cannot write {error.filename}: {error.strerror}")
         return False
     for line in lines:
         if not line.startswith(("cell ", "layout ")):

@@ -2,7 +2,7 @@ import os
 import subprocess
 from pathlib import Path
 
-from . import function, liberty, project, verilog
+from . import function, liberty, netlists, project, verilog
 from . import lib as characterisation
 
 KIT_LIBERTY = Path("ihp-sg13g2") / "libs.ref" / "sg13g2_stdcell" / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
@@ -44,7 +44,7 @@ def direct_deck(cell_name, pins, netlist, models, related, output, sides, rises_
 def direct_delay(root, cell, corner, output, related, load_pf, folder):
     pdk_root = os.environ["PDK_ROOT"]
     netlist = (root / "build" / "extracted" / f"{cell.name}.spice").resolve()
-    pins = characterisation.ports(netlist, cell.name)
+    pins = netlists.ports(netlist, cell.name)
     arc = next(arc for arc in cell.arcs() if arc[0] == output and arc[1] == related)
     side = arc[3][0]
     expression = cell.functions[output]

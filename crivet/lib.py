@@ -6,10 +6,9 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
-from . import function, liberty, project
+from . import function, liberty, netlists, project
 
 LIMITS = Path("signoff") / "crivet.limits.toml"
-CONFIG = Path("signoff") / "crivet.toml"
 SLEWS = [0.02, 0.1, 0.3, 0.8, 2.0]
 LOADS = [0.002, 0.01, 0.03, 0.08, 0.2]
 LOW, HIGH = 0.2, 0.8
@@ -75,37 +74,6 @@ def spiceinit(pdk_root):
     osdi = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
     names = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
     return "\n".join(["set num_threads=1", "set ng_nomodcheck", *(f"osdi {osdi / name}" for name in names)]) + "\n"
-
-
-def subcircuit(netlist, name):
-    """Ports and body lines of .subckt name, continuation lines joined."""
-    try:
-        text = Path(netlist).read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise CharacterisationError(f"{netlist}: unreadable ({getattr(error, 'strerror', None) or error})") from None
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    inside, ports, body = False, None, []
-    for line in lines:
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
-            inside, ports = True, words[2:]
-            continue
-        if inside and words[0].lower() == ".ends":
-            return ports, body
-        if inside:
-            body.append(words)
-    raise CharacterisationError(f"{netlist}: no .subckt {name} ended by .ends")
-
-
-def ports(netlist, name):
-    return subcircuit(netlist, name)[0]
 
 
 # decks
@@ -259,7 +227,7 @@ def plan(root, names, run_root, pdk_root):
             if cell.role:
                 continue
             netlist = (root / "build" / "extracted" / f"{name}.spice").resolve()
-            pins = ports(netlist, name)
+            pins = netlists.ports(netlist, name)
             undeclared = set(pins) - set(cell.inputs) - set(cell.outputs) - set(function.SUPPLIES)
             if undeclared or set(cell.inputs + cell.outputs) - set(pins):
                 raise CharacterisationError(f"cells/{name}/cell.yaml: pins {sorted(cell.inputs + cell.outputs)} "
@@ -375,19 +343,6 @@ def assemble(root, names, corner, jobs, results):
     return {"name": library_name(corner), "corner": corner, "slews": slews, "loads": loads, "cells": cells}
 
 
-def extract(root, names):
-    try:
-        done = subprocess.run(["signoff", "extract", str(CONFIG), *names], cwd=root, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise CharacterisationError("signoff is not on PATH") from None
-    if done.returncode != 0:
-        last = (done.stdout + done.stderr).strip().splitlines()[-1:] or ["no output"]
-        raise CharacterisationError(f"signoff extract failed: {last[0]}")
-    for name in names:
-        if not (root / "build" / "extracted" / f"{name}.spice").is_file():
-            raise CharacterisationError(f"signoff extract wrote no build/extracted/{name}.spice")
-
-
 def remove_stale(root):
     """The views of an earlier run, so that a failed run leaves none of them behind."""
     build = Path(root) / "build"
@@ -402,7 +357,7 @@ def characterise(root, workers=None, out=print):
         raise CharacterisationError("PDK_ROOT must name the folder that holds ihp-sg13g2")
     names = project.cells(root)
     remove_stale(root)
-    extract(root, names)
+    netlists.extract(root, names)
     run_root = root / "build" / "lib" / "runs"
     shutil.rmtree(run_root, ignore_errors=True)
     jobs = plan(root, names, run_root, pdk_root)

@@ -1,10 +1,9 @@
 import os
 import re
-import shutil
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import lib
+from . import folders, lib, netlists
 
 PRECHARGE_NS = 5.0
 EDGE_NS = 0.1
@@ -178,48 +177,50 @@ def parse_width(text):
     return float(found[1]) * units[found[2]]
 
 
-def netlist_for(root, name, extracted):
-    if extracted:
-        path = root / "build" / "extracted" / f"{name}.spice"
-        if not path.is_file():
-            raise MarginError(f"build/extracted/{name}.spice does not exist; run signoff extract first")
-    else:
-        path = root / "cells" / name / f"{name}.cdl"
-        if not path.is_file():
-            raise MarginError(f"cells/{name}/{name}.cdl does not exist")
-    try:
-        lib.ports(path, name)
-    except lib.CharacterisationError as error:
-        raise MarginError(str(error)) from None
-    return path.resolve()
+def chosen_corners(root, corner_names):
+    """The corners named, each once, checked against the project's and the fast corner."""
+    known = {corner["name"]: corner for corner in lib.every_corner(root)}
+    wanted = list(dict.fromkeys(corner_names))
+    if not wanted:
+        raise MarginError(f"no corner given; known are {', '.join(known)}")
+    if unknown := [corner for corner in wanted if corner not in known]:
+        raise MarginError(f"unknown corner {', '.join(unknown)}; known are {', '.join(known)}")
+    return [known[name] for name in wanted]
+
+
+def kit_root():
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root or not (Path(pdk_root) / "ihp-sg13g2").is_dir():
+        raise MarginError("PDK_ROOT must name the folder that holds ihp-sg13g2")
+    return pdk_root
 
 
 def measure(root, name, width, corner_names, extracted=False, compare=False, out=print):
     """S at each corner named, and with compare the pulse width that the window of S rejects."""
     root = Path(root)
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root or not (Path(pdk_root) / "ihp-sg13g2").is_dir():
-        raise MarginError("PDK_ROOT must name the folder that holds ihp-sg13g2")
-    known = {corner["name"]: corner for corner in lib.every_corner(root)}
-    if unknown := [corner for corner in corner_names if corner not in known]:
-        raise MarginError(f"unknown corner {', '.join(unknown)}; known are {', '.join(known)}")
-    netlist = netlist_for(root, name, extracted)
-    folder = root / "build" / "margin" / name / "search"
-    shutil.rmtree(folder, ignore_errors=True)
+    pdk_root = kit_root()
+    corners = chosen_corners(root, corner_names)
+    netlist = netlists.netlist_for(root, name, extracted, out)
+    with folders.staged(root / "build" / "margin" / name / "search") as folder:
+        results = search_corners(name, width, corners, netlist, folder, pdk_root, compare, out)
+    worst = worst_corner(results)
+    out(f"{name}: worst S = {worst['s']:.3f} at {worst['corner']}")
+    return results
 
-    def one(corner_name):
-        corner = known[corner_name]
-        bench = Bench([*lib.models(corner, pdk_root), f".include {netlist}"], name, corner["vdd"], folder / corner_name, pdk_root)
+
+def search_corners(name, width, corners, netlist, folder, pdk_root, compare, out):
+    def one(corner):
+        bench = Bench([*lib.models(corner, pdk_root), f".include {netlist}"], name, corner["vdd"], folder / corner["name"], pdk_root)
         value = search_window(bench.rejects, width)
-        result = {"corner": corner_name, "s": value, "runs": bench.runs}
+        result = {"corner": corner["name"], "s": value, "runs": bench.runs}
         if compare:
             widest = search_width(bench.rejects, value * width)
             result["widest"] = widest
             result["runs"] = bench.runs
         return result
 
-    with ThreadPoolExecutor(max_workers=len(corner_names)) as pool:
-        futures = [pool.submit(one, corner) for corner in corner_names]
+    with ThreadPoolExecutor(max_workers=len(corners)) as pool:
+        futures = [pool.submit(one, corner) for corner in corners]
         results = []
         for future in futures:
             results.append(future.result())
@@ -233,8 +234,6 @@ def measure(root, name, width, corner_names, extracted=False, compare=False, out
                 if verdict == "disagree":
                     raise MarginError(f"at {done['corner']} the window search gives S = {done['s']:.3f} and the width search "
                                       f"{second:.3f}, more than {AGREEMENT:.0%} apart")
-    worst = worst_corner(results)
-    out(f"{name}: worst S = {worst['s']:.3f} at {worst['corner']}")
     return results
 
 
@@ -394,15 +393,18 @@ WIDE_WINDOW_NS = 12.0
 def run_cases(root, name, width, corner_names, extracted=False, out=print):
     """The cases of the datasheet at the corners named: lines of text, and whether each case held."""
     root = Path(root)
-    pdk_root = os.environ.get("PDK_ROOT")
-    known = {corner["name"]: corner for corner in lib.every_corner(root)}
-    netlist = netlist_for(root, name, extracted)
-    window = DESIGN_S * width
-    folder = root / "build" / "margin" / name / "cases"
-    shutil.rmtree(folder, ignore_errors=True)
+    pdk_root = kit_root()
+    corners = chosen_corners(root, corner_names)
+    netlist = netlists.netlist_for(root, name, extracted, out)
+    with folders.staged(root / "build" / "margin" / name / "cases") as folder:
+        return case_lines(name, width, corners, netlist, folder, pdk_root, out)
 
-    def one(corner_name):
-        corner = known[corner_name]
+
+def case_lines(name, width, corners, netlist, folder, pdk_root, out):
+    window = DESIGN_S * width
+
+    def one(corner):
+        corner_name = corner["name"]
         bench = Bench([*lib.models(corner, pdk_root), f".include {netlist}"], name, corner["vdd"], folder / corner_name, pdk_root)
         rows = []
         if corner_name == "fast":
@@ -443,8 +445,8 @@ def run_cases(root, name, width, corner_names, extracted=False, out=print):
         return corner_name, rows
 
     lines = []
-    with ThreadPoolExecutor(max_workers=len(corner_names)) as pool:
-        for corner_name, rows in pool.map(one, corner_names):
+    with ThreadPoolExecutor(max_workers=len(corners)) as pool:
+        for corner_name, rows in pool.map(one, corners):
             for case, text, held in rows:
                 line = f"{name} {corner_name} case {case}: {text}{'' if held else ' (MISS)'}"
                 lines.append((line, held))

@@ -1,14 +1,13 @@
 import math
 import os
 import re
-import shutil
 import threading
 import time
 from collections import namedtuple
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
-from . import lib, margin
+from . import folders, lib, margin, netlists
 
 TAU_RISE_NS = 0.02
 TAU_FALL_NS = 0.2
@@ -68,16 +67,12 @@ def conditions(hold=HOLD_HITS_NS, window=WINDOW_HITS_NS, histories=HISTORIES):
             + [Condition("high", time, history) for history in histories for time in window])
 
 
-def subcircuit(netlist, name):
-    try:
-        return lib.subcircuit(netlist, name)
-    except lib.CharacterisationError as error:
-        raise StrikeError(str(error)) from None
-
-
 def nodes(netlist, name):
     """Every node of the cell that a particle can hit: its internal nets and its output."""
-    ports, body = subcircuit(netlist, name)
+    try:
+        ports, body = netlists.subcircuit(netlist, name)
+    except netlists.NetlistError as error:
+        raise StrikeError(str(error)) from None
     found = []
     for words in body:
         kind = words[0][0].upper()
@@ -279,8 +274,9 @@ def survey(bench, node, sense, value, chosen, held):
     return results
 
 
-def run_corner(netlist, name, corner, folder, pdk_root, workers, out=None, models=None, chosen=None):
-    """({(node, sense, value, condition): fC or None}, ngspice runs) at one corner, the searches spread over workers."""
+def run_corner(netlist, name, corner, folder, pdk_root, workers, out=None, models=None, chosen=None, targets=None):
+    """({(node, sense, value, condition): fC or None}, ngspice runs) at one corner for the nodes in targets (default
+    every node), the searches spread over workers."""
     chosen = list(chosen) if chosen is not None else conditions()
     for condition in chosen:
         if not isinstance(condition, Condition):
@@ -289,20 +285,34 @@ def run_corner(netlist, name, corner, folder, pdk_root, workers, out=None, model
         raise StrikeError("no hit condition to survey")
     models = models if models is not None else lib.models(corner, pdk_root)
     bench = Bench(netlist, name, models, corner["vdd"], folder, pdk_root)
-    jobs = [(node, sense, value) for node in bench.nodes for sense in SENSES for value in VALUES]
+    targets = pick(bench.nodes, targets)
+    jobs = [(node, sense, value) for node in targets for sense in SENSES for value in VALUES]
+    step = max(1, len(jobs) // 10)
     results = {}
     with ThreadPoolExecutor(max_workers=workers) as pool:
         held = references(bench, chosen, pool)
         futures = [pool.submit(survey, bench, *job, chosen, held) for job in jobs]
         try:
-            for count, future in enumerate(futures, 1):
+            for count, future in enumerate(as_completed(futures), 1):
                 results.update(future.result())
-                if out:
+                if out and (count % step == 0 or count == len(jobs)):
                     out(f"strike {corner['name']}: {count}/{len(jobs)} searches, {bench.runs} runs")
         except BaseException:
             pool.shutdown(cancel_futures=True)
             raise
     return results, bench.runs
+
+
+def pick(found, wanted):
+    """The nodes of wanted, matched to those of found without case, in the order given; every node for None."""
+    if wanted is None:
+        return list(found)
+    if not wanted:
+        raise StrikeError("no node given")
+    lower = {node.lower(): node for node in found}
+    if strangers := [node for node in wanted if node.lower() not in lower]:
+        raise StrikeError(f"{', '.join(strangers)} not a node that a hit can reach; the nodes are {', '.join(found)}")
+    return list(dict.fromkeys(lower[node.lower()] for node in wanted))
 
 
 def table(results):
@@ -324,51 +334,60 @@ def describe(key):
     return f"{node}, pulled {sense}, Q = {value}, {condition}"
 
 
-def measure(root, name, corner_names, extracted=False, workers=None, out=print):
+def measure(root, name, corner_names, extracted=False, workers=None, out=print, targets=None):
+    """The least critical charge of each node in targets (default every node) at each corner, printed as a table
+    and kept in build/strike/NAME/report.txt."""
     root = Path(root)
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root or not (Path(pdk_root) / "ihp-sg13g2").is_dir():
-        raise StrikeError("PDK_ROOT must name the folder that holds ihp-sg13g2")
-    known = {corner["name"]: corner for corner in lib.every_corner(root)}
-    if unknown := [corner for corner in corner_names if corner not in known]:
-        raise StrikeError(f"unknown corner {', '.join(unknown)}; known are {', '.join(known)}")
+    if workers is not None and workers < 1:
+        raise StrikeError(f"--jobs {workers}: at least one ngspice run at once")
     try:
-        netlist = margin.netlist_for(root, name, extracted)
-    except margin.MarginError as error:
+        pdk_root = margin.kit_root()
+        corners = margin.chosen_corners(root, corner_names)
+        netlist = netlists.netlist_for(root, name, extracted, out)
+    except (margin.MarginError, netlists.NetlistError) as error:
         raise StrikeError(str(error)) from None
+    pick(nodes(netlist, name)[1], targets)
     chosen = conditions()
-    folder = root / "build" / "strike" / name
-    shutil.rmtree(folder, ignore_errors=True)
     # extraction may lower the case of net names, so nodes and labels are matched without it
     geometry = {node.lower(): facts for node, facts in layout_facts(root, name).items()}
     lines = []
-    for corner_name in corner_names:
-        began = time.monotonic()
-        results, runs = run_corner(netlist, name, known[corner_name], folder / corner_name, pdk_root,
-                                   workers or os.cpu_count() or 1, chosen=chosen)
-        rows = table(results)
-        charge, key = least(results)
-        first = len(lines)
-        lines.append(f"{name} at {corner_name}: least critical charge {charge:.1f} fC ({describe(key)}); "
-                     f"{runs} ngspice runs in {time.monotonic() - began:.0f} s")
-        lines.append(f"{'node':8} {'CLK low (fC)':>13} {'hit at':>8} {'CLK high (fC)':>14} {'hit at':>16} "
-                     f"{'nearest drain (um)':>19}  ring")
-        for node, row in rows.items():
-            facts = geometry.get(node.lower(), {})
-            shown = []
-            for phase in ("low", "high"):
-                if row[phase] is None:
-                    shown += ["none", "-"]
-                else:
-                    found, condition = row[phase]
-                    shown += [f"{found:.1f}", f"{condition.time:g} ns" + (f", {condition.history}" if condition.history else "")]
-            distance = facts.get("distance")
-            lines.append(f"{node:8} {shown[0]:>13} {shown[1]:>8} {shown[2]:>14} {shown[3]:>16} "
-                         f"{distance if distance is not None else '-':>19}  "
-                         f"{facts.get('ring', 'no layout' if not geometry else 'not labelled')}")
-        for line in lines[first:]:
-            out(line)
-    (folder / "report.txt").write_text("\n".join(lines) + "\n")
+    with folders.staged(root / "build" / "strike" / name) as folder:
+        for corner in corners:
+            began = time.monotonic()
+            results, runs = run_corner(netlist, name, corner, folder / corner["name"], pdk_root,
+                                       workers or os.cpu_count() or 1, out=out, chosen=chosen, targets=targets)
+            first = len(lines)
+            lines += report(name, corner["name"], results, geometry, runs, time.monotonic() - began)
+            for line in lines[first:]:
+                out(line)
+        (folder / "report.txt").write_text("\n".join(lines) + "\n")
+    return lines
+
+
+def report(name, corner_name, results, geometry, runs, seconds):
+    """Lines of one corner: the least charge with its condition, then per node and phase the least and its hit time."""
+    found = [(charge, key) for key, charge in results.items() if charge is not None]
+    if found:
+        charge, key = min(found)
+        least_text = f"least critical charge {charge:.1f} fC ({describe(key)})"
+    else:
+        least_text = f"no hit up to {MOST_FC:g} fC changes the stored state"
+    lines = [f"{name} at {corner_name}: {least_text}; {runs} ngspice runs in {seconds:.0f} s",
+             f"{'node':8} {'CLK low (fC)':>13} {'hit at':>8} {'CLK high (fC)':>14} {'hit at':>16} "
+             f"{'nearest drain (um)':>19}  ring"]
+    for node, row in table(results).items():
+        facts = geometry.get(node.lower(), {})
+        shown = []
+        for phase in ("low", "high"):
+            if row[phase] is None:
+                shown += ["none", "-"]
+            else:
+                charge, condition = row[phase]
+                shown += [f"{charge:.1f}", f"{condition.time:g} ns" + (f", {condition.history}" if condition.history else "")]
+        distance = facts.get("distance")
+        lines.append(f"{node:8} {shown[0]:>13} {shown[1]:>8} {shown[2]:>14} {shown[3]:>16} "
+                     f"{distance if distance is not None else '-':>19}  "
+                     f"{facts.get('ring', 'no layout' if not geometry else 'not labelled')}")
     return lines
 
 

@@ -1,6 +1,6 @@
 from pathlib import Path
 
-from . import function, lib, liberty, project
+from . import function, liberty, netlists, project
 
 REFERENCE_SLEW_NS = 0.1
 FANOUT = 4
@@ -66,8 +66,8 @@ def module(cell, pins, cell_group, origin):
 
 def cdl_ports(root, name):
     try:
-        return lib.ports(root / "cells" / name / f"{name}.cdl", name)
-    except lib.CharacterisationError as error:
+        return netlists.ports(root / "cells" / name / f"{name}.cdl", name)
+    except netlists.NetlistError as error:
         raise VerilogError(str(error)) from None
 
 

@@ -1,10 +1,10 @@
 import sys
 
-from . import datasheet, function, liberty, project, verilog
+from . import datasheet, function, liberty, netlists, project, verilog
 from . import lib as characterisation
 
 ERRORS = (characterisation.CharacterisationError, liberty.LibertyError, verilog.VerilogError, datasheet.DatasheetError,
-          function.FunctionError, project.ProjectError)
+          function.FunctionError, netlists.NetlistError, project.ProjectError)
 
 
 def build(root, jobs=None, out=print):

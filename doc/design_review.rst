@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table holds every finding against the plan, with its fix and what covers it. Rows 1 to 9 are the review of the plan by three reviewers given only the specification and the plan. Rows T1 to T4 are the review of the template change that puts ties in every cell, by one reviewer given the specification, the plan and the change. Rows C1 to C4 are the cases of a second reading of the plan. Rows 10 to 12 are the findings of the plan's second review that bear on the template. Rows R1 to R8 are the review of the 17-track template inside DigiBnd, by one reviewer given the specification, the plan and the change, who drew trial ring cells and rows and ran the kit's DRC on them. Row F1 was found while the floor plan was redrawn, and rows U1 to U3 by using the ``crivet`` command as a new user would and by a random draw of faults. Rows B1 and B2 were found while the inverter block was routed. Rows 15 and 16 are findings of the plan's second review that bear on the DFLAT_1 schematic, rows D1 and D2 were found by the cases of ``crivet margin`` and by ``crivet strike`` while it was sized, and rows D3 and D4 when it was drawn and extracted, and row D5 when its faults were planted again. Rows 19 to 28 are the review of the plan's third change, after the first DFLAT_1 layout, by one reviewer given only the specification and the plan, and rows D6 to D9 were found while DFLAT_1 was drawn again for it. A row is open where the part that covers it is not built yet, and the part is named.
+The table holds every finding against the plan, with its fix and what covers it. Rows 1 to 9 are the review of the plan by three reviewers given only the specification and the plan. Rows T1 to T4 are the review of the template change that puts ties in every cell, by one reviewer given the specification, the plan and the change. Rows C1 to C4 are the cases of a second reading of the plan. Rows 10 to 12 are the findings of the plan's second review that bear on the template. Rows R1 to R8 are the review of the 17-track template inside DigiBnd, by one reviewer given the specification, the plan and the change, who drew trial ring cells and rows and ran the kit's DRC on them. Row F1 was found while the floor plan was redrawn, rows U1 to U3 by using the ``crivet`` command as a new user would and by a random draw of faults, and rows U4 to U8 by a second such use of the commands around DFLAT_1 on commit 53efaed. Rows B1 and B2 were found while the inverter block was routed. Rows 15 and 16 are findings of the plan's second review that bear on the DFLAT_1 schematic, rows D1 and D2 were found by the cases of ``crivet margin`` and by ``crivet strike`` while it was sized, and rows D3 and D4 when it was drawn and extracted, and row D5 when its faults were planted again. Rows 19 to 28 are the review of the plan's third change, after the first DFLAT_1 layout, by one reviewer given only the specification and the plan, and rows D6 to D9 were found while DFLAT_1 was drawn again for it. A row is open where the part that covers it is not built yet, and the part is named.
 
 .. list-table::
    :header-rows: 1
@@ -105,7 +105,7 @@ The table holds every finding against the plan, with its fix and what covers it.
    * - R7
      - NW.c1.dig, NW.d1.dig and NW.e1.dig exist only in the kit's maximal deck, which run_drc.py leaves out with ``--table`` or ``--disable_extra_rules``. The plan's name NW.f1.dig is not the kit's, which is NW.f1.digibnd.
      - minor
-     - signoff's drc runs the maximal deck (its extra.log counts the .dig rules). The project's documents use the kit's names, and the plan's name is listed in signoff/pending.
+     - signoff's drc runs the maximal deck (its extra.log counts the .dig rules). The project's documents use the kit's names, and the plan now names NW.f1.digibnd in the main deck beside the three rules of the maximal deck.
      - signoff drc
    * - R8
      - The 0.15 µm reserve under the ringed PMOS has no reason. Without it Wp could be 2.81 µm, and a trial ring at that width was clean beside INV_2 and in a flipped row.
@@ -132,6 +132,31 @@ The table holds every finding against the plan, with its fix and what covers it.
      - moderate
      - The deck runs in one process (``--mp=1``) with every rule, 28 s of CPU a run.
      - doc/ci.rst
+   * - U4
+     - ``crivet margin --extracted`` took a netlist cut to 60% of its lines (every device kept, 52 of 94 capacitors and both resistors gone) and printed S = 2.330 with exit 0, against 2.230 for the whole netlist. After ``crivet cell DFLAT_1`` on a changed layout it took the older netlist without a word, and so did ``crivet strike --extracted``.
+     - serious
+     - The extracted netlist is extracted again when it is missing, has no digest, or is older than the layout or the schematic, and one that differs from the digest written beside it at extraction is refused in one line that names it.
+     - ``tests/test_netlists.py``; ``tests/test_cli.py`` (test_a_cut_extracted_netlist_is_refused)
+   * - U5
+     - Tracebacks: a failed ngspice run in ``crivet strike``, a read-only build folder in margin, strike and the hardening step of ``crivet check``, ``--corner ,`` (margin first removed its earlier search) and ``--jobs -1`` (``crivet lib`` first removed the earlier Liberty, Verilog and datasheets).
+     - moderate
+     - Arguments are checked before anything is removed, margin and strike write into NAME.partial and replace their earlier folder only after a whole run, and every failure is one line that names the file or value.
+     - ``tests/test_cli.py`` (test_no_corner_keeps_the_earlier_run, test_jobs_below_one_fail_before_anything_is_removed, test_a_failing_ngspice_run_of_strike_keeps_the_earlier_report, test_read_only_build_folder_of_margin_and_strike); ``tests/test_hardening.py`` (test_read_only_build_folder_of_check)
+   * - U6
+     - Survivors of a random draw of 12 single-line faults of the package: without the line name in the keeper's recovery case ``--cases`` ended in a NameError, and without ``checks = data["checks"]`` ``crivet check`` ended in a NameError after signoff's verdict. Swapped arguments of strike's read were caught only by signoff.
+     - minor
+     - A test for each, and the report of signoff is read or the check fails. A latch in ngspice is struck at both values in both phases.
+     - ``tests/test_margin.py`` (test_pulse_pair_watches_the_line_that_the_pulses_pull_down); ``tests/test_hardening.py`` (test_open_items_of_the_cell_at_the_chosen_corners, test_a_missing_or_garbled_report_fails); ``tests/test_strike.py`` (test_a_latch_keeps_each_value_and_is_upset_only_while_it_holds)
+   * - U7
+     - ``crivet strike`` took only ``--node all`` and printed nothing for over five minutes.
+     - minor
+     - ``--node`` takes a list of nodes, and progress is printed by count of searches.
+     - ``tests/test_cli.py`` (test_strike_on_named_nodes_prints_its_progress, test_strike_on_a_node_the_cell_lacks_fails)
+   * - U8
+     - A non-editable ``pip install .`` left setuptools' build/lib/crivet/ and build/bdist.* beside the Liberty files, and the package had one import circle (block and cli).
+     - minor
+     - setuptools builds into .setuptools/ (setup.cfg), and the layout build lives in crivet/library.py below the command.
+     - ``tests/test_cli.py`` (test_installed_command_builds_the_users_clone, test_the_command_is_the_top_layer_of_a_package_without_import_circles)
    * - T1
      - A tap pitch kept at 20 µm until a wider cell exists never lets such a cell be built, because the generator refuses any cell over 19.52 µm.
      - serious

@@ -1,9 +1,11 @@
+import os
 import shutil
+import sys
 from pathlib import Path
 
 import pytest
 
-from crivet import cli, project
+from crivet import library, project
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -25,5 +27,15 @@ def project_copy(tmp_path):
 def built(tmp_path_factory):
     """The library's cells and LEF built in a project folder of the test session's own."""
     root = copy_project(tmp_path_factory.mktemp("built") / "project")
-    lef = cli.build(root, project.cells(root), out=lambda line: None)
+    lef = library.build(root, project.cells(root), out=lambda line: None)
     return root / "build", lef
+
+
+def read_only(folder, command):
+    """command with folder read-only: mounted so in a namespace of its own under root, which writes through any mode
+    bits, and by its mode bits otherwise. Returns the command and a function that gives the folder back."""
+    if os.geteuid() == 0:
+        wrapped = ["unshare", "-m", "sh", "-c", f'mount --bind -o ro "{folder}" "{folder}" && exec "$0" "$@"', *command]
+        return wrapped, lambda: None
+    folder.chmod(0o555)
+    return list(command), lambda: folder.chmod(0o755)

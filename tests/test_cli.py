@@ -1,4 +1,6 @@
+import ast
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -7,10 +9,10 @@ from pathlib import Path
 
 import pytest
 
-from crivet import cli, layout, project
+from crivet import cli, layout, netlists, project, strike
 from crivet.template import load
 
-from conftest import ROOT, copy_project
+from conftest import ROOT, copy_project, read_only
 
 TWENTY_TRACKS = ROOT / "tests" / "cases" / "template_twenty_tracks.yaml"
 
@@ -44,6 +46,7 @@ def one_line_error(done, *words):
 @pytest.fixture(scope="module")
 def library(tmp_path_factory):
     root = copy_project(tmp_path_factory.mktemp("cli") / "project")
+    shutil.copytree(ROOT / "signoff", root / "signoff")
     done = crivet(root, "cells")
     assert done.returncode == 0, done.stderr
     return root
@@ -77,12 +80,18 @@ def test_outside_a_project_fails(tmp_path):
 def test_installed_command_builds_the_users_clone(user, tmp_path):
     source = tmp_path / "source"
     source.mkdir()
-    shutil.copy(ROOT / "pyproject.toml", source)
+    for name in ("pyproject.toml", "setup.cfg"):
+        shutil.copy(ROOT / name, source)
     shutil.copytree(ROOT / "crivet", source / "crivet", ignore=shutil.ignore_patterns("__pycache__"))
+    found = earlier(source, "build/lib/crivet_typ_3p30V_25C.lib")
     site = tmp_path / "site"
-    done = subprocess.run([sys.executable, "-m", "pip", "install", "-q", "--no-deps", "--target", str(site), str(source)],
-                          capture_output=True, text=True, timeout=600, stdin=subprocess.DEVNULL)
+    done = subprocess.run([sys.executable, "-m", "pip", "install", "-q", "--no-deps", "--target", str(site), "."],
+                          cwd=source, capture_output=True, text=True, timeout=600, stdin=subprocess.DEVNULL)
     assert done.returncode == 0, done.stderr
+    # setuptools' own build stays out of the library's build folder
+    assert sorted(path.name for path in (source / "build").iterdir()) == ["lib"]
+    assert sorted(path.name for path in (source / "build" / "lib").iterdir()) == ["crivet_typ_3p30V_25C.lib"]
+    assert kept(found)
     shutil.rmtree(source)
 
     shutil.rmtree(user / "build" / "gds")
@@ -170,17 +179,11 @@ def test_broken_input_changes_nothing(user, case):
 def test_read_only_build_folder(user):
     build = user / "build"
     before = views(user)
-    if os.geteuid() == 0:
-        # root writes through any mode bits, so the folder is mounted read-only in a namespace of its own
-        command = ["unshare", "-m", "sh", "-c", f'mount --bind -o ro "{build}" "{build}" && exec "$0" -m crivet.cli "$@"',
-                   sys.executable]
+    command, restore = read_only(build, [sys.executable, "-m", "crivet.cli"])
+    try:
         done = crivet(user, "cells", command=command)
-    else:
-        build.chmod(0o555)
-        try:
-            done = crivet(user, "cells")
-        finally:
-            build.chmod(0o755)
+    finally:
+        restore()
     one_line_error(done, "cannot write", str(build))
     assert views(user) == before
 
@@ -205,3 +208,144 @@ def test_layout_write_error_fails(user, monkeypatch, capsys):
     assert cli.main(["cells"]) == 1
     assert "cannot write the layout of TAP" in capsys.readouterr().err
     assert views(user) == before
+
+
+# margin, strike and lib as a user meets them
+
+def earlier(root, *names):
+    """Files of an earlier run, which a refused or failed run must leave as they are."""
+    found = {}
+    for name in names:
+        path = root / name
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(f"written by an earlier run: {name}\n")
+        found[path] = path.read_text()
+    return found
+
+
+def kept(found):
+    return all(path.is_file() and path.read_text() == text for path, text in found.items())
+
+
+@pytest.mark.parametrize("command", ["margin", "strike"])
+def test_a_cut_extracted_netlist_is_refused(user, command):
+    path = netlists.current(user, "DFLAT_1")
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:int(len(lines) * 0.6)] + [".ends DFLAT_1"]) + "\n")
+    one_line_error(crivet(user, command, "DFLAT_1", "--extracted", "--corner", "typ"),
+                   "build/extracted/DFLAT_1.spice differs from the netlist that signoff extract wrote")
+
+
+@pytest.mark.parametrize("command, folder", [("margin", "build/margin/DFLAT_1/search"), ("strike", "build/strike/DFLAT_1")])
+def test_no_corner_keeps_the_earlier_run(user, command, folder):
+    found = earlier(user, f"{folder}/report.txt")
+    one_line_error(crivet(user, command, "DFLAT_1", "--corner", ","), "no corner given")
+    assert kept(found)
+
+
+@pytest.mark.parametrize("command", ["strike", "lib"])
+def test_jobs_below_one_fail_before_anything_is_removed(user, command):
+    found = earlier(user, "build/strike/DFLAT_1/report.txt", "build/lib/crivet_typ_3p30V_25C.lib", "build/verilog/crivet.v",
+                    "build/doc/cells/INV_2.rst")
+    arguments = ["strike", "DFLAT_1"] if command == "strike" else ["lib"]
+    one_line_error(crivet(user, *arguments, "--jobs", "-1"), "--jobs", "-1")
+    assert kept(found)
+
+
+def test_a_failing_ngspice_run_of_strike_keeps_the_earlier_report(user):
+    found = earlier(user, "build/strike/DFLAT_1/report.txt")
+    schematic = user / "cells" / "DFLAT_1" / "DFLAT_1.cdl"
+    schematic.write_text(schematic.read_text().replace("sg13_hv_nmos", "nokit_nmos"))
+    done = crivet(user, "strike", "DFLAT_1", "--corner", "typ", "--node", "SB", "--jobs", "2")
+    one_line_error(done, "build/strike/DFLAT_1.partial/typ/reference/", "run.log: ngspice failed")
+    assert kept(found)
+
+
+@pytest.mark.parametrize("command, words", [("margin", "build/margin/DFLAT_1/search.partial"),
+                                            ("strike", "build/strike/DFLAT_1.partial")])
+def test_read_only_build_folder_of_margin_and_strike(user, command, words):
+    build = user / "build"
+    found = earlier(user, "build/margin/DFLAT_1/search/report.txt", "build/strike/DFLAT_1/report.txt")
+    wrapped, restore = read_only(build, [sys.executable, "-m", "crivet.cli"])
+    try:
+        done = crivet(user, command, "DFLAT_1", "--corner", "typ", command=wrapped)
+    finally:
+        restore()
+    one_line_error(done, words)
+    assert kept(found)
+
+
+def test_strike_on_named_nodes_prints_its_progress(user, monkeypatch, capsys):
+    def latch(self, text, label):
+        # Q takes the level that D holds at the last closing edge, and no hit upsets it
+        self.runs += 1
+        clock = re.search(r"^vclk clk 0 pwl\((.*)\)", text, re.M)[1].split()
+        data = re.search(r"^vd d 0 pwl\((.*)\)", text, re.M)[1].split()
+        closing = max(float(time.rstrip("n")) for time, level in zip(clock[::2], clock[1::2]) if float(level) == 0)
+        level = [float(level) for time, level in zip(data[::2], data[1::2]) if float(time.rstrip("n")) <= closing][-1]
+        return level
+
+    monkeypatch.chdir(user)
+    monkeypatch.setattr(strike.Bench, "run", latch)
+    assert cli.main(["strike", "DFLAT_1", "--node", "sb,RB", "--corner", "typ", "--jobs", "2"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert [line for line in lines if line.startswith("strike typ:")][-1].startswith("strike typ: 8/8 searches")
+    assert lines[-4].startswith("DFLAT_1 at typ: no hit up to 1000 fC changes the stored state")
+    assert [line.split()[0] for line in lines[-2:]] == ["SB", "RB"]
+    assert (user / "build" / "strike" / "DFLAT_1" / "report.txt").read_text().splitlines() == lines[-4:]
+
+
+def test_strike_on_a_node_the_cell_lacks_fails(user):
+    one_line_error(crivet(user, "strike", "DFLAT_1", "--node", "SB,XYZ", "--corner", "typ"), "XYZ not a node")
+
+
+# the package
+
+def imports():
+    """{module: modules of the package that it imports}, imports inside functions too."""
+    found = {}
+    for path in (ROOT / "crivet").glob("*.py"):
+        names = set()
+        for node in ast.walk(ast.parse(path.read_text())):
+            if isinstance(node, ast.ImportFrom) and node.level == 1:
+                names |= {node.module} if node.module else {alias.name for alias in node.names}
+        found[path.stem] = names
+    return found
+
+
+def circles(graph):
+    """Every import circle found by a depth-first walk, each as the list of modules along it."""
+    found, state = [], {}
+
+    def walk(name, trail):
+        state[name] = "open"
+        for used in sorted(graph.get(name, ())):
+            if state.get(used) == "open":
+                found.append(trail[trail.index(used):] + [used])
+            elif used not in state:
+                walk(used, trail + [used])
+        state[name] = "done"
+
+    for name in sorted(graph):
+        if name not in state:
+            walk(name, [name])
+    return found
+
+
+def test_circles_are_found():
+    assert circles({"a": {"b"}, "b": {"c"}, "c": {"a"}}) == [["a", "b", "c", "a"]]
+    assert circles({"a": {"b", "c"}, "b": {"c"}, "c": set()}) == []
+
+
+def test_the_command_is_the_top_layer_of_a_package_without_import_circles():
+    graph = imports()
+    assert circles(graph) == []
+    assert [name for name, used in graph.items() if "cli" in used] == []
+
+
+def test_one_home_for_the_netlist_readers():
+    graph = imports()
+    assert {"margin", "strike", "lib"} <= {name for name, used in graph.items() if "netlists" in used}
+    homes = {path.stem for path in (ROOT / "crivet").glob("*.py")
+             if re.search(r"^def (subcircuit|netlist_for)\(", path.read_text(), re.M)}
+    assert homes == {"netlists"}

@@ -1,4 +1,5 @@
 import importlib.util
+import json
 import os
 import shutil
 import subprocess
@@ -11,7 +12,7 @@ import pytest
 
 from crivet import check
 
-from conftest import ROOT, copy_project
+from conftest import ROOT, copy_project, read_only
 
 DECK = ROOT / "rules" / "hardening.drc"
 WORKERS = max(1, min(6, len(os.sched_getaffinity(0))))
@@ -61,6 +62,7 @@ FAKE_SIGNOFF = """#!/bin/sh
 echo "$@" > signoff_arguments
 echo "signoff 1.6c: crivet (cells, ihp-sg13g2)"
 echo "$CRIVET_FAKE_VERDICT"
+mkdir -p "$6" && printf '{"checks": {}}\n' > "$6/report.json"
 exit "${CRIVET_FAKE_STATUS:-0}"
 """
 
@@ -381,3 +383,45 @@ def test_unknown_cell_fails(tmp_path):
     root = fake_project(tmp_path / "project")
     with pytest.raises(check.CheckError, match="NAND9 is not in"):
         check.run(root, "NAND9", ["typ"], lambda line: None)
+
+
+def test_open_items_of_the_cell_at_the_chosen_corners(tmp_path):
+    report = tmp_path / "report.json"
+    items = {"drc": {"items": [{"name": "DFLAT_1", "status": "fail", "text": "M1.b"},
+                               {"name": "INV_2", "status": "fail", "text": "M1.a"}]},
+             "arcs": {"items": [{"name": "DFLAT_1/slow/D", "status": "pending", "text": "slow"},
+                                {"name": "DFLAT_1/typ/D", "status": "pending", "text": "typical"},
+                                {"name": "DFLAT_1/typ/CLK", "status": "pass", "text": "met"}]},
+             "lef": {}}
+    report.write_text(json.dumps({"verdict": "OPEN", "checks": items}))
+    assert check.cell_items(report, "DFLAT_1", ["typ"], {"typ", "slow"}) == [
+        "  fail drc DFLAT_1: M1.b", "  pending arcs DFLAT_1/typ/D: typical"]
+    assert check.cell_items(report, "DFLAT_1", ["slow"], {"typ", "slow"}) == [
+        "  fail drc DFLAT_1: M1.b", "  pending arcs DFLAT_1/slow/D: slow"]
+
+
+@pytest.mark.parametrize("text, words", [(None, "signoff wrote no"), ("{\"checks\": ", "unreadable report"),
+                                         ("{\"verdict\": \"OPEN\"}", "unreadable report"),
+                                         ("{\"checks\": {\"drc\": {\"items\": [3]}}}", "an item of drc is not a table")])
+def test_a_missing_or_garbled_report_fails(tmp_path, text, words):
+    report = tmp_path / "report.json"
+    if text is not None:
+        report.write_text(text)
+    with pytest.raises(check.CheckError, match=words):
+        check.cell_items(report, "DFLAT_1", ["typ"], {"typ", "slow"})
+
+
+def test_read_only_build_folder_of_check(tmp_path):
+    root = fake_project(tmp_path / "project", "quantizer_clean")
+    build = root / "build"
+    command, restore = read_only(build, [sys.executable, "-m", "crivet.cli"])
+    environment = {**os.environ, "PYTHONPATH": str(ROOT), "PATH": f"{root / 'bin'}{os.pathsep}{os.environ['PATH']}",
+                   "CRIVET_FAKE_VERDICT": "SIGNOFF OPEN crivet (not signed off)"}
+    try:
+        done = subprocess.run([*command, "check", "DFLAT_1"], cwd=root, capture_output=True, text=True, env=environment,
+                              timeout=120, stdin=subprocess.DEVNULL)
+    finally:
+        restore()
+    assert done.returncode == 1 and "Traceback" not in done.stderr, done.stderr
+    last = done.stdout.splitlines()[-1]
+    assert last.startswith(f"HARDENING ERROR cannot write {build}") and "Read-only file system" in last, last

@@ -90,14 +90,6 @@ def test_a_garbled_netlist_fails(tmp_path):
         lib.run_transition(job(tmp_path, netlist))
 
 
-def test_ports_need_the_subcircuit(tmp_path):
-    netlist = tmp_path / "other.spice"
-    netlist.write_text(".subckt INV_4 A Y VDD VSS\n.ends INV_4\n")
-    with pytest.raises(lib.CharacterisationError, match="no .subckt INV_2"):
-        lib.ports(netlist, "INV_2")
-    assert lib.ports(ROOT / "cells" / "INV_2" / "INV_2.cdl", "INV_2") == ["A", "Y", "VDD", "VSS"]
-
-
 def test_declared_pins_must_match_the_netlist(tmp_path):
     shutil.copytree(ROOT / "cells", tmp_path / "cells")
     shutil.copytree(ROOT / "signoff", tmp_path / "signoff")
@@ -118,12 +110,6 @@ def test_areas_come_from_the_lef(tmp_path):
         lib.lef_areas(tmp_path)
     (tmp_path / "build" / "lef" / "crivet.lef").write_text("MACRO INV_2\n  SIZE 2.400 BY 7.140 ;\nEND INV_2\n")
     assert lib.lef_areas(tmp_path) == {"INV_2": 17.136}
-
-
-def test_extraction_without_signoff_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("PATH", str(tmp_path))
-    with pytest.raises(lib.CharacterisationError, match="signoff is not on PATH"):
-        lib.extract(tmp_path, ["INV_2"])
 
 
 def test_stale_views_go_and_a_clean_folder_is_no_error(tmp_path):

@@ -1,9 +1,10 @@
 import os
+import re
 from pathlib import Path
 
 import pytest
 
-from crivet import lib, margin
+from crivet import lib, margin, netlists
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "margin"
@@ -92,14 +93,14 @@ def test_bad_widths(text):
 
 
 def test_missing_and_garbled_netlists_fail(tmp_path):
-    with pytest.raises(margin.MarginError, match="does not exist"):
-        margin.netlist_for(tmp_path, "DFLAT_1", False)
+    with pytest.raises(netlists.NetlistError, match="does not exist"):
+        netlists.netlist_for(tmp_path, "DFLAT_1", False)
     (tmp_path / "cells" / "DFLAT_1").mkdir(parents=True)
     (tmp_path / "cells" / "DFLAT_1" / "DFLAT_1.cdl").write_text("* nothing here\n")
-    with pytest.raises(margin.MarginError, match="no .subckt DFLAT_1"):
-        margin.netlist_for(tmp_path, "DFLAT_1", False)
-    with pytest.raises(margin.MarginError, match="build/extracted/DFLAT_1.spice"):
-        margin.netlist_for(tmp_path, "DFLAT_1", True)
+    with pytest.raises(netlists.NetlistError, match="no .subckt DFLAT_1"):
+        netlists.netlist_for(tmp_path, "DFLAT_1", False)
+    with pytest.raises(netlists.NetlistError, match="build/gds/DFLAT_1.gds: no layout of DFLAT_1 to extract"):
+        netlists.netlist_for(tmp_path, "DFLAT_1", True)
     bench = margin.Bench([*lib.models(TYP, PDK_ROOT), f".include {CASES / 'garbled.cdl'}"], "DFLAT_1", 3.3, tmp_path / "garbled", PDK_ROOT)
     with pytest.raises(margin.MarginError, match="ngspice failed"):
         bench.rejects(5.0, 2.0, margin.cases((0.0,)))
@@ -231,3 +232,19 @@ def test_disturbance_and_least_low_against_direct_runs(tmp_path):
     settled = margin.least_low(bench, 5.0, steps=5, inside=True)
     assert all(margin.low_case(bench, value, 5.0, settled, inside=True) for value in margin.VALUES)
     assert not all(margin.low_case(bench, value, 5.0, settled - 0.2, inside=True) for value in margin.VALUES)
+
+
+@pytest.mark.parametrize("value, line", [(1, "xdut.rb"), (0, "xdut.sb")])
+def test_pulse_pair_watches_the_line_that_the_pulses_pull_down(monkeypatch, value, line):
+    # a pulse of 0 into a stored 1 pulls RB's filter line down, and a pulse of 1 into a stored 0 pulls SB's
+    decks = []
+
+    def record(bench, waveforms, title, max_step=margin.MAX_STEP_NS):
+        decks.append(waveforms.deck(bench.include, bench.cell, bench.vdd, title, max_step))
+        return {"low0": 1.0, "low1": 1.2, "q": 3.3}
+
+    monkeypatch.setattr(margin, "run_waveforms", record)
+    bench = margin.Bench([], "DFLAT_1", 3.3, Path("unused"), None)
+    assert margin.pulse_pair(bench, 100.0, 2.0, 5.0, value) == (1.0, 1.2, 3.3)
+    watched = re.findall(r"^\.meas tran low\d min v\((\S+)\)", decks[0], re.M)
+    assert watched == [line, line]

@@ -269,3 +269,25 @@ def test_bench_fails_on_missing_and_garbled_input(tmp_path):
     done = subprocess.run(command, env=garbled, capture_output=True, text=True, cwd=tmp_path)
     assert done.returncode == 1 and "cannot read the element" in done.stderr
     assert "qcrit_min_fc" not in done.stdout
+
+
+def test_a_latch_keeps_each_value_and_is_upset_only_while_it_holds(tmp_path):
+    # X follows D while CLK is high, so a hit there heals before the closing edge; CLK low, only a hit towards
+    # the other rail upsets it
+    bench = strike.Bench(CASES / "static_latch.cdl", "DFLAT_1", lib.models(TYP, PDK_ROOT), 3.3, tmp_path, PDK_ROOT)
+    hold, window = strike.Condition("low", 2.0), strike.Condition("high", 1.0, "overturn")
+    same = strike.Condition("high", 1.0, "same")
+    with ThreadPoolExecutor(4) as pool:
+        held = strike.references(bench, [hold, window, same], pool)
+        assert held == {(value, condition): bool(value) for value in (1, 0) for condition in (hold, window, same)}
+
+        def charge(value, condition, sense):
+            return strike.critical_charge(lambda fc: bench.upset(value, condition, "X", sense, fc, bool(value)))
+        cases = [(value, condition, sense) for value in (1, 0) for condition in (hold, window) for sense in strike.SENSES]
+        found = dict(zip(cases, pool.map(lambda case: charge(*case), cases)))
+    towards = {1: "down", 0: "up"}
+    for (value, condition, sense), fc in found.items():
+        if condition == hold and sense == towards[value]:
+            assert 5.0 < fc < 100.0, (value, sense, fc)
+        else:
+            assert fc is None, (value, condition, sense, fc)

@@ -1,0 +1,110 @@
+import os
+import shutil
+import time
+
+import pytest
+
+from crivet import netlists
+
+from conftest import ROOT, copy_project
+
+NAME = "DFLAT_1"
+
+
+@pytest.fixture
+def project(built, tmp_path):
+    """A project with the session's layouts and signoff's configuration, and no extracted netlist yet."""
+    root = copy_project(tmp_path / "project")
+    shutil.copytree(ROOT / "signoff", root / "signoff")
+    shutil.copytree(built[0] / "gds", root / "build" / "gds")
+    return root
+
+
+def netlist(root):
+    return root / "build" / "extracted" / f"{NAME}.spice"
+
+
+def cut(path, share=0.6):
+    """The first share of the netlist's lines with .ends added, as a cut file looks."""
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:int(len(lines) * share)] + [f".ends {NAME}"]) + "\n")
+
+
+def newer(path):
+    later = time.time() + 10
+    os.utime(path, (later, later))
+
+
+def test_a_missing_netlist_is_extracted_with_its_digest(project):
+    printed = []
+    path = netlists.current(project, NAME, printed.append)
+    assert path == netlist(project)
+    assert printed == [f"build/extracted/{NAME}.spice missing: signoff extract {NAME}"]
+    assert netlists.digest_path(path).read_text().split() == [netlists.digest(path), path.name]
+    assert netlists.ports(path, NAME) == ["D", "CLK", "Q", "VDD", "VSS"]
+
+
+def test_a_current_netlist_is_taken_as_it_is(project):
+    path = netlists.current(project, NAME)
+    made = path.stat().st_mtime_ns
+    printed = []
+    assert netlists.current(project, NAME, printed.append) == path
+    assert printed == [] and path.stat().st_mtime_ns == made
+
+
+def test_a_cut_netlist_is_refused(project):
+    path = netlists.current(project, NAME)
+    cut(path)
+    text = path.read_text()
+    with pytest.raises(netlists.NetlistError, match=f"^build/extracted/{NAME}.spice differs from the netlist that "
+                                                    "signoff extract wrote; delete it to extract again$"):
+        netlists.current(project, NAME)
+    assert path.read_text() == text
+
+
+@pytest.mark.parametrize("source", ["build/gds/DFLAT_1.gds", "cells/DFLAT_1/DFLAT_1.cdl"])
+def test_a_newer_layout_or_schematic_extracts_again(project, source):
+    path = netlists.current(project, NAME)
+    whole = path.read_text()
+    cut(path)
+    newer(project / source)
+    printed = []
+    netlists.current(project, NAME, printed.append)
+    assert printed == [f"build/extracted/{NAME}.spice older than {source}: signoff extract {NAME}"]
+    assert path.read_text() == whole
+
+
+def test_a_netlist_without_its_digest_is_extracted_again(project):
+    path = netlists.current(project, NAME)
+    whole = path.read_text()
+    cut(path)
+    netlists.digest_path(path).unlink()
+    netlists.current(project, NAME)
+    assert path.read_text() == whole
+
+
+def test_a_garbled_digest_fails(project):
+    path = netlists.current(project, NAME)
+    netlists.digest_path(path).write_text("")
+    with pytest.raises(netlists.NetlistError, match=f"build/extracted/{NAME}.spice.sha256: unreadable digest"):
+        netlists.current(project, NAME)
+
+
+def test_no_layout_to_extract_fails(project):
+    (project / "build" / "gds" / f"{NAME}.gds").unlink()
+    with pytest.raises(netlists.NetlistError, match=f"build/gds/{NAME}.gds: no layout of {NAME} to extract"):
+        netlists.current(project, NAME)
+
+
+def test_extraction_without_signoff_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(netlists.NetlistError, match="signoff is not on PATH"):
+        netlists.extract(tmp_path, ["INV_2"])
+
+
+def test_ports_need_the_subcircuit(tmp_path):
+    path = tmp_path / "other.spice"
+    path.write_text(".subckt INV_4 A Y VDD VSS\n.ends INV_4\n")
+    with pytest.raises(netlists.NetlistError, match="no .subckt INV_2"):
+        netlists.ports(path, "INV_2")
+    assert netlists.ports(ROOT / "cells" / "INV_2" / "INV_2.cdl", "INV_2") == ["A", "Y", "VDD", "VSS"]

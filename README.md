@@ -25,7 +25,7 @@ Run the unit tests, rebuild the library and the block, and run the sign-off:
 
     make test
 
-`.ci/run` installs what it uses and calls `make test`. Both need `PDK_ROOT` to name the folder that holds ihp-sg13g2 and `FLOW_HOME` to name the flow folder of OpenROAD-flow-scripts. `make test` exits 0 while signoff's verdict is SIGNOFF OPEN, which it is until every row of `signoff/pending` is met.
+A non-editable install (`python3 -m pip install .`) builds the package in `.setuptools/` (setup.cfg), so `build/` holds only the library. `.ci/run` installs what it uses and calls `make test`. Both need `PDK_ROOT` to name the folder that holds ihp-sg13g2 and `FLOW_HOME` to name the flow folder of OpenROAD-flow-scripts. `make test` exits 0 while signoff's verdict is SIGNOFF OPEN, which it is until every row of `signoff/pending` is met.
 
 ## Using the views in a flow
 
@@ -47,14 +47,20 @@ The Liberty files hold 5 × 5 delay, transition and internal energy tables over 
 | `crivet cells` | draws every listed cell into `build/gds/` and writes `build/lef/crivet.lef` |
 | `crivet cell NAME ...` | draws the cells named and rewrites the LEF from them and the other cells' current layouts |
 | `crivet lib [--jobs N]` | extracts every cell with `signoff extract`, characterises it with ngspice at the typical and slow corners into `build/lib/`, then writes `build/verilog/crivet.v` and the datasheets into `build/doc/cells/` |
-| `crivet margin NAME [--width 2n] [--corner typ,slow,fast] [--compare] [--cases]` | finds the security margin S of a filtering latch by bisection on the CLK high window at each corner; `--compare` also bisects the pulse width at the window found, `--cases` runs the datasheet's cases (late data, t_cq and t_res, long windows, the keeper's recovery time, Q's disturbance inside the window and the least CLK low) |
-| `crivet strike NAME --node all [--corner typ,slow]` | bisects the least charge of a double-exponential current (rise 20 ps, fall 200 ps) that changes the stored state, on every node, both senses and both stored values, at five times in the hold phase and six in the window (after a window that stored the same value and after one that stored the opposite), and reports each node's least with the time that gave it, its nearest other drain and its rings from the layout |
+| `crivet margin NAME [--width 2n] [--corner typ,slow,fast] [--extracted] [--compare] [--cases]` | finds the security margin S of a filtering latch by bisection on the CLK high window at each corner; `--compare` also bisects the pulse width at the window found, `--cases` runs the datasheet's cases (late data, t_cq and t_res, long windows, the keeper's recovery time, Q's disturbance inside the window and the least CLK low) |
+| `crivet strike NAME [--node all] [--corner typ,slow] [--extracted] [--jobs N]` | bisects the least charge of a double-exponential current (rise 20 ps, fall 200 ps) that changes the stored state, on every node, both senses and both stored values, at five times in the hold phase and six in the window (after a window that stored the same value and after one that stored the opposite), and reports each node's least with the time that gave it, its nearest other drain and its rings from the layout; `--node SB,RB` strikes only the nodes named |
 | `crivet check NAME` | runs signoff's drawn and model checks, prints its verdict as it is, then runs the hardening deck on `build/gds/NAME.gds` for the storage nodes of `cells/NAME/cell.yaml`, or says in one line that the cell names none |
 | `crivet block` | places and routes the inverter block into `build/block/` with OpenROAD-flow-scripts |
 
 `crivet cells` and `crivet cell` exit 1 with a one-line message and leave `build/` as it was when anything fails: a cell folder missing from the list or a listed cell without a folder, an unknown template key, a missing or unreadable schematic, a layout script with an error or without `draw()`, a folder it cannot write, or, for `crivet cell`, another cell's layout that was built with an earlier template.yaml or has another height. After a template change, rebuild with `crivet cells`.
 
 `crivet margin` runs each case after a clean window that stores the opposite value and 5.0 ns of precharge, with pulses at five positions from the opening to the closing edge and both values, and each ngspice run in its own folder under `build/margin/`. It exits 1 with a one-line message, and prints no bracket value, when no window up to six times the pulse width rejects the pulse, and with `--compare` when the two searches differ by more than 5%. The fast corner (ff, 3.6 V, −40 °C) is its own until the library is characterised there.
+
+`crivet strike` prints its progress by count of searches (one search is one node, sense and stored value over every hit time) and keeps its table in `build/strike/NAME/report.txt`. Every node of DFLAT_1's extracted netlist at the typical and slow corners takes about 30 CPU-minutes (about 1110 ngspice runs at each corner). SB and RB alone (`crivet strike DFLAT_1 --node SB,RB --extracted --jobs 4` on the layout of commit 24bd39d) took 442 ngspice runs, 2.2 minutes and 6.7 CPU-minutes for both corners.
+
+`crivet margin`, `crivet strike` and `crivet check` exit 1 with a one-line message that names the file or value when an argument is wrong, an ngspice run fails or a folder cannot be written. Arguments are checked before anything is removed. Margin and strike write into `build/margin/NAME/search.partial`, `build/margin/NAME/cases.partial` and `build/strike/NAME.partial`, which replace the earlier run's folders only when the whole run is done, so after a failure the earlier results stand and the partial folder holds the failed run's logs. `crivet check` on a cell whose `cell.yaml` names no storage nodes runs signoff's checks and states in one line that the hardening deck has no storage pair to check.
+
+The extracted netlists are those that `signoff extract` writes into `build/extracted/`, each with the SHA-256 digest of what extraction wrote beside it (`NAME.spice.sha256`). `crivet lib` extracts every cell on each run. `crivet margin --extracted` and `crivet strike --extracted` extract the cell again when its netlist is missing, has no digest, or is older than `build/gds/NAME.gds` or `cells/NAME/NAME.cdl`, and they refuse a netlist that differs from its digest. Delete such a netlist to have it extracted again. Without `--extracted` both read the schematic.
 
 `crivet lib` reads each cell's function or role from `cells/NAME/cell.yaml` and the corners from `signoff/crivet.limits.toml`. Every ngspice run has its own folder under `build/lib/runs/` and one thread, the runs share every core (or `--jobs N`), and progress is printed by count. It first removes the Liberty, Verilog and datasheets of an earlier run, and it exits 1 with a one-line message when extraction or an ngspice run fails, an output does not settle within 1% of a rail, a table is not a finite, positive delay or slew that grows with the load, a delay is missing from the Liberty file, or the datasheet's delay and a direct ngspice run of the same arc differ by more than 5%.
 
