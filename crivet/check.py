@@ -34,7 +34,10 @@ def known_corners(root):
         raise CheckError(f"{CONFIG}: no signoff configuration") from None
     except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
         raise CheckError(f"{CONFIG}: unreadable ({' '.join(str(error).split())})") from None
-    return [entry.get("name") for entry in config.get("corner", []) if isinstance(entry, dict)]
+    found = config.get("corner", [])
+    if not isinstance(found, list):
+        raise CheckError(f"{CONFIG}: 'corner' must be an array of tables ([[corner]])")
+    return [entry.get("name") for entry in found if isinstance(entry, dict)]
 
 
 def corners(root, wanted):
@@ -218,7 +221,7 @@ def run(root, name, chosen, out=print):
 def main(name, corner):
     try:
         root = project.find()
-        return 0 if run(root, name, [part for part in corner.split(",") if part]) else 1
+        return 0 if run(root, name, [part.strip() for part in corner.split(",") if part.strip()]) else 1
     except (CheckError, project.ProjectError) as error:
         print(f"crivet: {' '.join(str(error).split())}", file=sys.stderr)
         return 1

@@ -11,7 +11,8 @@ class Parser(argparse.ArgumentParser):
     """Argument errors in one line, as every other error of the command."""
 
     def error(self, message):
-        self.exit(2, f"crivet: {self.prog.split()[-1]}: {message} (see '{self.prog} --help')\n")
+        command = self.prog.split()[1:]
+        self.exit(2, f"crivet: {command[0] + ': ' if command else ''}{message} (see '{self.prog} --help')\n")
 
 
 def positive(text):

@@ -24,19 +24,34 @@ class CharacterisationError(RuntimeError):
     pass
 
 
+KEYS = {"name": str, "process": str, "vdd": (int, float), "temp": (int, float), "res": str, "cap": str, "hbt": str}
+
+
 def corners(root):
     path = Path(root) / LIMITS
     try:
         data = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
         raise CharacterisationError(f"{LIMITS}: unreadable ({error})") from None
     found = data.get("corner", [])
     if not found:
         raise CharacterisationError(f"{LIMITS}: no [[corner]]")
+    if not isinstance(found, list) or not all(isinstance(corner, dict) for corner in found):
+        raise CharacterisationError(f"{LIMITS}: 'corner' must be an array of tables ([[corner]])")
     for corner in found:
-        missing = {"name", "process", "vdd", "temp", "res", "cap", "hbt"} - set(corner)
+        missing = set(KEYS) - set(corner)
         if missing:
             raise CharacterisationError(f"{LIMITS}: corner {corner.get('name', '?')} lacks {', '.join(sorted(missing))}")
+        for key, kind in KEYS.items():
+            value = corner[key]
+            if not isinstance(value, kind) or isinstance(value, bool):
+                raise CharacterisationError(f"{LIMITS}: corner {corner['name']}: {key} = {value!r} is not a "
+                                            f"{'number' if kind != str else 'name'}")
+        if not corner["vdd"] > 0:
+            raise CharacterisationError(f"{LIMITS}: corner {corner['name']}: vdd = {corner['vdd']} is not a positive voltage")
+    names = [corner["name"] for corner in found]
+    if twice := sorted({name for name in names if names.count(name) > 1}):
+        raise CharacterisationError(f"{LIMITS}: corner {', '.join(twice)} given twice")
     return found
 
 
@@ -355,7 +370,14 @@ def characterise(root, workers=None, out=print):
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root or not (Path(pdk_root) / "ihp-sg13g2").is_dir():
         raise CharacterisationError("PDK_ROOT must name the folder that holds ihp-sg13g2")
+    pdk_root = str(Path(pdk_root).resolve())
     names = project.cells(root)
+    for tool in ("signoff", "ngspice"):
+        if not shutil.which(tool):
+            raise CharacterisationError(f"{tool} is not on PATH")
+    corners(root)
+    for name in names:
+        function.load(root, name)
     remove_stale(root)
     netlists.extract(root, names)
     run_root = root / "build" / "lib" / "runs"

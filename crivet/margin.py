@@ -20,6 +20,8 @@ AGREEMENT = 0.05
 # the width search starts from a pulse with a flat top, because a 0.2 ns triangle on the schematic's bare DB node
 # stopped ngspice on a too small time step at the fast corner
 SHORTEST_PULSE_NS = 0.5
+LONGEST_WIDTH_NS = 100.0
+LATCH_PORTS = ("D", "CLK", "Q", "VDD", "VSS")
 
 
 class MarginError(RuntimeError):
@@ -169,12 +171,15 @@ def agree(first, second, limit=AGREEMENT):
 # the command
 
 def parse_width(text):
-    """A width in ns from '2n', '2ns', '2000p' or '2'."""
+    """A width in ns from '2n', '2ns', '2000p' or '2', up to LONGEST_WIDTH_NS."""
     units = {"": 1.0, "n": 1.0, "ns": 1.0, "p": 1e-3, "ps": 1e-3}
     found = re.fullmatch(r"\s*([0-9]*\.?[0-9]+(?:[eE][-+]?\d+)?)\s*([a-z]*)\s*", text or "")
     if not found or found[2] not in units or not float(found[1]) > 0:
         raise MarginError(f"width '{text}' is not a positive time such as 2n")
-    return float(found[1]) * units[found[2]]
+    width = float(found[1]) * units[found[2]]
+    if not width <= LONGEST_WIDTH_NS:
+        raise MarginError(f"width '{text}' is longer than {LONGEST_WIDTH_NS:g} ns")
+    return width
 
 
 def chosen_corners(root, corner_names):
@@ -192,7 +197,17 @@ def kit_root():
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root or not (Path(pdk_root) / "ihp-sg13g2").is_dir():
         raise MarginError("PDK_ROOT must name the folder that holds ihp-sg13g2")
-    return pdk_root
+    # every ngspice run starts in a folder of its own, so the kit's paths must not be relative
+    return str(Path(pdk_root).resolve())
+
+
+def latch_netlist(root, name, extracted, out=None):
+    """The netlist of a latch with the ports that the benches drive."""
+    netlist = netlists.netlist_for(root, name, extracted, out)
+    ports = netlists.ports(netlist, name)
+    if sorted(ports) != sorted(LATCH_PORTS):
+        raise MarginError(f"{name} has the ports {' '.join(ports)}, not those of a latch ({' '.join(LATCH_PORTS)})")
+    return netlist
 
 
 def measure(root, name, width, corner_names, extracted=False, compare=False, out=print):
@@ -200,7 +215,7 @@ def measure(root, name, width, corner_names, extracted=False, compare=False, out
     root = Path(root)
     pdk_root = kit_root()
     corners = chosen_corners(root, corner_names)
-    netlist = netlists.netlist_for(root, name, extracted, out)
+    netlist = latch_netlist(root, name, extracted, out)
     with folders.staged(root / "build" / "margin" / name / "search") as folder:
         results = search_corners(name, width, corners, netlist, folder, pdk_root, compare, out)
     worst = worst_corner(results)
@@ -395,7 +410,7 @@ def run_cases(root, name, width, corner_names, extracted=False, out=print):
     root = Path(root)
     pdk_root = kit_root()
     corners = chosen_corners(root, corner_names)
-    netlist = netlists.netlist_for(root, name, extracted, out)
+    netlist = latch_netlist(root, name, extracted, out)
     with folders.staged(root / "build" / "margin" / name / "cases") as folder:
         return case_lines(name, width, corners, netlist, folder, pdk_root, out)
 

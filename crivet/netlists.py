@@ -109,7 +109,7 @@ def current(root, name, out=None):
     try:
         kept = digest_path(path).read_text().split()[0]
         found = digest(path)
-    except (OSError, IndexError) as error:
+    except (OSError, UnicodeDecodeError, IndexError) as error:
         raise NetlistError(f"{digest_path(path).relative_to(root)}: unreadable digest "
                            f"({getattr(error, 'strerror', None) or 'empty'})") from None
     if found != kept:

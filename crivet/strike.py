@@ -398,4 +398,7 @@ def layout_facts(root, name):
     if not gds.is_file():
         return {}
     from . import drains
-    return drains.facts(gds, name)
+    try:
+        return drains.facts(gds, name)
+    except drains.DrainError as error:
+        raise StrikeError(str(error)) from None

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from crivet import library, project
+from crivet import library, netlists, project
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -39,3 +39,13 @@ def read_only(folder, command):
         return wrapped, lambda: None
     folder.chmod(0o555)
     return list(command), lambda: folder.chmod(0o755)
+
+
+@pytest.fixture(scope="session")
+def extracted(built, tmp_path_factory):
+    """A project with the session's layouts, signoff's configuration and DFLAT_1 extracted once, with its digest."""
+    root = copy_project(tmp_path_factory.mktemp("extracted") / "project")
+    shutil.copytree(ROOT / "signoff", root / "signoff")
+    shutil.copytree(built[0] / "gds", root / "build" / "gds")
+    netlists.current(root, "DFLAT_1")
+    return root

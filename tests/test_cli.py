@@ -228,8 +228,12 @@ def kept(found):
 
 
 @pytest.mark.parametrize("command", ["margin", "strike"])
-def test_a_cut_extracted_netlist_is_refused(user, command):
-    path = netlists.current(user, "DFLAT_1")
+def test_a_cut_extracted_netlist_is_refused(user, extracted, command):
+    # the session's netlist of the same layout, made newer than this clone's layout
+    shutil.copytree(extracted / "build" / "extracted", user / "build" / "extracted")
+    path = netlists.extracted_path(user, "DFLAT_1")
+    os.utime(path)
+    assert netlists.stale(user, "DFLAT_1") is None
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[:int(len(lines) * 0.6)] + [".ends DFLAT_1"]) + "\n")
     one_line_error(crivet(user, command, "DFLAT_1", "--extracted", "--corner", "typ"),
@@ -349,3 +353,39 @@ def test_one_home_for_the_netlist_readers():
     homes = {path.stem for path in (ROOT / "crivet").glob("*.py")
              if re.search(r"^def (subcircuit|netlist_for)\(", path.read_text(), re.M)}
     assert homes == {"netlists"}
+
+
+def test_margin_refuses_a_cell_that_is_not_a_latch(user):
+    found = earlier(user, "build/margin/INV_2/search/report.txt")
+    one_line_error(crivet(user, "margin", "INV_2", "--corner", "typ"), "INV_2 has the ports A Y VDD VSS, not those of a latch")
+    assert kept(found)
+
+
+def test_a_file_in_place_of_the_run_folder_fails_before_the_runs(user):
+    (user / "build" / "margin" / "DFLAT_1").mkdir(parents=True)
+    (user / "build" / "margin" / "DFLAT_1" / "search").write_text("not a folder\n")
+    done = crivet(user, "margin", "DFLAT_1", "--corner", "typ")
+    one_line_error(done, "build/margin/DFLAT_1/search: not a folder")
+    assert not (user / "build" / "margin" / "DFLAT_1" / "search.partial").exists()
+
+
+def test_a_garbled_layout_fails_strike_in_one_line(user):
+    (user / "build" / "gds" / "DFLAT_1.gds").write_bytes(b"garbled")
+    one_line_error(crivet(user, "strike", "DFLAT_1", "--corner", "typ", "--node", "SB"), "DFLAT_1.gds")
+
+
+def test_lib_without_its_tools_keeps_the_earlier_views(user, tmp_path):
+    found = earlier(user, "build/lib/crivet_typ_3p30V_25C.lib", "build/verilog/crivet.v", "build/doc/cells/INV_2.rst")
+    bare = tmp_path / "bare"
+    bare.mkdir()
+    one_line_error(crivet(user, "lib", env={"PATH": str(bare)}), "is not on PATH")
+    assert kept(found)
+
+
+@pytest.mark.parametrize("arguments, words", [(["margin", "DFLAT_1", "extra"], "crivet: unrecognized arguments: extra"),
+                                              (["margin"], "crivet: margin: the following arguments are required: NAME"),
+                                              ([], "crivet: the following arguments are required: command")])
+def test_argument_errors_are_one_line(user, arguments, words):
+    done = crivet(user, *arguments)
+    one_line_error(done)
+    assert done.returncode == 2 and done.stderr.startswith(words), done.stderr

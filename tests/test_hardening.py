@@ -425,3 +425,20 @@ def test_read_only_build_folder_of_check(tmp_path):
     assert done.returncode == 1 and "Traceback" not in done.stderr, done.stderr
     last = done.stdout.splitlines()[-1]
     assert last.startswith(f"HARDENING ERROR cannot write {build}") and "Read-only file system" in last, last
+
+
+def test_a_corner_key_that_is_no_table_fails(tmp_path):
+    root = fake_project(tmp_path / "project")
+    config = root / "signoff" / "crivet.toml"
+    config.write_text("corner = 5\n")
+    with pytest.raises(check.CheckError, match="'corner' must be an array of tables"):
+        check.known_corners(root)
+
+
+def test_corner_names_are_taken_without_spaces(tmp_path, monkeypatch):
+    root = fake_project(tmp_path / "project")
+    monkeypatch.chdir(root)
+    seen = []
+    monkeypatch.setattr(check, "run", lambda root, name, chosen: seen.append(chosen) or True)
+    assert check.main("DFLAT_1", "typ, slow") == 0
+    assert seen == [["typ", "slow"]]

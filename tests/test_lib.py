@@ -127,3 +127,29 @@ def test_lib_in_a_folder_it_cannot_write_fails_in_one_line(tmp_path, monkeypatch
     monkeypatch.chdir(ROOT)
     assert views.main() == 1
     assert capsys.readouterr().err.strip() == f"crivet: {tmp_path / 'build'}: Permission denied"
+
+
+GOOD_CORNER = 'name = "typ"\nprocess = "tt"\nvdd = 3.3\ntemp = 25\nres = "typ"\ncap = "typ"\nhbt = "typ"\n'
+
+
+@pytest.mark.parametrize("text, words", [
+    (b"\xff\xfe[[corner]]", "unreadable"),
+    (b'corner = "typ"\n', "array of tables"),
+    (b"corner = [1]\n", "array of tables"),
+    (b"[[corner]]\n" + GOOD_CORNER.replace('name = "typ"', "name = 5").encode(), "name = 5 is not a name"),
+    (b"[[corner]]\n" + GOOD_CORNER.replace("vdd = 3.3", 'vdd = "3.3"').encode(), "vdd = '3.3' is not a number"),
+    (b"[[corner]]\n" + GOOD_CORNER.replace("vdd = 3.3", "vdd = 0").encode(), "not a positive voltage"),
+    (b"[[corner]]\n" + GOOD_CORNER.replace("temp = 25", 'temp = "hot"').encode(), "temp = 'hot' is not a number"),
+    (b"[[corner]]\n" + GOOD_CORNER.encode() + b"[[corner]]\n" + GOOD_CORNER.encode(), "corner typ given twice"),
+])
+def test_garbled_corners_fail(tmp_path, text, words):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "crivet.limits.toml").write_bytes(text)
+    with pytest.raises(lib.CharacterisationError, match=words):
+        lib.corners(tmp_path)
+
+
+def test_a_good_corner_is_read(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "crivet.limits.toml").write_text("[[corner]]\n" + GOOD_CORNER)
+    assert lib.corners(tmp_path) == [TYP]

@@ -81,12 +81,12 @@ def test_one_failing_case_fails_the_window_wherever_it_stands(monkeypatch):
     assert bench.rejects(5.0, 2.0) is True
 
 
-@pytest.mark.parametrize("text, value", [("2n", 2.0), ("2ns", 2.0), ("2000p", 2.0), ("1.5", 1.5)])
+@pytest.mark.parametrize("text, value", [("2n", 2.0), ("2ns", 2.0), ("2000p", 2.0), ("1.5", 1.5), ("100n", 100.0)])
 def test_widths(text, value):
     assert margin.parse_width(text) == pytest.approx(value)
 
 
-@pytest.mark.parametrize("text", ["2u", "x", "0n", "-2n", ""])
+@pytest.mark.parametrize("text", ["2u", "x", "0n", "-2n", "", "1e400", "100.1n", "1e9"])
 def test_bad_widths(text):
     with pytest.raises(margin.MarginError):
         margin.parse_width(text)
@@ -248,3 +248,9 @@ def test_pulse_pair_watches_the_line_that_the_pulses_pull_down(monkeypatch, valu
     assert margin.pulse_pair(bench, 100.0, 2.0, 5.0, value) == (1.0, 1.2, 3.3)
     watched = re.findall(r"^\.meas tran low\d min v\((\S+)\)", decks[0], re.M)
     assert watched == [line, line]
+
+
+def test_the_kit_folder_is_taken_whole(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("PDK_ROOT", os.path.relpath(PDK_ROOT, tmp_path))
+    assert margin.kit_root() == str(Path(PDK_ROOT).resolve())

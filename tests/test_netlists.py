@@ -20,6 +20,12 @@ def project(built, tmp_path):
     return root
 
 
+@pytest.fixture
+def current(extracted, tmp_path):
+    """A copy of the session's project with DFLAT_1's netlist as extraction wrote it, newer than its layout."""
+    return shutil.copytree(extracted, tmp_path / "current", symlinks=True)
+
+
 def netlist(root):
     return root / "build" / "extracted" / f"{NAME}.spice"
 
@@ -44,50 +50,50 @@ def test_a_missing_netlist_is_extracted_with_its_digest(project):
     assert netlists.ports(path, NAME) == ["D", "CLK", "Q", "VDD", "VSS"]
 
 
-def test_a_current_netlist_is_taken_as_it_is(project):
-    path = netlists.current(project, NAME)
+def test_a_current_netlist_is_taken_as_it_is(current):
+    path = netlist(current)
     made = path.stat().st_mtime_ns
     printed = []
-    assert netlists.current(project, NAME, printed.append) == path
+    assert netlists.current(current, NAME, printed.append) == path
     assert printed == [] and path.stat().st_mtime_ns == made
 
 
-def test_a_cut_netlist_is_refused(project):
-    path = netlists.current(project, NAME)
+def test_a_cut_netlist_is_refused(current):
+    path = netlist(current)
     cut(path)
     text = path.read_text()
     with pytest.raises(netlists.NetlistError, match=f"^build/extracted/{NAME}.spice differs from the netlist that "
                                                     "signoff extract wrote; delete it to extract again$"):
-        netlists.current(project, NAME)
+        netlists.current(current, NAME)
     assert path.read_text() == text
 
 
 @pytest.mark.parametrize("source", ["build/gds/DFLAT_1.gds", "cells/DFLAT_1/DFLAT_1.cdl"])
-def test_a_newer_layout_or_schematic_extracts_again(project, source):
-    path = netlists.current(project, NAME)
+def test_a_newer_layout_or_schematic_extracts_again(current, source):
+    path = netlist(current)
     whole = path.read_text()
     cut(path)
-    newer(project / source)
+    newer(current / source)
     printed = []
-    netlists.current(project, NAME, printed.append)
+    netlists.current(current, NAME, printed.append)
     assert printed == [f"build/extracted/{NAME}.spice older than {source}: signoff extract {NAME}"]
     assert path.read_text() == whole
 
 
-def test_a_netlist_without_its_digest_is_extracted_again(project):
-    path = netlists.current(project, NAME)
+def test_a_netlist_without_its_digest_is_extracted_again(current):
+    path = netlist(current)
     whole = path.read_text()
     cut(path)
     netlists.digest_path(path).unlink()
-    netlists.current(project, NAME)
+    netlists.current(current, NAME)
     assert path.read_text() == whole
 
 
-def test_a_garbled_digest_fails(project):
-    path = netlists.current(project, NAME)
+def test_a_garbled_digest_fails(current):
+    path = netlist(current)
     netlists.digest_path(path).write_text("")
     with pytest.raises(netlists.NetlistError, match=f"build/extracted/{NAME}.spice.sha256: unreadable digest"):
-        netlists.current(project, NAME)
+        netlists.current(current, NAME)
 
 
 def test_no_layout_to_extract_fails(project):
@@ -108,3 +114,10 @@ def test_ports_need_the_subcircuit(tmp_path):
     with pytest.raises(netlists.NetlistError, match="no .subckt INV_2"):
         netlists.ports(path, "INV_2")
     assert netlists.ports(ROOT / "cells" / "INV_2" / "INV_2.cdl", "INV_2") == ["A", "Y", "VDD", "VSS"]
+
+
+def test_a_digest_that_is_not_text_fails(current):
+    path = netlist(current)
+    netlists.digest_path(path).write_bytes(b"\xff\xfe\x00")
+    with pytest.raises(netlists.NetlistError, match="unreadable digest"):
+        netlists.current(current, NAME)

@@ -58,11 +58,11 @@ The Liberty files hold 5 × 5 delay, transition and internal energy tables over 
 
 `crivet strike` prints its progress by count of searches (one search is one node, sense and stored value over every hit time) and keeps its table in `build/strike/NAME/report.txt`. Every node of DFLAT_1's extracted netlist at the typical and slow corners takes about 30 CPU-minutes (about 1110 ngspice runs at each corner). SB and RB alone (`crivet strike DFLAT_1 --node SB,RB --extracted --jobs 4` on the layout of commit 24bd39d) took 442 ngspice runs, 2.2 minutes and 6.7 CPU-minutes for both corners.
 
-`crivet margin`, `crivet strike` and `crivet check` exit 1 with a one-line message that names the file or value when an argument is wrong, an ngspice run fails or a folder cannot be written. Arguments are checked before anything is removed. Margin and strike write into `build/margin/NAME/search.partial`, `build/margin/NAME/cases.partial` and `build/strike/NAME.partial`, which replace the earlier run's folders only when the whole run is done, so after a failure the earlier results stand and the partial folder holds the failed run's logs. `crivet check` on a cell whose `cell.yaml` names no storage nodes runs signoff's checks and states in one line that the hardening deck has no storage pair to check.
+`crivet margin`, `crivet strike` and `crivet check` exit 1 with a one-line message that names the file or value when an argument is wrong, an ngspice run fails or a folder cannot be written. Arguments, the corners of `signoff/crivet.limits.toml` and the cell's ports (D, CLK, Q, VDD and VSS for margin) are checked before anything is removed, and a pulse width must lie between 0 and 100 ns. Margin and strike write into `build/margin/NAME/search.partial`, `build/margin/NAME/cases.partial` and `build/strike/NAME.partial`, which replace the earlier run's folders only when the whole run is done (a run on fewer nodes or corners replaces them too), so after a failure the earlier results stand and the partial folder holds the failed run's logs. `crivet check` on a cell whose `cell.yaml` names no storage nodes runs signoff's checks and states in one line that the hardening deck has no storage pair to check.
 
 The extracted netlists are those that `signoff extract` writes into `build/extracted/`, each with the SHA-256 digest of what extraction wrote beside it (`NAME.spice.sha256`). `crivet lib` extracts every cell on each run. `crivet margin --extracted` and `crivet strike --extracted` extract the cell again when its netlist is missing, has no digest, or is older than `build/gds/NAME.gds` or `cells/NAME/NAME.cdl`, and they refuse a netlist that differs from its digest. Delete such a netlist to have it extracted again. Without `--extracted` both read the schematic.
 
-`crivet lib` reads each cell's function or role from `cells/NAME/cell.yaml` and the corners from `signoff/crivet.limits.toml`. Every ngspice run has its own folder under `build/lib/runs/` and one thread, the runs share every core (or `--jobs N`), and progress is printed by count. It first removes the Liberty, Verilog and datasheets of an earlier run, and it exits 1 with a one-line message when extraction or an ngspice run fails, an output does not settle within 1% of a rail, a table is not a finite, positive delay or slew that grows with the load, a delay is missing from the Liberty file, or the datasheet's delay and a direct ngspice run of the same arc differ by more than 5%.
+`crivet lib` reads each cell's function or role from `cells/NAME/cell.yaml` and the corners from `signoff/crivet.limits.toml`. Every ngspice run has its own folder under `build/lib/runs/` and one thread, the runs share every core (or `--jobs N`), and progress is printed by count. Once it has found signoff and ngspice and read the corners and every `cell.yaml`, it removes the Liberty, Verilog and datasheets of an earlier run, and it exits 1 with a one-line message when extraction or an ngspice run fails, an output does not settle within 1% of a rail, a table is not a finite, positive delay or slew that grows with the load, a delay is missing from the Liberty file, or the datasheet's delay and a direct ngspice run of the same arc differ by more than 5%.
 
 ## Routed block
 
