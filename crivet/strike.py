@@ -186,7 +186,14 @@ def references(bench, chosen, pool):
     """{(value, condition): whether Q is stored high} with no strike, each distinct deck run once."""
     decks = {(value, condition): bench.deck(value, condition) for value in VALUES for condition in chosen}
     texts = list(dict.fromkeys(decks.values()))
-    levels = dict(zip(texts, pool.map(lambda text: bench.run(text, "reference"), texts)))
+    futures = [pool.submit(bench.run, text, "reference") for text in texts]
+    try:
+        levels = dict(zip(texts, (future.result() for future in futures)))
+    except BaseException:
+        # the runs not started yet would fail the same way
+        for future in futures:
+            future.cancel()
+        raise
     held = {key: bench.held(levels[text]) for key, text in decks.items()}
     for value in VALUES:
         found = {held[(value, condition)] for condition in chosen}

@@ -227,8 +227,20 @@ def kept(found):
     return all(path.is_file() and path.read_text() == text for path, text in found.items())
 
 
+def here(root, monkeypatch, capsys, *args):
+    """The crivet command run in the test's own process, which saves starting Python where only its messages and
+    exit status are read."""
+    monkeypatch.chdir(root)
+    try:
+        code = cli.main(list(args))
+    except SystemExit as stop:
+        code = stop.code
+    captured = capsys.readouterr()
+    return subprocess.CompletedProcess(args, code, captured.out, captured.err)
+
+
 @pytest.mark.parametrize("command", ["margin", "strike"])
-def test_a_cut_extracted_netlist_is_refused(user, extracted, command):
+def test_a_cut_extracted_netlist_is_refused(user, extracted, command, monkeypatch, capsys):
     # the session's netlist of the same layout, made newer than this clone's layout
     shutil.copytree(extracted / "build" / "extracted", user / "build" / "extracted")
     path = netlists.extracted_path(user, "DFLAT_1")
@@ -236,31 +248,31 @@ def test_a_cut_extracted_netlist_is_refused(user, extracted, command):
     assert netlists.stale(user, "DFLAT_1") is None
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[:int(len(lines) * 0.6)] + [".ends DFLAT_1"]) + "\n")
-    one_line_error(crivet(user, command, "DFLAT_1", "--extracted", "--corner", "typ"),
+    one_line_error(here(user, monkeypatch, capsys, command, "DFLAT_1", "--extracted", "--corner", "typ"),
                    "build/extracted/DFLAT_1.spice differs from the netlist that signoff extract wrote")
 
 
 @pytest.mark.parametrize("command, folder", [("margin", "build/margin/DFLAT_1/search"), ("strike", "build/strike/DFLAT_1")])
-def test_no_corner_keeps_the_earlier_run(user, command, folder):
+def test_no_corner_keeps_the_earlier_run(user, command, folder, monkeypatch, capsys):
     found = earlier(user, f"{folder}/report.txt")
-    one_line_error(crivet(user, command, "DFLAT_1", "--corner", ","), "no corner given")
+    one_line_error(here(user, monkeypatch, capsys, command, "DFLAT_1", "--corner", ","), "no corner given")
     assert kept(found)
 
 
 @pytest.mark.parametrize("command", ["strike", "lib"])
-def test_jobs_below_one_fail_before_anything_is_removed(user, command):
+def test_jobs_below_one_fail_before_anything_is_removed(user, command, monkeypatch, capsys):
     found = earlier(user, "build/strike/DFLAT_1/report.txt", "build/lib/crivet_typ_3p30V_25C.lib", "build/verilog/crivet.v",
                     "build/doc/cells/INV_2.rst")
     arguments = ["strike", "DFLAT_1"] if command == "strike" else ["lib"]
-    one_line_error(crivet(user, *arguments, "--jobs", "-1"), "--jobs", "-1")
+    one_line_error(here(user, monkeypatch, capsys, *arguments, "--jobs", "-1"), "--jobs", "-1")
     assert kept(found)
 
 
-def test_a_failing_ngspice_run_of_strike_keeps_the_earlier_report(user):
+def test_a_failing_ngspice_run_of_strike_keeps_the_earlier_report(user, monkeypatch, capsys):
     found = earlier(user, "build/strike/DFLAT_1/report.txt")
     schematic = user / "cells" / "DFLAT_1" / "DFLAT_1.cdl"
     schematic.write_text(schematic.read_text().replace("sg13_hv_nmos", "nokit_nmos"))
-    done = crivet(user, "strike", "DFLAT_1", "--corner", "typ", "--node", "SB", "--jobs", "2")
+    done = here(user, monkeypatch, capsys, "strike", "DFLAT_1", "--corner", "typ", "--node", "SB", "--jobs", "2")
     one_line_error(done, "build/strike/DFLAT_1.partial/typ/reference/", "run.log: ngspice failed")
     assert kept(found)
 
@@ -299,8 +311,8 @@ def test_strike_on_named_nodes_prints_its_progress(user, monkeypatch, capsys):
     assert (user / "build" / "strike" / "DFLAT_1" / "report.txt").read_text().splitlines() == lines[-4:]
 
 
-def test_strike_on_a_node_the_cell_lacks_fails(user):
-    one_line_error(crivet(user, "strike", "DFLAT_1", "--node", "SB,XYZ", "--corner", "typ"), "XYZ not a node")
+def test_strike_on_a_node_the_cell_lacks_fails(user, monkeypatch, capsys):
+    one_line_error(here(user, monkeypatch, capsys, "strike", "DFLAT_1", "--node", "SB,XYZ", "--corner", "typ"), "XYZ not a node")
 
 
 # the package
@@ -355,37 +367,38 @@ def test_one_home_for_the_netlist_readers():
     assert homes == {"netlists"}
 
 
-def test_margin_refuses_a_cell_that_is_not_a_latch(user):
+def test_margin_refuses_a_cell_that_is_not_a_latch(user, monkeypatch, capsys):
     found = earlier(user, "build/margin/INV_2/search/report.txt")
-    one_line_error(crivet(user, "margin", "INV_2", "--corner", "typ"), "INV_2 has the ports A Y VDD VSS, not those of a latch")
+    one_line_error(here(user, monkeypatch, capsys, "margin", "INV_2", "--corner", "typ"), "INV_2 has the ports A Y VDD VSS, not those of a latch")
     assert kept(found)
 
 
-def test_a_file_in_place_of_the_run_folder_fails_before_the_runs(user):
+def test_a_file_in_place_of_the_run_folder_fails_before_the_runs(user, monkeypatch, capsys):
     (user / "build" / "margin" / "DFLAT_1").mkdir(parents=True)
     (user / "build" / "margin" / "DFLAT_1" / "search").write_text("not a folder\n")
-    done = crivet(user, "margin", "DFLAT_1", "--corner", "typ")
+    done = here(user, monkeypatch, capsys, "margin", "DFLAT_1", "--corner", "typ")
     one_line_error(done, "build/margin/DFLAT_1/search: not a folder")
     assert not (user / "build" / "margin" / "DFLAT_1" / "search.partial").exists()
 
 
-def test_a_garbled_layout_fails_strike_in_one_line(user):
+def test_a_garbled_layout_fails_strike_in_one_line(user, monkeypatch, capsys):
     (user / "build" / "gds" / "DFLAT_1.gds").write_bytes(b"garbled")
-    one_line_error(crivet(user, "strike", "DFLAT_1", "--corner", "typ", "--node", "SB"), "DFLAT_1.gds")
+    one_line_error(here(user, monkeypatch, capsys, "strike", "DFLAT_1", "--corner", "typ", "--node", "SB"), "DFLAT_1.gds")
 
 
-def test_lib_without_its_tools_keeps_the_earlier_views(user, tmp_path):
+def test_lib_without_its_tools_keeps_the_earlier_views(user, tmp_path, monkeypatch, capsys):
     found = earlier(user, "build/lib/crivet_typ_3p30V_25C.lib", "build/verilog/crivet.v", "build/doc/cells/INV_2.rst")
     bare = tmp_path / "bare"
     bare.mkdir()
-    one_line_error(crivet(user, "lib", env={"PATH": str(bare)}), "is not on PATH")
+    monkeypatch.setenv("PATH", str(bare))
+    one_line_error(here(user, monkeypatch, capsys, "lib"), "is not on PATH")
     assert kept(found)
 
 
 @pytest.mark.parametrize("arguments, words", [(["margin", "DFLAT_1", "extra"], "crivet: unrecognized arguments: extra"),
                                               (["margin"], "crivet: margin: the following arguments are required: NAME"),
                                               ([], "crivet: the following arguments are required: command")])
-def test_argument_errors_are_one_line(user, arguments, words):
-    done = crivet(user, *arguments)
+def test_argument_errors_are_one_line(user, arguments, words, monkeypatch, capsys):
+    done = here(user, monkeypatch, capsys, *arguments)
     one_line_error(done)
     assert done.returncode == 2 and done.stderr.startswith(words), done.stderr

@@ -68,25 +68,26 @@ def test_a_cut_netlist_is_refused(current):
     assert path.read_text() == text
 
 
-@pytest.mark.parametrize("source", ["build/gds/DFLAT_1.gds", "cells/DFLAT_1/DFLAT_1.cdl"])
-def test_a_newer_layout_or_schematic_extracts_again(current, source):
+def test_a_newer_layout_extracts_again(current):
     path = netlist(current)
     whole = path.read_text()
     cut(path)
-    newer(current / source)
+    newer(current / "build" / "gds" / f"{NAME}.gds")
     printed = []
     netlists.current(current, NAME, printed.append)
-    assert printed == [f"build/extracted/{NAME}.spice older than {source}: signoff extract {NAME}"]
+    assert printed == [f"build/extracted/{NAME}.spice older than build/gds/{NAME}.gds: signoff extract {NAME}"]
     assert path.read_text() == whole
 
 
-def test_a_netlist_without_its_digest_is_extracted_again(current):
+def test_a_newer_schematic_or_a_lost_digest_makes_the_netlist_stale(current):
     path = netlist(current)
-    whole = path.read_text()
-    cut(path)
+    assert netlists.stale(current, NAME) is None
+    newer(current / "cells" / NAME / f"{NAME}.cdl")
+    assert netlists.stale(current, NAME) == f"older than cells/{NAME}/{NAME}.cdl"
     netlists.digest_path(path).unlink()
-    netlists.current(current, NAME)
-    assert path.read_text() == whole
+    assert netlists.stale(current, NAME) == "without a digest"
+    path.unlink()
+    assert netlists.stale(current, NAME) == "missing"
 
 
 def test_a_garbled_digest_fails(current):
