@@ -110,8 +110,8 @@ def current(root, name, out=None):
         kept = digest_path(path).read_text().split()[0]
         found = digest(path)
     except (OSError, UnicodeDecodeError, IndexError) as error:
-        raise NetlistError(f"{digest_path(path).relative_to(root)}: unreadable digest "
-                           f"({getattr(error, 'strerror', None) or 'empty'})") from None
+        why = getattr(error, "strerror", None) or ("not text" if isinstance(error, UnicodeDecodeError) else "empty")
+        raise NetlistError(f"{digest_path(path).relative_to(root)}: unreadable digest ({why})") from None
     if found != kept:
         raise NetlistError(f"{shown} differs from the netlist that signoff extract wrote; "
                            "delete it to extract again")

@@ -93,7 +93,7 @@ def test_a_newer_schematic_or_a_lost_digest_makes_the_netlist_stale(current):
 def test_a_garbled_digest_fails(current):
     path = netlist(current)
     netlists.digest_path(path).write_text("")
-    with pytest.raises(netlists.NetlistError, match=f"build/extracted/{NAME}.spice.sha256: unreadable digest"):
+    with pytest.raises(netlists.NetlistError, match=f"build/extracted/{NAME}.spice.sha256: unreadable digest \\(empty\\)"):
         netlists.current(current, NAME)
 
 
@@ -120,5 +120,5 @@ def test_ports_need_the_subcircuit(tmp_path):
 def test_a_digest_that_is_not_text_fails(current):
     path = netlist(current)
     netlists.digest_path(path).write_bytes(b"\xff\xfe\x00")
-    with pytest.raises(netlists.NetlistError, match="unreadable digest"):
+    with pytest.raises(netlists.NetlistError, match=r"unreadable digest \(not text\)"):
         netlists.current(current, NAME)
