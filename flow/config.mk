@@ -4,7 +4,7 @@ export DESIGN_NICKNAME = crivet_inverters
 
 FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
 
-# a structural netlist of INV_2, so Yosys does not remap it
+# a structural netlist of INV_2 and MUX2_1, so Yosys does not remap it
 export SYNTH_NETLIST_FILES = $(FLOW_DIR)/inverter_block.v
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 

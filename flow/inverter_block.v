@@ -27,7 +27,12 @@ module inverter_block (
   star_out6,
   star_out7,
   star_out8,
-  star_out9
+  star_out9,
+  mux_sel,
+  mux_out0,
+  mux_out1,
+  mux_out2,
+  mux_out3
 );
 
   input chain0_in;
@@ -59,6 +64,11 @@ module inverter_block (
   output star_out7;
   output star_out8;
   output star_out9;
+  input mux_sel;
+  output mux_out0;
+  output mux_out1;
+  output mux_out2;
+  output mux_out3;
 
   wire chain0_n1;
   wire chain0_n2;
@@ -187,4 +197,8 @@ module inverter_block (
   INV_2 star_leaf7 (.A(star_hub), .Y(star_out7));
   INV_2 star_leaf8 (.A(star_hub), .Y(star_out8));
   INV_2 star_leaf9 (.A(star_hub), .Y(star_out9));
+  MUX2_1 mux0 (.A0(chain0_n6), .A1(chain1_n6), .S(mux_sel), .Y(mux_out0));
+  MUX2_1 mux1 (.A0(chain2_n6), .A1(chain3_n6), .S(mux_sel), .Y(mux_out1));
+  MUX2_1 mux2 (.A0(chain0_n9), .A1(chain2_n9), .S(mux_sel), .Y(mux_out2));
+  MUX2_1 mux3 (.A0(chain1_n9), .A1(chain3_n9), .S(mux_sel), .Y(mux_out3));
 endmodule
