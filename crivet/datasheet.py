@@ -7,6 +7,10 @@ from . import lib as characterisation
 
 KIT_LIBERTY = Path("ihp-sg13g2") / "libs.ref" / "sg13g2_stdcell" / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
 KIT_PEERS = {"INV_2": "sg13g2_inv_2"}
+# stated figures of the public 3.3 V library's cell from its typical Liberty file, at 0.1 ns input slew into four
+# times its own mean input capacitance; the project does not rebuild them
+PUBLIC_PEERS = {"MUX2_1": {"name": "mux2_1", "area": 54.84, "output": "Y", "related": "A0", "delay_ps": 298.1}}
+AREA_DELAY_LIMIT = 0.85
 AGREEMENT = 0.05
 
 
@@ -41,12 +45,11 @@ def direct_deck(cell_name, pins, netlist, models, related, output, sides, rises_
     return "\n".join(lines) + "\n", (first_out, second_out)
 
 
-def direct_delay(root, cell, corner, output, related, load_pf, folder):
+def direct_delay(root, cell, corner, output, related, side, load_pf, folder):
+    """Rise and fall delay of one arc in one side state, from a direct run on the extracted netlist."""
     pdk_root = os.environ["PDK_ROOT"]
     netlist = (root / "build" / "extracted" / f"{cell.name}.spice").resolve()
     pins = netlists.ports(netlist, cell.name)
-    arc = next(arc for arc in cell.arcs() if arc[0] == output and arc[1] == related)
-    side = arc[3][0]
     expression = cell.functions[output]
     rises_first = expression.value({**side, related: 1}) > expression.value({**side, related: 0})
     deck, edges = direct_deck(cell.name, pins, netlist, characterisation.models(corner, pdk_root), related, output,
@@ -56,6 +59,41 @@ def direct_delay(root, cell, corner, output, related, load_pf, folder):
         raise DatasheetError(f"{folder}/run.log: the direct check measured no delay")
     found = dict(zip(edges, (values["first"] * 1e9, values["second"] * 1e9)))
     return found["rise"], found["fall"]
+
+
+def covered(cell, output, related, sides, timing, origin):
+    """The side states of an arc that a timing group stands for, by its sense and its when."""
+    sense, when = timing.get("timing_sense"), timing.get("when")
+    expression = cell.functions[output]
+    try:
+        condition = function.Expression(when) if when else None
+        found = []
+        for side in sides:
+            rises = expression.value({**side, related: 1}) > expression.value({**side, related: 0})
+            if sense not in ("non_unate", "positive_unate" if rises else "negative_unate"):
+                continue
+            if condition is None or condition.value(side):
+                found.append(side)
+    except (function.FunctionError, KeyError) as error:
+        raise DatasheetError(f"{origin}: {cell.name} {related} to {output} when '{when}': not a condition on the side "
+                             f"pins ({error})") from None
+    if not found:
+        raise DatasheetError(f"{origin}: {cell.name} {related} to {output} {sense} when '{when}' fits no side state "
+                             "of the function")
+    return found
+
+
+def slowest_group(cell, group, origin):
+    """The timing group with the longest mean delay at the datasheet point, with the side states it stands for."""
+    load = verilog.reference_load(group, origin)
+    slowest = None
+    for output, related, _sense, sides in cell.arcs():
+        for timing in verilog.timing_groups(group, output, related, origin):
+            rise, fall = verilog.group_delay(group, output, timing, origin, verilog.REFERENCE_SLEW_NS, load)
+            if slowest is None or rise + fall > slowest["rise"] + slowest["fall"]:
+                slowest = {"output": output, "related": related, "when": timing.get("when"), "load": load,
+                           "rise": rise, "fall": fall, "sides": covered(cell, output, related, sides, timing, origin)}
+    return slowest
 
 
 def agrees(table, direct, limit=AGREEMENT):
@@ -97,6 +135,9 @@ def sheet(root, name, libraries, kit, run):
               f"at the corners {', '.join(corners)}.", ""]
     width = height = None
     lines += [f"Area: {area:.3f} µm².", ""]
+    design = Path(root) / "cells" / name / "design.rst"
+    if design.is_file():
+        lines += ["Design", "------", "", design.read_text().strip(), ""]
 
     if not cell.role:
         lines += ["Pins", "----", ""]
@@ -109,7 +150,8 @@ def sheet(root, name, libraries, kit, run):
 
         lines += ["Delay", "-----", "",
                   f"Delays are taken at {verilog.REFERENCE_SLEW_NS} ns input slew into four times the cell's own mean input "
-                  "capacitance, from 50% of the input to 50% of the output. The Verilog model carries the typical figures.", ""]
+                  "capacitance, from 50% of the input to 50% of the output. Where the Liberty file splits an arc by side "
+                  "state, each edge is the longest of its timing groups. The Verilog model carries the typical figures.", ""]
         rows = []
         for corner in corners:
             origin = libraries[corner][0].name
@@ -121,8 +163,9 @@ def sheet(root, name, libraries, kit, run):
 
         checks = kit.get("direct", [])
         if checks:
-            lines += ["The same delays were measured once more by a direct ngspice run of a pulse into a capacitor on the "
-                      "extracted netlist, apart from the characterisation decks:", ""]
+            lines += ["The slowest timing group was measured once more by a direct ngspice run of a pulse into a capacitor "
+                      "on the extracted netlist, apart from the characterisation decks. Each edge is the longer of the "
+                      "side states that the group stands for.", ""]
             lines += table(["Corner", "Arc", "Liberty mean (ps)", "Direct mean (ps)", "Difference"],
                            [[corner, arc, f"{table_ps:.1f}", f"{direct_ps:.1f}", f"{(table_ps / direct_ps - 1) * 100:+.1f}%"]
                             for corner, arc, table_ps, direct_ps in checks])
@@ -136,6 +179,20 @@ def sheet(root, name, libraries, kit, run):
                              f"{kit['own_load'] * 1e3:.1f}", f"{kit['own_delay'] * 1e3:.1f}"],
                             [peer["name"], f"{peer['area']:.3f}", f"{peer['capacitance'] * 1e3:.2f}", f"{peer['load'] * 1e3:.1f}",
                              f"{peer['delay'] * 1e3:.1f}"]])
+
+        if "public" in kit:
+            public = kit["public"]
+            arc = f"{public['related']} to {public['output']}"
+            lines += [f"The {public['name']} of the public 3.3 V library is given beside it, with the figures that its "
+                      f"typical Liberty file gives at the same condition. They are stated figures, which the project "
+                      "does not rebuild.", ""]
+            lines += table(["Cell", "Area (µm²)", f"{arc} (ps)", "Area × delay (µm² ns)"],
+                           [[name, f"{area:.3f}", f"{public['own_delay_ps']:.1f}", f"{area * public['own_delay_ps'] / 1e3:.2f}"],
+                            [public["name"], f"{public['area']:.2f}", f"{public['delay_ps']:.1f}",
+                             f"{public['area'] * public['delay_ps'] / 1e3:.2f}"]])
+            verdict = "within" if public["ratio"] <= AREA_DELAY_LIMIT else "over"
+            lines += [f"{name}'s area times delay is {public['ratio']:.2f} of the public cell's, {verdict} the "
+                      f"library's bound of {AREA_DELAY_LIMIT}.", ""]
 
     lines += ["Leakage", "-------", ""]
     rows = []
@@ -151,6 +208,14 @@ def sheet(root, name, libraries, kit, run):
     if cell.role:
         lines += ["The extracted netlist of this cell holds wiring capacitance only, so its leakage is zero.", ""]
     return "\n".join(lines)
+
+
+def public_figures(group, origin, peer):
+    """The public cell's stated figures beside the cell's own delay on the same arc, and the ratio of area times delay."""
+    load, rise, fall = fo4(group, origin, peer["output"], peer["related"])
+    own = (rise + fall) / 2 * 1e3
+    area = float(group.get("area"))
+    return {**peer, "own_load": load, "own_delay_ps": own, "ratio": area * own / (peer["area"] * peer["delay_ps"])}
 
 
 def peer_figures(pdk_root, peer_name):
@@ -183,21 +248,26 @@ def write_all(root, written, out_folder=None):
         if not cell.role:
             typical = libraries["typ"]
             group = typical[1].child("cell", name)
-            checks = []
-            for output, related, _sense, _sides in cell.arcs():
-                load, rise, fall = fo4(group, typical[0].name, output, related)
-                folder = root / "build" / "lib" / "runs" / "direct" / f"{name}_{related}_{output}"
-                direct_rise, direct_fall = direct_delay(root, cell, corners["typ"], output, related, load, folder)
-                table_mean, direct_mean = (rise + fall) / 2 * 1e3, (direct_rise + direct_fall) / 2 * 1e3
-                if not agrees(table_mean, direct_mean):
-                    raise DatasheetError(f"{name} {related} to {output}: Liberty gives {table_mean:.1f} ps and a direct run "
-                                         f"{direct_mean:.1f} ps, more than {AGREEMENT:.0%} apart")
-                checks.append(("typ", f"{related} to {output}", table_mean, direct_mean))
-                if len(checks) == 1:
-                    kit["own_load"], kit["own_delay"] = load, (rise + fall) / 2
-            kit["direct"] = checks
+            output, related, _sense, _sides = cell.arcs()[0]
+            kit["own_load"], rise, fall = fo4(group, typical[0].name, output, related)
+            kit["own_delay"] = (rise + fall) / 2
+            slowest = slowest_group(cell, group, typical[0].name)
+            arc = f"{slowest['related']} to {slowest['output']}"
+            folder = root / "build" / "lib" / "runs" / "direct" / f"{name}_{slowest['related']}_{slowest['output']}"
+            direct = [direct_delay(root, cell, corners["typ"], slowest["output"], slowest["related"], side, slowest["load"],
+                                   folder / f"side{number}") for number, side in enumerate(slowest["sides"])]
+            table_mean = (slowest["rise"] + slowest["fall"]) / 2 * 1e3
+            direct_mean = (max(rise for rise, _ in direct) + max(fall for _, fall in direct)) / 2 * 1e3
+            if slowest["when"]:
+                arc += f" when {slowest['when']}"
+            if not agrees(table_mean, direct_mean):
+                raise DatasheetError(f"{name} {arc}: Liberty gives {table_mean:.1f} ps and a direct run "
+                                     f"{direct_mean:.1f} ps, more than {AGREEMENT:.0%} apart")
+            kit["direct"] = [("typ", arc, table_mean, direct_mean)]
             if name in KIT_PEERS:
                 kit["peer"] = peer_figures(pdk_root, KIT_PEERS[name])
+            if name in PUBLIC_PEERS:
+                kit["public"] = public_figures(group, typical[0].name, PUBLIC_PEERS[name])
         path = out_folder / f"{name}.rst"
         path.write_text(f".. generated by crivet/datasheet.py (crivet lib); do not edit\n\n{sheet(root, name, libraries, kit, run)}")
         paths.append(path)

@@ -9,11 +9,15 @@ from pathlib import Path
 from . import function, liberty, netlists, project
 
 LIMITS = Path("signoff") / "crivet.limits.toml"
-SLEWS = [0.02, 0.1, 0.3, 0.8, 2.0]
-LOADS = [0.002, 0.01, 0.03, 0.08, 0.2]
+# the last load is the 1 pF that a BUF_4 is to drive, and the last slew lies above the slowest output into it
+# (MUX2_1 at the slow corner, 7.7 ns), so that an output's slew stays on the input index of the cell it drives
+SLEWS = [0.02, 0.1, 0.5, 2.0, 10.0]
+LOADS = [0.002, 0.01, 0.05, 0.2, 1.0]
 LOW, HIGH = 0.2, 0.8
 SETTLE_TRIES = 3
 SETTLED = 0.01
+# least time steps across the faster output edge; a cell with inner stages keeps its output fast under a slow input
+EDGE_STEPS = 10
 # input charge is taken at the second slew (the datasheet's 0.1 ns) and the second load
 CAP_SLEW = 1
 CAP_LOAD = 1
@@ -119,7 +123,7 @@ def transition_deck(job):
     for side, value in job["side"].items():
         lines.append(f"vside_{side} {side} 0 {vdd if value else 0}")
     lines.append(f"cload {output} 0 {job['load']}p")
-    lines.append(f".tran 1p {stop + 0.01}n 0 {max_step_ns(job['load'])}n")
+    lines.append(f".tran 1p {stop + 0.01}n 0 {job.get('step') or max_step_ns(job['load'], job['slew'])}n")
     lines.append(f".meas tran still find i(vvdd) at={first / 2}n")
     half, low, high = vdd / 2, LOW * vdd, HIGH * vdd
     for number, (edge, out_edge, start, end) in enumerate((("rise", out_first, first, second), ("fall", out_second, second, stop)), 1):
@@ -178,23 +182,43 @@ def settled(values, rises_first, vdd):
     return all(abs(values[f"final{edge}"] - end) <= SETTLED * vdd for edge, end in zip((1, 2), ends))
 
 
+def resolved(values, step):
+    """The step cuts the faster output edge into EDGE_STEPS or more, or is as fine as it goes."""
+    fastest = min(values["slew1"], values["slew2"]) * 1e9
+    return step <= max(0.001, fastest / EDGE_STEPS)
+
+
 def run_transition(job):
     vdd = job["corner"]["vdd"]
-    for _ in range(SETTLE_TRIES):
+    job = {**job, "step": job.get("step") or max_step_ns(job["load"], job["slew"])}
+    windows, refined = 1, False
+    while True:
         deck, times = transition_deck(job)
         values = ngspice(job["folder"], deck, job["pdk_root"])
         needed = [f"{kind}{edge}" for kind in ("delay", "slew", "supply", "input", "final") for edge in (1, 2)] + ["still"]
         if missing := [name for name in needed if name not in values]:
             raise CharacterisationError(f"{job['folder']}/run.log: no {', '.join(missing)}")
-        if settled(values, job["rises_first"], vdd):
+        if not settled(values, job["rises_first"], vdd):
+            if windows == SETTLE_TRIES:
+                raise CharacterisationError(f"{job['folder']}: output did not settle within {SETTLED:.0%} of a rail in "
+                                            f"{SETTLE_TRIES} windows")
+            job = {**job, "window": job["window"] * 2}
+            windows += 1
+        elif not resolved(values, job["step"]):
+            fastest = min(values["slew1"], values["slew2"]) * 1e9
+            if refined:
+                raise CharacterisationError(f"{job['folder']}: a step of {job['step'] * 1e3:g} ps cuts the output's "
+                                            f"{fastest * 1e3:.3g} ps edge into fewer than {EDGE_STEPS}")
+            job = {**job, "step": max(0.001, round(fastest / (2 * EDGE_STEPS), 4))}
+            refined = True
+        else:
             break
-        job = {**job, "window": job["window"] * 2}
-    else:
-        raise CharacterisationError(f"{job['folder']}: output did not settle within {SETTLED:.0%} of a rail in {SETTLE_TRIES} windows")
     load = job["load"] * 1e-12
+    ramp = job["slew"] / (HIGH - LOW) * 1e-9
     result = {}
     for edge, out_rises in ((1, job["rises_first"]), (2, not job["rises_first"])):
-        if values[f"delay{edge}"] <= 0 or values[f"slew{edge}"] <= 0:
+        # a slow input edge can move a light output past its midpoint first, but not before the edge starts
+        if values[f"delay{edge}"] <= -ramp / 2 or values[f"slew{edge}"] <= 0:
             raise CharacterisationError(f"{job['folder']}: edge {edge} gave delay {values[f'delay{edge}']} and slew {values[f'slew{edge}']}")
         # the static current before the first edge stands for leakage in both windows
         leak = -values["still"] * vdd * times["window"] * 1e-9
@@ -222,9 +246,9 @@ def run_leakage(job):
     return {"power": abs(float(match.group(1))) * job["corner"]["vdd"] * 1e12}
 
 
-def max_step_ns(load):
-    """About a tenth of the output's 20-80% time, within 1 and 10 ps."""
-    return round(max(0.001, min(0.01, (0.005 + 2.5 * load) / 10)), 4)
+def max_step_ns(load, slew):
+    """About a tenth of the output's 20-80% time as the load and the input slew suggest, within 1 and 50 ps."""
+    return round(max(0.001, min(0.05, max((0.005 + 2.5 * load) / 10, slew / 400))), 4)
 
 
 def window_ns(corner, load, ramp):
@@ -282,6 +306,31 @@ def execute(jobs, workers, out=print):
 
 # assembly
 
+def groups(cell):
+    """(output, input, sense, when, side states) of every timing group: each arc split by the sense that its side
+    states give it."""
+    found = []
+    for output, pin, _sense, sides in cell.arcs():
+        expression = cell.functions[output]
+        senses = {}
+        for side in sides:
+            rises = expression.value({**side, pin: 1}) > expression.value({**side, pin: 0})
+            senses.setdefault("positive_unate" if rises else "negative_unate", []).append(side)
+        for sense, members in senses.items():
+            others = [side for other, states in senses.items() if other != sense for side in states]
+            found.append((output, pin, sense, condition(members, others), members))
+    return found
+
+
+def condition(members, others):
+    """The side pins that hold one level in every state of members, or where that would admit one of others,
+    the states of members one by one."""
+    shared = {pin: value for pin, value in members[0].items() if all(side[pin] == value for side in members)}
+    if not any(all(side[pin] == value for pin, value in shared.items()) for side in others):
+        return function.when(shared)
+    return " | ".join(function.when(side) for side in members)
+
+
 def slowest(points):
     """Per grid point, the figures of the side state with the longest delay."""
     picked = {}
@@ -328,13 +377,17 @@ def assemble(root, names, corner, jobs, results):
         pins = []
         for output in cell.outputs:
             pin_entry = {"name": output, "direction": "output", "function": cell.functions[output].text, "timing": [], "power": []}
-            for arc_output, pin, sense, _sides in cell.arcs():
+            for arc_output, pin, sense, when, members in groups(cell):
                 if arc_output != output:
                     continue
                 points = [(job, result) for job, result in mine if job["kind"] == "transition"
-                          and job["output"] == output and job["input"] == pin]
-                arc = {"related": pin, "sense": sense}
-                power = {"related": pin}
+                          and job["output"] == output and job["input"] == pin and job["side"] in members]
+                if len(points) != len(members) * len(slews) * len(loads):
+                    raise CharacterisationError(f"{name} {pin} to {output} when {when or 'any'} at {corner['name']}: "
+                                                f"{len(points)} runs for {len(members)} side states of "
+                                                f"{len(slews)} x {len(loads)} points")
+                arc = {"related": pin, "sense": sense, "when": when}
+                power = {"related": pin, "when": when}
                 for edge in ("rise", "fall"):
                     picked = slowest([((job["i"], job["j"]), result[edge]) for job, result in points])
                     for table, key, target in ((f"cell_{edge}", "delay", arc), (f"{edge}_transition", "slew", arc),

@@ -2,6 +2,8 @@ import math
 import re
 from dataclasses import dataclass, field
 
+from . import function
+
 TEMPLATE = "delay_5x5"
 POWER_TEMPLATE = "energy_5x5"
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -185,10 +187,12 @@ def number(value):
 def check_table(name, rows, slews, loads, origin, rising_with_load=True):
     if len(rows) != len(slews) or any(len(row) != len(loads) for row in rows):
         raise LibertyError(f"{origin} {name}: {len(rows)} rows for {len(slews)} x {len(loads)} indices")
+    # a delay can be negative, where a slow input edge moves a light output past its midpoint first
+    signed = name.startswith("cell_")
     for row in rows:
         for value in row:
-            if not math.isfinite(value) or value < 0:
-                raise LibertyError(f"{origin} {name}: value {value} is not a finite, positive time")
+            if not math.isfinite(value) or (value < 0 and not signed):
+                raise LibertyError(f"{origin} {name}: value {value} is not a finite{'' if signed else ', positive'} time")
         if rising_with_load and any(later < earlier for earlier, later in zip(row, row[1:])):
             raise LibertyError(f"{origin} {name}: falls as the load grows ({', '.join(map(number, row))})")
 
@@ -247,6 +251,9 @@ def write(library):
         "  default_input_pin_cap : 0;",
         "  default_output_pin_cap : 0;",
         f"  default_max_transition : {number(slews[-1])};",
+        f"  default_max_capacitance : {number(loads[-1])};",
+        f"  voltage_map (VDD, {number(corner['vdd'])});",
+        "  voltage_map (VSS, 0);",
         f"  operating_conditions ({library['name']}) {{",
         f"    process : 1;",
         f"    voltage : {number(corner['vdd'])};",
@@ -282,15 +289,38 @@ def cell_lines(cell, slews, loads):
             out += ["    leakage_power () {", f"      value : {number(value)};", f'      when : "{when}";', "    }"]
     else:
         out.append("    cell_leakage_power : 0;")
+    out += ["    pg_pin (VDD) {", "      voltage_name : VDD;", "      pg_type : primary_power;", "    }",
+            "    pg_pin (VSS) {", "      voltage_name : VSS;", "      pg_type : primary_ground;", "    }"]
+    inputs = [pin["name"] for pin in cell.get("pins", []) if pin["direction"] == "input"]
     for pin in cell.get("pins", []):
-        out += pin_lines(name, pin, slews, loads)
+        out += pin_lines(name, pin, slews, loads, inputs)
     out.append("  }")
     return out
 
 
-def pin_lines(cell, pin, slews, loads):
+def check_when(when, inputs, related, origin):
+    """A condition on the cell's inputs other than the related pin."""
+    try:
+        names = function.Expression(when).inputs()
+    except function.FunctionError as error:
+        raise LibertyError(f"{origin}: when of the arc from {related}: {error}") from None
+    if strays := [name for name in names if name not in inputs or name == related]:
+        raise LibertyError(f"{origin}: when '{when}' of the arc from {related} names {', '.join(strays)}, "
+                           f"which is not a side input")
+
+
+def max_capacitance(pin, loads, origin):
+    """A characterised load, so that no table is read past its last column."""
+    value = pin.get("max_capacitance", loads[-1])
+    if not any(math.isclose(value, load, rel_tol=1e-9) for load in loads):
+        raise LibertyError(f"{origin}: max_capacitance {value} is not one of the loads {', '.join(map(number, loads))}")
+    return value
+
+
+def pin_lines(cell, pin, slews, loads, inputs):
     origin = f"{cell}/{pin['name']}"
-    out = [f"    pin ({pin['name']}) {{", f"      direction : {pin['direction']};"]
+    out = [f"    pin ({pin['name']}) {{", f"      direction : {pin['direction']};",
+           "      related_power_pin : VDD;", "      related_ground_pin : VSS;"]
     if pin["direction"] == "input":
         for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
             if not pin.get(key, 0) > 0:
@@ -300,10 +330,13 @@ def pin_lines(cell, pin, slews, loads):
         out.append("    }")
         return out
     out.append(f'      function : "{pin["function"]}";')
-    out.append(f"      max_capacitance : {number(loads[-1])};")
+    out.append(f"      max_capacitance : {number(max_capacitance(pin, loads, origin))};")
     for arc in pin.get("timing", []):
         out += ["      timing () {", f'        related_pin : "{arc["related"]}";',
                 f"        timing_sense : {arc['sense']};", "        timing_type : combinational;"]
+        if arc.get("when"):
+            check_when(arc["when"], inputs, arc["related"], origin)
+            out.append(f'        when : "{arc["when"]}";')
         for name in TABLES:
             if name not in arc:
                 raise LibertyError(f"{origin}: arc from {arc['related']} has no {name} table")
@@ -315,6 +348,9 @@ def pin_lines(cell, pin, slews, loads):
         out.append("      }")
     for power in pin.get("power", []):
         out += ["      internal_power () {", f'        related_pin : "{power["related"]}";']
+        if power.get("when"):
+            check_when(power["when"], inputs, power["related"], origin)
+            out.append(f'        when : "{power["when"]}";')
         for name in ("rise_power", "fall_power"):
             rows = power[name]
             if len(rows) != len(slews) or any(len(row) != len(loads) for row in rows):

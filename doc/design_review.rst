@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table holds every finding against the plan, with its fix and what covers it. Rows 1 to 9 are the review of the plan by three reviewers given only the specification and the plan. Rows T1 to T4 are the review of the template change that puts ties in every cell, by one reviewer given the specification, the plan and the change. Rows C1 to C4 are the cases of a second reading of the plan. Rows 10 to 12 are the findings of the plan's second review that bear on the template. Rows R1 to R8 are the review of the 17-track template inside DigiBnd, by one reviewer given the specification, the plan and the change, who drew trial ring cells and rows and ran the kit's DRC on them. Row F1 was found while the floor plan was redrawn, rows U1 to U3 by using the ``crivet`` command as a new user would and by a random draw of faults, and rows U4 to U8 by a second such use of the commands around DFLAT_1 on commit 53efaed. Rows B1 and B2 were found while the inverter block was routed. Rows 15 and 16 are findings of the plan's second review that bear on the DFLAT_1 schematic, rows D1 and D2 were found by the cases of ``crivet margin`` and by ``crivet strike`` while it was sized, and rows D3 and D4 when it was drawn and extracted, and row D5 when its faults were planted again. Rows 19 to 28 are the review of the plan's third change, after the first DFLAT_1 layout, by one reviewer given only the specification and the plan, and rows D6 to D9 were found while DFLAT_1 was drawn again for it. A row is open where the part that covers it is not built yet, and the part is named.
+The table holds every finding against the plan, with its fix and what covers it. Rows 1 to 9 are the review of the plan by three reviewers given only the specification and the plan. Rows T1 to T4 are the review of the template change that puts ties in every cell, by one reviewer given the specification, the plan and the change. Rows C1 to C4 are the cases of a second reading of the plan. Rows 10 to 12 are the findings of the plan's second review that bear on the template. Rows R1 to R8 are the review of the 17-track template inside DigiBnd, by one reviewer given the specification, the plan and the change, who drew trial ring cells and rows and ran the kit's DRC on them. Row F1 was found while the floor plan was redrawn, rows U1 to U3 by using the ``crivet`` command as a new user would and by a random draw of faults, and rows U4 to U8 by a second such use of the commands around DFLAT_1 on commit 53efaed. Rows L1 and L2 are the Liberty attributes that a review of the views found missing and a finding of the characterisation that MUX2_1 brought. Rows B1 and B2 were found while the inverter block was routed. Rows 15 and 16 are findings of the plan's second review that bear on the DFLAT_1 schematic, rows D1 and D2 were found by the cases of ``crivet margin`` and by ``crivet strike`` while it was sized, and rows D3 and D4 when it was drawn and extracted, and row D5 when its faults were planted again. Rows 19 to 28 are the review of the plan's third change, after the first DFLAT_1 layout, by one reviewer given only the specification and the plan, and rows D6 to D9 were found while DFLAT_1 was drawn again for it. A row is open where the part that covers it is not built yet, and the part is named.
 
 .. list-table::
    :header-rows: 1
@@ -157,6 +157,16 @@ The table holds every finding against the plan, with its fix and what covers it.
      - minor
      - setuptools builds into .setuptools/ (setup.cfg), and the layout build lives in crivet/library.py below the command.
      - ``tests/test_cli.py`` (test_installed_command_builds_the_users_clone, test_the_command_is_the_top_layer_of_a_package_without_import_circles)
+   * - L1
+     - The Liberty files had no pg_pin groups, no voltage_map and no default_max_capacitance, so a flow with 1.2 V and 3.3 V cells could not see which supply a cell needs, and the load index ended at 0.2 pF, below what a BUF_4 will drive. An arc whose sense depends on the other inputs (MUX2_1's S to Y) would have been one non_unate group.
+     - moderate
+     - pg_pin VDD and VSS in every cell with related pins on every signal pin, voltage_map at the corner's supply, loads up to 1 pF with max_capacitance at the last index, slews up to 10 ns above the slowest output slew at 1 pF, and one timing group per sense with the `when` that its side states share.
+     - ``tests/test_liberty.py`` (test_every_cell_has_its_supplies_and_the_header_its_voltages, test_timing_and_power_groups_carry_their_when, test_max_capacitance_must_be_a_characterised_load); ``tests/test_lib.py`` (test_an_arc_is_split_by_the_sense_its_side_states_give); signoff liberty and arcs
+   * - L2
+     - At 10 ns input slews a time step taken from the input slew was up to 11% off on MUX2_1's S to Y, because the output edge behind the select inverter stays about 50 ps fast, and some delays at light loads are negative.
+     - minor
+     - A run whose step is coarser than a tenth of its faster output edge is run again with a finer step, and a delay down to minus half the input ramp is taken.
+     - ``tests/test_lib.py`` (test_a_fast_output_is_run_again_with_a_finer_step, test_a_delay_may_be_negative_up_to_the_start_of_the_input_edge); signoff arcs
    * - T1
      - A tap pitch kept at 20 µm until a wider cell exists never lets such a cell be built, because the generator refuses any cell over 19.52 µm.
      - serious

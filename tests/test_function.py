@@ -38,6 +38,18 @@ def test_senses_and_side_states():
 def test_verilog_expression():
     assert function.Expression("!A").verilog() == "~A"
     assert function.Expression("S&A1|!S&A0").verilog() == "(S & A1) | (~S & A0)"
+    assert function.Expression("(A0&!S) | (A1&S)").verilog() == "(A0 & ~S) | (A1 & S)"
+    assert function.Expression("!(A&B)").verilog() == "~(A & B)"
+
+
+def test_the_mux_declares_its_arcs():
+    mux = function.load(ROOT, "MUX2_1")
+    assert mux.inputs == ["A0", "A1", "S"] and mux.outputs == ["Y"]
+    assert mux.arcs() == [("Y", "A0", "positive_unate", [{"A1": 0, "S": 0}, {"A1": 1, "S": 0}]),
+                          ("Y", "A1", "positive_unate", [{"A0": 0, "S": 1}, {"A0": 1, "S": 1}]),
+                          ("Y", "S", "non_unate", [{"A0": 0, "A1": 1}, {"A0": 1, "A1": 0}])]
+    for state in mux.states():
+        assert mux.functions["Y"].value(state) is bool(state["A1"] if state["S"] else state["A0"])
 
 
 def test_the_library_cells_declare_their_roles():

@@ -7,12 +7,37 @@ import pytest
 from crivet import liberty
 
 CASES = Path(__file__).resolve().parent / "cases" / "lib"
-SLEWS = [0.02, 0.1, 0.3, 0.8, 2.0]
-LOADS = [0.002, 0.01, 0.03, 0.08, 0.2]
+SLEWS = [0.02, 0.1, 0.5, 2.0, 10.0]
+LOADS = [0.002, 0.01, 0.05, 0.2, 1.0]
 
 
 def plane(base, per_slew, per_load):
     return [[base + per_slew * slew + per_load * load for load in LOADS] for slew in SLEWS]
+
+
+def timing(related, sense, when, base, per_load):
+    return {"related": related, "sense": sense, "when": when,
+            "cell_rise": plane(base, 0.2, per_load), "cell_fall": plane(base + 0.01, 0.25, per_load + 0.2),
+            "rise_transition": plane(0.01, 0.1, per_load * 1.8), "fall_transition": plane(0.01, 0.1, per_load * 1.9)}
+
+
+def energy(related, when):
+    return {"related": related, "when": when, "rise_power": plane(0.13, 0.01, 0.1), "fall_power": plane(-0.07, 0.01, 0.1)}
+
+
+def inputs(*names):
+    return [{"name": name, "direction": "input", "capacitance": 0.0087, "rise_capacitance": 0.0088,
+             "fall_capacitance": 0.0086} for name in names]
+
+
+def mux():
+    """MUX2_1 as crivet lib writes it: S to Y split by the side states that make it follow S or oppose it."""
+    arcs = [timing("A0", "positive_unate", "!S", 0.3, 5.0), timing("A1", "positive_unate", "S", 0.3, 5.1),
+            timing("S", "positive_unate", "!A0&A1", 0.35, 5.0), timing("S", "negative_unate", "A0&!A1", 0.4, 5.0)]
+    powers = [energy("A0", "!S"), energy("A1", "S"), energy("S", "!A0&A1"), energy("S", "A0&!A1")]
+    return {"name": "MUX2_1", "area": 47.98, "leakage": [("!A0&!A1&!S", 4.4), ("A0&A1&S", 3.9)],
+            "pins": [*inputs("A0", "A1", "S"), {"name": "Y", "direction": "output", "function": "(A0&!S) | (A1&S)",
+                                                "timing": arcs, "power": powers}]}
 
 
 def sample():
@@ -30,6 +55,12 @@ def sample():
                       inverter]}
 
 
+def with_mux():
+    library = sample()
+    library["cells"].append(mux())
+    return library
+
+
 def sta_complaints(path):
     script = path.with_suffix(".tcl")
     script.write_text(f"read_liberty {path}\nexit\n")
@@ -38,10 +69,23 @@ def sta_complaints(path):
     return [line for line in (done.stdout + done.stderr).splitlines() if "Warning" in line or "Error" in line]
 
 
-def test_opensta_reads_the_written_file_with_no_warning(tmp_path):
+def yosys_complaints(path):
+    done = subprocess.run(["yosys", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0 or "ERROR" in done.stdout + done.stderr, done.stdout + done.stderr
+    return [line for line in (done.stdout + done.stderr).splitlines() if "Warning" in line or "ERROR" in line]
+
+
+def test_opensta_and_yosys_read_the_written_file_with_no_warning(tmp_path):
     path = tmp_path / "sample.lib"
-    path.write_text(liberty.write(sample()))
+    path.write_text(liberty.write(with_mux()))
     assert sta_complaints(path) == []
+    assert yosys_complaints(path) == []
+
+
+def test_yosys_complains_of_an_unclosed_group(tmp_path):
+    path = tmp_path / "unclosed.lib"
+    path.write_text(liberty.write(with_mux()).rsplit("}", 1)[0])
+    assert yosys_complaints(path)
 
 
 def test_opensta_complains_of_a_garbled_table(tmp_path):
@@ -56,13 +100,76 @@ def test_opensta_complains_of_a_garbled_table(tmp_path):
         liberty.table(group, "garbled")
 
 
+def test_every_cell_has_its_supplies_and_the_header_its_voltages():
+    library = liberty.parse(liberty.write(with_mux()))
+    assert library.every("voltage_map") == [["VDD", "3.3"], ["VSS", "0"]]
+    assert (library.get("default_max_capacitance"), library.get("default_max_transition")) == ("1", "10")
+    for cell in library.children("cell"):
+        supplies = {group.args[0]: (group.get("voltage_name"), group.get("pg_type")) for group in cell.children("pg_pin")}
+        assert supplies == {"VDD": ("VDD", "primary_power"), "VSS": ("VSS", "primary_ground")}, cell.args
+        for pin in cell.children("pin"):
+            assert (pin.get("related_power_pin"), pin.get("related_ground_pin")) == ("VDD", "VSS")
+    assert library.child("cell", "INV_2").child("pin", "Y").get("max_capacitance") == "1"
+
+
+def test_timing_and_power_groups_carry_their_when():
+    cell = liberty.parse(liberty.write(with_mux())).child("cell", "MUX2_1")
+    pin = cell.child("pin", "Y")
+    found = [(group.get("related_pin"), group.get("timing_sense"), group.get("when")) for group in pin.children("timing")]
+    assert found == [("A0", "positive_unate", "!S"), ("A1", "positive_unate", "S"), ("S", "positive_unate", "!A0&A1"),
+                     ("S", "negative_unate", "A0&!A1")]
+    assert [group.get("when") for group in pin.children("internal_power")] == ["!S", "S", "!A0&A1", "A0&!A1"]
+    inverter = liberty.parse(liberty.write(sample())).child("cell", "INV_2").child("pin", "Y")
+    assert inverter.child("timing").get("when") is None and inverter.child("internal_power").get("when") is None
+
+
+@pytest.mark.parametrize("when, message", [("A0&!B", "names B"), ("!S&A1", "names S"), ("A0&", "ends too early"),
+                                           ("A0 A1", "cannot read")])
+def test_a_when_off_the_side_inputs_is_refused(when, message):
+    library = with_mux()
+    library["cells"][3]["pins"][3]["timing"][2]["when"] = when
+    with pytest.raises(liberty.LibertyError, match=message):
+        liberty.write(library)
+    library = with_mux()
+    library["cells"][3]["pins"][3]["power"][3]["when"] = when
+    with pytest.raises(liberty.LibertyError, match=message):
+        liberty.write(library)
+
+
+@pytest.mark.parametrize("value, good", [(1.0, True), (0.2, True), (1.0 * (1 + 1e-6), False), (0.3, False), (2.0, False)])
+def test_max_capacitance_must_be_a_characterised_load(value, good):
+    library = sample()
+    library["cells"][2]["pins"][1]["max_capacitance"] = value
+    if good:
+        text = liberty.write(library)
+        assert liberty.parse(text).child("cell", "INV_2").child("pin", "Y").get("max_capacitance") == liberty.number(value)
+    else:
+        with pytest.raises(liberty.LibertyError, match="max_capacitance"):
+            liberty.write(library)
+
+
+def test_a_delay_may_be_negative_and_a_transition_may_not():
+    library = with_mux()
+    arc = library["cells"][3]["pins"][3]["timing"][2]
+    arc["cell_rise"][4] = [value - arc["cell_rise"][4][2] - 0.1 for value in arc["cell_rise"][4]]
+    assert arc["cell_rise"][4][0] < 0
+    liberty.write(library)
+    arc["rise_transition"][4][0] = -1e-6
+    with pytest.raises(liberty.LibertyError, match="not a finite, positive time"):
+        liberty.write(library)
+    arc["rise_transition"][4][0] = 0.01
+    arc["cell_rise"][4][0] = math.inf
+    with pytest.raises(liberty.LibertyError, match="not a finite time"):
+        liberty.write(library)
+
+
 def test_written_file_reads_back_with_its_tables(tmp_path):
     library = liberty.parse(liberty.write(sample()))
     cell = library.child("cell", "INV_2")
     assert float(cell.get("area")) == 17.136
     first, second, rows = liberty.table(cell.child("pin", "Y").child("timing").child("cell_fall"), "sample")
     assert first == SLEWS and second == LOADS
-    assert rows[2][3] == pytest.approx(0.02 + 0.25 * 0.3 + 2.1 * 0.08, rel=1e-5)
+    assert rows[2][3] == pytest.approx(0.02 + 0.25 * SLEWS[2] + 2.1 * LOADS[3], rel=1e-5)
     assert library.child("cell", "TAP").get("dont_use") == "true"
 
 

@@ -1,23 +1,34 @@
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 
 from crivet import liberty, verilog
-from test_liberty import sample
+from test_liberty import LOADS, SLEWS, sample, with_mux
 
 ROOT = Path(__file__).resolve().parents[1]
+CELLS = ["TAP", "FILL_1", "INV_2", "DFLAT_1"]
 
 
-def written(tmp_path, library=None, edit=None):
+def project(tmp_path, names):
+    """A project of the repository's cells of its own, with names as its library."""
+    root = tmp_path / "project"
+    for name in names:
+        shutil.copytree(ROOT / "cells" / name, root / "cells" / name)
+    (root / "cells" / "library.yaml").write_text(f"cells: [{', '.join(names)}]\n")
+    return root
+
+
+def written(tmp_path, library=None, edit=None, names=CELLS):
     text = liberty.write(library or sample())
     if edit:
         text = edit(text)
     lib = tmp_path / "sample.lib"
     lib.write_text(text)
     out = tmp_path / "crivet.v"
-    verilog.write(ROOT, lib, out)
+    verilog.write(project(tmp_path, names), lib, out)
     return out.read_text()
 
 
@@ -31,6 +42,72 @@ def test_specify_delays_are_the_tables_at_the_reference_point(tmp_path):
     assert "assign Y = ~A;" in text
     # a latch waits for its own timing model
     assert "module DFLAT_1" not in text
+
+
+def mux_delays(library, point=(0.1, 4 * 0.0087)):
+    arcs = library["cells"][3]["pins"][3]["timing"]
+    return [[liberty.interpolate(SLEWS, LOADS, arc[table], *point) for table in ("cell_rise", "cell_fall")] for arc in arcs]
+
+
+@pytest.mark.parametrize("slower", ["positive", "negative"])
+def test_a_split_arc_takes_the_longer_delay_of_each_edge(tmp_path, slower):
+    library = with_mux()
+    arcs = library["cells"][3]["pins"][3]["timing"]
+    positive, negative = arcs[2], arcs[3]
+    # one group is slower on the rising output, the other on the falling one
+    first, second = (positive, negative) if slower == "positive" else (negative, positive)
+    first["cell_rise"] = [[value + 0.05 for value in row] for row in first["cell_rise"]]
+    second["cell_fall"] = [[value + 0.07 for value in row] for row in second["cell_fall"]]
+    text = written(tmp_path, library, names=CELLS[:3] + ["MUX2_1"])
+    delays = mux_delays(library)
+    rise = max(delays[2][0], delays[3][0])
+    fall = max(delays[2][1], delays[3][1])
+    assert rise == pytest.approx(delays[2 if slower == "positive" else 3][0])
+    assert fall == pytest.approx(delays[3 if slower == "positive" else 2][1])
+    assert f"(S => Y) = ({rise:.4f}, {fall:.4f});" in text
+    assert f"(A0 => Y) = ({delays[0][0]:.4f}, {delays[0][1]:.4f});" in text
+    assert "assign Y = (A0 & ~S) | (A1 & S);" in text
+
+
+def test_a_split_arc_without_a_table_fails(tmp_path):
+    def edit(text):
+        start = text.index('when : "A0&!A1";')
+        return text[:start] + re.sub(r"cell_fall \(delay_5x5\) \{.*?\n        \}\n", "", text[start:], count=1, flags=re.S)
+    with pytest.raises(verilog.VerilogError, match="S to Y when A0&!A1 has no cell_fall table"):
+        written(tmp_path, with_mux(), edit, names=CELLS[:3] + ["MUX2_1"])
+
+
+def test_icarus_runs_the_mux_with_the_longer_delays(tmp_path):
+    library = with_mux()
+    model = written(tmp_path, library, names=CELLS[:3] + ["MUX2_1"])
+    rise, fall = (float(value) for value in re.search(r"\(S => Y\) = \(([\d.]+), ([\d.]+)\);", model).groups())
+    bench = tmp_path / "bench.v"
+    bench.write_text(f"""`timescale 1ns/1ps
+module bench;
+  reg a0 = 0, a1 = 1, s = 0;
+  wire y;
+  MUX2_1 dut (.A0(a0), .A1(a1), .S(s), .Y(y));
+  initial begin
+    #5 s = 1;
+    #{rise - 0.01:.3f} if (y !== 1'b0) $display("FAIL early rise");
+    #0.020 if (y !== 1'b1) $display("FAIL late rise");
+    #5 a0 = 1; a1 = 0;
+    #5 if (y !== 1'b0) $display("FAIL A1 not selected");
+    s = 0;
+    #{rise - 0.01:.3f} if (y !== 1'b0) $display("FAIL early rise on a falling select");
+    #0.020 if (y !== 1'b1) $display("FAIL late rise on a falling select");
+    s = 1;
+    #{fall - 0.01:.3f} if (y !== 1'b1) $display("FAIL early fall");
+    #0.020 if (y !== 1'b0) $display("FAIL late fall");
+    $display("DONE");
+    $finish;
+  end
+endmodule
+""")
+    binary = tmp_path / "bench.vvp"
+    subprocess.run(["iverilog", "-gspecify", "-o", str(binary), str(tmp_path / "crivet.v"), str(bench)], check=True)
+    done = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, check=True)
+    assert "DONE" in done.stdout and "FAIL" not in done.stdout, done.stdout
 
 
 def test_icarus_runs_the_model_with_its_delays(tmp_path):

@@ -37,7 +37,7 @@ Read the kit's technology LEF first and the library's LEF after it, for example 
 
 The LEF defines the site CrivetSite, TAP as CLASS CORE WELLTAP and FILL_1 as CLASS CORE SPACER. Every signal pin is on Metal1, at least 0.69 µm wide and 0.29 µm tall, so a Metal2 track on the platform's 0.42 µm grid or the technology LEF's 0.48 µm pitch crosses it. Inputs carry ANTENNAGATEAREA and outputs ANTENNADIFFAREA. The rails are Metal1, 0.62 µm wide on the cell boundary, for followpins. Place TAP at most 40 µm apart and fill every gap with FILL_1, because a bare gap of one or two sites breaks pSD.b, NW.b or TGO.e. The GDS for stream-out is `build/gds/NAME.gds` after `make library`.
 
-The Liberty files hold 5 × 5 delay, transition and internal energy tables over input slews of 0.02 to 2 ns and loads of 2 to 200 fF, input capacitance and leakage per state, with 50% delay and 20 to 80% slew thresholds. TAP and FILL_1 are in them with their area only, marked dont_use and dont_touch. The Verilog model carries one delay per arc, taken from the typical Liberty at 0.1 ns input slew into four times the cell's own input capacitance.
+The Liberty files hold 5 × 5 delay, transition and internal energy tables over input slews of 0.02 to 10 ns and loads of 2 fF to 1 pF, input capacitance and leakage per state, with 50% delay and 20 to 80% slew thresholds. The largest slew lies above every output slew at 1 pF (MUX2_1 at the slow corner reaches 7.7 ns), so a driven input stays inside the tables. Every output has max_capacitance 1 pF, and the header sets default_max_capacitance 1 pF and default_max_transition 10 ns. Each cell has pg_pin groups for VDD and VSS, named in the library's voltage_map at the corner's supply and 0 V, and each signal pin names them as its related power and ground pins. An arc whose sense depends on the other inputs is split into one timing group per sense, each with the `when` that its side states share, and its tables hold the slowest of those side states (MUX2_1's S to Y has a positive group when !A0&A1 and a negative one when A0&!A1). TAP and FILL_1 are in them with their area only, marked dont_use and dont_touch. The Verilog model carries one delay per arc and edge, the largest of the arc's timing groups in the typical Liberty at 0.1 ns input slew into four times the cell's own mean input capacitance.
 
 ## The crivet command
 
