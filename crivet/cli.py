@@ -62,10 +62,16 @@ def main(argv=None):
     hit.add_argument("--extracted", action="store_true",
                      help="use build/extracted/NAME.spice, extracted again when older than the layout or schematic")
     hit.add_argument("--jobs", type=positive, default=None, help="ngspice runs at once (default: every core)")
+    phase = commands.add_parser("phases", help="report every filtering stage fed from a stage whose window is on the same clock phase")
+    phase.add_argument("netlist", metavar="NETLIST", help="a gate-level Verilog netlist of the library's cells")
     judge = commands.add_parser("check", help="signoff's drawn and model checks, then the hardening deck on build/gds/NAME.gds")
     judge.add_argument("name", metavar="NAME")
     judge.add_argument("--corner", default="typ,slow", help="corners whose open items of NAME are listed (default typ,slow)")
     args = parser.parse_args(argv)
+
+    if args.command == "phases":
+        from . import phases
+        return phases.main(args.netlist)
 
     if args.command == "check":
         from . import check

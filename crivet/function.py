@@ -7,8 +7,10 @@ ROLES = ("tap", "filler", "latch")
 # cells that crivet lib leaves out: a latch gets its own timing model, not combinational tables
 UNCHARACTERISED = ("latch",)
 SUPPLIES = ("VDD", "VSS")
-# beside 'role' or 'function', the nodes that the hardening deck checks
-KEYS = {"role", "function", "storage"}
+# beside 'role' or 'function', the nodes that the hardening deck checks and a storage cell's window
+KEYS = {"role", "function", "storage", "window"}
+WINDOW_KEYS = {"clock", "data", "output", "phase"}
+PHASES = ("high", "low")
 NET_NAME = re.compile(r"[A-Za-z_]\w*")
 
 
@@ -112,10 +114,11 @@ class CellFunction:
     """What cells/NAME/cell.yaml declares: a role with no logic, or an output function per pin, and the storage
     nodes that the hardening deck checks (empty when it names none)."""
 
-    def __init__(self, name, role=None, functions=None, storage=()):
+    def __init__(self, name, role=None, functions=None, storage=(), window=None):
         self.name = name
         self.role = role
         self.storage = list(storage)
+        self.window = window
         self.functions = {pin: Expression(text) for pin, text in (functions or {}).items()}
 
     @property
@@ -171,12 +174,15 @@ def load(root, name):
         raise FunctionError(f"{shown}: unreadable ({' '.join(str(error).split())})") from None
     if not isinstance(data, dict) or len(set(data) & {"role", "function"}) != 1 or not set(data) <= KEYS:
         raise FunctionError(f"{shown}: must hold either 'role' ({' or '.join(ROLES)}) or 'function', and beside it "
-                            "only 'storage'")
+                            "only 'storage' and 'window'")
     storage = nodes(shown, data["storage"]) if "storage" in data else []
     if "role" in data:
         if data["role"] not in ROLES:
             raise FunctionError(f"{shown}: role '{data['role']}' is not one of {', '.join(ROLES)}")
-        return CellFunction(name, role=data["role"], storage=storage)
+        window = windowed(shown, data.get("window"), data["role"])
+        return CellFunction(name, role=data["role"], storage=storage, window=window)
+    if "window" in data:
+        raise FunctionError(f"{shown}: a cell with a function has no window")
     functions = data["function"]
     if not isinstance(functions, dict) or not functions or not all(isinstance(text, str) for text in functions.values()):
         raise FunctionError(f"{shown}: 'function' must map each output pin to a Liberty expression")
@@ -187,6 +193,24 @@ def load(root, name):
     if clash := set(cell.outputs) & set(cell.inputs):
         raise FunctionError(f"{shown}: {', '.join(sorted(clash))} is both an input and an output")
     return cell
+
+
+def windowed(shown, value, role):
+    """The window key of a storage cell: its clock, data and output pins and the clock phase that opens it."""
+    if value is None:
+        if role == "latch":
+            raise FunctionError(f"{shown}: a latch must name its 'window' (clock, data, output and phase)")
+        return None
+    if role != "latch":
+        raise FunctionError(f"{shown}: a {role} has no window")
+    if not isinstance(value, dict) or set(value) != WINDOW_KEYS:
+        raise FunctionError(f"{shown}: 'window' must give exactly {', '.join(sorted(WINDOW_KEYS))}, not {value!r}")
+    pins = [value[key] for key in ("clock", "data", "output")]
+    if not all(isinstance(pin, str) and NET_NAME.fullmatch(pin) for pin in pins) or len(set(pins)) != 3:
+        raise FunctionError(f"{shown}: the window's clock, data and output must be three pin names, not {pins}")
+    if value["phase"] not in PHASES:
+        raise FunctionError(f"{shown}: the window's phase must be high or low, not {value['phase']!r}")
+    return dict(value)
 
 
 def nodes(shown, value):

@@ -58,15 +58,17 @@ def test_the_library_cells_declare_their_roles():
     assert function.load(ROOT, "INV_2").outputs == ["Y"]
 
 
-def test_the_latch_names_its_storage_nodes():
+def test_the_latch_names_its_storage_nodes_and_its_window():
     latch = function.load(ROOT, "DFLAT_1")
     assert (latch.role, latch.storage) == ("latch", ["SB", "RB", "SQ", "RQ"])
+    assert latch.window == {"clock": "CLK", "data": "D", "output": "Q", "phase": "high"}
+    assert function.load(ROOT, "INV_2").window is None
     assert function.load(ROOT, "INV_2").storage == []
     assert function.load(ROOT, "TAP").storage == []
 
 
 @pytest.mark.parametrize("text, role, outputs, storage", [
-    ("role: latch\nstorage: [SB, RB]\n", "latch", [], ["SB", "RB"]),
+    ("role: latch\nstorage: [SB, RB]\nwindow: {clock: CLK, data: D, output: Q, phase: high}\n", "latch", [], ["SB", "RB"]),
     ("storage: [X1]\nfunction: {Y: '!A'}\n", None, ["Y"], ["X1"]),
 ])
 def test_storage_beside_role_or_function(tmp_path, text, role, outputs, storage):
@@ -88,6 +90,14 @@ def test_storage_beside_role_or_function(tmp_path, text, role, outputs, storage)
     ("role: latch\nstorage: [SB, R B]\n", "'storage' must list"),
     ("role: latch\nstorage: {SB: RB}\n", "'storage' must list"),
     ("role: latch\nstorage: [SB, RB, SB]\n", "names SB twice"), ("role: latch\nstorage: [SB, VSS]\n", "supply VSS"),
+    ("role: latch\n", "must name its 'window'"), ("role: tap\nwindow: {clock: CLK, data: D, output: Q, phase: high}\n", "a tap has no window"),
+    ("function: {Y: '!A'}\nwindow: {clock: CLK, data: D, output: Q, phase: high}\n", "a function has no window"),
+    ("role: latch\nwindow: {clock: CLK, data: D, output: Q}\n", "must give exactly"),
+    ("role: latch\nwindow: {clock: CLK, data: D, output: Q, phase: high, edge: rise}\n", "must give exactly"),
+    ("role: latch\nwindow: [CLK, D, Q, high]\n", "must give exactly"),
+    ("role: latch\nwindow: {clock: CLK, data: CLK, output: Q, phase: high}\n", "three pin names"),
+    ("role: latch\nwindow: {clock: CLK, data: 2, output: Q, phase: high}\n", "three pin names"),
+    ("role: latch\nwindow: {clock: CLK, data: D, output: Q, phase: rising}\n", "high or low"),
 ])
 def test_bad_cell_files_fail(tmp_path, text, message):
     folder = tmp_path / "cells" / "X"

@@ -1,0 +1,23 @@
+module mux_paths (clk, a, b, q_data, q_select);
+  input clk;
+  input a;
+  input b;
+  output q_data;
+  output q_select;
+  wire clk_bar;
+  wire data_q;
+  wire select_q;
+  wire other_q;
+  wire data_y;
+  wire select_y;
+  wire inverted;
+  INV_2 clock_inverter (.A(clk), .Y(clk_bar));
+  DFLAT_1 data_stage (.D(a), .CLK(clk), .Q(data_q));
+  DFLAT_1 select_stage (.D(b), .CLK(clk), .Q(select_q));
+  DFLAT_1 other_stage (.D(a), .CLK(clk_bar), .Q(other_q));
+  INV_2 data_inverter (.A(data_q), .Y(inverted));
+  MUX2_1 data_mux (.A0(inverted), .A1(other_q), .S(b), .Y(data_y));
+  MUX2_1 select_mux (.A0(a), .A1(other_q), .S(select_q), .Y(select_y));
+  DFLAT_1 data_end (.D(data_y), .CLK(clk), .Q(q_data));
+  DFLAT_1 select_end (.D(select_y), .CLK(clk), .Q(q_select));
+endmodule

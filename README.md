@@ -51,6 +51,7 @@ The Liberty files hold 5 × 5 delay, transition and internal energy tables over 
 | `crivet margin NAME [--width 2n] [--corner typ,slow,fast] [--extracted] [--compare] [--cases]` | finds the security margin S of a filtering latch by bisection on the CLK high window at each corner; `--compare` also bisects the pulse width at the window found, `--cases` runs the datasheet's cases (late data, t_cq and t_res, long windows, the keeper's recovery time, Q's disturbance inside the window and the least CLK low) |
 | `crivet strike NAME [--node all] [--corner typ,slow] [--extracted] [--jobs N]` | bisects the least charge of a double-exponential current (rise 20 ps, fall 200 ps) that changes the stored state, on every node, both senses and both stored values, at five times in the hold phase and six in the window (after a window that stored the same value and after one that stored the opposite), and reports each node's least with the time that gave it, its nearest other drain and its rings from the layout; `--node SB,RB` strikes only the nodes named |
 | `crivet check NAME` | runs signoff's drawn and model checks, prints its verdict as it is, then runs the hardening deck on `build/gds/NAME.gds` for the storage nodes of `cells/NAME/cell.yaml`, or says in one line that the cell names none |
+| `crivet phases NETLIST` | reads a gate-level Verilog netlist of the library's cells and reports every filtering stage whose D is reached, through combinational cells only, from the Q of a stage whose window opens on the same clock phase |
 | `crivet block` | places and routes the inverter block into `build/block/` with OpenROAD-flow-scripts |
 
 `crivet cells` and `crivet cell` exit 1 with a one-line message and leave `build/` as it was when anything fails: a cell folder missing from the list or a listed cell without a folder, an unknown template key, a missing or unreadable schematic, a layout script with an error or without `draw()`, a folder it cannot write, or, for `crivet cell`, another cell's layout that was built with an earlier template.yaml or has another height. After a template change, rebuild with `crivet cells`.
@@ -60,6 +61,8 @@ The Liberty files hold 5 × 5 delay, transition and internal energy tables over 
 `crivet strike` prints its progress by count of searches (one search is one node, sense and stored value over every hit time) and keeps its table in `build/strike/NAME/report.txt`. Every node of DFLAT_1's extracted netlist at the typical and slow corners takes about 30 CPU-minutes (about 1110 ngspice runs at each corner). SB and RB alone (`crivet strike DFLAT_1 --node SB,RB --extracted --jobs 4` on the layout of commit 24bd39d) took 442 ngspice runs, 2.2 minutes and 6.7 CPU-minutes for both corners.
 
 `crivet margin`, `crivet strike` and `crivet check` exit 1 with a one-line message that names the file or value when an argument is wrong, an ngspice run fails or a folder cannot be written. Arguments, the corners of `signoff/crivet.limits.toml` and the cell's ports (D, CLK, Q, VDD and VSS for margin) are checked before anything is removed, and a pulse width must lie between 0 and 100 ns. Margin and strike write into `build/margin/NAME/search.partial`, `build/margin/NAME/cases.partial` and `build/strike/NAME.partial`, which replace the earlier run's folders only when the whole run is done (a run on fewer nodes or corners replaces them too), so after a failure the earlier results stand and the partial folder holds the failed run's logs. `crivet check` on a cell whose `cell.yaml` names no storage nodes runs signoff's checks and states in one line that the hardening deck has no storage pair to check.
+
+`crivet phases` takes each storage cell's window from the `window` key of its `cell.yaml` (DFLAT_1: clock CLK, data D, output Q, open while CLK is high). A window's phase is that of the net its clock comes from through inverters and buffers, so a clock through two INV_2 is the same phase and through one the other. The command prints one line per pair on one phase and exits 1 when there is any, and it fails in one line on a netlist it cannot read, a cell that is not in `cells/library.yaml`, or a clock that passes any other cell.
 
 The extracted netlists are those that `signoff extract` writes into `build/extracted/`, each with the SHA-256 digest of what extraction wrote beside it (`NAME.spice.sha256`). `crivet lib` extracts every cell on each run. `crivet margin --extracted` and `crivet strike --extracted` extract the cell again when its netlist is missing, has no digest, or is older than `build/gds/NAME.gds` or `cells/NAME/NAME.cdl`, and they refuse a netlist that differs from its digest. Delete such a netlist to have it extracted again. Without `--extracted` both read the schematic.
 
