@@ -221,7 +221,7 @@ The table holds every finding against the plan, with its fix and what covers it.
      - The plan's Liberty and Verilog stored D at the falling edge, while Q follows a steady D from the opening edge, so a same-phase pair hides its race and a two-phase pair is flagged.
      - serious
      - Liberty stores D at the opening edge, the Verilog model takes late data within t_late and drives Q to x for a later change, and t_res stays below t_late.
-     - case (c) and (d) of ``crivet margin --cases`` on the extracted netlist of commit c6cf59c: t_res 0.52 to 0.60 ns below t_late 2.31 to 2.36 ns at three corners; open: DFLAT_1 Liberty, Verilog and the phase check
+     - case (c) and (d) of ``crivet margin --cases`` on the extracted netlist of commit c6cf59c: t_res 0.52 to 0.60 ns below t_late 2.31 to 2.36 ns at three corners; ``crivet phases`` on its cases (tests/test_phases.py); open: DFLAT_1 Liberty and Verilog
    * - 16
      - A keeper of the correct line, turned on by the corrupted line after a pulse at the opening edge, fights the set branch at the fast corner.
      - serious
@@ -276,7 +276,7 @@ The table holds every finding against the plan, with its fix and what covers it.
      - The phase check covered DFLAT_1 endpoints only, while DFFR_1's master evaluates while CLK is low, so a DFLAT_1 on the inverted clock feeding it races like a same-phase pair.
      - serious
      - Each sequential cell's cell.yaml names the phase of its window, and the phase check reports every filtering stage fed from the same phase.
-     - open: DFLAT_1's timing model and its phase check
+     - ``crivet phases`` (tests/test_phases.py: a same-phase pair and one on a clock through two inverters reported, a two-phase pair passing, a low window on the inverted clock reported); open: the DFFR_1 pair, and the pairs in Icarus and OpenSTA, which wait for DFLAT_1's timing model
    * - 24
      - The keeper rule of row 21 alone picks about L = 10 µm, which does not fit its ring, and the recovery search stopped at 40 ns.
      - serious
