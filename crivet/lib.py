@@ -89,6 +89,14 @@ def models(corner, pdk_root):
     ]
 
 
+def kit_root():
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root or not (Path(pdk_root) / "ihp-sg13g2").is_dir():
+        raise CharacterisationError("PDK_ROOT must name the folder that holds ihp-sg13g2")
+    # every ngspice run starts in a folder of its own, so the kit's paths must not be relative
+    return str(Path(pdk_root).resolve())
+
+
 def spiceinit(pdk_root):
     osdi = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
     names = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
@@ -420,10 +428,7 @@ def remove_stale(root):
 
 def characterise(root, workers=None, out=print):
     root = Path(root)
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root or not (Path(pdk_root) / "ihp-sg13g2").is_dir():
-        raise CharacterisationError("PDK_ROOT must name the folder that holds ihp-sg13g2")
-    pdk_root = str(Path(pdk_root).resolve())
+    pdk_root = kit_root()
     names = project.cells(root)
     for tool in ("signoff", "ngspice"):
         if not shutil.which(tool):

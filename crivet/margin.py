@@ -1,4 +1,3 @@
-import os
 import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -193,14 +192,6 @@ def chosen_corners(root, corner_names):
     return [known[name] for name in wanted]
 
 
-def kit_root():
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root or not (Path(pdk_root) / "ihp-sg13g2").is_dir():
-        raise MarginError("PDK_ROOT must name the folder that holds ihp-sg13g2")
-    # every ngspice run starts in a folder of its own, so the kit's paths must not be relative
-    return str(Path(pdk_root).resolve())
-
-
 def latch_netlist(root, name, extracted, out=None):
     """The netlist of a latch with the ports that the benches drive."""
     netlist = netlists.netlist_for(root, name, extracted, out)
@@ -213,7 +204,7 @@ def latch_netlist(root, name, extracted, out=None):
 def measure(root, name, width, corner_names, extracted=False, compare=False, out=print):
     """S at each corner named, and with compare the pulse width that the window of S rejects."""
     root = Path(root)
-    pdk_root = kit_root()
+    pdk_root = lib.kit_root()
     corners = chosen_corners(root, corner_names)
     netlist = latch_netlist(root, name, extracted, out)
     with folders.staged(root / "build" / "margin" / name / "search") as folder:
@@ -408,7 +399,7 @@ WIDE_WINDOW_NS = 12.0
 def run_cases(root, name, width, corner_names, extracted=False, out=print):
     """The cases of the datasheet at the corners named: lines of text, and whether each case held."""
     root = Path(root)
-    pdk_root = kit_root()
+    pdk_root = lib.kit_root()
     corners = chosen_corners(root, corner_names)
     netlist = latch_netlist(root, name, extracted, out)
     with folders.staged(root / "build" / "margin" / name / "cases") as folder:

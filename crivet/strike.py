@@ -348,10 +348,10 @@ def measure(root, name, corner_names, extracted=False, workers=None, out=print, 
     if workers is not None and workers < 1:
         raise StrikeError(f"--jobs {workers}: at least one ngspice run at once")
     try:
-        pdk_root = margin.kit_root()
+        pdk_root = lib.kit_root()
         corners = margin.chosen_corners(root, corner_names)
         netlist = netlists.netlist_for(root, name, extracted, out)
-    except (margin.MarginError, netlists.NetlistError) as error:
+    except (margin.MarginError, netlists.NetlistError, lib.CharacterisationError) as error:
         raise StrikeError(str(error)) from None
     pick(nodes(netlist, name)[1], targets)
     chosen = conditions()

@@ -253,4 +253,4 @@ def test_pulse_pair_watches_the_line_that_the_pulses_pull_down(monkeypatch, valu
 def test_the_kit_folder_is_taken_whole(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     monkeypatch.setenv("PDK_ROOT", os.path.relpath(PDK_ROOT, tmp_path))
-    assert margin.kit_root() == str(Path(PDK_ROOT).resolve())
+    assert lib.kit_root() == str(Path(PDK_ROOT).resolve())
