@@ -77,6 +77,14 @@ def test_a_split_arc_without_a_table_fails(tmp_path):
         written(tmp_path, with_mux(), edit, names=CELLS[:3] + ["MUX2_1"])
 
 
+def icarus(folder, bench):
+    """Runs a bench against the written model in Icarus, which must print DONE and no FAIL."""
+    binary = folder / "bench.vvp"
+    subprocess.run(["iverilog", "-gspecify", "-o", str(binary), str(folder / "crivet.v"), str(bench)], check=True)
+    done = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, check=True)
+    assert "DONE" in done.stdout and "FAIL" not in done.stdout, done.stdout
+
+
 def test_icarus_runs_the_mux_with_the_longer_delays(tmp_path):
     library = with_mux()
     model = written(tmp_path, library, names=CELLS[:3] + ["MUX2_1"])
@@ -104,10 +112,7 @@ module bench;
   end
 endmodule
 """)
-    binary = tmp_path / "bench.vvp"
-    subprocess.run(["iverilog", "-gspecify", "-o", str(binary), str(tmp_path / "crivet.v"), str(bench)], check=True)
-    done = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, check=True)
-    assert "DONE" in done.stdout and "FAIL" not in done.stdout, done.stdout
+    icarus(tmp_path, bench)
 
 
 def test_icarus_runs_the_model_with_its_delays(tmp_path):
@@ -130,10 +135,7 @@ module bench;
   end
 endmodule
 """)
-    binary = tmp_path / "bench.vvp"
-    subprocess.run(["iverilog", "-gspecify", "-o", str(binary), str(tmp_path / "crivet.v"), str(bench)], check=True)
-    done = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, check=True)
-    assert "DONE" in done.stdout and "FAIL" not in done.stdout, done.stdout
+    icarus(tmp_path, bench)
 
 
 @pytest.mark.parametrize("edit, message", [
