@@ -30,6 +30,7 @@ def main():
     for case in sample.failed:
         print(f"not rejected: {case}")
     print(f"rejected = {1 if sample.rejected else 0}")
+    print(f"least discrimination: {sample.closest}")
     print(f"discrimination_v = {sample.discrimination:.4f}")
     return 0
 

@@ -36,6 +36,12 @@ def names(text):
     return [name.strip() for name in text.split(",") if name.strip()]
 
 
+def slews(args):
+    """The 20 to 80% times of CLK and D edges that were asked for, None where the bench's own ramps stand."""
+    return tuple(None if text is None else margin.parse_width(text, option)
+                 for text, option in ((args.clock_slew, "--clock-slew"), (args.data_slew, "--data-slew")))
+
+
 def fail(error):
     if isinstance(error, OSError):
         text = f"{error.filename or 'build'}: {error.strerror or error}"
@@ -62,6 +68,8 @@ def main(argv=None):
                           help="use build/extracted/NAME.spice, extracted again when older than the layout or schematic")
     security.add_argument("--compare", action="store_true", help="also bisect the pulse width at the window found")
     security.add_argument("--cases", action="store_true", help="then run the datasheet cases (late data, t_cq, t_res, long windows)")
+    security.add_argument("--clock-slew", default=None, help="20 to 80%% time of the CLK edges of the search (default 0.06n)")
+    security.add_argument("--data-slew", default=None, help="20 to 80%% time of the D edges of the search (default 0.06n)")
     sampled = commands.add_parser("mc", help="S of a filtering latch over mismatch samples, or with --window the samples that a fixed window fails")
     sampled.add_argument("name", metavar="NAME")
     sampled.add_argument("-n", dest="count", type=positive_count, default=100, help="samples (default 100)")
@@ -72,6 +80,8 @@ def main(argv=None):
     sampled.add_argument("--offsets", default=None, metavar="FILE",
                          help="threshold offsets for model cards without mismatch statements, labelled as an assumption")
     sampled.add_argument("--schematic", action="store_true", help="use the schematic instead of the extracted netlist")
+    sampled.add_argument("--clock-slew", default=None, help="20 to 80%% time of the CLK edges (default 0.06n)")
+    sampled.add_argument("--data-slew", default=None, help="20 to 80%% time of the D edges (default 0.06n)")
     sampled.add_argument("--jobs", type=positive, default=None, help="ngspice runs at once (default: every core)")
     hit = commands.add_parser("strike", help="least critical charge of every node of a cell over hit times with CLK low and high")
     hit.add_argument("name", metavar="NAME")
@@ -102,7 +112,7 @@ def main(argv=None):
             window = margin.parse_width(args.window) if args.window is not None else None
             first = mc.parse_seed(args.seed) if args.seed is not None else mc.FIRST_SEED
             results = mc.measure(project.find(), args.name, args.count, names(args.corner), width, window, args.offsets,
-                                 args.jobs, not args.schematic, first)
+                                 args.jobs, not args.schematic, first, slews=slews(args))
         except (mc.MonteCarloError, *RUN_ERRORS, *CELL_ERRORS, OSError) as error:
             return fail(error)
         return 1 if mc.failing(results, window) else 0
@@ -120,7 +130,7 @@ def main(argv=None):
         try:
             root, width = project.find(), margin.parse_width(args.width)
             corners = names(args.corner)
-            margin.measure(root, args.name, width, corners, args.extracted, args.compare)
+            margin.measure(root, args.name, width, corners, args.extracted, args.compare, slews=slews(args))
             if args.cases:
                 margin.run_cases(root, args.name, width, corners, args.extracted)
         except (*RUN_ERRORS, *CELL_ERRORS, OSError) as error:

@@ -2,7 +2,7 @@ import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import folders, lib, netlists
+from . import folders, lib, netlists, spice
 
 PRECHARGE_NS = 5.0
 EDGE_NS = 0.1
@@ -31,21 +31,25 @@ def cases(positions=POSITIONS, values=VALUES):
     return [(value, position) for value in values for position in positions]
 
 
+def ramp(slew):
+    """The 0 to 100% time of a straight edge whose 20 to 80% time is slew."""
+    return slew / (spice.HIGH - spice.LOW)
+
+
 class Schedule:
     """CLK and D of a run: for each case a clean window that stores the opposite value, a precharge,
     the window under test with one pulse of the opposite value, and a precharge before Q is read."""
 
-    def __init__(self, window, width, cases, precharge=PRECHARGE_NS, edge=EDGE_NS):
+    def __init__(self, window, width, cases, precharge=PRECHARGE_NS, edge=EDGE_NS, clock_edge=None, data_edge=None):
         if not width > 0 or not window > 0:
             raise MarginError(f"window {window} ns and pulse width {width} ns must be positive")
         if width > window:
             raise MarginError(f"a pulse of {width} ns does not fit a window of {window} ns")
-        if width < 2 * edge:
-            raise MarginError(f"a pulse of {width} ns is shorter than its two {edge} ns edges")
         self.window, self.width, self.precharge, self.edge = window, width, precharge, edge
+        self.clock_edge, self.data_edge = clock_edge or edge, data_edge or edge
         self.clock = [(0.0, 0)]
         self.data = []
-        self.samples = []
+        self.samples, self.closings = [], []
         time = precharge
         for value, position in cases:
             if not 0.0 <= position <= 1.0:
@@ -58,8 +62,10 @@ class Schedule:
             self.open(time)
             self.level(self.data, start, 1 - value)
             self.level(self.data, start + width, value)
+            self.closings.append(time + window)
             time += window + precharge
-            self.samples.append((time - edge, value))
+            # Q is read before the next clock edge starts to move
+            self.samples.append((time - max(edge, self.clock_edge / 2), value))
         self.stop = time
 
     def open(self, time):
@@ -67,11 +73,21 @@ class Schedule:
         self.level(self.clock, time + self.window, 0)
 
     def level(self, points, time, value):
-        """A straight edge of EDGE_NS whose 50% point is at time."""
+        """A straight edge whose 50% point is at time. An edge that starts before the one before it has ended
+        turns back where their two lines cross, so a pulse shorter than its edges stays short of the rail."""
+        ramp = self.clock_edge if points is self.clock else self.data_edge
+        start, end = time - ramp / 2, time + ramp / 2
         if points and points[-1][1] == value:
             return
-        points.append((time - self.edge / 2, 1 - value))
-        points.append((time + self.edge / 2, value))
+        if not points or start >= points[-1][0]:
+            points += [(start, 1 - value), (end, value)]
+            return
+        # with one slope for every edge of a source, two lines cross midway between their 50% points
+        (t1, v1), (t2, v2) = points[-2], points[-1]
+        old, new = (v2 - v1) / (t2 - t1), (2 * value - 1) / ramp
+        cross = ((1 - value) - v1 + old * t1 - new * start) / (old - new)
+        points[-1] = (cross, v1 + old * (cross - t1))
+        points.append((end, value))
 
     def edges(self, points):
         """The 50% time and new value of each edge."""
@@ -81,7 +97,7 @@ class Schedule:
     def pwl(self, points, vdd, first=None):
         if first is not None and (not points or points[0][0] > 0):
             points = [(0.0, first)] + points
-        return " ".join(f"{time:.4f}n {vdd if value else 0}" for time, value in points)
+        return " ".join(f"{time:.4f}n {value * vdd:.6g}" for time, value in points)
 
 
 def deck(schedule, include, cell, vdd, title):
@@ -111,13 +127,19 @@ def verdicts(values, schedule, vdd):
 class Bench:
     """One netlist at one corner; every ngspice run gets a folder of its own under folder."""
 
-    def __init__(self, include, cell, vdd, folder, pdk_root):
+    def __init__(self, include, cell, vdd, folder, pdk_root, clock_slew=None, data_slew=None):
         self.include, self.cell, self.vdd = include, cell, vdd
         self.folder, self.pdk_root = Path(folder), pdk_root
+        self.clock_slew, self.data_slew = clock_slew, data_slew
         self.runs = 0
 
+    def schedule(self, window, width, chosen):
+        """The schedule of chosen cases with this bench's CLK and D edges (20 to 80% slews, or EDGE_NS ramps)."""
+        return Schedule(window, width, chosen, clock_edge=self.clock_slew and ramp(self.clock_slew),
+                        data_edge=self.data_slew and ramp(self.data_slew))
+
     def run(self, window, width, chosen):
-        schedule = Schedule(window, width, chosen)
+        schedule = self.schedule(window, width, chosen)
         self.runs += 1
         folder = self.folder / f"run{self.runs:03d}"
         text = deck(schedule, self.include, self.cell, self.vdd, f"{self.cell} window {window:.4f} ns pulse {width:.4f} ns")
@@ -169,15 +191,15 @@ def agree(first, second, limit=AGREEMENT):
 
 # the command
 
-def parse_width(text):
-    """A width in ns from '2n', '2ns', '2000p' or '2', up to LONGEST_WIDTH_NS."""
+def parse_width(text, what="width"):
+    """A time in ns from '2n', '2ns', '2000p' or '2', up to LONGEST_WIDTH_NS."""
     units = {"": 1.0, "n": 1.0, "ns": 1.0, "p": 1e-3, "ps": 1e-3}
     found = re.fullmatch(r"\s*([0-9]*\.?[0-9]+(?:[eE][-+]?\d+)?)\s*([a-z]*)\s*", text or "")
     if not found or found[2] not in units or not float(found[1]) > 0:
-        raise MarginError(f"width '{text}' is not a positive time such as 2n")
+        raise MarginError(f"{what} '{text}' is not a positive time such as 2n")
     width = float(found[1]) * units[found[2]]
     if not width <= LONGEST_WIDTH_NS:
-        raise MarginError(f"width '{text}' is longer than {LONGEST_WIDTH_NS:g} ns")
+        raise MarginError(f"{what} '{text}' is longer than {LONGEST_WIDTH_NS:g} ns")
     return width
 
 
@@ -201,22 +223,24 @@ def latch_netlist(root, name, extracted, out=None):
     return netlist
 
 
-def measure(root, name, width, corner_names, extracted=False, compare=False, out=print):
-    """S at each corner named, and with compare the pulse width that the window of S rejects."""
+def measure(root, name, width, corner_names, extracted=False, compare=False, out=print, slews=(None, None)):
+    """S at each corner named, and with compare the pulse width that the window of S rejects; slews are the 20 to 80%
+    times of CLK and D edges, None for EDGE_NS ramps."""
     root = Path(root)
     pdk_root = lib.kit_root()
     corners = chosen_corners(root, corner_names)
     netlist = latch_netlist(root, name, extracted, out)
     with folders.staged(root / "build" / "margin" / name / "search") as folder:
-        results = search_corners(name, width, corners, netlist, folder, pdk_root, compare, out)
+        results = search_corners(name, width, corners, netlist, folder, pdk_root, compare, out, slews)
     worst = worst_corner(results)
     out(f"{name}: worst S = {worst['s']:.3f} at {worst['corner']}")
     return results
 
 
-def search_corners(name, width, corners, netlist, folder, pdk_root, compare, out):
+def search_corners(name, width, corners, netlist, folder, pdk_root, compare, out, slews=(None, None)):
     def one(corner):
-        bench = Bench([*lib.models(corner, pdk_root), f".include {netlist}"], name, corner["vdd"], folder / corner["name"], pdk_root)
+        bench = Bench([*lib.models(corner, pdk_root), f".include {netlist}"], name, corner["vdd"], folder / corner["name"], pdk_root,
+                      *slews)
         value = search_window(bench.rejects, width)
         result = {"corner": corner["name"], "s": value, "runs": bench.runs}
         if compare:

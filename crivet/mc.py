@@ -32,6 +32,7 @@ class Sample:
     worst: str = ""
     rejected: bool = None
     discrimination: float = None
+    closest: str = ""
     failed: list = field(default_factory=list)
 
 
@@ -146,7 +147,7 @@ def offset_netlist(netlist, name, offsets, seed, out_path):
 
 # runs
 
-def sample_bench(corner, name, netlist, folder, pdk_root, seed, offsets):
+def sample_bench(corner, name, netlist, folder, pdk_root, seed, offsets, slews=(None, None)):
     include = header(corner, pdk_root, seed, offsets)
     if offsets:
         folder.mkdir(parents=True, exist_ok=True)
@@ -154,7 +155,7 @@ def sample_bench(corner, name, netlist, folder, pdk_root, seed, offsets):
         offset_netlist(netlist, name, offsets, seed, shifted)
         netlist = shifted
     # the bench's runs write their own .spiceinit, with the kit's models, in each run folder
-    return margin.Bench([*include, f".include {netlist}"], name, corner["vdd"], folder, pdk_root)
+    return margin.Bench([*include, f".include {netlist}"], name, corner["vdd"], folder, pdk_root, *slews)
 
 
 def case_name(case):
@@ -179,17 +180,15 @@ def run_margin(bench, width, sample, steps=margin.SEARCH_STEPS):
     return sample
 
 
-def run_window(bench, width, window, sample, lines=None):
-    """Whether the window rejects D at its start and at its end, for both values, in one run. With lines, the
+def run_window(bench, width, window, sample, lines=None, positions=REJECT_POSITIONS):
+    """Whether the window rejects D at each position (its start and its end unless told), for both values, in one run. With lines, the
     storage pair whose first node falls while a 1 is taken, it also reads the least difference between them at the
     closing edges, high line over low, in V."""
-    chosen = margin.cases(REJECT_POSITIONS)
-    schedule = margin.Schedule(window, width, chosen)
+    chosen = margin.cases(positions)
+    schedule = bench.schedule(window, width, chosen)
     text = margin.deck(schedule, bench.include, bench.cell, bench.vdd, f"{bench.cell} window {window:g} ns, pulses of {width:g} ns")
     probes = []
-    for number, (time, _value) in enumerate(schedule.samples if lines else []):
-        # Q is read one edge before the next opening, so this is one edge before the closing edge
-        closing = time - schedule.precharge
+    for number, closing in enumerate(schedule.closings if lines else []):
         probes += [f".meas tran first{number} find v(xdut.{lines[0].lower()}) at={closing:.4f}n",
                    f".meas tran second{number} find v(xdut.{lines[1].lower()}) at={closing:.4f}n"]
     text = text.replace("\n.end\n", "\n" + "".join(line + "\n" for line in probes) + ".end\n")
@@ -206,11 +205,12 @@ def run_window(bench, width, window, sample, lines=None):
             first, second = values[f"first{number}"], values[f"second{number}"]
             gaps.append(second - first if value else first - second)
         sample.discrimination = min(gaps)
+        sample.closest = case_name(chosen[gaps.index(sample.discrimination)])
     return sample
 
 
 def measure(root, name, count, corner_names, width=2.0, window=None, offsets_path=None, jobs=None, extracted=True,
-            first_seed=FIRST_SEED, out=print):
+            first_seed=FIRST_SEED, out=print, slews=(None, None)):
     root = Path(root)
     pdk_root = lib.kit_root()
     corners = margin.chosen_corners(root, corner_names)
@@ -224,6 +224,8 @@ def measure(root, name, count, corner_names, width=2.0, window=None, offsets_pat
     if len(lines) != 2:
         raise MonteCarloError(f"cells/{name}/cell.yaml names no storage pair, whose lines the window run reads")
     label = ASSUMPTION.format(path=offsets["path"]) if offsets else "the kit's mismatch sections"
+    if any(slews):
+        label += ", " + " and ".join(f"{pin} edges of {slew:g} ns" for pin, slew in zip(("CLK", "D"), slews) if slew) + " (20 to 80%)"
     kind = f"window of {window:g} ns" if window else "S"
     plan = [(corner, Sample(number, seed)) for corner in corners for number, seed in enumerate(sample_seeds)]
     out(f"{name}: {kind} over {count} samples at {', '.join(corner['name'] for corner in corners)}, "
@@ -232,7 +234,7 @@ def measure(root, name, count, corner_names, width=2.0, window=None, offsets_pat
         def one(item):
             corner, sample = item
             bench = sample_bench(corner, name, netlist, folder / corner["name"] / f"seed{sample.seed}", pdk_root,
-                                 sample.seed, offsets)
+                                 sample.seed, offsets, slews)
             return run_window(bench, width, window, sample, lines) if window else run_margin(bench, width, sample)
 
         done = 0
@@ -292,7 +294,7 @@ def report(name, results, width, window, label):
             least = min(samples, key=lambda sample: sample.discrimination)
             lines.append(f"{name} {corner}: the {window:g} ns window rejects {width:g} ns at its start and end in "
                          f"{len(samples) - len(failing)} of {len(samples)} samples, the lines at least "
-                         f"{least.discrimination:.3f} V apart at a closing edge (sample {least.number}, seed {least.seed}) "
+                         f"{least.discrimination:.3f} V apart at a closing edge (sample {least.number}, seed {least.seed}, {least.closest}) "
                          f"({label})")
             lines += [f"{name} {corner}: sample {sample.number} (seed {sample.seed}) does not reject: {'; '.join(sample.failed)}"
                       for sample in failing]

@@ -23,7 +23,7 @@ def test_schedule_stores_the_opposite_then_pulses_inside_the_window():
 
 
 @pytest.mark.parametrize("window, width, position, message", [
-    (2.0, 2.1, 0.0, "does not fit"), (5.0, 0.0, 0.0, "positive"), (5.0, 0.19, 0.0, "shorter than its two"), (5.0, 2.0, 1.01, "outside the window"),
+    (2.0, 2.1, 0.0, "does not fit"), (5.0, 0.0, 0.0, "positive"), (5.0, 2.0, 1.01, "outside the window"),
     (5.0, 2.0, -0.01, "outside the window"),
 ])
 def test_schedule_refuses_what_does_not_fit(window, width, position, message):

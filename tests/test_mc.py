@@ -162,6 +162,8 @@ def test_a_fixed_offset_of_a_device_the_cell_lacks_fails(tmp_path):
     (["--seed", "1e3"], "seed '1e3' is not a whole number"),
     (["--seed", "0"], "seed 0 must be positive"),
     (["--window", "five"], "width 'five' is not a positive time"),
+    (["--window", "5n", "--clock-slew", "0"], "--clock-slew '0' is not a positive time"),
+    (["--window", "5n", "--data-slew", "101n"], "--data-slew '101n' is longer than 100 ns"),
 ])
 def test_bad_arguments_fail_in_one_line(arguments, message, capsys, monkeypatch):
     monkeypatch.chdir(ROOT)

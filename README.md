@@ -101,7 +101,8 @@ The library has no buffer, tie or diode cell, and an INV_2 taken as a buffer wou
 | `benches/rail_leakage.sp` | through signoff: `signoff sim signoff/crivet.toml rail_leakage` |
 | `benches/dflat_margin.py` | through signoff, on the extracted netlist: `signoff sim signoff/crivet.toml dflat_margin` (`--schematic` for the schematic) |
 | `benches/dflat_strike.py` | through signoff: `signoff sim signoff/crivet.toml dflat_strike` |
-| `benches/dflat_reject.py` | through signoff, one run per mismatch sample: `signoff sim signoff/crivet.toml dflat_reject --samples 100`; prints rejected (1 when a 5.0 ns window rejects a 2.0 ns pulse at its start and at its end for both values, each after a clean window of the opposite value and 5.0 ns of precharge) and discrimination_v, the least difference between SB and RB at a closing edge |
+| `benches/dflat_slew.py` | through signoff, on the extracted netlist: `signoff sim signoff/crivet.toml dflat_slew`; prints rejected (1 when the 5.0 ns window rejects a 2.0 ns pulse at the five positions of `crivet margin` for both values, with CLK, then D, then both edges at the max_transition of the corner's Liberty file in `build/lib/`) and discrimination_v, the least difference between SB and RB at a closing edge, with the edges and case that gave it |
+| `benches/dflat_reject.py` | through signoff, one run per mismatch sample: `signoff sim signoff/crivet.toml dflat_reject --samples 100`; prints rejected (1 when a 5.0 ns window rejects a 2.0 ns pulse at its start and at its end for both values, each after a clean window of the opposite value and 5.0 ns of precharge) and discrimination_v, the least difference between SB and RB at a closing edge, with the case that gave it |
 | `benches/hardening.py` | `python3 benches/hardening.py DFLAT_1` after `make library`: the hardening deck alone, as the fault dflat_ring_contact runs it |
 | `benches/dflat_sizing.py` | `python3 benches/dflat_sizing.py [--sweep]`: line capacitance, the corrupted line after a pulse, the keeper's recovery time and current, and the discrimination of the DFLAT_1 schematic; `--sweep` adds S at three corners for the keeper lengths, capacitors, pull-ups and output NMOS that decided the sizing |
 | `benches/free_tracks.py` | `python3 benches/free_tracks.py NAME` after `make library`: vertical Metal2 tracks that cross the cell untouched, at every offset of the 0.42 µm tracks to the site grid |
