@@ -28,14 +28,19 @@ def exposed(netlist, name="DFLAT_1"):
     return pattern.sub(r"\1 SB RB", text, count=1)
 
 
+def line(netlist, label):
+    """One device line of the schematic."""
+    for text in Path(netlist).read_text().splitlines():
+        words = text.split()
+        if words and words[0] == label:
+            return text
+    raise SizingError(f"{netlist}: no device {label}")
+
+
 def device(netlist, label):
     """w and l in um of one device line of the schematic."""
-    for line in Path(netlist).read_text().splitlines():
-        words = line.split()
-        if words and words[0] == label:
-            sizes = dict(word.split("=") for word in words if "=" in word)
-            return float(sizes["w"].rstrip("u")), float(sizes["l"].rstrip("u"))
-    raise SizingError(f"{netlist}: no device {label}")
+    sizes = dict(word.split("=") for word in line(netlist, label).split() if "=" in word)
+    return float(sizes["w"].rstrip("u")), float(sizes["l"].rstrip("u"))
 
 
 def bench(folder, corner, netlist_text, pdk_root, tag):
@@ -55,6 +60,23 @@ def line_capacitance(run, corner, pdk_root):
     if "charge" not in values:
         raise SizingError("no charge measured on SB")
     return abs(values["charge"]) / (vdd - 0.5) * 1e15
+
+
+# first stage of each input buffer: its switching point sets how a slow edge moves a pulse or a window
+BUFFERS = {"input": ("XNI", "XPI"), "clock": ("XNH", "XPH")}
+
+
+def switching_point(corner, netlist, pdk_root, folder, nmos, pmos):
+    """The input voltage at which an inverter of the schematic's nmos and pmos devices gives its input back, in V."""
+    sizes = [" ".join(word for word in line(netlist, label).split() if "=" in word) for label in (nmos, pmos)]
+    vdd = corner["vdd"]
+    deck = "\n".join(["* switching point", *lib.models(corner, pdk_root),
+                      f"xn y a 0 0 sg13_hv_nmos {sizes[0]}", f"xp y a vdd vdd sg13_hv_pmos {sizes[1]}",
+                      f"vvdd vdd 0 {vdd}", "va a 0 0", f".dc va 0 {vdd} 1m", ".meas dc vm when v(y)=v(a)", ".end"]) + "\n"
+    values = lib.ngspice(folder / f"switching_{nmos}", deck, pdk_root)
+    if "vm" not in values:
+        raise SizingError(f"no switching point of {nmos} and {pmos}")
+    return values["vm"]
 
 
 def opening_pulse(run, corner, window_ns):
@@ -187,6 +209,9 @@ def main(argv=None):
             vdd = corners[name]["vdd"]
             lines += [f"{name}_line_capacitance_ff = {capacitance:.2f}", f"{name}_corrupted_line_v = {lowest:.3f}",
                       f"{name}_equivalent_u = {math.log(vdd / max(lowest, 1e-3)):.3f}", f"{name}_keeper_recovery_ns = {gap:.2f}"]
+            for buffer, (nmos, pmos) in BUFFERS.items():
+                point = switching_point(corners[name], netlist, pdk_root, folder / name, nmos, pmos)
+                lines.append(f"{name}_{buffer}_switching_fraction = {point / vdd:.3f}")
         fast = next(row for row in measured if row[0] == "fast")
         keeper, branch = currents(corners["fast"], netlist, pdk_root, folder / "fast", corners["fast"]["vdd"] / 2, fast[2])
         lines += [f"fast_keeper_current_ua = {keeper:.2f}", f"fast_branch_current_ua = {branch:.2f}",

@@ -36,6 +36,23 @@ def ramp(slew):
     return slew / (spice.HIGH - spice.LOW)
 
 
+def add_edge(points, time, value, ramp):
+    """A straight edge of ramp ns whose 50% point is at time. An edge that starts before the one before it has ended
+    turns back where their two lines cross, so a pulse shorter than its edges stays short of the rail."""
+    start, end = time - ramp / 2, time + ramp / 2
+    if points and points[-1][1] == value:
+        return
+    if not points or start >= points[-1][0]:
+        points += [(start, 1 - value), (end, value)]
+        return
+    # with one slope for every edge of a source, two lines cross midway between their 50% points
+    (t1, v1), (t2, v2) = points[-2], points[-1]
+    old, new = (v2 - v1) / (t2 - t1), (2 * value - 1) / ramp
+    cross = ((1 - value) - v1 + old * t1 - new * start) / (old - new)
+    points[-1] = (cross, v1 + old * (cross - t1))
+    points.append((end, value))
+
+
 class Schedule:
     """CLK and D of a run: for each case a clean window that stores the opposite value, a precharge,
     the window under test with one pulse of the opposite value, and a precharge before Q is read."""
@@ -73,21 +90,7 @@ class Schedule:
         self.level(self.clock, time + self.window, 0)
 
     def level(self, points, time, value):
-        """A straight edge whose 50% point is at time. An edge that starts before the one before it has ended
-        turns back where their two lines cross, so a pulse shorter than its edges stays short of the rail."""
-        ramp = self.clock_edge if points is self.clock else self.data_edge
-        start, end = time - ramp / 2, time + ramp / 2
-        if points and points[-1][1] == value:
-            return
-        if not points or start >= points[-1][0]:
-            points += [(start, 1 - value), (end, value)]
-            return
-        # with one slope for every edge of a source, two lines cross midway between their 50% points
-        (t1, v1), (t2, v2) = points[-2], points[-1]
-        old, new = (v2 - v1) / (t2 - t1), (2 * value - 1) / ramp
-        cross = ((1 - value) - v1 + old * t1 - new * start) / (old - new)
-        points[-1] = (cross, v1 + old * (cross - t1))
-        points.append((end, value))
+        add_edge(points, time, value, self.clock_edge if points is self.clock else self.data_edge)
 
     def edges(self, points):
         """The 50% time and new value of each edge."""
@@ -133,10 +136,15 @@ class Bench:
         self.clock_slew, self.data_slew = clock_slew, data_slew
         self.runs = 0
 
+    def ramps(self):
+        """The 0 to 100% times of this bench's CLK and D edges, None where EDGE_NS stands."""
+        return {"clock_edge": self.clock_slew and ramp(self.clock_slew), "data_edge": self.data_slew and ramp(self.data_slew)}
+
     def schedule(self, window, width, chosen):
-        """The schedule of chosen cases with this bench's CLK and D edges (20 to 80% slews, or EDGE_NS ramps)."""
-        return Schedule(window, width, chosen, clock_edge=self.clock_slew and ramp(self.clock_slew),
-                        data_edge=self.data_slew and ramp(self.data_slew))
+        return Schedule(window, width, chosen, **self.ramps())
+
+    def waveforms(self):
+        return Waveforms(**self.ramps())
 
     def run(self, window, width, chosen):
         schedule = self.schedule(window, width, chosen)
@@ -278,24 +286,23 @@ def worst_corner(results):
 class Waveforms:
     """Free CLK and D edges with reads of Q, for the cases that the margin schedule does not cover."""
 
-    def __init__(self, edge=EDGE_NS):
+    def __init__(self, edge=EDGE_NS, clock_edge=None, data_edge=None):
         self.edge = edge
+        self.clock_edge, self.data_edge = clock_edge or edge, data_edge or edge
         self.clock, self.data, self.lines = [(0.0, 0)], [(0.0, 0)], []
         self.stop = 0.0
 
     def set(self, which, time, value):
-        points = self.clock if which == "clk" else self.data
-        if points[-1][1] != value:
-            points.append((time - self.edge / 2, 1 - value))
-            points.append((time + self.edge / 2, value))
-        self.stop = max(self.stop, time + self.edge)
+        ramp = self.clock_edge if which == "clk" else self.data_edge
+        add_edge(self.clock if which == "clk" else self.data, time, value, ramp)
+        self.stop = max(self.stop, time + ramp)
 
     def measure(self, line):
         self.lines.append(line)
 
     def deck(self, include, cell, vdd, title, max_step=MAX_STEP_NS):
         def pwl(points):
-            return " ".join(f"{time:.4f}n {vdd if value else 0}" for time, value in points)
+            return " ".join(f"{time:.4f}n {value * vdd:.6g}" for time, value in points)
         return "\n".join([f"* {title}", *include, f"xdut d clk q vdd vss {cell}", "vvdd vdd 0 {vdd}", "vvss vss 0 0",
                           f"vclk clk 0 pwl({pwl(self.clock)})", f"vd d 0 pwl({pwl(self.data)})",
                           f".tran 5p {self.stop:.4f}n 0 {max_step}n", *self.lines, ".end"]) + "\n"
@@ -322,7 +329,7 @@ def primed(waveforms, value, window, start=PRECHARGE_NS):
 
 def late_case(bench, value, window, lateness):
     """D holds the old value past the opening edge and changes lateness ns into the window: is the new value stored?"""
-    waveforms = Waveforms()
+    waveforms = bench.waveforms()
     opening = primed(waveforms, value, window)
     waveforms.data[-2:] = []
     waveforms.set("d", opening + lateness, value)
@@ -351,7 +358,7 @@ def edge_delays(bench, window, width):
     vdd = bench.vdd
     found = {"t_cq": [], "t_res": []}
     for value in VALUES:
-        waveforms = Waveforms()
+        waveforms = bench.waveforms()
         opening = primed(waveforms, value, window)
         waveforms.set("clk", opening, 1)
         waveforms.set("clk", opening + window, 0)
@@ -366,8 +373,8 @@ def edge_delays(bench, window, width):
             raise MarginError(f"Q did not {edge} after the opening edge of a clean window")
         found["t_cq"].append(values["t_cq"] * 1e9)
         for position in POSITIONS:
-            schedule = Schedule(window, width, [(value, position)])
-            waveforms = Waveforms()
+            schedule = bench.schedule(window, width, [(value, position)])
+            waveforms = bench.waveforms()
             waveforms.clock, waveforms.data = list(schedule.clock), [(0.0, schedule.data[0][1])] + list(schedule.data)
             waveforms.stop = schedule.stop
             closing = schedule.stop - PRECHARGE_NS

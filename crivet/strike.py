@@ -25,6 +25,7 @@ MOST_FC = 1000.0
 STEPS = 8
 # steps of 50 ps moved a critical charge by under 2% against 20 ps
 MAX_STEP_NS = 0.05
+FINE_STEP_NS = 0.02
 PORTS = {"D", "CLK", "VDD", "VSS"}
 SKIPPED = {"0", "untied_substrate"}
 SENSES = ("down", "up")
@@ -161,7 +162,15 @@ class Bench:
         with self.lock:
             self.runs += 1
             folder = self.folder / label / f"run{self.runs:05d}"
-        values = margin.simulate(folder, text, self.pdk_root)
+        try:
+            values = margin.simulate(folder, text, self.pdk_root)
+        except margin.MarginError:
+            # ngspice can stop on a too small time step where a fast node meets a breakpoint; once more with a finer step
+            log = folder / "run.log"
+            if not log.is_file() or "Timestep too small" not in log.read_text():
+                raise
+            folder = folder.with_name(f"{folder.name}_fine")
+            values = margin.simulate(folder, text.replace(f" 0 {MAX_STEP_NS}n\n", f" 0 {FINE_STEP_NS}n\n"), self.pdk_root)
         if "q" not in values:
             raise StrikeError(f"{folder}: no measure of {self.output}")
         return values["q"]

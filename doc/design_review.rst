@@ -352,5 +352,10 @@ The table holds every finding against the plan, with its fix and what covers it.
      - minor
      - The long runs cross the capacitors on Metal1 and hop to Metal2 only at their ends: 24 of 89 free (22 of 88 to 24 of 88 over the offsets to the site grid).
      - ``python3 benches/free_tracks.py DFLAT_1``; tests/test_free_tracks.py
+   * - S1
+     - With CLK or D edges of 2 ns, the Liberty's max_transition, the 5.0 ns window stored a 2.0 ns pulse.
+     - serious
+     - Both inputs pass two inverters before the branches (82 sites).
+     - dflat_slew_reject
 
 The study figures of rows C1 to C3 come from the decks in benches/review/ run with ngspice 45 on commit 96cf8d3. The study latch is a rough schematic with ideal 45 fF filter capacitors and minimum branch devices, not the DFLAT_1 design, so its figures show the mechanism and not the cell's margins.

@@ -52,3 +52,18 @@ def test_sweep_changes_one_device_field_each():
         sizing.changed(text, {"XK9": ("l", 1.0)})
     with pytest.raises(sizing.SizingError, match="no single device XKS with ad="):
         sizing.changed(text, {"XKS": ("ad", 1.0)})
+
+
+def test_switching_point_against_the_inverter_bench(tmp_path):
+    """INV_2's devices through the sizing bench and INV_2's own threshold deck give one switching point."""
+    point = sizing.switching_point(TYP, ROOT / "cells" / "INV_2" / "INV_2.cdl", PDK_ROOT, tmp_path, "XN0", "XP0")
+    deck = (ROOT / "benches" / "inv2_threshold.sp").read_text().splitlines()
+    deck[1:1] = [*lib.models(TYP, lib.kit_root()), f".include {ROOT / 'cells' / 'INV_2' / 'INV_2.cdl'}"]
+    values = lib.ngspice(tmp_path / "deck", "\n".join(deck).replace("{vdd}", "3.3") + "\n", lib.kit_root())
+    assert point == pytest.approx(values["vm_v"], abs=0.002)
+    assert 0.45 * 3.3 < point < 0.55 * 3.3
+
+
+def test_switching_point_of_devices_the_schematic_lacks_fails(tmp_path):
+    with pytest.raises(sizing.SizingError, match="no device XN9"):
+        sizing.switching_point(TYP, ROOT / "cells" / "DFLAT_1" / "DFLAT_1.cdl", PDK_ROOT, tmp_path, "XN9", "XPI")

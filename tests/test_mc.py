@@ -122,12 +122,12 @@ def test_offsets_shift_each_device_by_its_own_draw(tmp_path):
     first = mc.offset_netlist(netlist, "DFLAT_1", found, 1001, tmp_path / "first.spice")
     again = mc.offset_netlist(netlist, "DFLAT_1", found, 1001, tmp_path / "again.spice")
     fixed = mc.offset_netlist(netlist, "DFLAT_1", found, 1002, tmp_path / "fixed.spice")
-    assert first == again and len(first) == 28
+    assert first == again and len(first) == 34
     assert fixed["XNS1"] == 0.9 and fixed["XPS"] == 0.2 and fixed["XNS2"] != first["XNS2"]
     text = (tmp_path / "fixed.spice").read_text()
     # a higher NMOS threshold is a lower gate as the device sees it, a higher PMOS threshold a higher one
-    assert "XNS1 SB D__XNS1 XS VSS sg13_hv_nmos" in text and "Voffset_XNS1 D__XNS1 D -0.9" in text
-    assert "XPS SB CLK__XPS VDD VDD sg13_hv_pmos" in text and "Voffset_XPS CLK__XPS CLK 0.2" in text
+    assert "XNS1 SB DI__XNS1 XS VSS sg13_hv_nmos" in text and "Voffset_XNS1 DI__XNS1 DI -0.9" in text
+    assert "XPS SB CLKI__XPS VDD VDD sg13_hv_pmos" in text and "Voffset_XPS CLKI__XPS CLKI 0.2" in text
 
 
 @pytest.mark.parametrize("text, message", [

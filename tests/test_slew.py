@@ -179,3 +179,14 @@ def test_margin_refuses_a_slew_that_is_no_time(arguments, message, capsys, monke
     assert cli.main(["margin", "DFLAT_1", "--corner", "typ", *arguments]) == 1
     error = capsys.readouterr().err.strip().splitlines()
     assert len(error) == 1 and message in error[0]
+
+
+def test_the_cases_take_the_edges_of_their_bench():
+    slow = margin.Bench([], "DFLAT_1", 3.3, "unused", None, clock_slew=2.0, data_slew=1.5)
+    waveforms = slow.waveforms()
+    waveforms.set("clk", 5.0, 1)
+    waveforms.set("d", 2.5, 1)
+    assert waveforms.clock[-2:] == [(pytest.approx(5.0 - 2.0 / 0.6 / 2), 0), (pytest.approx(5.0 + 2.0 / 0.6 / 2), 1)]
+    assert waveforms.data[-2:] == [(pytest.approx(2.5 - 1.5 / 0.6 / 2), 0), (pytest.approx(2.5 + 1.5 / 0.6 / 2), 1)]
+    sharp = margin.Bench([], "DFLAT_1", 3.3, "unused", None).waveforms()
+    assert sharp.clock_edge == sharp.data_edge == margin.EDGE_NS

@@ -291,3 +291,39 @@ def test_a_latch_keeps_each_value_and_is_upset_only_while_it_holds(tmp_path):
             assert 5.0 < fc < 100.0, (value, sense, fc)
         else:
             assert fc is None, (value, condition, sense, fc)
+
+
+def test_a_run_stopped_by_a_too_small_time_step_is_run_once_more_with_a_finer_step(tmp_path, monkeypatch):
+    bench = strike.Bench(CASES / "floating_node.cdl", "DFLAT_1", [], 3.3, tmp_path, None)
+    deck = bench.deck(1, strike.conditions()[0], "X", "down", 100.0)
+    steps = []
+
+    def simulate(folder, text, pdk_root, log="doAnalyses: TRAN:  Timestep too small; time = 1.6e-08"):
+        steps.append(re.search(r"^\.tran \S+ \S+ 0 (\S+)n$", text, re.M)[1])
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "run.log").write_text(log if len(steps) == 1 else "q = 3.3")
+        if len(steps) == 1:
+            raise strike.margin.MarginError(f"{folder}/run.log: ngspice failed (exit 1)")
+        return {"q": 3.3}
+    monkeypatch.setattr(strike.margin, "simulate", simulate)
+    assert bench.run(deck, "X") == 3.3
+    assert steps == [f"{strike.MAX_STEP_NS:g}", f"{strike.FINE_STEP_NS:g}"]
+
+
+@pytest.mark.parametrize("log", ["Error: unknown subckt: xdut", None])
+def test_any_other_failure_of_a_run_still_fails(tmp_path, monkeypatch, log):
+    bench = strike.Bench(CASES / "floating_node.cdl", "DFLAT_1", [], 3.3, tmp_path, None)
+    deck = bench.deck(1, strike.conditions()[0], "X", "down", 100.0)
+    calls = []
+
+    def simulate(folder, text, pdk_root):
+        calls.append(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        if log is not None:
+            (folder / "run.log").write_text(log)
+        raise strike.margin.MarginError(f"{folder}/run.log: ngspice failed (exit 1)")
+    monkeypatch.setattr(strike.margin, "simulate", simulate)
+    with pytest.raises(strike.margin.MarginError, match="ngspice failed"):
+        bench.run(deck, "X")
+    assert len(calls) == 1
+

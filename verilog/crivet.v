@@ -49,7 +49,7 @@ module DFLAT_1 (D, CLK, Q);
   input CLK;
   output Q;
 
-  parameter real T_LATE = 2.2998;
+  parameter real T_LATE = 2.4160;
   reg stored;
   realtime opened;
 
@@ -66,8 +66,8 @@ module DFLAT_1 (D, CLK, Q);
   buf (Q, stored);
 
   specify
-    (posedge CLK => (Q +: D)) = (2.0688, 1.5927);
-    $setuphold(posedge CLK, D, -2.3545, 5.0000);
+    (posedge CLK => (Q +: D)) = (2.2907, 1.8077);
+    $setuphold(posedge CLK, D, -2.5049, 5.0000);
   endspecify
 endmodule
 `endcelldefine

@@ -2,7 +2,7 @@ import klayout.db as db
 
 from crivet.layout import Cell, box, nm
 
-SITES = 77
+SITES = 82
 STRIP = 0.30
 RING_GAP = 0.21
 CONTACT_PITCH = 0.60
@@ -12,7 +12,20 @@ VIA = 0.19
 # ring interiors: a branch holds the keeper's 2.68 um Activ with 0.21 um to each side strip
 BRANCH_INSIDE = 3.11
 QUANTIZER_INSIDE = 9.02
-SET_RING = 3.42
+SET_RING = 5.79
+
+# buffers, each pair about a shared source: the narrow pair at the cell's edge, the wide drivers of CLKI and DB,
+# then the DI inverter alone; sizes are NMOS and PMOS widths
+NARROW = (0.5, 1.5)
+WIDE = (1.0, 3.0)
+CLOCK_PAIR = 1.09
+DRIVER_PAIR = 3.26
+DATA_INVERTER = 5.015
+PIN_ROW = 1.85
+# low enough for a gate contact under the wide PMOS (Cnt.e)
+LINK_ROW = 3.30
+# the DI drain's via stays under the DB track, which crosses it
+DI_VIA = 5.40
 
 # filter capacitor: three 1.5/2.0 um fingers
 CAP_FINGERS = 3
@@ -37,8 +50,8 @@ QUANTIZER_PULLUP_W = 2.45
 HOLD_OFFSET = 3.10
 BRIDGE = 0.73
 RQ_LINK = 1.35
-# CLKB runs just clear of the Metal2 that a block's Via1 arrays put on the VSS rail, and the bottom band's
-# vias sit above CLKB
+# CLKH runs just clear of the Metal2 that a block's Via1 arrays put on the VSS rail, and the bottom band's
+# vias sit above CLKH
 BAND_VIA = 0.925
 
 # output inverter over the reset capacitor, its NMOS in a notch of the NWell
@@ -49,11 +62,11 @@ OUTPUT_GATE = 4.22
 NWELL_SPACE = 0.31
 NWELL_PAST_RING = 0.24
 
-# Metal2 tracks; CLK runs on Metal1 between the rings' inner strips, and over the quantizer on the highest track
+# Metal2 tracks; CLKI runs on Metal1 between the rings' inner strips, and over the quantizer on the highest track
 # that a via can reach beside the rail, with DB between it and the lines, because its edges coupled into both
 # lines cost the margin most
-TRACKS = {"clkb": 0.46, "d": 0.90, "sq": 1.40, "cap": 2.30, "line": 3.40, "bus": 4.60, "clkb_lane": 4.60, "rb": 5.10,
-          "sb": 5.55, "db": 6.03, "clk": 6.45}
+TRACKS = {"clkh": 0.46, "di": 0.90, "sq": 1.40, "cap": 2.30, "line": 3.40, "bus": 4.60, "clkh_lane": 4.60, "rb": 5.10,
+          "sb": 5.55, "db": 6.03, "clki": 6.45}
 CHANNEL = 2.77
 
 
@@ -198,7 +211,7 @@ def draw(template=None):
         ring(drawing, t, x, "p", inside)
         ring(drawing, t, x, "n", inside)
 
-    inverters(drawing, t)
+    channel, clkh, db_drain, di = buffers(drawing, t)
     branch(drawing, t, set_centre, "set")
     branch(drawing, t, reset_centre, "reset")
     set_bar = capacitor(drawing, t, set_cap, "set")
@@ -209,8 +222,8 @@ def draw(template=None):
     # Long runs cross the rings and the output inverter on Metal2 and the capacitors' empty PMOS band on Metal1,
     # with their hops at the ends, so that the vertical Metal2 tracks over the capacitors stay free.
     sb_drain, rb_drain = set_centre + 1.08, reset_centre - 1.08
-    hop_set, clkb_up = set_cap - RING_GAP + 0.32, set_cap - RING_GAP + 0.80
-    clock_up, clkb_down, sb_up, rb_in = (quantizer_ring - 2.2, quantizer_ring - 1.7, quantizer_ring - 1.2,
+    hop_set, clkh_up = set_cap - RING_GAP + 0.32, set_cap - RING_GAP + 0.80
+    clock_up, clkh_down, sb_up, rb_in = (quantizer_ring - 2.2, quantizer_ring - 1.7, quantizer_ring - 1.2,
                                          quantizer_ring - 0.7)
     hop_out = output + 1.75
     clock_down, hop_reset = hop_out + 0.5, reset_ring - 0.32
@@ -235,17 +248,17 @@ def draw(template=None):
     hop(drawing, rb_in, hop_set, TRACKS["rb"])
     drawing.metal2((hop_set, TRACKS["rb"]), (set_centre + 0.5, TRACKS["rb"]))
 
-    # CLK: Metal1 between the inner strips from the pin to each branch, Metal2 over the quantizer
-    drawing.rect("Metal1", 0.13, CHANNEL - 0.10, clock_up, CHANNEL + 0.10)
+    # CLKI: Metal1 between the inner strips from the CLKH inverter's gate to each branch, Metal2 over the quantizer
+    drawing.rect("Metal1", channel, CHANNEL - 0.10, clock_up, CHANNEL + 0.10)
     drawing.rect("Metal1", clock_down, CHANNEL - 0.10, reset_centre + 0.54 + 0.145, CHANNEL + 0.10)
     for x in (clock_up, clock_down):
         drawing.via(x, CHANNEL)
-    drawing.metal2((clock_up, CHANNEL), (clock_up, TRACKS["clk"]), (clock_down, TRACKS["clk"]), (clock_down, CHANNEL))
+    drawing.metal2((clock_up, CHANNEL), (clock_up, TRACKS["clki"]), (clock_down, TRACKS["clki"]), (clock_down, CHANNEL))
+    drawing.name("CLKI", clock_up, 4.0)
 
-    # D from its pin under the set branch's clock gate; DB over the top and down through the reset branch
-    drawing.metal2((2.95, 1.85), (2.95, TRACKS["d"]), (set_centre + 0.54, TRACKS["d"]), (set_centre + 0.54, NMOS_GATE))
-    drawing.via(2.95, 1.85, upper="v")
-    drawing.metal2((2.43, TRACKS["db"]), (hop_set, TRACKS["db"]))
+    # DI under the set branch's clock gate to its data gate; DB over the top and down through the reset branch
+    drawing.metal2((di, TRACKS["di"]), (set_centre + 0.54, TRACKS["di"]), (set_centre + 0.54, NMOS_GATE))
+    drawing.metal2((db_drain, TRACKS["db"]), (hop_set, TRACKS["db"]))
     hop(drawing, hop_set, rb_in, TRACKS["db"])
     drawing.metal2((rb_in, TRACKS["db"]), (hop_out, TRACKS["db"]))
     hop(drawing, hop_out, hop_reset, TRACKS["db"])
@@ -253,11 +266,11 @@ def draw(template=None):
                    (reset_centre - 0.54, 2.2), (reset_centre - 0.54, NMOS_GATE))
     drawing.name("DB", reset_centre - 0.05, 4.8)
 
-    # CLKB under the set branch, over the set capacitor, and under the quantizer to both hold stacks
-    drawing.metal2((1.09, TRACKS["clkb"]), (clkb_up, TRACKS["clkb"]), (clkb_up, TRACKS["clkb_lane"]))
-    hop(drawing, clkb_up, clkb_down, TRACKS["clkb_lane"])
-    drawing.metal2((clkb_down, TRACKS["clkb_lane"]), (clkb_down, TRACKS["clkb"]), (quantizer + 3.515, TRACKS["clkb"]))
-    drawing.name("CLKB", clkb_down, 1.0)
+    # CLKH under the set branch, over the set capacitor, and under the quantizer to both hold stacks
+    drawing.metal2((clkh, TRACKS["clkh"]), (clkh_up, TRACKS["clkh"]), (clkh_up, TRACKS["clkh_lane"]))
+    hop(drawing, clkh_up, clkh_down, TRACKS["clkh_lane"])
+    drawing.metal2((clkh_down, TRACKS["clkh_lane"]), (clkh_down, TRACKS["clkh"]), (quantizer + 3.515, TRACKS["clkh"]))
+    drawing.name("CLKH", clkh_down, 1.0)
 
     # RQ from the quantizer's pull-up drains to the output gate
     drawing.metal2((quantizer + 4.15, TRACKS["bus"]), (output_gate, TRACKS["bus"]), (output_gate, OUTPUT_GATE))
@@ -272,34 +285,81 @@ def hop(drawing, x1, x2, y, end_via=True):
     drawing.rect("Metal1", min(x1, x2) - 0.145, y - 0.10, max(x1, x2) + 0.145, y + 0.10)
 
 
-def inverters(drawing, template):
-    """CLK inverter (CLK to CLKB) at the cell's edge and the input inverter (D to DB) beside it, their drains joined on
-    Metal2, and the D and CLK pins."""
+def inverters(drawing, template, centre, size, fingers, source):
+    """NMOS and PMOS of one inverter or of a pair about a shared source, each finger's gate run across the band and
+    the source column strapped to both rails. Returns the NMOS and the PMOS."""
     cell = drawing.cell
-    top = template.height
-    for centre, pmos_w, net in ((0.675, 1.0, "CLKB"), (2.015, 1.5, "DB")):
-        nmos = cell.device("sg13_hv_nmos", 0.5, 0.45, 1, centre, template.nmos_band[0])
-        pmos = cell.device("sg13_hv_pmos", pmos_w, 0.45, 1, centre, template.pmos_band[1], anchor="top")
-        source, drain = nmos.columns
-        drawing.strap(source, 0, nmos.top - 0.07)
-        drawing.strap(source, pmos.bottom + 0.07, top)
-        finger = nmos.gates[0]
+    nmos = cell.device("sg13_hv_nmos", size[0], 0.45, fingers, centre, template.nmos_band[0])
+    pmos = cell.device("sg13_hv_pmos", size[1], 0.45, fingers, centre, template.pmos_band[1], anchor="top")
+    column = nmos.columns[source]
+    drawing.strap(column, 0, nmos.top - 0.07)
+    drawing.strap(column, pmos.bottom + 0.07, template.height)
+    for finger in nmos.gates:
         drawing.rect("GatPoly", finger[0], nmos.top, finger[1], pmos.bottom)
-        y = CHANNEL if net == "CLKB" else 1.85
-        drawing.rect("GatPoly", source - 0.15, y - 0.15, finger[1], y + 0.15)
-        cell.poly_contact(source, y)
-        low = (nmos.top + nmos.bottom) / 2 if net == "CLKB" else BAND_VIA
-        drawing.via(drain, low, upper="v")
-        drawing.via(drain, (pmos.top + pmos.bottom) / 2, upper="v")
-        if net == "CLKB":
-            drawing.metal2((drain, (pmos.top + pmos.bottom) / 2), (drain, TRACKS["clkb"]))
-        else:
-            drawing.metal2((drain, low), (drain, TRACKS["db"]))
+    return nmos, pmos
 
-    # D reaches the input inverter's gate on Metal1
-    drawing.rect("Metal1", 1.47, 1.745, 2.62, 1.955)
-    cell.pin("D", 2.62, 1.70, 2.62 + template.pin_min_width, 2.00)
-    cell.pin("CLK", 2.62, 2.62, 2.62 + template.pin_min_width, 2.92)
+
+def middle(device):
+    return (device.top + device.bottom) / 2
+
+
+def buffers(drawing, template):
+    """CLK to CLKB and CLKI to CLKH on the narrow pair at the cell's edge, CLKB to CLKI and D to DB on the wide pair,
+    DB to DI alone, and the D and CLK pins. Returns the x where the CLKI channel starts and of the CLKH, DB and DI
+    drains."""
+    cell = drawing.cell
+    clock_n, clock_p = inverters(drawing, template, CLOCK_PAIR, NARROW, 2, 1)
+    driver_n, driver_p = inverters(drawing, template, DRIVER_PAIR, WIDE, 2, 1)
+    data_n, _ = inverters(drawing, template, DATA_INVERTER, NARROW, 1, 0)
+    clkb, _, clkh = clock_n.columns
+    clki, _, db_drain = driver_n.columns
+    di = data_n.columns[1]
+
+    # CLKB joined on Metal1 at the edge, which keeps Metal2 off the edge's tracks, and over to the CLKI driver's gate
+    drawing.strap(clkb, clock_n.bottom + 0.07, clock_p.top - 0.07)
+    link = driver_n.gates[0][1] - 0.15
+    cell.poly_contact(link, LINK_ROW)
+    drawing.pad(link, LINK_ROW)
+    drawing.metal1((clkb, LINK_ROW), (link, LINK_ROW))
+    drawing.node("CLKB", link, LINK_ROW, 0.21, 0.69, upper="v")
+
+    # CLKI: the NMOS drain up to the channel on Metal1 and over the CLKB link to the PMOS drain on Metal2; the
+    # channel starts at the CLKH inverter's gate
+    drawing.strap(clki, driver_n.bottom + 0.07, CHANNEL + 0.10)
+    for device in (driver_n, driver_p):
+        drawing.via(clki, middle(device), upper="v")
+    drawing.metal2((clki, middle(driver_n)), (clki, middle(driver_p)))
+    channel = (clock_n.gates[1][0] + clock_n.gates[1][1]) / 2
+    cell.poly_contact(channel, CHANNEL)
+    drawing.pad(channel, CHANNEL)
+
+    # CLKH drains joined on Metal2, down to its track
+    for device in (clock_n, clock_p):
+        drawing.via(clkh, middle(device), upper="v")
+    drawing.metal2((clkh, middle(clock_p)), (clkh, TRACKS["clkh"]))
+
+    # DB up to its track, and across to the DI inverter's gate
+    drawing.via(db_drain, BAND_VIA, upper="v")
+    drawing.via(db_drain, middle(driver_p), upper="v")
+    drawing.metal2((db_drain, BAND_VIA), (db_drain, TRACKS["db"]))
+    link = (data_n.gates[0][0] + data_n.gates[0][1]) / 2
+    cell.poly_contact(link, LINK_ROW)
+    hop(drawing, db_drain, link, LINK_ROW, end_via=False)
+
+    # DI drains joined on Metal2, down to its track
+    drawing.via(di, BAND_VIA, upper="v")
+    drawing.via(di, DI_VIA, upper="v")
+    drawing.metal2((di, DI_VIA), (di, TRACKS["di"]))
+    drawing.name("DI", di, 3.0)
+
+    # each pin holds at least a track pitch where a router's Via1 clears the drains' Metal2, wherever the cell sits
+    clock_x = clock_n.gates[0][1] - 0.15
+    data_x = driver_n.gates[1][0] + 0.15
+    for x in (clock_x, data_x):
+        cell.poly_contact(x, PIN_ROW)
+    cell.pin("CLK", clock_x - 0.18, PIN_ROW - 0.15, clock_x + 0.53, PIN_ROW + 0.15)
+    cell.pin("D", data_x - 0.53, PIN_ROW - 0.15, data_x + 0.18, PIN_ROW + 0.15)
+    return channel, clkh, db_drain, di
 
 
 def branch(drawing, template, centre, name):
@@ -332,7 +392,7 @@ def branch(drawing, template, centre, name):
     drawing.strap(supply_column, PRECHARGE_ROW - 0.13, template.height)
     drawing.strap(line_column, PRECHARGE_ROW - 0.13, keeper.top - 0.07)
 
-    # CLK at the precharge gate, beside the supply, and the other line at the keeper gate, beside the line
+    # CLKI at the precharge gate, beside the supply, and the other line at the keeper gate, beside the line
     clock_x = centre - side * 0.54
     finger = precharge.gates[0]
     drawing.rect("GatPoly", min(clock_x - 0.15, finger[0]), PMOS_GATE - 0.15, max(clock_x + 0.15, finger[1]), PMOS_GATE + 0.15)
@@ -346,7 +406,7 @@ def branch(drawing, template, centre, name):
     drawing.pad(keeper_x, keeper_y)
     drawing.via(keeper_x, keeper_y, upper="v")
 
-    # CLK from the Metal1 channel to both gates; the line from the stack drain to the PMOS drains
+    # CLKI from the Metal1 channel to both gates; the line from the stack drain to the PMOS drains
     drawing.metal2((clock_x, NMOS_GATE), (clock_x, PMOS_GATE))
     drawing.via(clock_x, CHANNEL)
     drawing.metal2((drain, 1.6), (drain, STRAP_VIA), (line_column, STRAP_VIA))
@@ -369,7 +429,7 @@ def capacitor(drawing, template, x, line):
 
 
 def quantizer_block(drawing, template, centre):
-    """Cross-coupled NAND2 pair and its CLKB hold stacks inside one pair of rings. NMOS from the left: hold stack
+    """Cross-coupled NAND2 pair and its CLKH hold stacks inside one pair of rings. NMOS from the left: hold stack
     of SQ (VSS, N3, SQ), the NAND2 pull-downs (SQ, N1, VSS, N2, RQ) and the hold stack of RQ (RQ, N4, VSS). PMOS:
     ten fingers, SQ on the left (four gated by SB, one by RQ), RQ on the right (one by SQ, four by RB)."""
     cell = drawing.cell
@@ -386,10 +446,10 @@ def quantizer_block(drawing, template, centre):
     drawing.rect("Metal1", hold_sq.columns[2] - 0.13, BRIDGE - 0.11, nand.columns[0] + 0.13, BRIDGE + 0.11)
     drawing.rect("Metal1", nand.columns[4] - 0.13, BRIDGE - 0.11, hold_rq.columns[0] + 0.13, BRIDGE + 0.11)
 
-    # NMOS gates, each with its via: CLKB, RQ | SB, RQ, SQ, RB | SQ, CLKB
+    # NMOS gates, each with its via: CLKH, RQ | SB, RQ, SQ, RB | SQ, CLKH
     gates = {}
-    for label, device, index in (("clkb_left", hold_sq, 0), ("rq_hold", hold_sq, 1), ("sb", nand, 0), ("rq", nand, 1),
-                                 ("sq", nand, 2), ("rb", nand, 3), ("sq_hold", hold_rq, 0), ("clkb_right", hold_rq, 1)):
+    for label, device, index in (("clkh_left", hold_sq, 0), ("rq_hold", hold_sq, 1), ("sb", nand, 0), ("rq", nand, 1),
+                                 ("sq", nand, 2), ("rb", nand, 3), ("sq_hold", hold_rq, 0), ("clkh_right", hold_rq, 1)):
         finger = device.gates[index]
         x = snap((finger[0] + finger[1]) / 2)
         if label in ("rq", "sq"):
@@ -446,11 +506,11 @@ def quantizer_block(drawing, template, centre):
         drawing.rect("Metal1", min(near, far) - 0.145, CHANNEL - 0.105, max(near, far) + 0.145, CHANNEL + 0.105)
         drawing.metal2((far, NMOS_GATE), (far, CHANNEL))
 
-    # CLKB up from its track to both hold stacks
-    for label in ("clkb_left", "clkb_right"):
-        drawing.metal2((gates[label], TRACKS["clkb"]), (gates[label], NMOS_GATE))
+    # CLKH up from its track to both hold stacks
+    for label in ("clkh_left", "clkh_right"):
+        drawing.metal2((gates[label], TRACKS["clkh"]), (gates[label], NMOS_GATE))
 
-    # labels of the stack nodes, on narrow Metal2 pads clear of the CLKB risers
+    # labels of the stack nodes, on narrow Metal2 pads clear of the CLKH risers
     for text, x in (("N1", nand.columns[1]), ("N2", nand.columns[3])):
         drawing.pad(x, BRIDGE)
         drawing.node(text, x, BAND_VIA, 0.49, 0.30)
