@@ -22,8 +22,8 @@ def main():
     latch = margin.Bench([f".include {header}", f".include {netlist}"], "DFLAT_1", corner["vdd"], folder / "reject", None)
     sample = mc.Sample(0, 0)
     try:
-        lines = function.load(ROOT, "DFLAT_1").storage[:2]
-        mc.run_window(latch, WIDTH_NS, WINDOW_NS, sample, lines)
+        cell = function.load(ROOT, "DFLAT_1")
+        mc.run_window(latch, WIDTH_NS, WINDOW_NS, sample, cell.storage[:2], branches=cell.window.get("branches"))
     except (margin.MarginError, mc.MonteCarloError, function.FunctionError) as error:
         print(f"dflat_reject: {error}", file=sys.stderr)
         return 1

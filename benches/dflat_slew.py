@@ -60,14 +60,14 @@ def edge_cases(clock, data):
     return [(f"CLK {clock:g} ns", clock, None), (f"D {data:g} ns", None, data), (f"CLK and D {clock:g} and {data:g} ns", clock, data)]
 
 
-def run(include, vdd, folder, slews, lines):
-    """Every case of every edge kind: the failing cases and the least line difference at a closing edge, with the
-    edge kind and case that gave it."""
+def run(include, vdd, folder, slews, lines, branches=None):
+    """Every case of every edge kind: the failing cases and the least line difference where the window closes, with
+    the edge kind and case that gave it."""
     failed, closest = [], None
     for number, (name, clock, data) in enumerate(edge_cases(*slews)):
         latch = margin.Bench(include, CELL, vdd, folder / f"edges{number}", None, clock, data)
         sample = mc.Sample(0, 0)
-        mc.run_window(latch, WIDTH_NS, WINDOW_NS, sample, lines, positions=margin.POSITIONS)
+        mc.run_window(latch, WIDTH_NS, WINDOW_NS, sample, lines, positions=margin.POSITIONS, branches=branches)
         failed += [f"{name}: {case}" for case in sample.failed]
         if closest is None or sample.discrimination < closest[0]:
             closest = (sample.discrimination, f"{name}: {sample.closest}")
@@ -81,7 +81,7 @@ def main():
         slews = max_transitions(liberty_path(ROOT, os.environ.get("SIGNOFF_CORNER", "")), CELL, cell.window)
         # signoff's run folder holds its own .spiceinit, so the bench writes none
         failed, closest = run([f".include {header}", f".include {netlist}"], corner["vdd"], folder, slews,
-                              cell.storage[:2])
+                              cell.storage[:2], cell.window.get("branches"))
     except (SlewError, bench.BenchError, margin.MarginError, mc.MonteCarloError, function.FunctionError) as error:
         print(f"dflat_slew: {error}", file=sys.stderr)
         return 1

@@ -132,7 +132,7 @@ def main(argv=None):
             corners = names(args.corner)
             margin.measure(root, args.name, width, corners, args.extracted, args.compare, slews=slews(args))
             if args.cases:
-                margin.run_cases(root, args.name, width, corners, args.extracted)
+                margin.run_cases(root, args.name, width, corners, args.extracted, slews=slews(args))
         except (*RUN_ERRORS, *CELL_ERRORS, OSError) as error:
             return fail(error)
         return 0

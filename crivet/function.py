@@ -9,6 +9,8 @@ SUPPLIES = ("VDD", "VSS")
 # beside 'role' or 'function', the nodes that the hardening deck checks and a storage cell's window
 KEYS = {"role", "function", "storage", "window"}
 WINDOW_KEYS = {"clock", "data", "output", "phase"}
+# the inner net that times the branches, where a cell buffers its clock
+WINDOW_OPTIONS = {"branches"}
 PHASES = ("high", "low")
 NET_NAME = re.compile(r"[A-Za-z_]\w*")
 
@@ -202,11 +204,15 @@ def windowed(shown, value, role):
         return None
     if role != "latch":
         raise FunctionError(f"{shown}: a {role} has no window")
-    if not isinstance(value, dict) or set(value) != WINDOW_KEYS:
-        raise FunctionError(f"{shown}: 'window' must give exactly {', '.join(sorted(WINDOW_KEYS))}, not {value!r}")
+    if not isinstance(value, dict) or not WINDOW_KEYS <= set(value) <= WINDOW_KEYS | WINDOW_OPTIONS:
+        raise FunctionError(f"{shown}: 'window' must give exactly {', '.join(sorted(WINDOW_KEYS))} and may give "
+                            f"{', '.join(sorted(WINDOW_OPTIONS))}, not {value!r}")
     pins = [value[key] for key in ("clock", "data", "output")]
     if not all(isinstance(pin, str) and NET_NAME.fullmatch(pin) for pin in pins) or len(set(pins)) != 3:
         raise FunctionError(f"{shown}: the window's clock, data and output must be three pin names, not {pins}")
+    if "branches" in value and (not isinstance(value["branches"], str) or not NET_NAME.fullmatch(value["branches"])
+                                or value["branches"] in pins):
+        raise FunctionError(f"{shown}: the window's branches must be an inner net name, not {value['branches']!r}")
     if value["phase"] not in PHASES:
         raise FunctionError(f"{shown}: the window's phase must be high or low, not {value['phase']!r}")
     return dict(value)

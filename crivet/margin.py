@@ -427,22 +427,23 @@ LONG_PULSES_NS = (10.0, 50010.0)
 WIDE_WINDOW_NS = 12.0
 
 
-def run_cases(root, name, width, corner_names, extracted=False, out=print):
+def run_cases(root, name, width, corner_names, extracted=False, out=print, slews=(None, None)):
     """The cases of the datasheet at the corners named: lines of text, and whether each case held."""
     root = Path(root)
     pdk_root = lib.kit_root()
     corners = chosen_corners(root, corner_names)
     netlist = latch_netlist(root, name, extracted, out)
     with folders.staged(root / "build" / "margin" / name / "cases") as folder:
-        return case_lines(name, width, corners, netlist, folder, pdk_root, out)
+        return case_lines(name, width, corners, netlist, folder, pdk_root, out, slews)
 
 
-def case_lines(name, width, corners, netlist, folder, pdk_root, out):
+def case_lines(name, width, corners, netlist, folder, pdk_root, out, slews=(None, None)):
     window = DESIGN_S * width
 
     def one(corner):
         corner_name = corner["name"]
-        bench = Bench([*lib.models(corner, pdk_root), f".include {netlist}"], name, corner["vdd"], folder / corner_name, pdk_root)
+        bench = Bench([*lib.models(corner, pdk_root), f".include {netlist}"], name, corner["vdd"], folder / corner_name, pdk_root,
+                      *slews)
         rows = []
         if corner_name == "fast":
             value = search_window(lambda window_ns, pulse: bench.rejects(window_ns, pulse, cases((0.0,))), width)

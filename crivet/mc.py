@@ -180,17 +180,22 @@ def run_margin(bench, width, sample, steps=margin.SEARCH_STEPS):
     return sample
 
 
-def run_window(bench, width, window, sample, lines=None, positions=REJECT_POSITIONS):
+def run_window(bench, width, window, sample, lines=None, positions=REJECT_POSITIONS, branches=None):
     """Whether the window rejects D at each position (its start and its end unless told), for both values, in one run. With lines, the
-    storage pair whose first node falls while a 1 is taken, it also reads the least difference between them at the
-    closing edges, high line over low, in V."""
+    storage pair whose first node falls while a 1 is taken, it also reads the least difference between them, high line
+    over low, in V, at the closing edges, or where the inner net branches falls through VDD/2 after them."""
     chosen = margin.cases(positions)
     schedule = bench.schedule(window, width, chosen)
     text = margin.deck(schedule, bench.include, bench.cell, bench.vdd, f"{bench.cell} window {window:g} ns, pulses of {width:g} ns")
     probes = []
     for number, closing in enumerate(schedule.closings if lines else []):
-        probes += [f".meas tran first{number} find v(xdut.{lines[0].lower()}) at={closing:.4f}n",
-                   f".meas tran second{number} find v(xdut.{lines[1].lower()}) at={closing:.4f}n"]
+        for name, line in (("first", lines[0]), ("second", lines[1])):
+            if branches:
+                start = closing - schedule.clock_edge / 2
+                probes.append(f".meas tran {name}{number} find v(xdut.{line.lower()}) when v(xdut.{branches.lower()})="
+                              f"{bench.vdd / 2:g} fall=1 td={start:.4f}n")
+            else:
+                probes.append(f".meas tran {name}{number} find v(xdut.{line.lower()}) at={closing:.4f}n")
     text = text.replace("\n.end\n", "\n" + "".join(line + "\n" for line in probes) + ".end\n")
     bench.runs += 1
     values = margin.simulate(bench.folder / f"run{bench.runs:03d}", text, bench.pdk_root)
@@ -220,7 +225,8 @@ def measure(root, name, count, corner_names, width=2.0, window=None, offsets_pat
         if not offsets:
             mismatch_models(corner, pdk_root)
     netlist = margin.latch_netlist(root, name, extracted, out)
-    lines = function.load(root, name).storage[:2]
+    cell = function.load(root, name)
+    lines, branches = cell.storage[:2], (cell.window or {}).get("branches")
     if len(lines) != 2:
         raise MonteCarloError(f"cells/{name}/cell.yaml names no storage pair, whose lines the window run reads")
     label = ASSUMPTION.format(path=offsets["path"]) if offsets else "the kit's mismatch sections"
@@ -235,7 +241,7 @@ def measure(root, name, count, corner_names, width=2.0, window=None, offsets_pat
             corner, sample = item
             bench = sample_bench(corner, name, netlist, folder / corner["name"] / f"seed{sample.seed}", pdk_root,
                                  sample.seed, offsets, slews)
-            return run_window(bench, width, window, sample, lines) if window else run_margin(bench, width, sample)
+            return run_window(bench, width, window, sample, lines, branches=branches) if window else run_margin(bench, width, sample)
 
         done = 0
         step = max(1, len(plan) // 10)
@@ -247,7 +253,7 @@ def measure(root, name, count, corner_names, width=2.0, window=None, offsets_pat
                 if done % step == 0 or done == len(plan):
                     out(f"mc: {done}/{len(plan)} samples")
         results = {corner["name"]: [sample for item_corner, sample in plan if item_corner is corner] for corner in corners}
-        lines = report(name, results, width, window, label)
+        lines = report(name, results, width, window, label, branches)
         (folder / "report.txt").write_text("\n".join(lines) + "\n")
         (folder / "samples.csv").write_text(table(results, window))
     for line in lines:
@@ -286,7 +292,7 @@ def histogram(values, bins=BINS, width=40):
             for bin, count in enumerate(counts)]
 
 
-def report(name, results, width, window, label):
+def report(name, results, width, window, label, branches=None):
     lines = []
     for corner, samples in results.items():
         if window:
@@ -294,7 +300,8 @@ def report(name, results, width, window, label):
             least = min(samples, key=lambda sample: sample.discrimination)
             lines.append(f"{name} {corner}: the {window:g} ns window rejects {width:g} ns at its start and end in "
                          f"{len(samples) - len(failing)} of {len(samples)} samples, the lines at least "
-                         f"{least.discrimination:.3f} V apart at a closing edge (sample {least.number}, seed {least.seed}, {least.closest}) "
+                         f"{least.discrimination:.3f} V apart {f'where {branches} falls' if branches else 'at a closing edge'} "
+                         f"(sample {least.number}, seed {least.seed}, {least.closest}) "
                          f"({label})")
             lines += [f"{name} {corner}: sample {sample.number} (seed {sample.seed}) does not reject: {'; '.join(sample.failed)}"
                       for sample in failing]

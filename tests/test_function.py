@@ -61,7 +61,7 @@ def test_the_library_cells_declare_their_roles():
 def test_the_latch_names_its_storage_nodes_and_its_window():
     latch = function.load(ROOT, "DFLAT_1")
     assert (latch.role, latch.storage) == ("latch", ["SB", "RB", "SQ", "RQ"])
-    assert latch.window == {"clock": "CLK", "data": "D", "output": "Q", "phase": "high"}
+    assert latch.window == {"clock": "CLK", "data": "D", "output": "Q", "phase": "high", "branches": "CLKI"}
     assert function.load(ROOT, "INV_2").window is None
     assert function.load(ROOT, "INV_2").storage == []
     assert function.load(ROOT, "TAP").storage == []
@@ -98,6 +98,8 @@ def test_storage_beside_role_or_function(tmp_path, text, role, outputs, storage)
     ("role: latch\nwindow: {clock: CLK, data: CLK, output: Q, phase: high}\n", "three pin names"),
     ("role: latch\nwindow: {clock: CLK, data: 2, output: Q, phase: high}\n", "three pin names"),
     ("role: latch\nwindow: {clock: CLK, data: D, output: Q, phase: rising}\n", "high or low"),
+    ("role: latch\nwindow: {clock: CLK, data: D, output: Q, phase: high, branches: CLK}\n", "an inner net name"),
+    ("role: latch\nwindow: {clock: CLK, data: D, output: Q, phase: high, branches: [CLKI]}\n", "an inner net name"),
 ])
 def test_bad_cell_files_fail(tmp_path, text, message):
     folder = tmp_path / "cells" / "X"

@@ -1,5 +1,6 @@
 import importlib.util
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -117,13 +118,13 @@ def test_the_least_difference_names_its_edges_in_any_order(gaps, monkeypatch, tm
     bench = bench_module()
     given = iter(gaps)
 
-    def window(latch, width, window_ns, sample, lines, positions):
+    def window(latch, width, window_ns, sample, lines, positions, branches):
         sample.discrimination = next(given)
         sample.closest = f"case of {latch.clock_slew} and {latch.data_slew}"
         sample.failed = ["0 stored against a pulse at 1 of the window"] if latch.clock_slew and latch.data_slew else []
         sample.rejected = not sample.failed
     monkeypatch.setattr(bench.mc, "run_window", window)
-    failed, closest = bench.run([], 3.3, tmp_path, (2.0, 1.5), ["SB", "RB"])
+    failed, closest = bench.run([], 3.3, tmp_path, (2.0, 1.5), ["SB", "RB"], "CLKI")
     names = [name for name, _, _ in bench.edge_cases(2.0, 1.5)]
     assert closest == (0.12, f"{names[gaps.index(0.12)]}: case of {[(2.0, None), (None, 1.5), (2.0, 1.5)][gaps.index(0.12)][0]} "
                              f"and {[(2.0, None), (None, 1.5), (2.0, 1.5)][gaps.index(0.12)][1]}")
@@ -190,3 +191,29 @@ def test_the_cases_take_the_edges_of_their_bench():
     assert waveforms.data[-2:] == [(pytest.approx(2.5 - 1.5 / 0.6 / 2), 0), (pytest.approx(2.5 + 1.5 / 0.6 / 2), 1)]
     sharp = margin.Bench([], "DFLAT_1", 3.3, "unused", None).waveforms()
     assert sharp.clock_edge == sharp.data_edge == margin.EDGE_NS
+
+
+def test_the_lines_are_read_where_the_branch_clock_falls(monkeypatch, tmp_path):
+    """With a branch net the lines are read where it falls through VDD/2, from the start of each closing CLK ramp."""
+    decks = []
+
+    def simulate(folder, text, pdk_root):
+        decks.append(text)
+        return {**{f"q{number}": 3.3 * value for number, (value, _) in enumerate(margin.cases((0.0, 1.0)))},
+                **{f"{name}{number}": 1.0 for name in ("first", "second") for number in range(4)}}
+    monkeypatch.setattr(margin, "simulate", simulate)
+    latch = margin.Bench([], "DFLAT_1", 3.3, tmp_path, None, clock_slew=2.0)
+    mc.run_window(latch, 2.0, 5.0, mc.Sample(0, 0), ["SB", "RB"], branches="CLKI")
+    probes = re.findall(r"^\.meas tran first0 find v\(xdut\.sb\) when v\(xdut\.clki\)=1\.65 fall=1 td=(\S+)n$", decks[0], re.M)
+    closing = latch.schedule(5.0, 2.0, margin.cases((0.0, 1.0))).closings[0]
+    assert probes and float(probes[0]) == pytest.approx(closing - 2.0 / 0.6 / 2, abs=1e-4)
+
+
+def test_margin_hands_its_slews_to_the_search_and_to_the_cases(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    from crivet import cli
+    given = {}
+    monkeypatch.setattr(margin, "measure", lambda *arguments, **options: given.setdefault("search", options["slews"]))
+    monkeypatch.setattr(margin, "run_cases", lambda *arguments, **options: given.setdefault("cases", options["slews"]))
+    assert cli.main(["margin", "DFLAT_1", "--corner", "typ", "--cases", "--clock-slew", "2n", "--data-slew", "1500p"]) == 0
+    assert given == {"search": (2.0, 1.5), "cases": (2.0, 1.5)}

@@ -61,7 +61,7 @@ DFLAT_1 is written as a flip-flop that stores D at the rising edge of CLK and is
 
 `crivet margin` runs each case after a clean window that stores the opposite value and 5.0 ns of precharge, with pulses at five positions from the opening to the closing edge and both values, and each ngspice run in its own folder under `build/margin/`. It exits 1 with a one-line message, and prints no bracket value, when no window up to six times the pulse width rejects the pulse, and with `--compare` when the two searches differ by more than 5%. The fast corner (ff, 3.6 V, −40 °C) is its own until the library is characterised there.
 
-`crivet mc` keeps `report.txt` and `samples.csv` in `build/mc/NAME/` and prints its progress by count of samples. A model card without mismatch sections makes it fail unless `--offsets FILE` gives a gate-referred threshold sigma at 1 µm² for each model, and then its report, printed and in `report.txt`, names the offsets file as an assumption on every corner's line. `crivet strike` prints its progress by count of searches (one search is one node, sense and stored value over every hit time) and keeps its table in `build/strike/NAME/report.txt`. Every node of DFLAT_1's extracted netlist at the typical and slow corners takes about 30 CPU-minutes (about 1110 ngspice runs at each corner). SB and RB alone (`crivet strike DFLAT_1 --node SB,RB --extracted --jobs 4` on the layout of commit 24bd39d) took 442 ngspice runs, 2.2 minutes and 6.7 CPU-minutes for both corners.
+`crivet mc` keeps `report.txt` and `samples.csv` in `build/mc/NAME/` and prints its progress by count of samples. A model card without mismatch sections makes it fail unless `--offsets FILE` gives a gate-referred threshold sigma at 1 µm² for each model, and then its report, printed and in `report.txt`, names the offsets file as an assumption on every corner's line. `crivet strike` prints its progress by count of searches (one search is one node, sense and stored value over every hit time) and keeps its table in `build/strike/NAME/report.txt`. Every node of DFLAT_1's extracted netlist at the typical and slow corners takes 1306 and 1321 ngspice runs (on the layout of commit b161255), and a run that ngspice stops on a too small time step is run once more with a 20 ps step. SB and RB alone (`crivet strike DFLAT_1 --node SB,RB --extracted --jobs 4` on the layout of commit 24bd39d) took 442 ngspice runs, 2.2 minutes and 6.7 CPU-minutes for both corners.
 
 `crivet margin`, `crivet strike` and `crivet check` exit 1 with a one-line message that names the file or value when an argument is wrong, an ngspice run fails or a folder cannot be written. Arguments, the corners of `signoff/crivet.limits.toml` and the cell's ports (D, CLK, Q, VDD and VSS for margin) are checked before anything is removed, and a pulse width must lie between 0 and 100 ns. Margin and strike write into `build/margin/NAME/search.partial`, `build/margin/NAME/cases.partial` and `build/strike/NAME.partial`, which replace the earlier run's folders only when the whole run is done (a run on fewer nodes or corners replaces them too), so after a failure the earlier results stand and the partial folder holds the failed run's logs. `crivet check` on a cell whose `cell.yaml` names no storage nodes runs signoff's checks and states in one line that the hardening deck has no storage pair to check.
 
