@@ -4,6 +4,7 @@ from pathlib import Path
 
 from . import function, liberty, netlists, project, verilog
 from . import lib as characterisation
+from .sequential import WINDOW_NS
 
 KIT_LIBERTY = Path("ihp-sg13g2") / "libs.ref" / "sg13g2_stdcell" / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
 KIT_PEERS = {"INV_2": "sg13g2_inv_2"}
@@ -131,7 +132,7 @@ def sheet(root, name, libraries, kit, run):
     elif cell.role == "latch":
         window = cell.window
         lines += [f"{name} is a filtering latch that decides over the {window['clock']} {window['phase']} window and is "
-                  f"timed from its opening edge.", ""]
+                  f"timed against its closing edge.", ""]
     else:
         functions = ", ".join(f"{pin} = {expression.text}" for pin, expression in cell.functions.items())
         lines += [f"{name} is a static CMOS cell with the function {functions}.", ""]
@@ -240,37 +241,55 @@ def latch_timing(cell, groups, libraries, kit):
     window = cell.window
     data, clock, output = window["data"], window["clock"], window["output"]
     lines = ["Timing", "------", "",
-             f"The Liberty files time {cell.name} as a flip-flop that stores {data} at the rising edge of {clock}, because "
-             f"{output} follows a {data} that is steady from the opening edge. Setup is negative, because {data} may still "
-             f"change up to t_late after the opening edge and is stored as if a pulse at the opening edge had been "
-             f"rejected. Hold is the design window, because a later change leaves both lines low and no stored value. "
-             f"min_pulse_width is 5.0 ns high (the design window) and 5.0 ns low (the design precharge). The cell is "
-             "dont_use, so synthesis never maps a flip-flop onto it.", "",
-             f"signoff does not simulate the constraints of a cell that it drives with vectors. The window, setup and "
-             "hold are held instead by the spec row dflat_s_margin (``benches/dflat_margin.py``) and by the cases of "
-             "``crivet margin --cases`` in the section Cases, and the setup figure was compared once with the margin bench's own "
-             "late-data case (tests/test_sequential.py).", "",
-             f"{clock} to {output} is taken at {verilog.REFERENCE_SLEW_NS} ns clock slew into four times the cell's "
-             f"{data} capacitance, after a clean window that stored the opposite value and 5.0 ns of precharge. Setup is "
-             f"taken at {verilog.REFERENCE_SLEW_NS} ns data slew. A rising {data} stores 1 and a falling {data} stores 0.", ""]
+             f"The Liberty files time {cell.name} as a latch that is open while {clock} is high: {output} follows {data} "
+             f"in the window and keeps the value that {data} held at the closing edge. Setup and hold are taken against "
+             f"that edge. The setup is the longest time before the closing edge that a new value of {data} needs to be "
+             "stored, searched in the design window and in a 40 ns window at 0.1 ns data slew and then at every data "
+             "slew in the window that needed longer, with 1.0 ns added so that the value has won before the closing edge. It is longest in the long window, where the old "
+             "value's line has fallen all the way and its keeper holds the new line up. Where the high phase is shorter "
+             f"than the setup, OpenSTA takes {data} up to the opening edge, which the cell stores, because in the 5.0 ns "
+             f"window it takes {data} up to t_late after that edge (section Cases). The hold is the earliest return of "
+             f"{data}, counted from the closing edge of the long window, that still keeps a value which arrived at the "
+             "setup, and "
+             f"{data} to {output} is the delay from such an arrival to the last edge of {output}. min_pulse_width is "
+             "5.0 ns high (the design window) and 5.0 ns low (the design precharge). The cell is dont_use, so synthesis "
+             "never maps a latch onto it.", "",
+             "signoff does not simulate the constraints of a cell that it drives with vectors, nor its "
+             f"{data} to {output} arc, which its vectors never open. tests/test_hold.py sets OpenSTA's verdict on changes "
+             f"of {data} inside {clock} high phases of 10 and 20 ns beside the value that the transistors store at typ "
+             "and slow, and the setup and hold of the long window and its D to Q delay were compared once with the "
+             "margin bench's own waveforms (tests/test_sequential.py).", "",
+             f"The delays are taken at {verilog.REFERENCE_SLEW_NS} ns input slew into four times the cell's {data} "
+             f"capacitance, {clock} to {output} after a clean window that stored the opposite value and 5.0 ns of "
+             f"precharge. The constraints are taken at {verilog.REFERENCE_SLEW_NS} ns data slew. A rising {data} stores "
+             f"1 and a falling {data} stores 0.", ""]
     rows = []
     for corner, group in groups.items():
         origin = libraries[corner][0].name
         load = verilog.reference_load(group, origin, data)
         timing = verilog.timing_groups(group, output, clock, origin)[0]
         rise, fall = verilog.group_delay(group, output, timing, origin, verilog.REFERENCE_SLEW_NS, load)
-        setup_rise, setup_fall = verilog.constraints(group, data, clock, "setup_rising", origin)
-        hold_rise, hold_fall = verilog.constraints(group, data, clock, "hold_rising", origin)
-        rows.append([corner, f"{load * 1e3:.1f}", f"{rise * 1e3:.0f}", f"{fall * 1e3:.0f}", f"{setup_rise:.3f}",
-                     f"{setup_fall:.3f}", f"{max(hold_rise, hold_fall):.1f}"])
-    lines += table(["Corner", "Load (fF)", f"{output} rise (ps)", f"{output} fall (ps)", f"Setup, {data} rising (ns)",
-                    f"Setup, {data} falling (ns)", "Hold (ns)"], rows)
-    late = kit["late"]
-    lines += [f"t_late, the least latest change of {data} over the corners typ, slow and fast at the design window, is "
-              f"{late['t_late']:.3f} ns, at the {late['corner']} corner for a stored {late['value']}. The Verilog model "
-              f"takes {data} that changes up to t_late after the opening edge as late data, which {output} follows, and "
-              f"drives {output} to x for a later change inside the window. t_res and the least {clock} low time at each "
-              "corner come from the margin cases, with their run, in the section Cases.", "",
+        through = verilog.timing_groups(group, output, data, origin)[0]
+        data_rise, data_fall = verilog.group_delay(group, output, through, origin, verilog.REFERENCE_SLEW_NS, load)
+        setup_rise, setup_fall = verilog.constraints(group, data, clock, "setup_falling", origin)
+        hold_rise, hold_fall = verilog.constraints(group, data, clock, "hold_falling", origin)
+        searched = kit["windows"].get(corner, {})
+        if sorted(searched) != ["0", "1"]:
+            raise DatasheetError(f"build/lib/{characterisation.WINDOWS} has no setup search of {cell.name} at {corner}")
+        design = max(searched[value]["setups"][f"{WINDOW_NS:g}"] for value in ("0", "1"))
+        longest = {f"{searched[value]['window']:g}" for value in ("0", "1")}
+        rows.append([corner, f"{load * 1e3:.1f}", f"{rise * 1e3:.0f}", f"{fall * 1e3:.0f}", f"{data_rise:.2f}",
+                     f"{data_fall:.2f}", f"{setup_rise:.3f}", f"{setup_fall:.3f}", f"{hold_rise:.3f}", f"{hold_fall:.3f}",
+                     ", ".join(sorted(longest, key=float)), f"{design:.3f}"])
+    lines += table(["Corner", "Load (fF)", f"{clock} to {output} rise (ps)", f"{clock} to {output} fall (ps)",
+                    f"{data} to {output} rise (ns)", f"{data} to {output} fall (ns)", f"Setup, {data} rising (ns)",
+                    f"Setup, {data} falling (ns)", f"Hold, {data} rising (ns)", f"Hold, {data} falling (ns)",
+                    "Window of the setup (ns)", "Needed before the closing edge of a 5.0 ns window (ns)"], rows)
+    lines += [f"The Verilog model follows {data} while {clock} is high, keeps it at the closing edge, and drives "
+              f"{output} to x when {data} changes within the setup before a closing edge or within the hold after it. "
+              f"Its $setuphold against the falling edge of {clock} carries the typical Liberty figures at 0.1 ns data "
+              f"slew. t_res and the least {clock} low time at each corner come from the margin cases, with their run, "
+              "in the section Cases.", "",
               f"{output} is valid only outside the cell's own window, so its consumers sit on the other clock phase and "
               "a block output comes from a stage whose window has closed. Stages alternate clock phases, and "
               "``crivet phases NETLIST`` reports every filtering stage fed, through combinational cells only, from a "
@@ -319,10 +338,10 @@ def write_all(root, written, out_folder=None):
         kit = {}
         if cell.role == "latch":
             typical = libraries["typ"]
-            late = characterisation.read_late(root)
-            if name not in late:
-                raise DatasheetError(f"build/lib/{characterisation.LATE} has no t_late of {name}")
-            kit["late"] = late[name]
+            windows = characterisation.read_windows(root)
+            if name not in windows:
+                raise DatasheetError(f"build/lib/{characterisation.WINDOWS} has no setup search of {name}")
+            kit["windows"] = windows[name]
             inverter = typical[1].child("cell", "INV_2")
             kit["drives"] = {name: drive(typical[1].child("cell", name), typical[0].name, cell.window["output"],
                                          cell.window["clock"])}

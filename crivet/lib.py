@@ -227,14 +227,12 @@ def plan(root, names, run_root, pdk_root):
             cell = function.load(root, name)
             if cell.role and cell.role != "latch":
                 continue
+            if corner not in characterised:
+                continue
             netlist = (root / "build" / "extracted" / f"{name}.spice").resolve()
             pins = netlists.ports(netlist, name)
             if cell.role == "latch":
-                # a corner without a Liberty file still bounds t_late, which the Verilog model takes
-                arguments = (corner, name, cell, pins, netlist, header, run_root, pdk_root, LOADS)
-                jobs += sequential.plan(*arguments) if corner in characterised else sequential.reference_late(*arguments)
-                continue
-            if corner not in characterised:
+                jobs += sequential.plan(corner, name, cell, pins, netlist, header, run_root, pdk_root, LOADS)
                 continue
             undeclared = set(pins) - set(cell.inputs) - set(cell.outputs) - set(function.SUPPLIES)
             if undeclared or set(cell.inputs + cell.outputs) - set(pins):
@@ -384,37 +382,39 @@ def assemble(root, names, corner, jobs, results):
             "clock_slews": sequential.CLOCK_SLEWS, "data_slews": sequential.DATA_SLEWS}
 
 
-LATE = "late.json"
+WINDOWS = "windows.json"
 
 
-def late_figures(names, jobs, results):
-    """t_late of every latch, the least over its values and every corner at the reference slew."""
+def window_figures(names, jobs, results):
+    """The setup searches of every latch, by corner and value."""
     found = {}
     for name in names:
-        mine = [(job, result) for job, result in zip(jobs, results) if job["cell"] == name and job["kind"] == "late"]
+        mine = [(job, result) for job, result in zip(jobs, results) if job["cell"] == name and job["kind"] == "constraint"]
         if mine:
-            late, corner, value = sequential.least_late(*zip(*mine))
-            found[name] = {"t_late": late, "corner": corner, "value": value, "slew": sequential.REFERENCE_SLEW,
-                           "window": sequential.WINDOW_NS}
+            found[name] = sequential.figures(*zip(*mine))
     return found
 
 
-def read_late(root):
-    path = Path(root) / "build" / "lib" / LATE
+def read_windows(root):
+    path = Path(root) / "build" / "lib" / WINDOWS
     try:
         found = json.loads(path.read_text())
     except (OSError, ValueError) as error:
-        raise CharacterisationError(f"build/lib/{LATE}: unreadable ({error}); run crivet lib") from None
-    if not isinstance(found, dict) or not all(isinstance(entry, dict) and isinstance(entry.get("t_late"), (int, float))
-                                              for entry in found.values()):
-        raise CharacterisationError(f"build/lib/{LATE}: not a t_late per latch")
+        raise CharacterisationError(f"build/lib/{WINDOWS}: unreadable ({error}); run crivet lib") from None
+    if not isinstance(found, dict) or not all(
+            isinstance(corners, dict) and all(isinstance(values, dict) and all(
+                isinstance(entry, dict) and isinstance(entry.get("window"), (int, float))
+                and isinstance(entry.get("late"), (int, float)) and isinstance(entry.get("setups"), dict)
+                for entry in values.values()) for values in corners.values())
+            for corners in found.values()):
+        raise CharacterisationError(f"build/lib/{WINDOWS}: not the setup searches of each latch")
     return found
 
 
 def remove_stale(root):
     """The views of an earlier run, so that a failed run leaves none of them behind."""
     build = Path(root) / "build"
-    for stale in (*(build / "lib").glob("*.lib"), build / "lib" / LATE, build / "verilog" / "crivet.v",
+    for stale in (*(build / "lib").glob("*.lib"), build / "lib" / WINDOWS, build / "verilog" / "crivet.v",
                   *(build / "doc" / "cells").glob("*.rst")):
         stale.unlink(missing_ok=True)
 
@@ -445,7 +445,7 @@ def characterise(root, workers=None, out=print):
         path.write_text(text)
         written.append(path)
         out(f"wrote {path.relative_to(root)}")
-    late = root / "build" / "lib" / LATE
-    late.write_text(json.dumps(late_figures(names, jobs, results), indent=1) + "\n")
-    out(f"wrote {late.relative_to(root)}")
+    windows = root / "build" / "lib" / WINDOWS
+    windows.write_text(json.dumps(window_figures(names, jobs, results), indent=1) + "\n")
+    out(f"wrote {windows.relative_to(root)}")
     return written

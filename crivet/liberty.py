@@ -10,6 +10,7 @@ CLOCK_TEMPLATE = "clock_delay_5x5"
 CLOCK_POWER_TEMPLATE = "clock_energy_5x5"
 PASSIVE_TEMPLATE = "clock_passive_5"
 CONSTRAINT_TEMPLATE = "constraint_3"
+DATA_TEMPLATE = "data_delay_3x5"
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
@@ -275,7 +276,7 @@ def write(library):
         *index,
         "  }",
     ]
-    clocked = any("ff" in cell for cell in library["cells"])
+    clocked = any("ff" in cell or "latch" in cell for cell in library["cells"])
     if clocked:
         clock_slews, data_slews = library["clock_slews"], library["data_slews"]
         check_index("clock slew", clock_slews)
@@ -288,9 +289,12 @@ def write(library):
                 f"  power_lut_template ({PASSIVE_TEMPLATE}) {{", "    variable_1 : input_transition_time;",
                 clock_index[0], "  }",
                 f"  lu_table_template ({CONSTRAINT_TEMPLATE}) {{", "    variable_1 : constrained_pin_transition;",
-                f'    index_1 ("{", ".join(map(number, data_slews))}");', "  }"]
+                f'    index_1 ("{", ".join(map(number, data_slews))}");', "  }",
+                f"  lu_table_template ({DATA_TEMPLATE}) {{", "    variable_1 : input_net_transition;",
+                "    variable_2 : total_output_net_capacitance;", f'    index_1 ("{", ".join(map(number, data_slews))}");',
+                index[1], "  }"]
     for cell in library["cells"]:
-        if "ff" in cell:
+        if "ff" in cell or "latch" in cell:
             out += clocked_lines(cell, library["clock_slews"], library["data_slews"], loads)
             continue
         out += cell_lines(cell, slews, loads)
@@ -394,8 +398,8 @@ def row(values, origin, count):
 
 
 def clocked_lines(cell, clock_slews, data_slews, loads):
-    """A cell that stores D at the rising edge of its clock, with its constraints and clock pin."""
-    name, ff = cell["name"], cell["ff"]
+    """A flip-flop or a latch, with its constraints and clock pin."""
+    name = cell["name"]
     out = [f"  cell ({name}) {{", f"    area : {number(cell['area'])};"]
     if cell.get("dont_use"):
         out.append("    dont_use : true;")
@@ -406,9 +410,15 @@ def clocked_lines(cell, clock_slews, data_slews, loads):
     for when, value in states:
         out += ["    leakage_power () {", f"      value : {number(value)};", f'      when : "{when}";', "    }"]
     out += ["    pg_pin (VDD) {", "      voltage_name : VDD;", "      pg_type : primary_power;", "    }",
-            "    pg_pin (VSS) {", "      voltage_name : VSS;", "      pg_type : primary_ground;", "    }",
-            f"    ff ({ff['state']}, {ff['inverse']}) {{", f'      clocked_on : "{ff["clocked_on"]}";',
-            f'      next_state : "{ff["next_state"]}";', "    }"]
+            "    pg_pin (VSS) {", "      voltage_name : VSS;", "      pg_type : primary_ground;", "    }"]
+    if "latch" in cell:
+        latch = cell["latch"]
+        out += [f"    latch ({latch['state']}, {latch['inverse']}) {{", f'      enable : "{latch["enable"]}";',
+                f'      data_in : "{latch["data_in"]}";', "    }"]
+    else:
+        ff = cell["ff"]
+        out += [f"    ff ({ff['state']}, {ff['inverse']}) {{", f'      clocked_on : "{ff["clocked_on"]}";',
+                f'      next_state : "{ff["next_state"]}";', "    }"]
     for pin in cell["pins"]:
         origin = f"{name}/{pin['name']}"
         out += [f"    pin ({pin['name']}) {{", f"      direction : {pin['direction']};",
@@ -446,10 +456,12 @@ def clocked_lines(cell, clock_slews, data_slews, loads):
             continue
         out += [f'      function : "{pin["function"]}";', f"      max_capacitance : {number(max_capacitance(pin, loads, origin))};"]
         for arc in pin["timing"]:
-            out += ["      timing () {", f'        related_pin : "{arc["related"]}";', "        timing_sense : non_unate;",
-                    f"        timing_type : {arc['type']};"]
+            out += ["      timing () {", f'        related_pin : "{arc["related"]}";', f"        timing_sense : {arc['sense']};"]
+            if arc.get("type"):
+                out.append(f"        timing_type : {arc['type']};")
+            template, index = (DATA_TEMPLATE, data_slews) if arc.get("data") else (CLOCK_TEMPLATE, clock_slews)
             for table in TABLES:
-                out += table_group(table, CLOCK_TEMPLATE, arc[table], clock_slews, loads, origin)
+                out += table_group(table, template, arc[table], index, loads, origin)
             out.append("      }")
         for power in pin["power"]:
             out += ["      internal_power () {", f'        related_pin : "{power["related"]}";']

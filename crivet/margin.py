@@ -36,23 +36,6 @@ def ramp(slew):
     return slew / (spice.HIGH - spice.LOW)
 
 
-def add_edge(points, time, value, ramp):
-    """A straight edge of ramp ns whose 50% point is at time. An edge that starts before the one before it has ended
-    turns back where their two lines cross, so a pulse shorter than its edges stays short of the rail."""
-    start, end = time - ramp / 2, time + ramp / 2
-    if points and points[-1][1] == value:
-        return
-    if not points or start >= points[-1][0]:
-        points += [(start, 1 - value), (end, value)]
-        return
-    # with one slope for every edge of a source, two lines cross midway between their 50% points
-    (t1, v1), (t2, v2) = points[-2], points[-1]
-    old, new = (v2 - v1) / (t2 - t1), (2 * value - 1) / ramp
-    cross = ((1 - value) - v1 + old * t1 - new * start) / (old - new)
-    points[-1] = (cross, v1 + old * (cross - t1))
-    points.append((end, value))
-
-
 class Schedule:
     """CLK and D of a run: for each case a clean window that stores the opposite value, a precharge,
     the window under test with one pulse of the opposite value, and a precharge before Q is read."""
@@ -90,7 +73,7 @@ class Schedule:
         self.level(self.clock, time + self.window, 0)
 
     def level(self, points, time, value):
-        add_edge(points, time, value, self.clock_edge if points is self.clock else self.data_edge)
+        spice.add_edge(points, time, value, self.clock_edge if points is self.clock else self.data_edge)
 
     def edges(self, points):
         """The 50% time and new value of each edge."""
@@ -294,7 +277,7 @@ class Waveforms:
 
     def set(self, which, time, value):
         ramp = self.clock_edge if which == "clk" else self.data_edge
-        add_edge(self.clock if which == "clk" else self.data, time, value, ramp)
+        spice.add_edge(self.clock if which == "clk" else self.data, time, value, ramp)
         self.stop = max(self.stop, time + ramp)
 
     def measure(self, line):

@@ -1,3 +1,4 @@
+import math
 import re
 
 from . import spice
@@ -239,65 +240,155 @@ def run_states(job):
     return {"leakage": found}
 
 
-# late data
+# setup and hold against the closing edge
 
-def late_deck(job, slew, lateness):
-    """A clean window that stores the opposite value and the design precharge, then a window at whose opening
-    edge D still holds the old value and changes lateness ns after it; Q is read at the end of the next precharge."""
-    corner, window, value = job["corner"], job["window"], job["value"]
+# the setup is searched in the design window and in a window long enough for both lines to settle, in which a new
+# value needs longest; the other slews, the hold and D to Q follow in the window that needed the longest setup
+WINDOWS_NS = (WINDOW_NS, 40.0)
+RESOLUTION_NS = 0.01
+HOLD_LATEST_NS = 2.0
+# the setup lies this much before the latest change that is still stored, so that the value has won before the
+# closing edge and D need be held only through the buffers; a value 50 ps before that change resolves only as the
+# lines ramp back, and needed D held 1.9 ns past the closing edge at slow
+SETUP_GUARD_NS = 1.0
+
+
+def instances(job, loads):
+    """The cell once for each load, its output on a net of its own, with the output's name of each."""
+    window = job["window"]
+    outputs = [window["output"]] if len(loads) == 1 else [f"{window['output']}{number}" for number in range(len(loads))]
+    lines = []
+    for number, (output, load) in enumerate(zip(outputs, loads)):
+        pins = [output if pin == window["output"] else pin for pin in job["pins"]]
+        lines += [f"xdut{number} {' '.join(pins)} {job['cell']}", f"cload{number} {output} 0 {load}p"]
+    return lines, outputs
+
+
+def change_deck(job, slew, window, changes, loads=None):
+    """A clean window that stores the opposite of the job's value and the design precharge, then a window of window
+    ns that opens with D at the opposite value and takes D's changes (ns after the opening edge, new value) at
+    slew; the outputs are read at the end of the next precharge. With loads, one instance for each load."""
+    corner, names, value = job["corner"], job["window"], job["value"]
     vdd = corner["vdd"]
-    clock, data = Waveform(), Waveform(1 - value)
+    clock = Waveform()
     clock.edge(PRIME_NS, 1, REFERENCE_SLEW)
     clock.edge(PRIME_NS + WINDOW_NS, 0, REFERENCE_SLEW)
     opening = PRIME_NS + WINDOW_NS + PRECHARGE_NS
-    data.edge(opening + lateness, value, slew)
+    # D may turn back before its edge has ended, down to a pulse of no width
+    data = [(0.0, 1 - value)]
+    for time, level in changes:
+        spice.add_edge(data, opening + time, level, slew / (spice.HIGH - spice.LOW))
     clock.edge(opening, 1, REFERENCE_SLEW)
-    clock.edge(opening + WINDOW_NS, 0, REFERENCE_SLEW)
-    read = opening + WINDOW_NS + PRECHARGE_NS - FAST_EDGE_NS
-    lines = header(job, f"D {'rising' if value else 'falling'} {lateness:.4f} ns after the opening edge, slew {slew} ns")
-    lines += [f"vclk {window['clock']} 0 pwl({clock.pwl(vdd)})", f"vd {window['data']} 0 pwl({data.pwl(vdd)})",
-              f"cload {window['output']} 0 {job['load']}p", f".tran 1p {read + FAST_EDGE_NS:.4f}n 0 0.02n",
-              f".meas tran q find v({window['output']}) at={read:.4f}n", ".end"]
-    return "\n".join(lines) + "\n"
+    clock.edge(opening + window, 0, REFERENCE_SLEW)
+    # a heavy load takes Q's last edge past the precharge, as in the clock runs
+    read = opening + window + PRECHARGE_NS + 40.0 * max(loads or [0.0]) * 3.3 / vdd - FAST_EDGE_NS
+    shown = ", ".join(f"{level} at {time:.4f} ns" for time, level in changes)
+    cells, outputs = instances(job, loads or [job["load"]])
+    lines = [f"* {job['cell']} D {shown} into a {window:g} ns window, slew {slew} ns at {corner['name']}",
+             *job["models"], f".include {job['netlist']}", *cells, *spice.supplies(),
+             f"vclk {names['clock']} 0 pwl({clock.pwl(vdd)})",
+             f"vd {names['data']} 0 pwl({' '.join(f'{time:.4f}n {level * vdd:.6g}' for time, level in data)})",
+             f".tran 1p {read + FAST_EDGE_NS:.4f}n 0 0.02n"]
+    lines += [f".meas tran q{number} find v({output}) at={read:.4f}n" for number, output in enumerate(outputs)]
+    if loads:
+        half, low, top = vdd / 2, spice.LOW * vdd, spice.HIGH * vdd
+        edge = "rise" if value else "fall"
+        ramp = slew / (spice.HIGH - spice.LOW)
+        lines.append(f".meas tran dedge when v({names['data']})={half} {edge}=1 td={opening + changes[-1][0] - ramp:.4f}n")
+        for number, output in enumerate(outputs):
+            lines += [f".meas tran qedge{number} when v({output})={half} {edge}=last",
+                      f".meas tran qlow{number} when v({output})={low} {edge}=last",
+                      f".meas tran qhigh{number} when v({output})={top} {edge}=last"]
+    return "\n".join([*lines, ".end"]) + "\n"
 
 
-def stored_late(job, slew, lateness, run):
-    values = spice.ngspice(job["folder"] / f"run{run:02d}", late_deck(job, slew, lateness), job["pdk_root"])
-    if "q" not in values:
-        raise spice.CharacterisationError(f"{job['folder']}/run{run:02d}/run.log: no measure of Q")
-    level, vdd = values["q"], job["corner"]["vdd"]
-    return level >= (1 - VALID) * vdd if job["value"] else level <= VALID * vdd
+def stored_after(job, slew, window, changes, run, loads=None):
+    """The measures of one run, and whether every instance stored the job's value."""
+    folder = job["folder"] / f"run{run:03d}"
+    values = spice.ngspice(folder, change_deck(job, slew, window, changes, loads), job["pdk_root"])
+    count = len(loads or [job["load"]])
+    if missing := [f"q{number}" for number in range(count) if f"q{number}" not in values]:
+        raise spice.CharacterisationError(f"{folder}/run.log: no measure of {', '.join(missing)}")
+    vdd, value = job["corner"]["vdd"], job["value"]
+    held = all(values[f"q{number}"] >= (1 - VALID) * vdd if value else values[f"q{number}"] <= VALID * vdd
+               for number in range(count))
+    return values, held
 
 
-def run_late(job):
-    """At each data slew in turn, the latest change of D after the opening edge (50% to 50%) that is still stored,
-    within 10 ps. The first search spans the window; each later one starts from SEED_SPAN either side of the one
-    before, and widens to the window when that does not bracket it."""
-    runs = iter(range(1000))
-    found = []
-    for slew in job["slews"]:
-        good, bad, steps = EARLIEST_NS, WINDOW_NS, SEARCH_STEPS
-        if found and stored_late(job, slew, found[-1] - SEED_SPAN, next(runs)):
-            if not stored_late(job, slew, found[-1] + SEED_SPAN, next(runs)):
-                good, bad, steps = found[-1] - SEED_SPAN, found[-1] + SEED_SPAN, SEEDED_STEPS
-        if steps == SEARCH_STEPS:
-            if not stored_late(job, slew, EARLIEST_NS, next(runs)):
-                raise spice.CharacterisationError(f"{job['folder']}: D that changes {-EARLIEST_NS:g} ns before the opening "
-                                                  f"edge at a {slew:g} ns slew is not stored")
-            if stored_late(job, slew, WINDOW_NS, next(runs)):
-                raise spice.CharacterisationError(f"{job['folder']}: D that changes at the closing edge at a {slew:g} ns "
-                                                  "slew is still stored")
-        for _ in range(steps):
-            middle = (good + bad) / 2
-            if stored_late(job, slew, middle, next(runs)):
-                good = middle
-            else:
-                bad = middle
-        found.append(good)
-    return {"late": found}
+def boundary(holds, good, bad, seed=None, what="the boundary"):
+    """The last point at which holds is true, by bisection between good, where it is, and bad, where it is not,
+    within RESOLUTION_NS. A seed brackets the search SEED_SPAN either side of it, and where it misses the search
+    spans good to bad, whose ends are checked."""
+    direction = 1 if bad > good else -1
+    seeded = False
+    if seed is not None:
+        near, far = seed - direction * SEED_SPAN, seed + direction * SEED_SPAN
+        seeded = holds(near) and not holds(far)
+        if seeded:
+            good, bad = near, far
+    if not seeded:
+        if not holds(good):
+            raise spice.CharacterisationError(f"{what}: fails at {good:g} ns, where it must hold")
+        if holds(bad):
+            raise spice.CharacterisationError(f"{what}: still holds at {bad:g} ns")
+    for _ in range(max(1, math.ceil(math.log2(abs(bad - good) / RESOLUTION_NS)))):
+        middle = (good + bad) / 2
+        if holds(middle):
+            good = middle
+        else:
+            bad = middle
+    return good
 
 
-RUNNERS = {"clock": run_clock, "states": run_states, "late": run_late}
+def run_constraint(job):
+    """For one value: the latest change to it after the opening edge that is still stored, in each window of
+    WINDOWS_NS at the reference slew and at every slew in the window where it came earliest before the closing
+    edge. The setup is taken SETUP_GUARD_NS before that change, and in that window the hold is the earliest return
+    of D after the closing edge (negative: before it) that still keeps a value arriving at the setup, and D to Q
+    the delay and slew from that arrival to the last edge of Q at each load."""
+    runs = iter(range(10000))
+    value, slews = job["value"], job["slews"]
+
+    def stored(slew, window, changes):
+        return stored_after(job, slew, window, changes, next(runs))[1]
+
+    def latest(slew, window, seed=None):
+        what = f"{job['folder']}: a change of D to {value} at a {slew:g} ns slew in a {window:g} ns window"
+        return boundary(lambda time: stored(slew, window, [(time, value)]), EARLIEST_NS, window, seed, what)
+
+    found = {window: latest(REFERENCE_SLEW, window) for window in WINDOWS_NS}
+    longest = max(WINDOWS_NS, key=lambda window: window - found[window])
+    limits = []
+    for slew in slews:
+        seed = limits[-1] if limits else None
+        limits.append(found[longest] if slew == REFERENCE_SLEW else latest(slew, longest, seed))
+    arrivals = [limit - SETUP_GUARD_NS for limit in limits]
+    holds = []
+    for slew, arrival in zip(slews, arrivals):
+        what = f"{job['folder']}: D back from {value} at a {slew:g} ns slew after the setup limit in a {longest:g} ns window"
+        holds.append(boundary(lambda hold: stored(slew, longest, [(arrival, value), (longest + hold, 1 - value)]),
+                              HOLD_LATEST_NS, arrival - longest, holds[-1] if holds else None, what))
+    delays = []
+    for slew, arrival in zip(slews, arrivals):
+        run = next(runs)
+        values, held = stored_after(job, slew, longest, [(arrival, value)], run, job["loads"])
+        folder = job["folder"] / f"run{run:03d}"
+        if not held:
+            raise spice.CharacterisationError(f"{folder}: D that arrives at the setup limit is not stored at every load")
+        names = ["dedge"] + [f"{kind}{number}" for number in range(len(job["loads"])) for kind in ("qedge", "qlow", "qhigh")]
+        if missing := [name for name in names if name not in values]:
+            raise spice.CharacterisationError(f"{folder}/run.log: no {', '.join(missing)}")
+        row = [((values[f"qedge{number}"] - values["dedge"]) * 1e9, abs(values[f"qhigh{number}"] - values[f"qlow{number}"]) * 1e9)
+               for number in range(len(job["loads"]))]
+        if not all(delay > 0 and edge > 0 for delay, edge in row):
+            raise spice.CharacterisationError(f"{folder}: D to Q gave delays and slews {row}")
+        delays.append(row)
+    return {"windows": {window: window - found[window] for window in WINDOWS_NS}, "window": longest,
+            "late": found[WINDOW_NS], "setup": [longest - arrival for arrival in arrivals], "hold": holds,
+            "delay": [[delay for delay, _ in row] for row in delays], "slew": [[edge for _, edge in row] for row in delays]}
+
+
+RUNNERS = {"clock": run_clock, "states": run_states, "constraint": run_constraint}
 
 
 # planning
@@ -313,41 +404,39 @@ def plan(corner, name, cell, pins, netlist, header_lines, run_root, pdk_root, lo
             jobs.append({**common, "kind": "clock", "slew": slew, "load": load_pf, "i": i, "j": j,
                          "high": WINDOW_NS + 40.0 * load_pf * 3.3 / corner["vdd"], "folder": folder / f"clock_s{i}_l{j}"})
     for value in (1, 0):
-        jobs.append({**common, "kind": "late", "slews": DATA_SLEWS, "value": value, "load": loads[1],
-                     "folder": folder / f"late_{value}"})
+        jobs.append({**common, "kind": "constraint", "slews": DATA_SLEWS, "value": value, "load": loads[1],
+                     "loads": loads, "folder": folder / f"constraint_{value}"})
     return jobs
-
-
-def reference_late(corner, name, cell, pins, netlist, header_lines, run_root, pdk_root, loads):
-    """Late-data jobs at the reference slew only, for a corner that has no Liberty file."""
-    jobs = plan(corner, name, cell, pins, netlist, header_lines, run_root, pdk_root, loads)
-    return [{**job, "slews": [REFERENCE_SLEW]} for job in jobs if job["kind"] == "late"]
 
 
 # assembly
 
 def assemble(name, area, cell, jobs, results, loads):
-    """The Liberty entry of a latch timed from its opening edge, from the results of its jobs at one corner."""
+    """The Liberty entry of a latch: Q follows D while CLK is high and keeps it from the closing edge, with setup
+    and hold against that edge, from the results of its jobs at one corner."""
     window = cell.window
     mine = list(zip(jobs, results))
     states = [result for job, result in mine if job["kind"] == "states"]
     clocks = {(job["i"], job["j"]): result for job, result in mine if job["kind"] == "clock"}
-    lates = {(i, job["value"]): late for job, result in mine if job["kind"] == "late"
-             for i, late in enumerate(result["late"])}
-    if len(states) != 1 or len(clocks) != len(CLOCK_SLEWS) * len(loads) or len(lates) != 2 * len(DATA_SLEWS):
-        raise spice.CharacterisationError(f"{name}: {len(states)} state runs, {len(clocks)} clock runs and {len(lates)} "
-                                        f"late-data searches, not 1, {len(CLOCK_SLEWS) * len(loads)} and "
-                                        f"{2 * len(DATA_SLEWS)}")
+    constraints = {job["value"]: result for job, result in mine if job["kind"] == "constraint"}
+    if len(states) != 1 or len(clocks) != len(CLOCK_SLEWS) * len(loads) or sorted(constraints) != [0, 1]:
+        raise spice.CharacterisationError(f"{name}: {len(states)} state runs, {len(clocks)} clock runs and constraint "
+                                          f"searches of the values {sorted(constraints)}, not 1, "
+                                          f"{len(CLOCK_SLEWS) * len(loads)} and [0, 1]")
     grid = [[clocks[(i, j)] for j in range(len(loads))] for i in range(len(CLOCK_SLEWS))]
     if any("held" not in row[0] for row in grid):
         raise spice.CharacterisationError(f"{name}: a clock run at the lightest load holds no window that keeps Q")
-    arc = {"related": window["clock"], "type": "rising_edge"}
+    arc = {"related": window["clock"], "type": "rising_edge", "sense": "non_unate"}
     power = {"related": window["clock"]}
     for edge in ("rise", "fall"):
         arc[f"cell_{edge}"] = [[point[edge]["delay"] for point in row] for row in grid]
         arc[f"{edge}_transition"] = [[point[edge]["slew"] for point in row] for row in grid]
         # the clock pin carries the energy of a window that keeps Q, and Q's arc what a change costs beyond it
         power[f"{edge}_power"] = [[point[edge]["cycle"] - row[0]["held"][edge] for point in row] for row in grid]
+    # a rising D stores 1
+    through = {"related": window["data"], "sense": "positive_unate", "data": True,
+               "cell_rise": constraints[1]["delay"], "cell_fall": constraints[0]["delay"],
+               "rise_transition": constraints[1]["slew"], "fall_transition": constraints[0]["slew"]}
     reference = clocks[(CLOCK_SLEWS.index(REFERENCE_SLEW), 1)]
     clock_power = {"rise_power": [grid[i][0]["clock_rise"] for i in range(len(CLOCK_SLEWS))],
                    "fall_power": [grid[i][0]["clock_fall"] for i in range(len(CLOCK_SLEWS))]}
@@ -360,24 +449,29 @@ def assemble(name, area, cell, jobs, results, loads):
     data = pin(window["data"], reference["data_charge"])
     data["max_transition"] = DATA_SLEWS[-1]
     data["constraints"] = [
-        {"related": window["clock"], "type": "setup_rising",
-         "rise_constraint": [-lates[(i, 1)] for i in range(len(DATA_SLEWS))],
-         "fall_constraint": [-lates[(i, 0)] for i in range(len(DATA_SLEWS))]},
-        {"related": window["clock"], "type": "hold_rising",
-         "rise_constraint": [WINDOW_NS] * len(DATA_SLEWS), "fall_constraint": [WINDOW_NS] * len(DATA_SLEWS)}]
+        {"related": window["clock"], "type": "setup_falling",
+         "rise_constraint": constraints[1]["setup"], "fall_constraint": constraints[0]["setup"]},
+        {"related": window["clock"], "type": "hold_falling",
+         "rise_constraint": constraints[1]["hold"], "fall_constraint": constraints[0]["hold"]}]
     clock = pin(window["clock"], reference["clock_charge"])
     clock.update({"clock": True, "max_transition": CLOCK_SLEWS[-1], "min_pulse_width": {"high": WINDOW_NS, "low": PRECHARGE_NS},
                   "passive_power": clock_power})
-    output = {"name": window["output"], "direction": "output", "function": "IQ", "timing": [arc], "power": [power]}
+    output = {"name": window["output"], "direction": "output", "function": "IQ", "timing": [arc, through], "power": [power]}
     return {"name": name, "area": area, "leakage": states[0]["leakage"], "dont_use": True,
-            "ff": {"state": "IQ", "inverse": "IQN", "next_state": window["data"], "clocked_on": window["clock"]},
+            "latch": {"state": "IQ", "inverse": "IQN", "data_in": window["data"], "enable": window["clock"]},
             "pins": [data, clock, output]}
 
 
-def least_late(jobs, results):
-    """t_late: the least latest change over the values and corners at the reference slew, with its corner."""
-    found = [(result["late"][job["slews"].index(REFERENCE_SLEW)], job["corner"]["name"], job["value"])
-             for job, result in zip(jobs, results) if job["kind"] == "late" and REFERENCE_SLEW in job["slews"]]
+def figures(jobs, results):
+    """The setup searches of a latch at each corner and value: the setup in each window, the window that set the
+    Liberty's constraints, and the latest change still stored in the design window at the reference slew."""
+    found = {}
+    for job, result in zip(jobs, results):
+        if job["kind"] != "constraint":
+            continue
+        found.setdefault(job["corner"]["name"], {})[str(job["value"])] = {
+            "window": result["window"], "late": result["late"],
+            "setups": {f"{window:g}": setup for window, setup in result["windows"].items()}}
     if not found:
-        raise spice.CharacterisationError("no late-data search at the reference slew")
-    return min(found)
+        raise spice.CharacterisationError("no constraint search")
+    return found

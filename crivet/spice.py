@@ -19,6 +19,24 @@ def spiceinit(pdk_root):
     return "\n".join(["set num_threads=1", "set ng_nomodcheck", *(f"osdi {osdi / name}" for name in names)]) + "\n"
 
 
+def add_edge(points, time, value, ramp):
+    """A straight edge of ramp ns whose 50% point is at time, on points of (ns, fraction of VDD). An edge that starts
+    before the one before it has ended turns back where their two lines cross, so a pulse shorter than its edges
+    stays short of the rail."""
+    start, end = time - ramp / 2, time + ramp / 2
+    if points and points[-1][1] == value:
+        return
+    if not points or start >= points[-1][0]:
+        points += [(start, 1 - value), (end, value)]
+        return
+    # with one slope for every edge of a source, two lines cross midway between their 50% points
+    (t1, v1), (t2, v2) = points[-2], points[-1]
+    old, new = (v2 - v1) / (t2 - t1), (2 * value - 1) / ramp
+    cross = ((1 - value) - v1 + old * t1 - new * start) / (old - new)
+    points[-1] = (cross, v1 + old * (cross - t1))
+    points.append((end, value))
+
+
 def instance(cell, pins):
     return f"xdut {' '.join(pins)} {cell}"
 

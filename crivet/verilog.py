@@ -95,33 +95,39 @@ def linear(index, row, x):
             return row[position] + (row[position + 1] - row[position]) * (x - start) / (end - start)
 
 
-def latch_module(cell, pins, cell_group, origin, late):
-    """A cell that takes D at the opening edge, follows D up to t_late later, and loses it to x after that."""
+def latch_module(cell, pins, cell_group, origin):
+    """A latch that follows D while CLK is high and keeps it from the closing edge, and loses it to x when D changes
+    within the setup before that edge or the hold after it."""
     window = cell.window
     data, clock, output = window["data"], window["clock"], window["output"]
     ports = [pin for pin in pins if pin not in SUPPLY_PINS]
     if sorted(ports) != sorted([data, clock, output]):
         raise VerilogError(f"{cell.name}: ports {ports} are not the window's {data}, {clock} and {output}")
-    if not isinstance(late, (int, float)) or not late > 0:
-        raise VerilogError(f"{cell.name}: t_late {late!r} is not a positive time")
     load = reference_load(cell_group, origin, data)
     group = cell_group.child("pin", output)
-    found = [timing for timing in (group.children("timing") if group else []) if timing.get("related_pin") == clock]
-    if len(found) != 1 or found[0].get("timing_type") != "rising_edge":
-        raise VerilogError(f"{origin}: {cell.name}/{output} needs one rising_edge arc from {clock}")
-    rise, fall = group_delay(cell_group, output, found[0], origin, REFERENCE_SLEW_NS, load)
-    setup = constraint(cell_group, data, clock, "setup_rising", origin)
-    hold = constraint(cell_group, data, clock, "hold_rising", origin)
+    timings = group.children("timing") if group else []
+    clocked = [timing for timing in timings if timing.get("related_pin") == clock]
+    through = [timing for timing in timings if timing.get("related_pin") == data]
+    if len(clocked) != 1 or clocked[0].get("timing_type") != "rising_edge" or len(through) != 1:
+        raise VerilogError(f"{origin}: {cell.name}/{output} needs one rising_edge arc from {clock} and one arc from {data}")
+    rise, fall = group_delay(cell_group, output, clocked[0], origin, REFERENCE_SLEW_NS, load)
+    data_rise, data_fall = group_delay(cell_group, output, through[0], origin, REFERENCE_SLEW_NS, load)
+    setup = constraint(cell_group, data, clock, "setup_falling", origin)
+    hold = constraint(cell_group, data, clock, "hold_falling", origin)
     return ["`celldefine", f"module {cell.name} ({', '.join(ports)});",
             *(f"  {'output' if pin == output else 'input'} {pin};" for pin in ports),
-            "", f"  parameter real T_LATE = {late:.4f};", "  reg stored;", "  realtime opened;", "",
-            f"  always @(posedge {clock}) begin", "    opened = $realtime;", f"    stored = {data};", "  end", "",
-            "  // a change within T_LATE of the opening edge is stored late, a later one inside the window is lost",
-            f"  always @({data})", f"    if ({clock} === 1'b1)",
-            f"      stored = ($realtime - opened <= T_LATE) ? {data} : 1'bx;", "",
+            "", f"  parameter real T_SETUP = {setup:.4f};", f"  parameter real T_HOLD = {hold:.4f};", "  reg stored;",
+            "  realtime changed, closed;", "", "  initial begin", "    changed = -1.0e9;", "    closed = -1.0e9;", "  end", "",
+            f"  always @(posedge {clock})", f"    stored = {data};", "",
+            "  // a change within the setup before the closing edge or the hold after it leaves no stored value",
+            f"  always @({data}) begin", "    changed = $realtime;", f"    if ({clock} === 1'b1)", f"      stored = {data};",
+            "    else if ($realtime - closed < T_HOLD)", "      stored = 1'bx;", "  end", "",
+            f"  always @(negedge {clock}) begin", "    closed = $realtime;", "    if ($realtime - changed < T_SETUP)",
+            "      stored = 1'bx;", "  end", "",
             f"  buf ({output}, stored);", "", "  specify",
             f"    (posedge {clock} => ({output} +: {data})) = ({rise:.4f}, {fall:.4f});",
-            f"    $setuphold(posedge {clock}, {data}, {setup:.4f}, {hold:.4f});",
+            f"    ({data} => {output}) = ({data_rise:.4f}, {data_fall:.4f});",
+            f"    $setuphold(negedge {clock}, {data}, {setup:.4f}, {hold:.4f});",
             "  endspecify", "endmodule", "`endcelldefine", ""]
 
 
@@ -150,9 +156,8 @@ def cdl_ports(root, name):
         raise VerilogError(str(error)) from None
 
 
-def write(root, lib_path, out_path, late=None):
-    """Verilog of every library cell, with specify delays read from the Liberty file at lib_path; late gives
-    t_late of each latch."""
+def write(root, lib_path, out_path):
+    """Verilog of every library cell, with specify delays and limits read from the Liberty file at lib_path."""
     root = Path(root)
     try:
         library = liberty.read(lib_path)
@@ -162,7 +167,6 @@ def write(root, lib_path, out_path, late=None):
     lines = [f"// generated by crivet/verilog.py (crivet lib) from build/lib/{origin}; do not edit",
              f"// delays at {REFERENCE_SLEW_NS} ns input slew into {FANOUT} times the cell's mean input capacitance "
              "(a latch: its data input's), the longest over the side states of each arc",
-             "// a latch's T_LATE is the least over every corner at the design window",
              "`timescale 1ns/1ps", ""]
     for name in project.cells(root):
         cell = function.load(root, name)
@@ -170,9 +174,7 @@ def write(root, lib_path, out_path, late=None):
         if group is None:
             raise VerilogError(f"{origin}: no cell {name}")
         if cell.role == "latch":
-            if name not in (late or {}):
-                raise VerilogError(f"{name}: no t_late; crivet lib measures it")
-            lines += latch_module(cell, cdl_ports(root, name), group, origin, late[name]["t_late"])
+            lines += latch_module(cell, cdl_ports(root, name), group, origin)
             continue
         lines += module(cell, cdl_ports(root, name), group, origin)
     Path(out_path).parent.mkdir(parents=True, exist_ok=True)

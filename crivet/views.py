@@ -11,7 +11,7 @@ def build(root, jobs=None, out=print):
     written = characterisation.characterise(root, jobs, out)
     typical = next(path for path in written if "_typ_" in path.name)
     target = root / "build" / "verilog" / "crivet.v"
-    verilog.write(root, typical, target, characterisation.read_late(root))
+    verilog.write(root, typical, target)
     out(f"wrote {target.relative_to(root)}")
     for path in datasheet.write_all(root, written):
         out(f"wrote {path.relative_to(root)}")

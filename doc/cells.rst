@@ -93,7 +93,7 @@ Rules for the cells not built yet
 These rules come from the design review (doc/design_review.rst) and bind the cells when they are drawn.
 
 DFLAT_1
-   CLK and D each pass two inverters before the branches, so a slow edge at either pin moves the window or a pulse without eating into the filter, and a third clock inverter turns the quantizer's hold pull-downs on after the branches stop. Each filter line (SB, RB) has a weak PMOS keeper gated by the other line, so that a line left high in a long window is restored and separate short pulses do not add up. The keeper is chosen for the margin within two bounds: it fits its ring stacked over the precharge PMOS (L at most 2.0 µm at W = 0.3 µm), and two pulses stop adding up within 50 ns at the slow corner. Its margin bench includes a millisecond window with two separated 2.0 ns pulses at the slow corner. Both storage pairs, SB and RB and the quantizer's outputs SQ and RQ, sit in closed rings, and cell.yaml names them for the hardening deck. Q is valid only outside the cell's own window. Stages of DFLAT_1 alternate clock phases, the cell is kept out of flip-flop mapping, and its Verilog model and timing checks flag any change of D between the opening and closing edges of the window. Gate contacts of ringed devices sit at the inner gate ends, with Wn at most 1.21 µm and Wp at most 2.66 µm per finger (doc/template.rst).
+   CLK and D each pass two inverters before the branches, so a slow edge at either pin moves the window or a pulse without eating into the filter, and a third clock inverter turns the quantizer's hold pull-downs on after the branches stop. Each filter line (SB, RB) has a weak PMOS keeper gated by the other line, so that a line left high in a long window is restored and separate short pulses do not add up. The keeper is chosen for the margin within two bounds: it fits its ring stacked over the precharge PMOS (L at most 2.0 µm at W = 0.3 µm), and two pulses stop adding up within 50 ns at the slow corner. Its margin bench includes a millisecond window with two separated 2.0 ns pulses at the slow corner. Both storage pairs, SB and RB and the quantizer's outputs SQ and RQ, sit in closed rings, and cell.yaml names them for the hardening deck. Q is valid only outside the cell's own window. Stages of DFLAT_1 alternate clock phases and the cell is kept out of mapping. Its Liberty times it as a latch with setup and hold against the closing edge, over windows up to 40 ns, and its Verilog model drives Q to x for a change of D inside that aperture. Gate contacts of ringed devices sit at the inner gate ends, with Wn at most 1.21 µm and Wp at most 2.66 µm per finger (doc/template.rst).
 
 DFFR_1
    The master follows the DFLAT_1 rules, keepers included. Every storage node, the static slave included, withstands at least 100 fC (rise 20 ps, fall 200 ps) with CLK low and with CLK high, held by a project spec row. The cell may be up to 82 sites wide, the room between two taps at the 40 µm tap pitch.

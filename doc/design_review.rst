@@ -357,5 +357,10 @@ The table holds every finding against the plan, with its fix and what covers it.
      - serious
      - Both inputs pass two inverters before the branches (82 sites).
      - dflat_slew_reject
+   * - H1
+     - A hold of 5.0 ns from the opening edge met D changes that overturn a longer CLK high phase.
+     - serious
+     - A latch model, with setup and hold against the closing edge over windows up to 40 ns.
+     - tests/test_hold.py
 
 The study figures of rows C1 to C3 come from the decks in benches/review/ run with ngspice 45 on commit 96cf8d3. The study latch is a rough schematic with ideal 45 fF filter capacitors and minimum branch devices, not the DFLAT_1 design, so its figures show the mechanism and not the cell's margins.

@@ -18,8 +18,6 @@ INPUT_SLEW_NS = 0.1
 CHANGES = [("typ", 10.0, 1, 5.25), ("typ", 10.0, 1, 5.5), ("typ", 20.0, 1, 10.0), ("typ", 20.0, 0, 10.0),
            ("typ", 20.0, 1, 14.0), ("typ", 20.0, 0, 14.0), ("slow", 20.0, 1, 10.0), ("slow", 20.0, 0, 10.0),
            ("typ", 10.0, 1, 6.0), ("slow", 10.0, 0, 4.0)]
-# listed in signoff/pending: the Liberty's hold of one design window from the opening edge meets these changes
-MISSED = CHANGES[:8]
 
 
 def stored_by_transistors(netlist, corner, high, value, change, folder):
@@ -83,9 +81,7 @@ def transistors(extracted, tmp_path_factory):
     return found
 
 
-@pytest.mark.parametrize("corner, high, value, change", [
-    pytest.param(*case, marks=pytest.mark.xfail(strict=True, reason="listed in signoff/pending")) if case in MISSED else case
-    for case in CHANGES])
+@pytest.mark.parametrize("corner, high, value, change", CHANGES)
 def test_opensta_flags_every_change_that_the_liberty_does_not_store(corner, high, value, change, transistors, tmp_path):
     """A D change inside a CLK high phase longer than the design window: either OpenSTA flags its timing, or the
     transistors store what the Liberty function says."""

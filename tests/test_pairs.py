@@ -67,23 +67,24 @@ def test_icarus_same_phase_pair_passes_data_through(tmp_path):
     assert all(q == d for _, d, q, _ in mismatches), mismatches
 
 
-def test_opensta_reports_the_same_phase_race_as_a_hold_violation(tmp_path):
-    """OpenSTA: hold slack about -3.5 ns at second/D, the 5.0 ns hold less the CLK-to-Q of first."""
+def test_opensta_times_a_same_phase_pair_as_latches_and_only_the_phase_check_reports_it(tmp_path):
+    """OpenSTA: second takes first's new value inside its 10 ns window by borrowing time, as the transistors do, so
+    setup and hold are met and the race against the RTL's flip-flops shows only in crivet phases."""
     report = sta(tmp_path, PHASES / "same_phase.v", "same_phase", CASES / "pair.sdc")
-    endpoint, slack = slacks(report)["min"]
+    found = slacks(report)
     clock_to_q = float(re.search(r"(\d+\.\d+)\s+\d+\.\d+ [v^] first/Q", report)[1])
-    assert endpoint == "second"
-    assert 1.0 < clock_to_q < 2.5
-    assert slack == pytest.approx(clock_to_q - WINDOW, abs=0.01)
+    assert found["max"][0] == "second" and found["max"][1] >= 0 and found["min"][1] > 0
+    assert "time borrowed" in report
+    assert 1.0 < clock_to_q < 3.0
+    assert phases.check(ROOT, PHASES / "same_phase.v")[0] == ["first", "second"]
 
 
-def test_a_long_path_passes_opensta_but_not_the_phase_check(tmp_path):
-    """OpenSTA: hold met by about 1.5 ns at second/D and setup met; crivet phases: first feeds second on one phase."""
+def test_a_long_path_between_same_phase_stages_fails_opensta_and_the_phase_check(tmp_path):
+    """OpenSTA: first's value reaches second after second's setup before the closing edge; crivet phases: first
+    feeds second on one phase."""
     netlist = CASES / "long_path.v"
     found = slacks(sta(tmp_path, netlist, "long_path", CASES / "pair.sdc", CASES / "long_path.sdc"))
-    assert found["min"][0] == "second"
-    assert found["min"][1] > 0.5
-    assert found["max"][1] > 0
+    assert found["max"][0] == "second" and found["max"][1] < 0
     route = ", ".join(f"repeater{index}" for index in range(1, 25))
     assert phases.check(ROOT, netlist) == (["first", "second"],
                                            [f"first feeds second through {route} (both windows open while clk is high)"])

@@ -11,7 +11,15 @@ from test_liberty import LOADS, SLEWS, sample, sta_complaints, yosys_complaints
 TYP = {"name": "typ", "process": "tt", "vdd": 3.3, "temp": 25, "res": "typ", "cap": "typ", "hbt": "typ"}
 LATCH = function.load(ROOT, "DFLAT_1")
 PINS = ["D", "CLK", "Q", "VDD", "VSS"]
-LATE = {1: [2.36, 2.30, 2.05], 0: [2.44, 2.42, 2.27]}
+SETUP = {1: [4.36, 4.30, 4.55], 0: [4.44, 4.42, 4.63]}
+HOLD = {1: [0.21, 0.20, 0.25], 0: [0.17, 0.18, 0.22]}
+
+
+def through(value):
+    """D to Q delays and slews that grow with the data slew and the load."""
+    base = 4.8 if value else 4.6
+    return {"delay": [[base + 0.1 * i + 5 * load for load in LOADS] for i in range(3)],
+            "slew": [[0.1 + 6 * load + 0.01 * i for load in LOADS] for i in range(3)]}
 
 
 def jobs_of(corner=TYP):
@@ -36,7 +44,9 @@ def result_of(job):
                             for number, (inputs, stored) in enumerate(sequential.STATES)]}
     if job["kind"] == "clock":
         return point(job["i"], job["j"])
-    return {"late": LATE[job["value"]]}
+    value = job["value"]
+    return {"windows": {5.0: 2.55 + 0.01 * value, 40.0: SETUP[value][0]}, "window": 40.0, "late": 2.45 - 0.01 * value,
+            "setup": SETUP[value], "hold": HOLD[value], **through(value)}
 
 
 def latch_entry():
@@ -53,50 +63,49 @@ def with_latch():
 
 # assembly
 
-def test_the_latch_is_an_opening_edge_flip_flop_with_negative_setup():
+def test_the_latch_is_timed_against_its_closing_edge():
     entry = latch_entry()
-    assert entry["dont_use"] and entry["ff"] == {"state": "IQ", "inverse": "IQN", "next_state": "D", "clocked_on": "CLK"}
+    assert entry["dont_use"] and entry["latch"] == {"state": "IQ", "inverse": "IQN", "data_in": "D", "enable": "CLK"}
+    assert "ff" not in entry
     data, clock, output = entry["pins"]
     setup, hold = data["constraints"]
-    # a rising D stores 1, so its constraint is the latest change of the 1 search
-    assert setup["type"] == "setup_rising" and setup["rise_constraint"] == [-value for value in LATE[1]]
-    assert setup["fall_constraint"] == [-value for value in LATE[0]]
-    assert hold["type"] == "hold_rising" and hold["rise_constraint"] == hold["fall_constraint"] == [5.0] * 3
+    # a rising D stores 1, so its constraints are those of the 1 search
+    assert setup["type"] == "setup_falling" and setup["rise_constraint"] == SETUP[1] and setup["fall_constraint"] == SETUP[0]
+    assert hold["type"] == "hold_falling" and hold["rise_constraint"] == HOLD[1] and hold["fall_constraint"] == HOLD[0]
     assert clock["clock"] and clock["min_pulse_width"] == {"high": 5.0, "low": 5.0}
     # capacitance at the reference slew and the second load, passive clock energy at the lightest load
     assert clock["rise_capacitance"] == pytest.approx(0.0196 + 0.001 + 0.0001)
     assert data["fall_capacitance"] == pytest.approx(0.0063 + 0.001)
     assert clock["passive_power"]["rise_power"] == pytest.approx([0.17 + 0.01 * i for i in range(5)])
-    arc = output["timing"][0]
+    arc, latch = output["timing"]
     assert arc["type"] == "rising_edge" and arc["cell_rise"][2][3] == pytest.approx(point(2, 3)["rise"]["delay"])
     assert arc["fall_transition"][4][0] == pytest.approx(point(4, 0)["fall"]["slew"])
+    assert latch["related"] == "D" and latch["sense"] == "positive_unate" and latch.get("data")
+    assert latch["cell_rise"] == through(1)["delay"] and latch["fall_transition"] == through(0)["slew"]
     # Q's energy is the cycle's beyond the window that keeps Q at the lightest load of the same clock slew
     energy = output["power"][0]
     assert energy["rise_power"][3][2] == pytest.approx(1.4 + LOADS[2] - 1.0)
     assert energy["fall_power"][3][4] == pytest.approx(1.33 + LOADS[4] - 0.9)
 
 
-@pytest.mark.parametrize("kind", ["states", "clock", "late"])
+@pytest.mark.parametrize("kind", ["states", "clock", "constraint"])
 def test_a_missing_run_fails_the_assembly(kind):
     jobs = jobs_of()
     dropped = next(position for position, job in enumerate(jobs) if job["kind"] == kind)
     kept = [job for position, job in enumerate(jobs) if position != dropped]
-    with pytest.raises(lib.CharacterisationError, match="not 1, 25 and 6"):
+    with pytest.raises(lib.CharacterisationError, match=r"not 1, 25 and \[0, 1\]"):
         sequential.assemble("DFLAT_1", 263.894, LATCH, kept, [result_of(job) for job in kept], LOADS)
 
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_t_late_is_the_least_over_values_and_corners(order):
+def test_the_figures_name_each_corner_and_value():
     slow = {**TYP, "name": "slow"}
-    found = [({"kind": "late", "slews": [0.1, 0.5], "corner": corner, "value": value}, {"late": [late, 2.0]})
-             for corner, value, late in ((TYP, 1, 2.36), (slow, 0, 2.31), (TYP, 0, 2.44), (slow, 1, 2.33))]
-    jobs, results = zip(*found[::order])
-    assert sequential.least_late(jobs, results) == (2.31, "slow", 0)
-
-
-def test_no_late_search_at_the_reference_slew_fails():
-    with pytest.raises(lib.CharacterisationError, match="no late-data search"):
-        sequential.least_late([{"kind": "late", "slews": [0.5], "corner": TYP, "value": 1}], [{"late": [2.0]}])
+    jobs = [{"kind": "constraint", "corner": corner, "value": value} for corner in (TYP, slow) for value in (1, 0)]
+    results = [{"windows": {5.0: 2.5, 40.0: 4.4 + value}, "window": 40.0, "late": 2.5 - value} for value in (1, 0, 1, 0)]
+    found = sequential.figures(jobs, results)
+    assert found["slow"]["0"] == {"window": 40.0, "late": 2.5, "setups": {"5": 2.5, "40": 4.4}}
+    assert sorted(found) == ["slow", "typ"] and found["typ"]["1"]["setups"]["40"] == 5.4
+    with pytest.raises(lib.CharacterisationError, match="no constraint search"):
+        sequential.figures([{"kind": "clock"}], [{}])
 
 
 # the written file
@@ -108,7 +117,9 @@ def test_opensta_and_yosys_read_the_latch_with_no_warning(tmp_path):
     assert yosys_complaints(path) == []
     cell = liberty.read(path).child("cell", "DFLAT_1")
     assert cell.get("dont_use") == "true"
-    assert cell.child("ff").get("clocked_on") == "CLK"
+    assert cell.child("latch").get("enable") == "CLK" and cell.child("latch").get("data_in") == "D"
+    through = next(timing for timing in cell.child("pin", "Q").children("timing") if timing.get("related_pin") == "D")
+    assert through.get("timing_sense") == "positive_unate" and through.get("timing_type") is None
 
 
 def test_a_latch_without_leakage_or_with_a_short_constraint_is_refused():
@@ -146,16 +157,37 @@ def test_the_clock_deck_moves_d_only_while_clk_is_low():
     assert all(later - earlier == pytest.approx(high + 5.0) for earlier, later in zip(openings, openings[1:]))
 
 
-def test_late_data_crosses_its_midpoint_lateness_after_the_opening_edge():
-    job = next(job for job in jobs_of() if job["kind"] == "late" and job["value"] == 0)
-    text = sequential.late_deck(job, 0.5, 1.25)
+def data_edges(text):
     data = re.search(r"^vd D 0 pwl\((.*)\)$", text, re.M)[1].split()
-    times = [float(time[:-1]) for time in data[::2]]
-    levels = [float(level) for level in data[1::2]]
-    assert levels[0] == 3.3 and levels[-1] == 0
+    return [float(time[:-1]) for time in data[::2]], [float(level) for level in data[1::2]]
+
+
+def test_each_change_of_d_crosses_its_midpoint_at_its_time():
+    job = next(job for job in jobs_of() if job["kind"] == "constraint" and job["value"] == 0)
+    text = sequential.change_deck(job, 0.5, 40.0, [(35.5, 0), (41.0, 1)])
+    times, levels = data_edges(text)
+    assert levels[0] == 3.3 and levels[-1] == 3.3
     opening = sequential.PRIME_NS + sequential.WINDOW_NS + sequential.PRECHARGE_NS
-    assert (times[1] + times[2]) / 2 == pytest.approx(opening + 1.25)
+    assert (times[1] + times[2]) / 2 == pytest.approx(opening + 35.5)
+    assert (times[3] + times[4]) / 2 == pytest.approx(opening + 41.0)
     assert times[2] - times[1] == pytest.approx(0.5 / 0.6, abs=2e-4)
+    closing = re.search(r"^vclk CLK 0 pwl\((.*)\)$", text, re.M)[1].split()[-2]
+    assert float(closing[:-1]) == pytest.approx(opening + 40.0 + 0.1 / 0.6 / 2, abs=2e-4)
+
+
+def test_a_return_inside_the_edge_turns_d_back_short_of_the_rail():
+    """A return 0.2 ns after the arrival at a 2 ns slew (3.333 ns ramps) turns D at 0.5 + 0.2 / (2 x 3.333) of VDD."""
+    job = next(job for job in jobs_of() if job["kind"] == "constraint" and job["value"] == 0)
+    _times, levels = data_edges(sequential.change_deck(job, 2.0, 40.0, [(35.5, 0), (35.7, 1)]))
+    assert min(levels) == pytest.approx(3.3 * (0.5 - 0.2 / (2 * 2.0 / 0.6)), abs=1e-3)
+
+
+def test_the_loaded_deck_holds_one_instance_and_one_read_per_load():
+    job = next(job for job in jobs_of() if job["kind"] == "constraint" and job["value"] == 1)
+    text = sequential.change_deck(job, 0.1, 40.0, [(35.6, 1)], LOADS)
+    assert len(re.findall(r"^xdut\d D CLK Q\d VDD VSS DFLAT_1$", text, re.M)) == len(LOADS)
+    assert [float(load) for load in re.findall(r"^cload\d Q\d 0 (\S+)p$", text, re.M)] == LOADS
+    assert len(re.findall(r"^\.meas tran qedge\d when v\(Q\d\)=1.65 rise=last$", text, re.M)) == len(LOADS)
 
 
 def test_overlapping_edges_are_refused():
@@ -264,52 +296,95 @@ def test_assembly_without_a_window_that_keeps_q_fails():
         sequential.assemble("DFLAT_1", 263.894, LATCH, jobs, results, LOADS)
 
 
-def late_job(tmp_path, value=1, slews=(0.1,)):
-    job = next(job for job in jobs_of() if job["kind"] == "late" and job["value"] == value)
-    return {**job, "slews": list(slews), "folder": tmp_path / "late"}
+def constraint_job(tmp_path, value=1, slews=(0.1,)):
+    job = next(job for job in jobs_of() if job["kind"] == "constraint" and job["value"] == value)
+    return {**job, "slews": list(slews), "folder": tmp_path / "constraint"}
 
 
-def stored_until(limits, value=1, runs=None):
-    """Q of a late-data run whose change is stored up to limits[slew] after the opening edge."""
+def latch_model(setups, holds, value=1, runs=None, delays=None):
+    """Runs of a latch that stores a change to value made at least setups[(slew, window)] before the closing edge,
+    and keeps it when D returns no earlier than holds[slew] after that edge; D to Q runs give delays[slew] plus
+    five times the load."""
     def values(deck):
-        lateness, slew = map(float, re.search(r"D \w+ (\S+) ns after the opening edge, slew (\S+) ns", deck).groups())
-        if runs is not None:
-            runs.append(slew)
-        limit = limits[slew] if isinstance(limits, dict) else limits
-        return {"q": 3.3 * (value if lateness <= limit else 1 - value)}
+        found = re.search(r"D (.*) into a (\S+) ns window, slew (\S+) ns", deck)
+        changes = [tuple(map(float, re.fullmatch(r"(\d) at (\S+) ns", part).groups()))
+                   for part in found[1].split(", ")]
+        window, slew = float(found[2]), float(found[3])
+        count = len(re.findall(r"^xdut", deck, re.M))
+        if runs is not None and count == 1:
+            runs.append((slew, window, len(changes)))
+        (_, arrival), *back = changes
+        held = window - arrival >= setups[(slew, window)] and all(time - window >= holds[slew] for _, time in back)
+        level = 3.3 * (value if held else 1 - value)
+        result = {f"q{number}": level for number in range(count)}
+        if count > 1:
+            result["dedge"] = 20e-9
+            for number, load in enumerate(LOADS):
+                result.update({f"qedge{number}": (20 + delays[slew] + 5 * load) * 1e-9,
+                               f"qlow{number}": 30e-9, f"qhigh{number}": (30 + 0.1 + 6 * load) * 1e-9})
+        return result
     return values
 
 
 @pytest.mark.parametrize("value", [1, 0])
-def test_the_late_search_finds_the_boundary_within_ten_picoseconds(tmp_path, monkeypatch, value):
-    monkeypatch.setattr(spice, "ngspice", fake_ngspice(stored_until(2.305, value)))
-    found = sequential.run_late(late_job(tmp_path, value))["late"]
-    assert len(found) == 1 and 2.295 <= found[0] <= 2.305
+def test_the_searches_find_setup_and_hold_within_ten_picoseconds(tmp_path, monkeypatch, value):
+    setups, holds = {(0.1, 5.0): 2.6, (0.1, 40.0): 4.404}, {0.1: 0.213}
+    monkeypatch.setattr(spice, "ngspice", fake_ngspice(latch_model(setups, holds, value, delays={0.1: 4.9})))
+    found = sequential.run_constraint(constraint_job(tmp_path, value))
+    assert found["window"] == 40.0 and found["windows"][5.0] == pytest.approx(2.6, abs=0.01)
+    assert 4.404 <= found["setup"][0] - sequential.SETUP_GUARD_NS <= 4.414 and 0.213 <= found["hold"][0] <= 0.223
+    assert found["late"] == pytest.approx(5.0 - 2.6, abs=0.01)
+    assert found["delay"][0] == pytest.approx([4.9 + 5 * load for load in LOADS])
+    assert found["slew"][0] == pytest.approx([0.1 + 6 * load for load in LOADS])
+
+
+@pytest.mark.parametrize("setups, window", [({(0.1, 5.0): 2.6, (0.1, 40.0): 4.4}, 40.0),
+                                            ({(0.1, 5.0): 4.4, (0.1, 40.0): 2.6}, 5.0)])
+def test_the_window_that_needs_the_longer_setup_sets_the_constraints(tmp_path, monkeypatch, setups, window):
+    runs = []
+    monkeypatch.setattr(spice, "ngspice", fake_ngspice(latch_model(setups, {0.1: 0.2}, runs=runs, delays={0.1: 4.9})))
+    found = sequential.run_constraint(constraint_job(tmp_path))
+    assert found["window"] == window and found["setup"][0] == pytest.approx(4.4 + sequential.SETUP_GUARD_NS, abs=0.01)
+    assert {run_window for _, run_window, count in runs if count == 2} == {window}
 
 
 def test_a_seeded_search_is_shorter_and_widens_where_its_seed_misses(tmp_path, monkeypatch):
-    """The second slew's boundary lies 0.06 ns from the first, inside the seed's span, and the third 0.35 ns from the
-    second, past it, so the third search spans the whole window again."""
-    limits = {0.1: 2.36, 0.5: 2.30, 2.0: 1.95}
+    """The second slew's setup lies 0.06 ns from the first, inside the seed's span, and the third 0.35 ns from the
+    second, past it, so its search spans the whole window again: 13 steps and two ends, against 6 steps and the two
+    ends of the seed's span, and one more run where the seed's first end already fails."""
+    setups = {(0.1, 5.0): 2.6, (0.1, 40.0): 4.36, (0.5, 40.0): 4.30, (2.0, 40.0): 4.65}
     runs = []
-    monkeypatch.setattr(spice, "ngspice", fake_ngspice(stored_until(limits, runs=runs)))
-    found = sequential.run_late(late_job(tmp_path, slews=(0.1, 0.5, 2.0)))["late"]
-    assert all(limit - 0.01 <= late <= limit for late, limit in zip(found, limits.values()))
-    assert [runs.count(slew) for slew in limits] == [12, 8, 13]
+    monkeypatch.setattr(spice, "ngspice", fake_ngspice(latch_model(setups, {0.1: 0.2, 0.5: 0.2, 2.0: 0.2}, runs=runs,
+                                                                   delays={0.1: 4.9, 0.5: 5.0, 2.0: 5.3})))
+    found = sequential.run_constraint(constraint_job(tmp_path, slews=(0.1, 0.5, 2.0)))
+    assert all(setup <= found_setup - sequential.SETUP_GUARD_NS <= setup + 0.01
+               for found_setup, setup in zip(found["setup"], (4.36, 4.30, 4.65)))
+    searches = [sum(1 for slew, window, count in runs if slew == wanted and window == 40.0 and count == 1)
+                for wanted in (0.1, 0.5, 2.0)]
+    assert searches == [15, 8, 16]
 
 
-@pytest.mark.parametrize("limit, message", [(-2.01, "changes 2 ns before the opening edge at a 0.1 ns slew is not stored"),
-                                            (5.0, "changes at the closing edge at a 0.1 ns slew is still stored")])
-def test_a_late_search_without_a_boundary_in_its_range_fails(tmp_path, monkeypatch, limit, message):
-    monkeypatch.setattr(spice, "ngspice", fake_ngspice(stored_until(limit)))
+@pytest.mark.parametrize("setup, message", [(42.5, "fails at -2 ns, where it must hold"),
+                                            (0.0, "still holds at 5 ns")])
+def test_a_search_without_a_boundary_in_its_range_fails(tmp_path, monkeypatch, setup, message):
+    setups = {(0.1, 5.0): setup, (0.1, 40.0): 4.4}
+    monkeypatch.setattr(spice, "ngspice", fake_ngspice(latch_model(setups, {0.1: 0.2}, delays={0.1: 4.9})))
     with pytest.raises(lib.CharacterisationError, match=message):
-        sequential.run_late(late_job(tmp_path))
+        sequential.run_constraint(constraint_job(tmp_path))
 
 
-def test_a_late_run_without_q_fails(tmp_path, monkeypatch):
+def test_a_constraint_run_without_q_or_an_edge_of_q_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "ngspice", fake_ngspice({}))
-    with pytest.raises(lib.CharacterisationError, match="no measure of Q"):
-        sequential.run_late(late_job(tmp_path))
+    with pytest.raises(lib.CharacterisationError, match="no measure of q0"):
+        sequential.run_constraint(constraint_job(tmp_path))
+
+    def no_edge(deck):
+        found = latch_model({(0.1, 5.0): 2.6, (0.1, 40.0): 4.4}, {0.1: 0.2}, delays={0.1: 4.9})(deck)
+        found.pop("qedge3", None)
+        return found
+    monkeypatch.setattr(spice, "ngspice", fake_ngspice(no_edge))
+    with pytest.raises(lib.CharacterisationError, match="no qedge3"):
+        sequential.run_constraint(constraint_job(tmp_path))
 
 
 def test_a_wrong_state_at_dc_fails(tmp_path, monkeypatch):
@@ -333,29 +408,84 @@ def test_a_state_run_without_a_level_fails(tmp_path, monkeypatch):
         sequential.run_states(job)
 
 
-# a second bench for the setup figure
+# a second bench for the constraint figures
 
-def test_the_committed_setup_agrees_with_the_margin_bench(extracted):
-    """The margin bench's own late-data case, 50 ps either side of each value's t_late from the typical Liberty file:
-    the earlier change is stored and the later one lost, so neither constraint is swapped or off by a factor."""
+def committed(kind, table):
     cell = liberty.read(ROOT / "lib" / "crivet_typ_3p30V_25C.lib").child("cell", "DFLAT_1")
-    setup = next(timing for timing in cell.child("pin", "D").children("timing") if timing.get("timing_type") == "setup_rising")
-    late = {1: -liberty.numbers(setup.child("rise_constraint").get("values"), "setup")[0],
-            0: -liberty.numbers(setup.child("fall_constraint").get("values"), "setup")[0]}
-    assert late[1] != late[0]
+    timing = next(timing for timing in cell.child("pin", "D").children("timing") if timing.get("timing_type") == kind)
+    return liberty.numbers(timing.child(table).get("values"), kind)[0]
+
+
+def margin_bench(extracted, folder):
+    """The margin bench with CLK and D at the reference slew of the constraints."""
     pdk_root = lib.kit_root()
-    bench = margin.Bench([*lib.models(TYP, pdk_root), f".include {extracted / 'build' / 'extracted' / 'DFLAT_1.spice'}"],
-                         "DFLAT_1", 3.3, extracted / "late_bench", pdk_root)
-    for value, lateness in late.items():
-        assert margin.late_case(bench, value, 5.0, lateness - 0.05)
-        assert not margin.late_case(bench, value, 5.0, lateness + 0.05)
+    return margin.Bench([*lib.models(TYP, pdk_root), f".include {extracted / 'build' / 'extracted' / 'DFLAT_1.spice'}"],
+                        "DFLAT_1", 3.3, extracted / folder, pdk_root, clock_slew=sequential.REFERENCE_SLEW,
+                        data_slew=sequential.REFERENCE_SLEW)
+
+
+def changed_window(bench, value, window, changes, measures=()):
+    """The margin bench's waveforms: a clean window that stores the opposite of value, 5.0 ns of CLK low, then a
+    window of window ns that opens with D at the opposite value and takes D's changes; Q read after the precharge."""
+    waveforms = bench.waveforms()
+    opening = margin.primed(waveforms, value, 5.0)
+    waveforms.data[-2:] = []
+    waveforms.set("clk", opening, 1)
+    for time, level in changes:
+        waveforms.set("d", opening + time, level)
+    waveforms.set("clk", opening + window, 0)
+    read = opening + window + margin.PRECHARGE_NS - margin.EDGE_NS
+    waveforms.stop = read + margin.EDGE_NS
+    waveforms.measure(f".meas tran q find v(q) at={read:.4f}n")
+    for line in measures:
+        waveforms.measure(line.format(opening=opening))
+    return margin.run_waveforms(bench, waveforms, f"{len(changes)} changes", max_step=0.02), opening
+
+
+def test_the_committed_setup_and_hold_agree_with_the_margin_bench(extracted):
+    """The margin bench's own waveforms in the 40 ns window that sets the constraints: an arrival 50 ps before each
+    value's setup is stored, and one 50 ps past the latest stored change (the setup less its guard) is lost; after an
+    arrival at the setup, a return 50 ps after the hold keeps the value and one 50 ps before loses it. So neither
+    constraint is swapped, off by a factor or counted from the wrong edge."""
+    window = sequential.WINDOWS_NS[-1]
+    bench = margin_bench(extracted, "setup_bench")
+    for value, table in ((1, "rise_constraint"), (0, "fall_constraint")):
+        setup, hold = committed("setup_falling", table), committed("hold_falling", table)
+        stored = [margin.stored(changed_window(bench, value, window, changes)[0]["q"], value, 3.3) for changes in (
+            [(window - setup - 0.05, value)], [(window - setup + sequential.SETUP_GUARD_NS + 0.05, value)],
+            [(window - setup, value), (window + hold + 0.05, 1 - value)],
+            [(window - setup, value), (window + hold - 0.05, 1 - value)])]
+        assert stored == [True, False, True, False], (value, setup, hold)
+
+
+def test_the_committed_data_to_q_delay_agrees_with_a_written_waveform(extracted):
+    """D that arrives at the setup limit of the 40 ns window at 0.1 ns slew, Q loaded by the first load: the last
+    crossing of Q found in the written waveform lies within 5% of the typical Liberty's D to Q delay."""
+    window = sequential.WINDOWS_NS[-1]
+    cell = liberty.read(ROOT / "lib" / "crivet_typ_3p30V_25C.lib").child("cell", "DFLAT_1")
+    timing = next(timing for timing in cell.child("pin", "Q").children("timing") if timing.get("related_pin") == "D")
+    first, second, rows = liberty.table(timing.child("cell_rise"), "D to Q")
+    bench = margin_bench(extracted, "dq_bench")
+    bench.include = [*bench.include, f"cq q 0 {second[0]}p"]
+    setup = committed("setup_falling", "rise_constraint")
+    values, opening = changed_window(bench, 1, window, [(window - setup, 1)])
+    folder = bench.folder / f"case{bench.runs:03d}"
+    text = (folder / "run.sp").read_text().replace("\n.end\n", "\n.control\nrun\nwrdata q.txt v(q)\n.endc\n.end\n")
+    values = lib.ngspice(folder.with_name("written"), text, lib.kit_root())
+    rows_written = [tuple(map(float, line.split()[:2])) for line in
+                    (folder.with_name("written") / "q.txt").read_text().splitlines() if line.strip()]
+    crossings = [t1 + (1.65 - q1) / (q2 - q1) * (t2 - t1) for (t1, q1), (t2, q2) in zip(rows_written, rows_written[1:])
+                 if q1 < 1.65 <= q2]
+    assert margin.stored(values["q"], 1, 3.3) and crossings
+    delay = crossings[-1] * 1e9 - (opening + window - setup)
+    assert delay == pytest.approx(rows[first.index(0.1)][0], rel=0.05)
 
 
 @pytest.mark.parametrize("text, message", [(None, "unreadable"), ("{", "unreadable"),
-                                           ('{"DFLAT_1": {"t_late": "soon"}}', "not a t_late per latch")])
-def test_a_missing_or_garbled_late_file_fails(tmp_path, text, message):
+                                           ('{"DFLAT_1": {"typ": {"1": {"window": "long"}}}}', "not the setup searches")])
+def test_a_missing_or_garbled_windows_file_fails(tmp_path, text, message):
     if text is not None:
         (tmp_path / "build" / "lib").mkdir(parents=True)
-        (tmp_path / "build" / "lib" / lib.LATE).write_text(text)
+        (tmp_path / "build" / "lib" / lib.WINDOWS).write_text(text)
     with pytest.raises(lib.CharacterisationError, match=message):
-        lib.read_late(tmp_path)
+        lib.read_windows(tmp_path)

@@ -22,17 +22,14 @@ def project(tmp_path, names):
     return root
 
 
-LATE = {"DFLAT_1": {"t_late": 2.3}}
-
-
-def written(tmp_path, library=None, edit=None, names=CELLS, late=LATE):
+def written(tmp_path, library=None, edit=None, names=CELLS):
     text = liberty.write(library or with_latch())
     if edit:
         text = edit(text)
     lib = tmp_path / "sample.lib"
     lib.write_text(text)
     out = tmp_path / "crivet.v"
-    verilog.write(project(tmp_path, names), lib, out, late)
+    verilog.write(project(tmp_path, names), lib, out)
     return out.read_text()
 
 
@@ -161,19 +158,22 @@ def test_a_missing_liberty_file_fails(tmp_path):
 
 def test_the_latch_takes_its_delays_at_four_times_its_data_capacitance(tmp_path):
     text = written(tmp_path)
-    # the sample's CLK to Q planes at 0.1 ns into 4 x C(D), where C(D) is (6.2 + 7.3) / 2 fF
+    # the sample's planes at 0.1 ns into 4 x C(D), where C(D) is (6.2 + 7.3) / 2 fF
     load = 4 * (0.0062 + 0.0073) / 2
     rise, fall = 2.0 + 0.01 + 5 * load, 1.5 + 0.01 + 5 * load
     assert f"(posedge CLK => (Q +: D)) = ({rise:.4f}, {fall:.4f});" in text
-    # the larger setup of the two values at 0.1 ns, and the design window as hold
-    assert "$setuphold(posedge CLK, D, -2.3600, 5.0000);" in text
-    assert "parameter real T_LATE = 2.3000;" in text
+    assert f"(D => Q) = ({4.8 + 5 * load:.4f}, {4.6 + 5 * load:.4f});" in text
+    # the larger of the two values at 0.1 ns, against the falling edge
+    assert "$setuphold(negedge CLK, D, 4.4400, 0.2100);" in text
+    assert "parameter real T_SETUP = 4.4400;" in text and "parameter real T_HOLD = 0.2100;" in text
 
 
-def latch_bench(tmp_path, lateness, expected):
-    """D is 0 through a stored 0, then 1 from the CLK low phase; in the next window D falls lateness ns after the
-    opening edge, and Q is read at the end of that window."""
+def latch_bench(tmp_path, high, change, expected, after=None):
+    """D is 0 through a stored 0 and 1 from the CLK low phase; the next window lasts high ns, D falls change ns
+    after its opening edge (after its closing edge when after is given), and Q is read at the end of the window
+    and after the next CLK low phase."""
     bench = tmp_path / "latch_bench.v"
+    late = f"#{high:.3f} clk = 0;\n    #{after:.3f} d = 0;" if after is not None else f"#{change:.3f} d = 0;\n    #{high - change:.3f} clk = 0;"
     bench.write_text(f"""`timescale 1ns/1ps
 module bench;
   reg d = 0, clk = 0;
@@ -188,9 +188,7 @@ module bench;
     #0.010 if (q !== 1'b1) $display("FAIL late rise");
     #2.850 clk = 0;
     #5 clk = 1;
-    #{lateness:.3f} d = 0;
-    #{5 - lateness - 0.1:.3f} if (q !== 1'b{expected}) $display("FAIL window end q=%b", q);
-    #0.1 clk = 0;
+    {late}
     #5 if (q !== 1'b{expected}) $display("FAIL after the window q=%b", q);
     $display("DONE");
     $finish;
@@ -200,23 +198,28 @@ endmodule
     return bench
 
 
-@pytest.mark.parametrize("lateness, expected", [(1.0, "0"), (2.29, "0"), (2.31, "x")])
-def test_icarus_runs_the_latch_with_late_data(tmp_path, lateness, expected):
+@pytest.mark.parametrize("high, change, expected", [(5.0, 0.3, "0"), (5.0, 4.9, "x"), (20.0, 15.55, "0"),
+                                                    (20.0, 15.57, "x"), (10.0, 5.0, "0")])
+def test_icarus_runs_the_latch_against_its_closing_edge(tmp_path, high, change, expected):
+    """The sample's setup is 4.44 ns, so a change 4.45 ns before the closing edge is stored and one 4.43 ns before is x."""
     written(tmp_path)
-    icarus(tmp_path, latch_bench(tmp_path, lateness, expected))
+    icarus(tmp_path, latch_bench(tmp_path, high, change, expected))
 
 
-@pytest.mark.parametrize("late, message", [({}, "no t_late"), ({"DFLAT_1": {"t_late": 0.0}}, "not a positive time")])
-def test_a_latch_without_t_late_fails(tmp_path, late, message):
-    with pytest.raises(verilog.VerilogError, match=message):
-        written(tmp_path, late=late)
+@pytest.mark.parametrize("after, expected", [(0.2, "x"), (0.22, "1")])
+def test_icarus_keeps_the_value_of_a_change_past_the_hold(tmp_path, after, expected):
+    """The sample's hold is 0.21 ns, so D falling 0.22 ns after the closing edge leaves the stored 1."""
+    written(tmp_path)
+    icarus(tmp_path, latch_bench(tmp_path, 5.0, None, expected, after=after))
 
 
 @pytest.mark.parametrize("edit, message", [
     (lambda text: text.replace("timing_type : rising_edge;", "timing_type : falling_edge;"), "needs one rising_edge arc"),
-    (lambda text: text.replace("timing_type : setup_rising;", "timing_type : setup_falling;"), "0 setup_rising groups"),
-    (lambda text: re.sub(r'(hold_rising;\n\s*rise_constraint \(constraint_3\) \{\n\s*index_1 \(")', r"\1x", text),
+    (lambda text: text.replace("timing_type : setup_falling;", "timing_type : setup_rising;"), "0 setup_falling groups"),
+    (lambda text: re.sub(r'(hold_falling;\n\s*rise_constraint \(constraint_3\) \{\n\s*index_1 \(")', r"\1x", text),
      "not a list of numbers"),
+    (lambda text: text.replace('related_pin : "D";\n        timing_sense : positive_unate;', 'related_pin : "CLK";\n        timing_sense : positive_unate;'),
+     "one arc from D"),
 ])
 def test_a_latch_with_a_broken_liberty_entry_fails(tmp_path, edit, message):
     with pytest.raises(verilog.VerilogError, match=message):
