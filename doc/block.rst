@@ -30,9 +30,9 @@ One INV_2 makes clk_bar, on which the even stages open while clk is low. A MUX2_
 Timing
 ------
 
-Inputs move 2 ns after clk falls, while every odd stage is closed, and serial_out is read 2 ns before clk rises (flow/constraint.sdc). A path from an odd stage to an even one is launched at the rising edge of clk and captured at the next falling edge, with the setup of DFLAT_1 negative and its hold of 5.0 ns measured from the edge before. OpenSTA reads the routed netlist with its parasitics at each corner.
+Inputs move 2 ns after clk falls, while every odd stage is closed, and serial_out is read 2 ns before clk rises (flow/constraint.sdc). DFLAT_1 is a latch in the Liberty files, with setup and hold against its closing edge, and every stage's D changes while that stage is closed, so OpenSTA takes D up to the stage's opening edge and checks its hold against the closing edge before. A path from an odd stage to an even one is launched at the rising edge of clk, as the odd stage opens, and held against the same edge, at which the even stage closes. OpenSTA reads the routed netlist with its parasitics at each corner.
 
-The figures below come from ``crivet block`` in CI on a fresh clone of commit d6e8853, held to two cores (``taskset -c 0,1``). The worst setup path at both corners runs from stage 16 to serial_out, and the worst hold path from stage 3 to stage 4.
+The figures below come from ``crivet block`` on commit dfe3ec8. The worst setup path at both corners runs from stage 16 to serial_out. The worst hold path runs from stage 1 to stage 2 at typ and from the input data1 through its MUX2_1 to stage 3 at slow.
 
 .. list-table::
    :header-rows: 1
@@ -42,15 +42,15 @@ The figures below come from ``crivet block`` in CI on a fresh clone of commit d6
      - Worst hold slack (ns)
      - max_slew and max_capacitance violations
    * - typ
-     - 5.234
-     - 6.090
+     - 5.489
+     - 1.791
      - 0
    * - slow
-     - 3.824
-     - 6.809
+     - 4.161
+     - 1.973
      - 0
 
-clk reaches the even stages 0.96 ns late at the slow corner, through the one clock inverter that drives all eight of them. The worst setup path checks by hand: stage 16 opens as clk falls at 10 ns, its clock arrives 0.96 ns later, and its CLK to Q at slow into the port's 20 fF and the wire (about 26 fF in all) is 3.18 ns in the Liberty file, so serial_out settles at about 14.1 ns against the 18.0 ns that the 2 ns output delay leaves, 3.9 ns of slack against OpenSTA's 3.824 ns.
+clk_bar reaches the even stages 0.36 ns late at the slow corner, through the one clock inverter that drives all eight of them. The worst setup path checks by hand: stage 16 opens as clk falls at 10 ns and its clock arrives 0.36 ns later with a 0.171 ns slew. Its CLK to Q at slow into the port and the wire (22.2 fF) lies between 3.367 and 3.755 ns in the Liberty table (0.1 and 0.4 ns slew, 10 and 50 fF), 3.480 ns by linear interpolation, so serial_out settles at about 13.84 ns against the 18.0 ns that the 2 ns output delay leaves, 4.16 ns of slack against OpenSTA's 4.161 ns.
 
 Floor plan and routing
 ----------------------
@@ -65,11 +65,13 @@ The block has eight rows of 340 sites. ``crivet block`` places TAP at both ends 
    * - die
      - 172.8 × 71.4 µm
    * - cell area and utilisation of the core
-     - 4843 µm², 52%
+     - 5117 µm², 55%
    * - cells
-     - 16 DFLAT_1, 8 MUX2_1, 1 INV_2, 56 TAP, 1307 FILL_1
+     - 16 DFLAT_1, 8 MUX2_1, 1 INV_2, 56 TAP, 1227 FILL_1
    * - wire length
-     - 1637 µm (401 on Metal2, 998 on Metal3, 237 on Metal4)
+     - 1804 µm
+
+The stage times below come from CI on a fresh clone of commit d6e8853, held to two cores (``taskset -c 0,1``), with the 77-site DFLAT_1.
 
 .. list-table::
    :header-rows: 1
@@ -103,7 +105,7 @@ Pin access takes most of the routing stage (193 CPU-seconds in global routing an
 
 .. image:: block.png
 
-The picture is made by ``klayout -zz -r doc/plots/cell_picture.py -rd gds=build/block/6_final.gds -rd cell=latch_block -rd out=doc/block.png`` from the same run.
+The picture is made by ``klayout -zz -r doc/plots/cell_picture.py -rd gds=build/block/6_final.gds -rd cell=latch_block -rd out=doc/block.png`` from the run of commit dfe3ec8.
 
 Simulation
 ----------

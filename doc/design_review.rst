@@ -16,7 +16,7 @@ The table holds every finding against the plan, with its fix and what covers it.
      - DFLAT_1 modelled as a transparent latch with a closing-edge setup stores the wrong value for late data and long windows.
      - serious
      - Liberty stores D at the closing edge, setup is against the opening edge and hold against the closing edge, vectors move D only while CLK is low, and the margin bench judges window, setup and hold.
-     - ``crivet margin --cases`` on the schematic: late data (t_late 2.05 to 2.12 ns, a change 0.25 ns later lost), a 12 ns window and a 1 ms window at three corners (doc/cells/DFLAT_1.rst); the logic item of DFLAT_1 at typ and slow on vectors that move D only while CLK is low (signoff/crivet.toml); tests/test_sequential.py (the setup figure against the margin bench's late-data case)
+     - ``crivet margin --cases`` on the schematic: late data (t_late 2.05 to 2.12 ns, a change 0.25 ns later lost), a 12 ns window and a 1 ms window at three corners (doc/cells/DFLAT_1.rst); the logic item of DFLAT_1 at typ and slow on vectors that move D only while CLK is low (signoff/crivet.toml); tests/test_sequential.py (the setup and hold figures and D to Q against the margin bench's own waveforms); tests/test_hold.py
    * - 2
      - A precharge phase shorter than the filter slope leaves a residue of the old value, and S was defined without the preceding cycle.
      - serious
@@ -196,7 +196,7 @@ The table holds every finding against the plan, with its fix and what covers it.
      - DFLAT_1 stages on one clock phase race, because Q follows D inside the window. In a study pair at the typical corner Q1 rose 1.31 ns after the opening edge and the second stage stored 1 where it should have kept 0, while the flip-flop model and timing analysis pass it.
      - serious
      - DFLAT_1 stages alternate clock phases, the cell is kept out of flip-flop mapping (dont_use), and the Verilog model and a timing check flag any change of D between the opening and closing edges.
-     - benches/review/case2_chain.sp; tests/test_pairs.py (Icarus: the same-phase pair passes D through in one cycle and the two-phase pair matches its RTL; OpenSTA: hold slack −3.51 ns at the second stage of a direct same-phase pair); ``crivet phases``; open: the routed latch block
+     - benches/review/case2_chain.sp; tests/test_pairs.py (Icarus: the same-phase pair passes D through in one cycle and the two-phase pair matches its RTL; OpenSTA times a direct same-phase pair as latches that borrow time and passes it, as the transistors take its value too); ``crivet phases``; open: the routed latch block
    * - C3
      - The static slave of DFFR_1 alone holds Q while CLK is low and has no critical-charge row. A study slave (Wn 0.5 µm, Wp 1.5 µm) flipped at 50 fC at the slow corner.
      - serious
@@ -236,7 +236,7 @@ The table holds every finding against the plan, with its fix and what covers it.
      - The plan's Liberty and Verilog stored D at the falling edge, while Q follows a steady D from the opening edge, so a same-phase pair hides its race and a two-phase pair is flagged.
      - serious
      - Liberty stores D at the opening edge, the Verilog model takes late data within t_late and drives Q to x for a later change, and t_res stays below t_late.
-     - case (c) and (d) of ``crivet margin --cases`` on the extracted netlist of commit c6cf59c: t_res 0.52 to 0.60 ns below t_late 2.31 to 2.36 ns at three corners; ``crivet phases`` on its cases (tests/test_phases.py); the DFLAT_1 Liberty and Verilog of ``crivet lib`` (tests/test_sequential.py, tests/test_verilog.py: Icarus takes a change 2.29 ns after the opening edge and drives Q to x at 2.31 ns, with t_late 2.3 ns)
+     - case (c) and (d) of ``crivet margin --cases`` on the extracted netlist of commit c6cf59c: t_res 0.52 to 0.60 ns below t_late 2.31 to 2.36 ns at three corners; ``crivet phases`` on its cases (tests/test_phases.py); the DFLAT_1 Liberty and Verilog of ``crivet lib``, since row H1 a latch against the closing edge (tests/test_hold.py; tests/test_verilog.py: Icarus stores a change 4.45 ns before the closing edge and drives Q to x for one 4.43 ns before, with a setup of 4.44 ns)
    * - 16
      - A keeper of the correct line, turned on by the corrupted line after a pulse at the opening edge, fights the set branch at the fast corner.
      - serious
@@ -301,7 +301,7 @@ The table holds every finding against the plan, with its fix and what covers it.
      - The phase check covered DFLAT_1 endpoints only, while DFFR_1's master evaluates while CLK is low, so a DFLAT_1 on the inverted clock feeding it races like a same-phase pair.
      - serious
      - Each sequential cell's cell.yaml names the phase of its window, and the phase check reports every filtering stage fed from the same phase.
-     - ``crivet phases`` (tests/test_phases.py: a same-phase pair and one on a clock through two inverters reported, a two-phase pair passing, a low window on the inverted clock reported); tests/test_pairs.py (a same-phase pair whose path takes longer than the 5.0 ns hold passes OpenSTA with 1.47 ns of hold slack and is reported by ``crivet phases``); open: the DFFR_1 pair
+     - ``crivet phases`` (tests/test_phases.py: a same-phase pair and one on a clock through two inverters reported, a two-phase pair passing, a low window on the inverted clock reported); tests/test_pairs.py (a long path between same-phase stages fails OpenSTA's setup and is reported by ``crivet phases``); open: the DFFR_1 pair
    * - 24
      - The keeper rule of row 21 alone picks about L = 10 µm, which does not fit its ring, and the recovery search stopped at 40 ns.
      - serious
