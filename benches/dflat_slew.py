@@ -3,7 +3,6 @@ D, then both at the max_transition of the corner's Liberty file, for signoff's c
 python3 benches/dflat_slew.py"""
 import os
 import sys
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -14,22 +13,10 @@ from crivet import bench, function, liberty, margin, mc  # noqa: E402
 CELL = "DFLAT_1"
 WIDTH_NS = 2.0
 WINDOW_NS = 5.0
-CONFIG = "signoff/crivet.toml"
 
 
 class SlewError(RuntimeError):
     pass
-
-
-def liberty_path(root, corner):
-    try:
-        config = tomllib.loads((root / CONFIG).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise SlewError(f"{CONFIG}: unreadable ({error})") from None
-    found = [entry for entry in config.get("corner", []) if entry.get("name") == corner]
-    if len(found) != 1 or not found[0].get("lib"):
-        raise SlewError(f"{CONFIG} names no Liberty file for the corner {corner}")
-    return root / found[0]["lib"][0]
 
 
 def max_transitions(path, cell, window):
@@ -78,7 +65,7 @@ def main():
     try:
         header, netlist, folder, corner = bench.environment()
         cell = function.load(ROOT, CELL)
-        slews = max_transitions(liberty_path(ROOT, os.environ.get("SIGNOFF_CORNER", "")), CELL, cell.window)
+        slews = max_transitions(bench.corner_liberty(ROOT, os.environ.get("SIGNOFF_CORNER", "")), CELL, cell.window)
         # signoff's run folder holds its own .spiceinit, so the bench writes none
         failed, closest = run([f".include {header}", f".include {netlist}"], corner["vdd"], folder, slews,
                               cell.storage[:2], cell.window.get("branches"))

@@ -1,4 +1,5 @@
 import os
+import tomllib
 from pathlib import Path
 
 
@@ -21,3 +22,15 @@ def environment():
         if not path.is_file():
             raise BenchError(f"{path} does not exist")
     return header, netlist, folder, corner
+
+
+def corner_liberty(root, corner, config="signoff/crivet.toml"):
+    """The Liberty file that the configuration names for a corner."""
+    try:
+        found = [entry for entry in tomllib.loads((Path(root) / config).read_text()).get("corner", [])
+                 if entry.get("name") == corner]
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"{config}: unreadable ({error})") from None
+    if len(found) != 1 or not found[0].get("lib"):
+        raise BenchError(f"{config} names no Liberty file for the corner {corner}")
+    return Path(root) / found[0]["lib"][0]

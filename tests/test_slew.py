@@ -7,6 +7,7 @@ import sys
 
 import pytest
 
+from crivet import bench as bench_form
 from crivet import lib, margin, mc, spice
 
 from conftest import ROOT
@@ -102,15 +103,14 @@ def test_a_missing_or_garbled_limit_fails(case, cell, message):
 
 
 def test_the_liberty_file_of_the_corner(tmp_path):
-    bench = bench_module()
     (tmp_path / "signoff").mkdir()
     (tmp_path / "signoff" / "crivet.toml").write_text('[[corner]]\nname = "typ"\nlib = ["build/lib/typ.lib"]\n')
-    assert bench.liberty_path(tmp_path, "typ") == tmp_path / "build" / "lib" / "typ.lib"
-    with pytest.raises(bench.SlewError, match="no Liberty file for the corner slow"):
-        bench.liberty_path(tmp_path, "slow")
+    assert bench_form.corner_liberty(tmp_path, "typ") == tmp_path / "build" / "lib" / "typ.lib"
+    with pytest.raises(bench_form.BenchError, match="no Liberty file for the corner slow"):
+        bench_form.corner_liberty(tmp_path, "slow")
     (tmp_path / "signoff" / "crivet.toml").write_text('[[corner]\n')
-    with pytest.raises(bench.SlewError, match="unreadable"):
-        bench.liberty_path(tmp_path, "typ")
+    with pytest.raises(bench_form.BenchError, match="unreadable"):
+        bench_form.corner_liberty(tmp_path, "typ")
 
 
 @pytest.mark.parametrize("gaps", [(0.30, 0.12, 0.25), (0.12, 0.30, 0.25), (0.30, 0.25, 0.12)])

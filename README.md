@@ -101,6 +101,7 @@ The library has no buffer, tie or diode cell, and an INV_2 taken as a buffer wou
 | `benches/rail_leakage.sp` | through signoff: `signoff sim signoff/crivet.toml rail_leakage` |
 | `benches/dflat_margin.py` | through signoff, on the extracted netlist: `signoff sim signoff/crivet.toml dflat_margin` (`--schematic` for the schematic) |
 | `benches/dflat_strike.py` | through signoff: `signoff sim signoff/crivet.toml dflat_strike` |
+| `benches/between.py NAME` | through signoff, on the extracted netlist: `signoff sim signoff/crivet.toml inv2_between` (and `mux2_between`); runs OpenSTA's lookup of every delay and transition table of the cell in the corner's Liberty file at the geometric middle of each slew and load interval against ngspice, the slowest side state of each timing group as the characterisation keeps it, and prints misses, the points off by more than 5% and 2 ps, each named, with the worst point |
 | `benches/dflat_slew.py` | through signoff, on the extracted netlist: `signoff sim signoff/crivet.toml dflat_slew`; prints rejected (1 when the 5.0 ns window rejects a 2.0 ns pulse at the five positions of `crivet margin` for both values, with CLK, then D, then both edges at the max_transition of the corner's Liberty file in `build/lib/`) and discrimination_v, the least difference between SB and RB at a closing edge, with the edges and case that gave it |
 | `benches/dflat_reject.py` | through signoff, one run per mismatch sample: `signoff sim signoff/crivet.toml dflat_reject --samples 100`; prints rejected (1 when a 5.0 ns window rejects a 2.0 ns pulse at its start and at its end for both values, each after a clean window of the opposite value and 5.0 ns of precharge) and discrimination_v, the least difference between SB and RB at a closing edge, with the case that gave it |
 | `benches/hardening.py` | `python3 benches/hardening.py DFLAT_1` after `make library`: the hardening deck alone, as the fault dflat_ring_contact runs it |
