@@ -118,7 +118,7 @@ def simulate(cell, corner, netlist, pins, models, pdk_root, group, points, folde
                          "pdk_root": pdk_root, "kind": "transition", "output": output, "input": pin, "side": side,
                          "rises_first": rises_first, "slew": slew, "load": load, "point": k,
                          "folder": folder / f"{pin}_{sense}_p{k}_side{number}",
-                         "window": characterisation.window_ns(corner, load, slew / (characterisation.HIGH - characterisation.LOW))})
+                         "window": characterisation.window_ns(corner, load)})
     with ThreadPoolExecutor(max_workers=workers) as pool:
         results = list(pool.map(characterisation.run_transition, jobs))
     found = [{} for _ in points]

@@ -7,18 +7,22 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 from . import function, liberty, netlists, project, sequential
-from .spice import HIGH, LOW, SETTLE_TRIES, SETTLED, CharacterisationError, instance, ngspice, supplies
+from .spice import HIGH, LOW, SETTLE_TRIES, SETTLED, CharacterisationError, instance, ngspice, stopped_on_time_step, supplies
 
 LIMITS = Path("signoff") / "crivet.limits.toml"
 # the last load is the 1 pF that a BUF_4 is to drive, and the last slew lies above the slowest output into it
 # (MUX2_1 at the slow corner, 7.7 ns), so that an output's slew stays on the input index of the cell it drives
-SLEWS = [0.02, 0.1, 0.5, 2.0, 10.0]
-LOADS = [0.002, 0.01, 0.05, 0.2, 1.0]
+# the grid is dense enough that OpenSTA's lookup between its points stays within 5% or 2 ps of ngspice
+# (benches/between.py), which above 1 ns of input slew takes steps of 1 ns or less
+SLEWS = [0.02, 0.05, 0.1, 0.2, 0.5, 1.0, 1.5, 2.0, 2.5, 3.0, 4.0, 5.0, 6.0, 7.0, 8.0, 9.0, 10.0]
+LOADS = [0.002, 0.005, 0.01, 0.015, 0.02, 0.03, 0.04, 0.05, 0.1, 0.2, 0.5, 1.0]
+# a latch's clock runs each take a window, so its own tables keep five loads over the same range
+LATCH_LOADS = [0.002, 0.01, 0.05, 0.2, 1.0]
 # least time steps across the faster output edge; a cell with inner stages keeps its output fast under a slow input
 EDGE_STEPS = 10
-# input charge is taken at the second slew (the datasheet's 0.1 ns) and the second load
-CAP_SLEW = 1
-CAP_LOAD = 1
+# input charge is taken at the datasheet's 0.1 ns and at 10 fF
+CAP_SLEW = SLEWS.index(0.1)
+CAP_LOAD = LOADS.index(0.01)
 
 
 KEYS = {"name": str, "process": str, "vdd": (int, float), "temp": (int, float), "res": str, "cap": str, "hbt": str}
@@ -152,10 +156,17 @@ def resolved(values, step):
 def run_transition(job):
     vdd = job["corner"]["vdd"]
     job = {**job, "step": job.get("step") or max_step_ns(job["load"], job["slew"])}
-    windows, refined = 1, False
+    windows, refined, retried = 1, False, False
     while True:
         deck, times = transition_deck(job)
-        values = ngspice(job["folder"], deck, job["pdk_root"])
+        try:
+            values = ngspice(job["folder"], deck, job["pdk_root"])
+        except CharacterisationError:
+            # ngspice can stop on a too small time step at a breakpoint; once more with another step
+            if retried or not stopped_on_time_step(job["folder"]):
+                raise
+            job, retried = {**job, "step": max(0.001, round(job["step"] * 0.75, 4))}, True
+            continue
         needed = [f"{kind}{edge}" for kind in ("delay", "slew", "supply", "input", "final") for edge in (1, 2)] + ["still"]
         if missing := [name for name in needed if name not in values]:
             raise CharacterisationError(f"{job['folder']}/run.log: no {', '.join(missing)}")
@@ -208,12 +219,16 @@ def run_leakage(job):
 
 
 def max_step_ns(load, slew):
-    """About a tenth of the output's 20-80% time as the load and the input slew suggest, within 1 and 50 ps."""
-    return round(max(0.001, min(0.05, max((0.005 + 2.5 * load) / 10, slew / 400))), 4)
+    """About a tenth of the output's 20-80% time as the load and the input slew suggest, within 1 and 50 ps. A slow
+    input still gives a light output an edge of about a hundredth of its own, which a coarser first step would only
+    find after a second run."""
+    return round(max(0.001, min(0.05, max((0.005 + 2.5 * load) / 10, slew / 1000))), 4)
 
 
-def window_ns(corner, load, ramp):
-    return 2.0 + ramp + 40.0 * load * 3.3 / corner["vdd"]
+def window_ns(corner, load):
+    """The time that each input edge is held after its ramp: the output has switched before the ramp ends, so only
+    its own edge into the load remains."""
+    return 2.0 + 40.0 * load * 3.3 / corner["vdd"]
 
 
 # planning
@@ -232,7 +247,7 @@ def plan(root, names, run_root, pdk_root):
             netlist = (root / "build" / "extracted" / f"{name}.spice").resolve()
             pins = netlists.ports(netlist, name)
             if cell.role == "latch":
-                jobs += sequential.plan(corner, name, cell, pins, netlist, header, run_root, pdk_root, LOADS)
+                jobs += sequential.plan(corner, name, cell, pins, netlist, header, run_root, pdk_root, LATCH_LOADS)
                 continue
             undeclared = set(pins) - set(cell.inputs) - set(cell.outputs) - set(function.SUPPLIES)
             if undeclared or set(cell.inputs + cell.outputs) - set(pins):
@@ -252,7 +267,7 @@ def plan(root, names, run_root, pdk_root):
                             jobs.append({**common, "kind": "transition", "output": output, "input": pin, "sense": sense,
                                          "side": side, "side_number": number, "rises_first": rises_first,
                                          "slew": slew, "load": load, "i": i, "j": j, "folder": folder,
-                                         "window": window_ns(corner, load, slew / (HIGH - LOW))})
+                                         "window": window_ns(corner, load)})
     return jobs
 
 
@@ -261,8 +276,10 @@ def execute(jobs, workers, out=print):
     results = [None] * len(jobs)
     step = max(1, len(jobs) // 10)
     done = 0
+    # a latch's constraint searches run for minutes in series, so they start first and the short runs fill around them
+    order = sorted(range(len(jobs)), key=lambda position: jobs[position]["kind"] != "constraint")
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {pool.submit(runners[job["kind"]], job): position for position, job in enumerate(jobs)}
+        futures = {pool.submit(runners[jobs[position]["kind"]], jobs[position]): position for position in order}
         for future in as_completed(futures):
             results[futures[future]] = future.result()
             done += 1
@@ -335,7 +352,8 @@ def assemble(root, names, corner, jobs, results):
         if cell.role == "latch":
             mine = [(job, result) for job, result in zip(jobs, results)
                     if job["cell"] == name and job["corner"]["name"] == corner["name"]]
-            cells.append(sequential.assemble(name, area, cell, [job for job, _ in mine], [result for _, result in mine], loads))
+            cells.append(sequential.assemble(name, area, cell, [job for job, _ in mine], [result for _, result in mine],
+                                             LATCH_LOADS))
             continue
         if cell.role:
             entry["role"] = cell.role
@@ -379,7 +397,7 @@ def assemble(root, names, corner, jobs, results):
         entry["pins"] = inputs + pins
         cells.append(entry)
     return {"name": library_name(corner), "corner": corner, "slews": slews, "loads": loads, "cells": cells,
-            "clock_slews": sequential.CLOCK_SLEWS, "data_slews": sequential.DATA_SLEWS}
+            "clock_slews": sequential.CLOCK_SLEWS, "data_slews": sequential.DATA_SLEWS, "clock_loads": LATCH_LOADS}
 
 
 WINDOWS = "windows.json"

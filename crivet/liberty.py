@@ -4,13 +4,13 @@ from dataclasses import dataclass, field
 
 from . import function
 
-TEMPLATE = "delay_5x5"
-POWER_TEMPLATE = "energy_5x5"
-CLOCK_TEMPLATE = "clock_delay_5x5"
-CLOCK_POWER_TEMPLATE = "clock_energy_5x5"
-PASSIVE_TEMPLATE = "clock_passive_5"
-CONSTRAINT_TEMPLATE = "constraint_3"
-DATA_TEMPLATE = "data_delay_3x5"
+TEMPLATE = "delay"
+POWER_TEMPLATE = "energy"
+CLOCK_TEMPLATE = "clock_delay"
+CLOCK_POWER_TEMPLATE = "clock_energy"
+PASSIVE_TEMPLATE = "clock_passive"
+CONSTRAINT_TEMPLATE = "constraint"
+DATA_TEMPLATE = "data_delay"
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
@@ -278,10 +278,12 @@ def write(library):
     ]
     clocked = any("ff" in cell or "latch" in cell for cell in library["cells"])
     if clocked:
-        clock_slews, data_slews = library["clock_slews"], library["data_slews"]
+        clock_slews, data_slews, clock_loads = library["clock_slews"], library["data_slews"], library["clock_loads"]
         check_index("clock slew", clock_slews)
         check_index("data slew", data_slews)
-        clock_index = [f'    index_1 ("{", ".join(map(number, clock_slews))}");', index[1]]
+        check_index("clock load", clock_loads)
+        load_index = f'    index_2 ("{", ".join(map(number, clock_loads))}");'
+        clock_index = [f'    index_1 ("{", ".join(map(number, clock_slews))}");', load_index]
         out += [f"  lu_table_template ({CLOCK_TEMPLATE}) {{", "    variable_1 : input_net_transition;",
                 "    variable_2 : total_output_net_capacitance;", *clock_index, "  }",
                 f"  power_lut_template ({CLOCK_POWER_TEMPLATE}) {{", "    variable_1 : input_transition_time;",
@@ -292,10 +294,10 @@ def write(library):
                 f'    index_1 ("{", ".join(map(number, data_slews))}");', "  }",
                 f"  lu_table_template ({DATA_TEMPLATE}) {{", "    variable_1 : input_net_transition;",
                 "    variable_2 : total_output_net_capacitance;", f'    index_1 ("{", ".join(map(number, data_slews))}");',
-                index[1], "  }"]
+                load_index, "  }"]
     for cell in library["cells"]:
         if "ff" in cell or "latch" in cell:
-            out += clocked_lines(cell, library["clock_slews"], library["data_slews"], loads)
+            out += clocked_lines(cell, library["clock_slews"], library["data_slews"], library["clock_loads"])
             continue
         out += cell_lines(cell, slews, loads)
     out.append("}")

@@ -37,6 +37,12 @@ def add_edge(points, time, value, ramp):
     points.append((end, value))
 
 
+def stopped_on_time_step(folder):
+    """Whether the run in folder stopped because ngspice's time step fell too small."""
+    log = Path(folder) / "run.log"
+    return log.is_file() and "Timestep too small" in log.read_text()
+
+
 def instance(cell, pins):
     return f"xdut {' '.join(pins)} {cell}"
 

@@ -7,7 +7,7 @@ from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
-from . import folders, lib, margin, netlists
+from . import folders, lib, margin, netlists, spice
 
 TAU_RISE_NS = 0.02
 TAU_FALL_NS = 0.2
@@ -166,8 +166,7 @@ class Bench:
             values = margin.simulate(folder, text, self.pdk_root)
         except margin.MarginError:
             # ngspice can stop on a too small time step where a fast node meets a breakpoint; once more with a finer step
-            log = folder / "run.log"
-            if not log.is_file() or "Timestep too small" not in log.read_text():
+            if not spice.stopped_on_time_step(folder):
                 raise
             folder = folder.with_name(f"{folder.name}_fine")
             values = margin.simulate(folder, text.replace(f" 0 {MAX_STEP_NS}n\n", f" 0 {FINE_STEP_NS}n\n"), self.pdk_root)

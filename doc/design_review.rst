@@ -362,5 +362,10 @@ The table holds every finding against the plan, with its fix and what covers it.
      - serious
      - A latch model, with setup and hold against the closing edge over windows up to 40 ns.
      - tests/test_hold.py
+   * - G1
+     - Between the 5 × 5 index points OpenSTA's lookup missed ngspice by up to 19% on INV_2 and 39 ps on MUX2_1's near-zero delays.
+     - moderate
+     - 17 slews and 12 loads, in steps of 1 ns or less above 1 ns.
+     - inv2_tables_between, mux2_tables_between
 
 The study figures of rows C1 to C3 come from the decks in benches/review/ run with ngspice 45 on commit 96cf8d3. The study latch is a rough schematic with ideal 45 fF filter capacitors and minimum branch devices, not the DFLAT_1 design, so its figures show the mechanism and not the cell's margins.

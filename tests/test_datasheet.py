@@ -58,7 +58,7 @@ def test_direct_check_agrees_with_the_characteriser_edge_by_edge(tmp_path, name,
     rise, fall = datasheet.direct_delay(tmp_path, cell, TYP, "Y", related, side, load, tmp_path / "direct")
     point = {"corner": TYP, "cell": name, "pins": pins, "netlist": netlist, "models": lib.models(TYP, PDK_ROOT),
              "pdk_root": PDK_ROOT, "output": "Y", "input": related, "side": side, "rises_first": rises_first,
-             "slew": 0.1, "load": load, "folder": tmp_path / "table", "window": lib.window_ns(TYP, load, 0.1 / 0.6)}
+             "slew": 0.1, "load": load, "folder": tmp_path / "table", "window": lib.window_ns(TYP, load)}
     table = lib.run_transition(point)
     assert rise == pytest.approx(table["rise"]["delay"], rel=0.02)
     assert fall == pytest.approx(table["fall"]["delay"], rel=0.02)

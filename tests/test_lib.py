@@ -18,7 +18,7 @@ def job(tmp_path, netlist, **changes):
     base = {"corner": TYP, "cell": "INV_2", "pins": ["A", "Y", "VDD", "VSS"], "netlist": netlist,
             "models": lib.models(TYP, PDK_ROOT), "pdk_root": PDK_ROOT, "kind": "transition", "output": "Y", "input": "A",
             "sense": "negative_unate", "side": {}, "side_number": 0, "rises_first": False, "slew": 0.1, "load": 0.0636,
-            "i": 1, "j": 2, "folder": tmp_path / "run", "window": lib.window_ns(TYP, 0.0636, 0.1 / 0.6)}
+            "i": 1, "j": 2, "folder": tmp_path / "run", "window": lib.window_ns(TYP, 0.0636)}
     return {**base, **changes}
 
 
@@ -63,7 +63,7 @@ def test_slowest_side_state_is_picked_in_either_order():
 
 
 @pytest.mark.parametrize("load, slew, step", [
-    (0.0, 0.02, 0.001), (0.01, 0.1, 0.003), (0.01, 2.0, 0.005), (0.05, 2.0, 0.013), (0.002, 10.0, 0.025),
+    (0.0, 0.02, 0.001), (0.01, 0.1, 0.003), (0.01, 2.0, 0.003), (0.05, 2.0, 0.013), (0.002, 10.0, 0.01), (0.002, 30.0, 0.03),
     (0.2, 0.02, 0.05), (1.0, 10.0, 0.05),
 ])
 def test_max_step_follows_the_load_and_the_slew_within_its_bounds(load, slew, step):
@@ -170,7 +170,7 @@ def test_declared_pins_must_match_the_netlist(tmp_path):
     shutil.copytree(ROOT / "signoff", tmp_path / "signoff")
     (tmp_path / "build" / "extracted").mkdir(parents=True)
     shutil.copy(ROOT / "cells" / "INV_2" / "INV_2.cdl", tmp_path / "build" / "extracted" / "INV_2.spice")
-    assert len(lib.plan(tmp_path, ["INV_2"], tmp_path / "runs", PDK_ROOT)) == 2 * (2 + 25)
+    assert len(lib.plan(tmp_path, ["INV_2"], tmp_path / "runs", PDK_ROOT)) == 2 * (2 + len(lib.SLEWS) * len(lib.LOADS))
     (tmp_path / "cells" / "INV_2" / "cell.yaml").write_text("function:\n  Y: '!B'\n")
     with pytest.raises(lib.CharacterisationError, match="do not match"):
         lib.plan(tmp_path, ["INV_2"], tmp_path / "runs", PDK_ROOT)
@@ -288,7 +288,7 @@ def synthetic(root):
 def test_mux_runs_every_side_state_of_every_arc(tmp_path):
     root = mux_project(tmp_path)
     jobs = lib.plan(root, ["MUX2_1"], tmp_path / "runs", PDK_ROOT)
-    assert len(jobs) == 2 * (8 + 6 * 25)
+    assert len(jobs) == 2 * (8 + 6 * len(lib.SLEWS) * len(lib.LOADS))
     sides = {(job["input"], function.when(job["side"]), job["rises_first"]) for job in jobs if job["kind"] == "transition"}
     assert sides == {("A0", "!A1&!S", True), ("A0", "A1&!S", True), ("A1", "!A0&S", True), ("A1", "A0&S", True),
                      ("S", "!A0&A1", True), ("S", "A0&!A1", False)}
@@ -328,7 +328,8 @@ def test_a_group_short_of_runs_fails(tmp_path):
     jobs, results = synthetic(root)
     gone = next(number for number, job in enumerate(jobs) if job.get("input") == "S" and job["side_number"] == 1
                 and job["corner"]["name"] == "typ")
-    with pytest.raises(lib.CharacterisationError, match="S to Y when A0&!A1 at typ: 24 runs for 1 side states"):
+    short = len(lib.SLEWS) * len(lib.LOADS) - 1
+    with pytest.raises(lib.CharacterisationError, match=f"S to Y when A0&!A1 at typ: {short} runs for 1 side states"):
         lib.assemble(root, ["TAP", "FILL_1", "INV_2", "MUX2_1"], lib.corners(root)[0], jobs[:gone] + jobs[gone + 1:],
                      results[:gone] + results[gone + 1:])
 
@@ -343,3 +344,17 @@ def test_mux_select_on_the_schematic_follows_or_opposes_by_side_state(tmp_path):
             assert 0.1 < result[edge]["delay"] < 1.0 and 0.02 < result[edge]["slew"] < 0.5
     # through the select inverter, the opposing side is the slower on a rising output
     assert opposing["rise"]["delay"] > following["rise"]["delay"]
+
+
+def test_a_run_stopped_on_its_time_step_is_run_once_more_with_another_step(tmp_path, monkeypatch):
+    steps = []
+
+    def run(folder, deck, pdk_root):
+        steps.append(float(re.search(r"^\.tran 1p \S+ 0 (\S+)n$", deck, re.M)[1]))
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "run.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 3.5e-08\n")
+        raise lib.CharacterisationError(f"{folder}/run.log: ngspice failed (exit 1)")
+    monkeypatch.setattr(lib, "ngspice", run)
+    with pytest.raises(lib.CharacterisationError, match="ngspice failed"):
+        lib.run_transition(job(tmp_path, tmp_path / "INV_2.spice"))
+    assert steps == [lib.max_step_ns(0.0636, 0.1), round(lib.max_step_ns(0.0636, 0.1) * 0.75, 4)]

@@ -57,7 +57,7 @@ def latch_entry():
 def with_latch():
     library = sample()
     library["cells"].append(latch_entry())
-    library.update(clock_slews=sequential.CLOCK_SLEWS, data_slews=sequential.DATA_SLEWS)
+    library.update(clock_slews=sequential.CLOCK_SLEWS, data_slews=sequential.DATA_SLEWS, clock_loads=LOADS)
     return library
 
 

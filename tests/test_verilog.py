@@ -71,7 +71,7 @@ def test_a_split_arc_takes_the_longer_delay_of_each_edge(tmp_path, slower):
 def test_a_split_arc_without_a_table_fails(tmp_path):
     def edit(text):
         start = text.index('when : "A0&!A1";')
-        return text[:start] + re.sub(r"cell_fall \(delay_5x5\) \{.*?\n        \}\n", "", text[start:], count=1, flags=re.S)
+        return text[:start] + re.sub(r"cell_fall \(delay\) \{.*?\n        \}\n", "", text[start:], count=1, flags=re.S)
     with pytest.raises(verilog.VerilogError, match="S to Y when A0&!A1 has no cell_fall table"):
         written(tmp_path, with_mux(), edit, names=CELLS[:3] + ["MUX2_1"])
 
@@ -138,11 +138,11 @@ endmodule
 
 
 @pytest.mark.parametrize("edit, message", [
-    (lambda text: re.sub(r"        cell_rise \(delay_5x5\) \{.*?\n        \}\n", "", text, count=1, flags=re.S), "no cell_rise table"),
+    (lambda text: re.sub(r"        cell_rise \(delay\) \{.*?\n        \}\n", "", text, count=1, flags=re.S), "no cell_rise table"),
     (lambda text: re.sub(r"      timing \(\) \{.*?\n      \}\n", "", text, count=1, flags=re.S), "no timing arc from A"),
     (lambda text: text.replace("cell (INV_2)", "cell (INV_4)"), "no cell INV_2"),
     (lambda text: re.sub(r"      capacitance : [\d.e-]+;\n", "", text, count=1), "has no capacitance"),
-    (lambda text: re.sub(r'(cell_rise \(delay_5x5\) \{\n\s*index_1 \(")', r"\1x", text, count=1), "not a list of numbers"),
+    (lambda text: re.sub(r'(cell_rise \(delay\) \{\n\s*index_1 \(")', r"\1x", text, count=1), "not a list of numbers"),
 ])
 def test_a_delay_missing_from_the_liberty_file_fails(tmp_path, edit, message):
     with pytest.raises(verilog.VerilogError, match=message):
@@ -216,7 +216,7 @@ def test_icarus_keeps_the_value_of_a_change_past_the_hold(tmp_path, after, expec
 @pytest.mark.parametrize("edit, message", [
     (lambda text: text.replace("timing_type : rising_edge;", "timing_type : falling_edge;"), "needs one rising_edge arc"),
     (lambda text: text.replace("timing_type : setup_falling;", "timing_type : setup_rising;"), "0 setup_falling groups"),
-    (lambda text: re.sub(r'(hold_falling;\n\s*rise_constraint \(constraint_3\) \{\n\s*index_1 \(")', r"\1x", text),
+    (lambda text: re.sub(r'(hold_falling;\n\s*rise_constraint \(constraint\) \{\n\s*index_1 \(")', r"\1x", text),
      "not a list of numbers"),
     (lambda text: text.replace('related_pin : "D";\n        timing_sense : positive_unate;', 'related_pin : "CLK";\n        timing_sense : positive_unate;'),
      "one arc from D"),

@@ -20,7 +20,7 @@ module INV_2 (A, Y);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.1224, 0.1463);
+    (A => Y) = (0.1224, 0.1464);
   endspecify
 endmodule
 `endcelldefine
@@ -35,9 +35,9 @@ module MUX2_1 (A0, A1, S, Y);
   assign Y = (A0 & ~S) | (A1 & S);
 
   specify
-    (A0 => Y) = (0.2265, 0.2385);
-    (A1 => Y) = (0.2332, 0.2600);
-    (S => Y) = (0.3306, 0.2758);
+    (A0 => Y) = (0.2276, 0.2400);
+    (A1 => Y) = (0.2349, 0.2617);
+    (S => Y) = (0.3317, 0.2775);
   endspecify
 endmodule
 `endcelldefine
