@@ -32,7 +32,7 @@ Timing
 
 Inputs move 2 ns after clk falls, while every odd stage is closed, and serial_out is read 2 ns before clk rises (flow/constraint.sdc). DFLAT_1 is a latch in the Liberty files, with setup and hold against its closing edge, and every stage's D changes while that stage is closed, so OpenSTA takes D up to the stage's opening edge and checks its hold against the closing edge before. A path from an odd stage to an even one is launched at the rising edge of clk, as the odd stage opens, and held against the same edge, at which the even stage closes. OpenSTA reads the routed netlist with its parasitics at each corner.
 
-The figures below come from ``crivet block`` on commit dfe3ec8. The worst setup path at both corners runs from stage 16 to serial_out. The worst hold path runs from stage 1 to stage 2 at typ and from the input data1 through its MUX2_1 to stage 3 at slow.
+The figures below come from ``crivet block`` on commit 1328da8. The worst setup path at both corners runs from stage 16 to serial_out. The worst hold path runs from stage 1 to stage 2 at typ and from the input data1 through its MUX2_1 to stage 3 at slow.
 
 .. list-table::
    :header-rows: 1
@@ -42,15 +42,15 @@ The figures below come from ``crivet block`` on commit dfe3ec8. The worst setup 
      - Worst hold slack (ns)
      - max_slew and max_capacitance violations
    * - typ
-     - 5.489
-     - 1.791
+     - 5.482
+     - 1.788
      - 0
    * - slow
-     - 4.161
+     - 4.154
      - 1.973
      - 0
 
-clk_bar reaches the even stages 0.36 ns late at the slow corner, through the one clock inverter that drives all eight of them. The worst setup path checks by hand: stage 16 opens as clk falls at 10 ns and its clock arrives 0.36 ns later with a 0.171 ns slew. Its CLK to Q at slow into the port and the wire (22.2 fF) lies between 3.367 and 3.755 ns in the Liberty table (0.1 and 0.4 ns slew, 10 and 50 fF), 3.480 ns by linear interpolation, so serial_out settles at about 13.84 ns against the 18.0 ns that the 2 ns output delay leaves, 4.16 ns of slack against OpenSTA's 4.161 ns.
+clk_bar reaches the even stages 0.37 ns late at the slow corner, through the one clock inverter that drives all eight of them. The worst setup path checks by hand: stage 16 opens as clk falls at 10 ns and its clock arrives 0.37 ns later with a 0.166 ns slew. Its CLK to Q at slow into the port and the wire (22.2 fF) lies between 3.367 and 3.755 ns in the Liberty table (0.1 and 0.4 ns slew, 10 and 50 fF), 3.478 ns by linear interpolation, so serial_out settles at about 13.85 ns against the 18.0 ns that the 2 ns output delay leaves, 4.15 ns of slack against OpenSTA's 4.154 ns.
 
 Floor plan and routing
 ----------------------
@@ -105,7 +105,7 @@ Pin access takes most of the routing stage (193 CPU-seconds in global routing an
 
 .. image:: block.png
 
-The picture is made by ``klayout -zz -r doc/plots/cell_picture.py -rd gds=build/block/6_final.gds -rd cell=latch_block -rd out=doc/block.png`` from the run of commit dfe3ec8.
+The picture is made by ``klayout -zz -r doc/plots/cell_picture.py -rd gds=build/block/6_final.gds -rd cell=latch_block -rd out=doc/block.png`` from the run of commit 1328da8.
 
 Simulation
 ----------
