@@ -217,7 +217,7 @@ def sheet(root, name, libraries, kit, run):
         else:
             rows.append([corner, "any", f"{float(group.get('cell_leakage_power')):.3g}"])
     lines += table(["Corner", "State", "Leakage (pW)"], rows)
-    if cell.role:
+    if cell.role in ("tap", "filler"):
         lines += ["The extracted netlist of this cell holds wiring capacitance only, so its leakage is zero.", ""]
     return "\n".join(lines)
 
@@ -291,7 +291,8 @@ def latch_timing(cell, groups, libraries, kit):
               f"slew. t_res and the least {clock} low time at each corner come from the margin cases, with their run, "
               "in the section Cases.", "",
               f"{output} is valid only outside the cell's own window, so its consumers sit on the other clock phase and "
-              "a block output comes from a stage whose window has closed. Stages alternate clock phases, and "
+              "a block output is filtered only where it is read while its stage's window is closed. Stages alternate "
+              "clock phases, and "
               "``crivet phases NETLIST`` reports every filtering stage fed, through combinational cells only, from a "
               "stage whose window opens on the same phase.", ""]
     typical = kit["drives"]

@@ -30,7 +30,7 @@ One INV_2 makes clk_bar, on which the even stages open while clk is low. A MUX2_
 Timing
 ------
 
-Inputs move 2 ns after clk falls, while every odd stage is closed, and serial_out is read 2 ns before clk rises (flow/constraint.sdc). DFLAT_1 is a latch in the Liberty files, with setup and hold against its closing edge, and every stage's D changes while that stage is closed, so OpenSTA takes D up to the stage's opening edge and checks its hold against the closing edge before. A path from an odd stage to an even one is launched at the rising edge of clk, as the odd stage opens, and held against the same edge, at which the even stage closes. OpenSTA reads the routed netlist with its parasitics at each corner.
+Inputs move 2 ns after clk falls, while every odd stage is closed, and serial_out is read 2 ns before clk rises (flow/constraint.sdc). That read lies inside stage 16's window, so serial_out is not filtered there; it holds the filtered value while clk is high. DFLAT_1 is a latch in the Liberty files, with setup and hold against its closing edge, and every stage's D changes while that stage is closed, so OpenSTA takes D up to the stage's opening edge and checks its hold against the closing edge before. A path from an odd stage to an even one is launched at the rising edge of clk, as the odd stage opens, and held against the same edge, at which the even stage closes. OpenSTA reads the routed netlist with its parasitics at each corner.
 
 The figures below come from ``crivet block`` on commit 1328da8. The worst setup path at both corners runs from stage 16 to serial_out. The worst hold path runs from stage 1 to stage 2 at typ and from the input data1 through its MUX2_1 to stage 3 at slow.
 
