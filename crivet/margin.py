@@ -3,6 +3,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import folders, lib, netlists, spice
+from .search import boundary
 
 PRECHARGE_NS = 5.0
 EDGE_NS = 0.1
@@ -145,17 +146,6 @@ def simulate(folder, text, pdk_root):
         return lib.ngspice(folder, text, pdk_root)
     except lib.CharacterisationError as error:
         raise MarginError(str(error)) from None
-
-
-def boundary(holds, good, bad, steps=SEARCH_STEPS):
-    """The last value found to hold, by bisection between good, where holds is true, and bad, where it is not."""
-    for _ in range(steps):
-        middle = (good + bad) / 2
-        if holds(middle):
-            good = middle
-        else:
-            bad = middle
-    return good
 
 
 def search_window(rejects, width, largest=LARGEST_S, steps=SEARCH_STEPS):

@@ -1,7 +1,7 @@
 import math
 import re
 
-from . import spice
+from . import search, spice
 
 # the clock must keep its window: slews past a few ns would eat the 5.0 ns high phase
 CLOCK_SLEWS = [0.02, 0.1, 0.4, 1.0, 2.0]
@@ -331,13 +331,7 @@ def boundary(holds, good, bad, seed=None, what="the boundary"):
             raise spice.CharacterisationError(f"{what}: fails at {good:g} ns, where it must hold")
         if holds(bad):
             raise spice.CharacterisationError(f"{what}: still holds at {bad:g} ns")
-    for _ in range(max(1, math.ceil(math.log2(abs(bad - good) / RESOLUTION_NS)))):
-        middle = (good + bad) / 2
-        if holds(middle):
-            good = middle
-        else:
-            bad = middle
-    return good
+    return search.boundary(holds, good, bad, max(1, math.ceil(math.log2(abs(bad - good) / RESOLUTION_NS))))
 
 
 def run_constraint(job):
