@@ -6,7 +6,7 @@ Continuous integration
 Stage times
 -----------
 
-The figures come from a fresh clone with an empty HOME on commit cb04062, held to two cores with ``taskset -c 0,1``, after the reject row and ``crivet mc`` were added. It ended in SIGNOFF OPEN with exit 0 after 49.2 minutes. The run on commit d6e8853, before them, took 49.8 minutes, because its characterisation of DFLAT_1 was longer. CPU is user plus system time of the stage and everything it started.
+The figures come from a fresh clone of commit 4107052 with an empty HOME, held to two cores with ``taskset -c 0,1``, while a second fresh clone of the same commit ran on the machine's other six cores (``taskset -c 2-7``). It ended in SIGNOFF OPEN with exit 0 after 97.4 minutes; the clone on six cores ended the same way after 43.5 minutes. CPU is user plus system time of the stage and everything it started.
 
 .. list-table::
    :header-rows: 1
@@ -15,35 +15,62 @@ The figures come from a fresh clone with an empty HOME on commit cb04062, held t
      - Wall (s)
      - CPU (s)
    * - install
-     - 16.3
-     - 15.0
-   * - unit tests (1026 tests)
-     - 331.5
-     - 434.3
+     - 13.0
+     - 12.6
+   * - unit tests (1097 tests)
+     - 337.8
+     - 433.6
    * - library (devices, layouts, LEF of 5 cells)
-     - 11.9
-     - 11.9
+     - 10.3
+     - 10.3
    * - lib (extraction and characterisation at typ and slow, Verilog, datasheets)
-     - 510.0
-     - 1008.5
+     - 2503.1
+     - 4984.6
    * - block (synthesis, placement, routing and timing of the latch block)
-     - 240.4
-     - 405.2
+     - 126.3
+     - 217.0
    * - routed (tests of the routed block)
-     - 4.0
-     - 2.0
+     - 3.5
+     - 1.6
    * - signoff
-     - 1840.6
-     - 3611.7
+     - 2851.0
+     - 5645.4
    * - whole run
-     - 2954.7
-     - 5488.7
+     - 5845.1
+     - 11305.2
 
-The spec rows run the DFLAT_1 margin bench and the strike bench on the extracted netlist at typ and slow. The strike bench bisects the critical charge of 13 nodes, both senses and both stored values, at 5 hit times in the hold phase and 6 in the window after each of two histories, about 1110 ngspice runs at each corner, and takes most of signoff's CPU: the same search by ``crivet strike`` took 30.5 CPU-minutes for both corners. The logic and arcs checks end with the spec rows, whose simulations they wait behind. The faults stage plants the halved filter capacitor twice (for the margin row and for ``crivet mc``), the cut precharge and the removed ring contact beside the no-TAP row study, and took 182 s.
+Characterisation runs 1232 ngspice decks for MUX2_1, 206 for INV_2 and about 180 for DFLAT_1 at each corner, because the combinational tables hold 17 slews by 12 loads. Of the stage's ngspice time, summed from the decks' logs, MUX2_1 took 62%, DFLAT_1 33% and INV_2 5%.
 
-The reject row (dflat_reject_yield), one run of ``benches/dflat_reject.py`` for each of 100 samples at typ and at slow, was timed alone with ``signoff sim signoff/crivet.toml dflat_reject --samples 100`` on two cores: 242.6 s of wall time and 468.7 CPU-seconds, on the layout of commit d6e8853 before the bench was committed.
+In signoff the spec check took 2644 s of wall time. Its longest benches, timed from their logs, are the strike bench, about 1205 s at each corner, and mux2_between, about 1000 s at each corner, which runs 1056 ngspice decks a corner; one of those decks takes 1.07 CPU-seconds alone on one core, so the row costs about 38 CPU-minutes for both corners. The strike bench bisects the critical charge of 16 nodes, both senses and both stored values, at 5 hit times in the hold phase and 6 in the window after each of two histories, 1306 ngspice runs at typ and 1321 at slow. The logic and arcs checks end with the spec rows, whose simulations they wait behind. The faults check plants the halved filter capacitor twice (for the margin row and for ``crivet mc``), the cut precharge (caught by ``crivet margin``) and the removed ring contact beside the no-TAP row study, and took 205 s.
 
 Against the budget
 ------------------
 
-The plan's budget for the finished library is 115 CPU-minutes, and CI must end within 60 minutes on two cores. The run on commit cb04062 spends 91.5 CPU-minutes and 49.2 minutes there. Characterisation takes 16.8 CPU-minutes of the 30 set aside, nearly half of it DFLAT_1's clock, late-data and state runs, and the latch block 6.8 of its 8, most of it the router's pin access. Signoff as a whole takes 60.2 CPU-minutes, against the 70 set aside for the drawn checks, the logic, liberty and arcs checks, the spec rows and the faults. Its CPU was not split by check, but the strike bench alone takes about the 30 CPU-minutes that the plan sets for every spec row, and the reject row takes 7.8 more, which signoff/pending lists. The unit tests take 7.2 CPU-minutes and install 0.3, against the 4 set aside for both, which signoff/pending lists.
+The plan sets 115 CPU-minutes for the finished library and 60 minutes on two cores. The run above spends 188.4 CPU-minutes and 97.4 minutes, which signoff/pending lists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Plan (CPU-min)
+     - Run (CPU-min)
+   * - install and unit tests
+     - 4
+     - 7.4
+   * - devices and layouts
+     - 3
+     - 0.2
+   * - extraction and characterisation, 2 corners
+     - 30
+     - 83.1
+   * - block synthesis, placement and routing
+     - 8
+     - 3.6
+   * - signoff: drawn checks, logic, liberty and arcs, spec rows, faults
+     - 70
+     - 94.1
+   * - total
+     - 115
+     - 188.4
+
+Characterisation overruns by the 17 by 12 tables of INV_2 and MUX2_1, which keep OpenSTA's lookup between the index points within 5% or 2 ps of ngspice, and by DFLAT_1's latch model, whose D to Q arc and constraints against the closing edge are searched in windows of 5 and 40 ns. Signoff overruns by the two rows that compare that lookup with ngspice at the middles of the index intervals, and the strike bench alone takes about the 30 CPU-minutes that the plan sets for every spec row.

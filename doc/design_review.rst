@@ -36,7 +36,7 @@ The table holds every finding against the plan, with its fix and what covers it.
      - The CI budget was counted on 8 cores and overruns 60 minutes on 2.
      - serious
      - Budget of 115 CPU-minutes, seeded constraint searches, one ngspice run per reject sample, and stage times printed by CI.
-     - ``.ci/run`` prints CPU and wall time per stage (doc/ci.rst); the whole chain is open until characterisation exists
+     - ``.ci/run`` prints CPU and wall time per stage (doc/ci.rst); open: on two cores CI took 97.4 minutes and 188.4 CPU-minutes on commit 4107052 (signoff/pending, budget rows)
    * - 6
      - SB and RB are held only by the weak precharge PMOS in the hold phase, and 20 fF of filter capacitance is upset by 54 fC.
      - moderate
