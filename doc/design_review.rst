@@ -245,7 +245,7 @@ The table holds every finding against the plan, with its fix and what covers it.
    * - 18
      - A keeper can restore a line whose precharge device is cut whenever the other line is low, which could hide the precharge_cut fault.
      - moderate
-     - The fault is planted with the keepers in place and cuts XPR from RB. The logic check's 30 ns phases let the keeper restore RB, so the margin search, with 5.0 ns phases, must catch it: no window up to 6 times the pulse rejects.
+     - The fault is planted with the keepers in place and cuts XPR from RB. The logic check's 30 and 45 ns windows let the keeper restore RB, so the margin search, with 5.0 ns phases, must catch it: no window up to 6 times the pulse rejects.
      - [[fault]] dflat_precharge_cut (tests/faults/dflat_precharge_cut.patch), caught by ``crivet margin DFLAT_1 --corner typ --extracted`` in signoff's faults check
    * - L3
      - A transient that holds a state of DFLAT_1 for 30 ns gave leakage of up to 2 µA at the typical corner, because the measured average took in the next state's D edge, and with the edge left out it still fell from 240 to 16 pW as the hold grew from 0.2 to 5 µs, because a stack node left below ground by the clock edges settles over microseconds.
