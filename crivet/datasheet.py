@@ -2,7 +2,7 @@ import os
 import subprocess
 from pathlib import Path
 
-from . import function, liberty, netlists, project, verilog
+from . import function, liberty, netlists, project, sequential, verilog
 from . import lib as characterisation
 from .sequential import WINDOW_NS
 
@@ -237,9 +237,28 @@ def drive(group, origin, output, related):
     return tuple(found)
 
 
+def longest_from(searched, value, load):
+    """The arrival of D that gave the longest D to Q at the reference data slew, at the table loads on either side of
+    load: ns after the opening edge of the window runs, or the setup."""
+    try:
+        picks = searched[value]["through"]["delay"][sequential.DATA_SLEWS.index(sequential.REFERENCE_SLEW)]
+    except (KeyError, IndexError, TypeError):
+        raise DatasheetError(f"build/lib/{characterisation.WINDOWS} names no arrival of the longest D to Q of "
+                             f"{value}") from None
+    loads = characterisation.LATCH_LOADS
+    if len(picks) != len(loads):
+        raise DatasheetError(f"build/lib/{characterisation.WINDOWS}: {len(picks)} arrivals for {len(loads)} loads")
+    upper = next((j for j, table_load in enumerate(loads) if table_load >= load), len(loads) - 1)
+    shown = dict.fromkeys(picks[max(upper - 1, 0):upper + 1] if loads[upper] != load else [picks[upper]])
+    return ", ".join("at the setup" if pick == "setup" else f"{pick:g}" for pick in shown)
+
+
 def latch_timing(cell, groups, libraries, kit):
     window = cell.window
     data, clock, output = window["data"], window["clock"], window["output"]
+    arrivals = ", ".join(f"{arrival:g}" for arrival in sequential.THROUGH_ARRIVALS_NS[:-1])
+    arrivals += f" and {sequential.THROUGH_ARRIVALS_NS[-1]:g}"
+    through_window = sequential.THROUGH_WINDOW_NS
     lines = ["Timing", "------", "",
              f"The Liberty files time {cell.name} as a latch that is open while {clock} is high: {output} follows {data} "
              f"in the window and keeps the value that {data} held at the closing edge. Setup and hold are taken against "
@@ -250,19 +269,30 @@ def latch_timing(cell, groups, libraries, kit):
              f"than the setup, OpenSTA takes {data} up to the opening edge, which the cell stores, because in the 5.0 ns "
              f"window it takes {data} up to t_late after that edge (section Cases). The hold is the earliest return of "
              f"{data}, counted from the closing edge of the long window, that still keeps a value which arrived at the "
-             "setup, and "
-             f"{data} to {output} is the delay from such an arrival to the last edge of {output}. min_pulse_width is "
-             "5.0 ns high (the design window) and 5.0 ns low (the design precharge). The cell is dont_use, so synthesis "
-             "never maps a latch onto it.", "",
+             "setup. min_pulse_width is 5.0 ns high (the design window) and 5.0 ns low (the design precharge). The cell "
+             "is dont_use, so synthesis never maps a latch onto it.", "",
+             f"{data} to {output} is the delay from {data}'s 50% point to the last 50% crossing of {output} on a path "
+             "that borrows through the open window. Its tables hold, at each data slew and load, the longest delay "
+             f"over arrivals of {data} {arrivals} ns after the opening edge, with {clock} held high for "
+             f"{through_window:g} ns so that no closing edge hastens {output}, and over the arrival at the setup of the "
+             "long window. The transition tables hold the longest slew of the same runs. A new value that arrives once the old value's "
+             "line has fallen all the way waits for the keeper to raise that line again, so a rising "
+             f"{data} that arrives early reaches {output} much later than one at the setup. OpenSTA adds the table to "
+             f"{data}'s arrival.", "",
              "signoff does not simulate the constraints of a cell that it drives with vectors, nor its "
              f"{data} to {output} arc, which its vectors never open. tests/test_hold.py sets OpenSTA's verdict on changes "
              f"of {data} inside {clock} high phases of 10 and 20 ns beside the value that the transistors store at typ "
-             "and slow, and the setup and hold of the long window and its D to Q delay were compared once with the "
-             "margin bench's own waveforms (tests/test_sequential.py).", "",
+             f"and slow. tests/test_borrow.py holds OpenSTA's {output} on a path that borrows through a 40 ns {clock} "
+             f"high phase no earlier than ngspice's, beyond 5% or 2 ps, for {data} arriving 1 to 25 ns after the "
+             "opening edge and at the setup, at typ and slow, and the longest of those delays within 5% or 2 ps of "
+             "the table. The setup and hold of the long window were compared once with the margin bench's own "
+             f"waveforms, and {data} to {output} with a written waveform of an arrival 20 ns into a {clock} high phase "
+             f"of {through_window:g} ns (tests/test_sequential.py).", "",
              f"The delays are taken at {verilog.REFERENCE_SLEW_NS} ns input slew into four times the cell's {data} "
              f"capacitance, {clock} to {output} after a clean window that stored the opposite value and 5.0 ns of "
              f"precharge. The constraints are taken at {verilog.REFERENCE_SLEW_NS} ns data slew. A rising {data} stores "
-             f"1 and a falling {data} stores 0.", ""]
+             f"1 and a falling {data} stores 0. The arrival columns give the arrival of {data}, in ns after the opening "
+             f"edge, that gave the longest {data} to {output} at the table loads on either side of that load.", ""]
     rows = []
     for corner, group in groups.items():
         origin = libraries[corner][0].name
@@ -279,10 +309,13 @@ def latch_timing(cell, groups, libraries, kit):
         design = max(searched[value]["setups"][f"{WINDOW_NS:g}"] for value in ("0", "1"))
         longest = {f"{searched[value]['window']:g}" for value in ("0", "1")}
         rows.append([corner, f"{load * 1e3:.1f}", f"{rise * 1e3:.0f}", f"{fall * 1e3:.0f}", f"{data_rise:.2f}",
-                     f"{data_fall:.2f}", f"{setup_rise:.3f}", f"{setup_fall:.3f}", f"{hold_rise:.3f}", f"{hold_fall:.3f}",
+                     f"{data_fall:.2f}", longest_from(searched, "1", load), longest_from(searched, "0", load),
+                     f"{setup_rise:.3f}", f"{setup_fall:.3f}", f"{hold_rise:.3f}", f"{hold_fall:.3f}",
                      ", ".join(sorted(longest, key=float)), f"{design:.3f}"])
     lines += table(["Corner", "Load (fF)", f"{clock} to {output} rise (ps)", f"{clock} to {output} fall (ps)",
-                    f"{data} to {output} rise (ns)", f"{data} to {output} fall (ns)", f"Setup, {data} rising (ns)",
+                    f"{data} to {output} rise (ns)", f"{data} to {output} fall (ns)",
+                    f"Arrival of the longest {data} to {output} rise (ns)",
+                    f"Arrival of the longest {data} to {output} fall (ns)", f"Setup, {data} rising (ns)",
                     f"Setup, {data} falling (ns)", f"Hold, {data} rising (ns)", f"Hold, {data} falling (ns)",
                     "Window of the setup (ns)", "Needed before the closing edge of a 5.0 ns window (ns)"], rows)
     lines += [f"The Verilog model follows {data} while {clock} is high, keeps it at the closing edge, and drives "

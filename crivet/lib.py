@@ -407,9 +407,10 @@ def window_figures(names, jobs, results):
     """The setup searches of every latch, by corner and value."""
     found = {}
     for name in names:
-        mine = [(job, result) for job, result in zip(jobs, results) if job["cell"] == name and job["kind"] == "constraint"]
+        mine = [(job, result) for job, result in zip(jobs, results)
+                if job["cell"] == name and job["kind"] in ("constraint", "through")]
         if mine:
-            found[name] = sequential.figures(*zip(*mine))
+            found[name] = sequential.figures(*zip(*mine), LATCH_LOADS)
     return found
 
 
@@ -423,6 +424,7 @@ def read_windows(root):
             isinstance(corners, dict) and all(isinstance(values, dict) and all(
                 isinstance(entry, dict) and isinstance(entry.get("window"), (int, float))
                 and isinstance(entry.get("late"), (int, float)) and isinstance(entry.get("setups"), dict)
+                and isinstance(entry.get("through"), dict) and isinstance(entry["through"].get("delay"), list)
                 for entry in values.values()) for values in corners.values())
             for corners in found.values()):
         raise CharacterisationError(f"build/lib/{WINDOWS}: not the setup searches of each latch")

@@ -264,10 +264,16 @@ def instances(job, loads):
     return lines, outputs
 
 
-def change_deck(job, slew, window, changes, loads=None):
+# the longest time step of the change runs, and of a window run's second try
+CHANGE_STEP_NS = 0.02
+RETRY_STEP_NS = 0.015
+
+
+def change_deck(job, slew, window, changes, loads=None, open_read=False):
     """A clean window that stores the opposite of the job's value and the design precharge, then a window of window
     ns that opens with D at the opposite value and takes D's changes (ns after the opening edge, new value) at
-    slew; the outputs are read at the end of the next precharge. With loads, one instance for each load."""
+    slew; the outputs are read at the end of the next precharge, or with open_read CLK stays high and they are read
+    at the end of the window, where the run ends. With loads, one instance for each load."""
     corner, names, value = job["corner"], job["window"], job["value"]
     vdd = corner["vdd"]
     clock = Waveform()
@@ -279,16 +285,19 @@ def change_deck(job, slew, window, changes, loads=None):
     for time, level in changes:
         spice.add_edge(data, opening + time, level, slew / (spice.HIGH - spice.LOW))
     clock.edge(opening, 1, REFERENCE_SLEW)
-    clock.edge(opening + window, 0, REFERENCE_SLEW)
-    # a heavy load takes Q's last edge past the precharge, as in the clock runs
-    read = opening + window + PRECHARGE_NS + 40.0 * max(loads or [0.0]) * 3.3 / vdd - FAST_EDGE_NS
+    if open_read:
+        read = opening + window - FAST_EDGE_NS
+    else:
+        clock.edge(opening + window, 0, REFERENCE_SLEW)
+        # a heavy load takes Q's last edge past the precharge, as in the clock runs
+        read = opening + window + PRECHARGE_NS + 40.0 * max(loads or [0.0]) * 3.3 / vdd - FAST_EDGE_NS
     shown = ", ".join(f"{level} at {time:.4f} ns" for time, level in changes)
     cells, outputs = instances(job, loads or [job["load"]])
     lines = [f"* {job['cell']} D {shown} into a {window:g} ns window, slew {slew} ns at {corner['name']}",
              *job["models"], f".include {job['netlist']}", *cells, *spice.supplies(),
              f"vclk {names['clock']} 0 pwl({clock.pwl(vdd)})",
              f"vd {names['data']} 0 pwl({' '.join(f'{time:.4f}n {level * vdd:.6g}' for time, level in data)})",
-             f".tran 1p {read + FAST_EDGE_NS:.4f}n 0 0.02n"]
+             f".tran 1p {read + FAST_EDGE_NS:.4f}n 0 {job.get('step', CHANGE_STEP_NS)}n"]
     lines += [f".meas tran q{number} find v({output}) at={read:.4f}n" for number, output in enumerate(outputs)]
     if loads:
         half, low, top = vdd / 2, spice.LOW * vdd, spice.HIGH * vdd
@@ -302,10 +311,11 @@ def change_deck(job, slew, window, changes, loads=None):
     return "\n".join([*lines, ".end"]) + "\n"
 
 
-def stored_after(job, slew, window, changes, run, loads=None):
-    """The measures of one run, and whether every instance stored the job's value."""
+def stored_after(job, slew, window, changes, run, loads=None, open_read=False):
+    """The measures of one run, and whether every instance stored the job's value (with open_read, holds it just
+    before the closing edge)."""
     folder = job["folder"] / f"run{run:03d}"
-    values = spice.ngspice(folder, change_deck(job, slew, window, changes, loads), job["pdk_root"])
+    values = spice.ngspice(folder, change_deck(job, slew, window, changes, loads, open_read), job["pdk_root"])
     count = len(loads or [job["load"]])
     if missing := [f"q{number}" for number in range(count) if f"q{number}" not in values]:
         raise spice.CharacterisationError(f"{folder}/run.log: no measure of {', '.join(missing)}")
@@ -369,20 +379,80 @@ def run_constraint(job):
         folder = job["folder"] / f"run{run:03d}"
         if not held:
             raise spice.CharacterisationError(f"{folder}: D that arrives at the setup limit is not stored at every load")
-        names = ["dedge"] + [f"{kind}{number}" for number in range(len(job["loads"])) for kind in ("qedge", "qlow", "qhigh")]
-        if missing := [name for name in names if name not in values]:
-            raise spice.CharacterisationError(f"{folder}/run.log: no {', '.join(missing)}")
-        row = [((values[f"qedge{number}"] - values["dedge"]) * 1e9, abs(values[f"qhigh{number}"] - values[f"qlow{number}"]) * 1e9)
-               for number in range(len(job["loads"]))]
-        if not all(delay > 0 and edge > 0 for delay, edge in row):
-            raise spice.CharacterisationError(f"{folder}: D to Q gave delays and slews {row}")
-        delays.append(row)
+        delays.append(through_row(values, len(job["loads"]), folder))
     return {"windows": {window: window - found[window] for window in WINDOWS_NS}, "window": longest,
             "late": found[WINDOW_NS], "setup": [longest - arrival for arrival in arrivals], "hold": holds,
             "delay": [[delay for delay, _ in row] for row in delays], "slew": [[edge for _, edge in row] for row in delays]}
 
 
-RUNNERS = {"clock": run_clock, "states": run_states, "constraint": run_constraint}
+def through_row(values, count, folder):
+    """(delay, slew) of each instance's Q from one run's measures: D's 50% point to Q's last 50% crossing, and Q's
+    last 20-80% time."""
+    names = ["dedge"] + [f"{kind}{number}" for number in range(count) for kind in ("qedge", "qlow", "qhigh")]
+    if missing := [name for name in names if name not in values]:
+        raise spice.CharacterisationError(f"{folder}/run.log: no {', '.join(missing)}")
+    row = [((values[f"qedge{number}"] - values["dedge"]) * 1e9, abs(values[f"qhigh{number}"] - values[f"qlow{number}"]) * 1e9)
+           for number in range(count)]
+    if not all(delay > 0 and edge > 0 for delay, edge in row):
+        raise spice.CharacterisationError(f"{folder}: D to Q gave delays and slews {row}")
+    return row
+
+
+# D to Q through the open window
+
+# D that arrives once the old value's line has fallen all the way waits for the long keeper to raise that line again,
+# so Q follows it much later than it follows D at the setup. D to Q is the longest delay over these arrivals after
+# the opening edge, with CLK high until Q has moved, and over the arrival at the setup.
+THROUGH_WINDOW_NS = 80.0
+THROUGH_ARRIVALS_NS = (1.0, 2.0, 5.0, 10.0, 20.0, 30.0)
+# the last two arrivals find the old line settled, so their delays agree within this share
+SETTLED_SHARE = 0.01
+
+
+def run_through(job):
+    """D to Q of one value, data slew and arrival with CLK high for THROUGH_WINDOW_NS, at every load: the delay and
+    slew, with Q holding the new value at the end, so that no closing edge has hastened it."""
+    value, arrival = job["value"], job["arrival"]
+    try:
+        values, held = stored_after(job, job["slew"], THROUGH_WINDOW_NS, [(arrival, value)], 0, job["loads"], open_read=True)
+        folder = job["folder"] / "run000"
+    except spice.CharacterisationError:
+        # ngspice can stop on a too small time step at a breakpoint; once more with another step
+        if not spice.stopped_on_time_step(job["folder"] / "run000"):
+            raise
+        values, held = stored_after({**job, "step": RETRY_STEP_NS}, job["slew"], THROUGH_WINDOW_NS, [(arrival, value)], 1,
+                                    job["loads"], open_read=True)
+        folder = job["folder"] / "run001"
+    if not held:
+        raise spice.CharacterisationError(f"{folder}: Q does not hold {value} at the end of a {THROUGH_WINDOW_NS:g} ns "
+                                          f"CLK high phase, after D arrived {arrival:g} ns into it")
+    row = through_row(values, len(job["loads"]), folder)
+    return {"delay": [delay for delay, _ in row], "slew": [edge for _, edge in row]}
+
+
+def longest_through(name, value, constraint, throughs, loads):
+    """D to Q of one value: per data slew and load, the longest delay and the longest slew over the arrivals of the
+    window runs and the arrival at the setup, with the arrival that gave each ('setup' for the setup). throughs maps
+    (slew number, arrival) to a run's result."""
+    found = {"delay": [], "slew": [], "delay_arrival": [], "slew_arrival": []}
+    for i in range(len(DATA_SLEWS)):
+        runs = {"setup": {"delay": constraint["delay"][i], "slew": constraint["slew"][i]}}
+        runs.update({arrival: throughs[(i, arrival)] for arrival in THROUGH_ARRIVALS_NS})
+        last, before = throughs[(i, THROUGH_ARRIVALS_NS[-1])]["delay"], throughs[(i, THROUGH_ARRIVALS_NS[-2])]["delay"]
+        for j, (late, early) in enumerate(zip(last, before)):
+            if abs(late - early) > SETTLED_SHARE * early:
+                raise spice.CharacterisationError(
+                    f"{name}: D to {value} at {DATA_SLEWS[i]:g} ns slew and {loads[j] * 1e3:g} fF takes {early:.3f} ns "
+                    f"after an arrival at {THROUGH_ARRIVALS_NS[-2]:g} ns and {late:.3f} ns at {THROUGH_ARRIVALS_NS[-1]:g} "
+                    f"ns, more than {SETTLED_SHARE:.0%} apart, so a later arrival may take longer")
+        for kind in ("delay", "slew"):
+            picks = [max(runs, key=lambda arrival: runs[arrival][kind][j]) for j in range(len(loads))]
+            found[kind].append([runs[arrival][kind][j] for j, arrival in enumerate(picks)])
+            found[f"{kind}_arrival"].append(picks)
+    return found
+
+
+RUNNERS = {"clock": run_clock, "states": run_states, "constraint": run_constraint, "through": run_through}
 
 
 # planning
@@ -400,6 +470,10 @@ def plan(corner, name, cell, pins, netlist, header_lines, run_root, pdk_root, lo
     for value in (1, 0):
         jobs.append({**common, "kind": "constraint", "slews": DATA_SLEWS, "value": value, "load": loads[1],
                      "loads": loads, "folder": folder / f"constraint_{value}"})
+        for i, slew in enumerate(DATA_SLEWS):
+            for k, arrival in enumerate(THROUGH_ARRIVALS_NS):
+                jobs.append({**common, "kind": "through", "value": value, "slew": slew, "i": i, "arrival": arrival,
+                             "load": loads[1], "loads": loads, "folder": folder / f"through_{value}_s{i}_a{k}"})
     return jobs
 
 
@@ -417,6 +491,7 @@ def assemble(name, area, cell, jobs, results, loads):
         raise spice.CharacterisationError(f"{name}: {len(states)} state runs, {len(clocks)} clock runs and constraint "
                                           f"searches of the values {sorted(constraints)}, not 1, "
                                           f"{len(CLOCK_SLEWS) * len(loads)} and [0, 1]")
+    longest = throughs(name, mine, constraints, loads)
     grid = [[clocks[(i, j)] for j in range(len(loads))] for i in range(len(CLOCK_SLEWS))]
     if any("held" not in row[0] for row in grid):
         raise spice.CharacterisationError(f"{name}: a clock run at the lightest load holds no window that keeps Q")
@@ -429,8 +504,8 @@ def assemble(name, area, cell, jobs, results, loads):
         power[f"{edge}_power"] = [[point[edge]["cycle"] - row[0]["held"][edge] for point in row] for row in grid]
     # a rising D stores 1
     through = {"related": window["data"], "sense": "positive_unate", "data": True,
-               "cell_rise": constraints[1]["delay"], "cell_fall": constraints[0]["delay"],
-               "rise_transition": constraints[1]["slew"], "fall_transition": constraints[0]["slew"]}
+               "cell_rise": longest[1]["delay"], "cell_fall": longest[0]["delay"],
+               "rise_transition": longest[1]["slew"], "fall_transition": longest[0]["slew"]}
     reference = clocks[(CLOCK_SLEWS.index(REFERENCE_SLEW), 1)]
     clock_power = {"rise_power": [grid[i][0]["clock_rise"] for i in range(len(CLOCK_SLEWS))],
                    "fall_power": [grid[i][0]["clock_fall"] for i in range(len(CLOCK_SLEWS))]}
@@ -456,16 +531,35 @@ def assemble(name, area, cell, jobs, results, loads):
             "pins": [data, clock, output]}
 
 
-def figures(jobs, results):
+def throughs(name, mine, constraints, loads):
+    """The longest D to Q of each value from a latch's window runs and constraint searches at one corner."""
+    runs = {value: {(job["i"], job["arrival"]): result for job, result in mine
+                    if job["kind"] == "through" and job["value"] == value} for value in (1, 0)}
+    wanted = {(i, arrival) for i in range(len(DATA_SLEWS)) for arrival in THROUGH_ARRIVALS_NS}
+    if any(set(found) != wanted for found in runs.values()):
+        raise spice.CharacterisationError(f"{name}: D to Q runs of {len(runs[1])} and {len(runs[0])} slews and "
+                                          f"arrivals for the values 1 and 0, not {len(wanted)} each")
+    return {value: longest_through(name, value, constraints[value], runs[value], loads) for value in (1, 0)}
+
+
+def figures(jobs, results, loads):
     """The setup searches of a latch at each corner and value: the setup in each window, the window that set the
-    Liberty's constraints, and the latest change still stored in the design window at the reference slew."""
+    Liberty's constraints, and the latest change still stored in the design window at the reference slew; and the
+    arrival that gave the longest D to Q and the longest slew of Q at each data slew and load."""
     found = {}
-    for job, result in zip(jobs, results):
-        if job["kind"] != "constraint":
-            continue
-        found.setdefault(job["corner"]["name"], {})[str(job["value"])] = {
-            "window": result["window"], "late": result["late"],
-            "setups": {f"{window:g}": setup for window, setup in result["windows"].items()}}
+    for corner in dict.fromkeys(job["corner"]["name"] for job in jobs):
+        mine = [(job, result) for job, result in zip(jobs, results) if job["corner"]["name"] == corner]
+        constraints = {job["value"]: result for job, result in mine if job["kind"] == "constraint"}
+        if sorted(constraints) != [0, 1]:
+            raise spice.CharacterisationError(f"{jobs[0]['cell']} at {corner}: constraint searches of the values "
+                                              f"{sorted(constraints)}, not [0, 1]")
+        longest = throughs(jobs[0]["cell"], mine, constraints, loads)
+        for value, result in sorted(constraints.items(), reverse=True):
+            found.setdefault(corner, {})[str(value)] = {
+                "window": result["window"], "late": result["late"],
+                "setups": {f"{window:g}": setup for window, setup in result["windows"].items()},
+                "through": {"window": THROUGH_WINDOW_NS, "arrivals": list(THROUGH_ARRIVALS_NS),
+                            "delay": longest[value]["delay_arrival"], "slew": longest[value]["slew_arrival"]}}
     if not found:
         raise spice.CharacterisationError("no constraint search")
     return found

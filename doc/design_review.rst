@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table holds every finding against the plan, with its fix and what covers it. Rows 1 to 9 are the review of the plan by three reviewers given only the specification and the plan. Rows T1 to T4 are the review of the template change that puts ties in every cell, by one reviewer given the specification, the plan and the change. Rows C1 to C4 are the cases of a second reading of the plan. Rows 10 to 12 are the findings of the plan's second review that bear on the template. Rows R1 to R8 are the review of the 17-track template inside DigiBnd, by one reviewer given the specification, the plan and the change, who drew trial ring cells and rows and ran the kit's DRC on them. Row F1 was found while the floor plan was redrawn, rows U1 to U3 by using the ``crivet`` command as a new user would and by a random draw of faults, and rows U4 to U8 by a second such use of the commands around DFLAT_1 on commit 53efaed. Rows L1 and L2 are the Liberty attributes that a review of the views found missing and a finding of the characterisation that MUX2_1 brought, and row L3 was found while DFLAT_1 was characterised. Rows B1 and B2 were found while the inverter block was routed, and rows B3 to B5 while the latch block was. Rows 15, 16 and 18 are findings of the plan's second review that bear on the DFLAT_1 schematic and its faults, rows D1 and D2 were found by the cases of ``crivet margin`` and by ``crivet strike`` while it was sized, and rows D3 and D4 when it was drawn and extracted, and row D5 when its faults were planted again. Rows 19 to 28 are the review of the plan's third change, after the first DFLAT_1 layout, by one reviewer given only the specification and the plan, and rows D6 to D9 were found while DFLAT_1 was drawn again for it. Row M1 was found when the reject row was first measured. A row is open where the part that covers it is not built yet, and the part is named.
+The table holds every finding against the plan, with its fix and what covers it. Rows 1 to 9 are the review of the plan by three reviewers given only the specification and the plan. Rows T1 to T4 are the review of the template change that puts ties in every cell, by one reviewer given the specification, the plan and the change. Rows C1 to C4 are the cases of a second reading of the plan. Rows 10 to 12 are the findings of the plan's second review that bear on the template. Rows R1 to R8 are the review of the 17-track template inside DigiBnd, by one reviewer given the specification, the plan and the change, who drew trial ring cells and rows and ran the kit's DRC on them. Row F1 was found while the floor plan was redrawn, rows U1 to U3 by using the ``crivet`` command as a new user would and by a random draw of faults, and rows U4 to U8 by a second such use of the commands around DFLAT_1 on commit 53efaed. Rows L1 and L2 are the Liberty attributes that a review of the views found missing and a finding of the characterisation that MUX2_1 brought, and rows L3 and L4 were found while DFLAT_1 was characterised and when a path borrowed through it. Rows B1 and B2 were found while the inverter block was routed, and rows B3 to B5 while the latch block was. Rows 15, 16 and 18 are findings of the plan's second review that bear on the DFLAT_1 schematic and its faults, rows D1 and D2 were found by the cases of ``crivet margin`` and by ``crivet strike`` while it was sized, and rows D3 and D4 when it was drawn and extracted, and row D5 when its faults were planted again. Rows 19 to 28 are the review of the plan's third change, after the first DFLAT_1 layout, by one reviewer given only the specification and the plan, and rows D6 to D9 were found while DFLAT_1 was drawn again for it. Row M1 was found when the reject row was first measured. A row is open where the part that covers it is not built yet, and the part is named.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The table holds every finding against the plan, with its fix and what covers it.
      - DFLAT_1 modelled as a transparent latch with a closing-edge setup stores the wrong value for late data and long windows.
      - serious
      - Liberty stores D at the closing edge, setup is against the opening edge and hold against the closing edge, vectors move D only while CLK is low, and the margin bench judges window, setup and hold.
-     - ``crivet margin --cases`` on the schematic: late data (t_late 2.05 to 2.12 ns, a change 0.25 ns later lost), a 12 ns window and a 1 ms window at three corners (doc/cells/DFLAT_1.rst); the logic item of DFLAT_1 at typ and slow on vectors that move D only while CLK is low (signoff/crivet.toml); tests/test_sequential.py (the setup and hold figures and D to Q against the margin bench's own waveforms); tests/test_hold.py
+     - ``crivet margin --cases`` on the schematic: late data (t_late 2.05 to 2.12 ns, a change 0.25 ns later lost), a 12 ns window and a 1 ms window at three corners (doc/cells/DFLAT_1.rst); the logic item of DFLAT_1 at typ and slow on vectors that move D only while CLK is low (signoff/crivet.toml); tests/test_sequential.py (the setup and hold figures against the margin bench's own waveforms, D to Q against a written waveform); tests/test_hold.py; tests/test_borrow.py
    * - 2
      - A precharge phase shorter than the filter slope leaves a residue of the old value, and S was defined without the preceding cycle.
      - serious
@@ -196,7 +196,7 @@ The table holds every finding against the plan, with its fix and what covers it.
      - DFLAT_1 stages on one clock phase race, because Q follows D inside the window. In a study pair at the typical corner Q1 rose 1.31 ns after the opening edge and the second stage stored 1 where it should have kept 0, while the flip-flop model and timing analysis pass it.
      - serious
      - DFLAT_1 stages alternate clock phases, the cell is kept out of flip-flop mapping (dont_use), and the Verilog model and a timing check flag any change of D between the opening and closing edges.
-     - benches/review/case2_chain.sp; tests/test_pairs.py (Icarus: the same-phase pair passes D through in one cycle and the two-phase pair matches its RTL; OpenSTA times a direct same-phase pair as latches that borrow time and passes it, as the transistors take its value too); ``crivet phases``; open: the routed latch block
+     - benches/review/case2_chain.sp; tests/test_pairs.py (Icarus: the same-phase pair passes D through in one cycle and the two-phase pair matches its RTL; OpenSTA times a direct same-phase pair as latches that borrow time and meets the second stage's setup and hold, as the transistors take its value too); ``crivet phases``; open: the routed latch block
    * - C3
      - The static slave of DFFR_1 alone holds Q while CLK is low and has no critical-charge row. A study slave (Wn 0.5 µm, Wp 1.5 µm) flipped at 50 fC at the slow corner.
      - serious
@@ -252,6 +252,11 @@ The table holds every finding against the plan, with its fix and what covers it.
      - minor
      - ``crivet lib`` sets each state in a transient and takes the supply current from an operating point started from the levels that the transient left on Q and the storage nodes.
      - signoff's arcs check of DFLAT_1's leakage states at typ and slow; tests/test_sequential.py (a state that comes out wrong at DC fails)
+   * - L4
+     - D arriving earlier in a long window reaches Q up to 15.5 ns after DFLAT_1's D to Q, taken at the setup.
+     - serious
+     - D to Q takes the longest over arrivals in an 80 ns CLK high phase.
+     - tests/test_borrow.py
    * - D1
      - With quantizer pull-downs of 0.3/0.8 µm, a 2.0 ns pulse after a 1 was stored dipped RB far enough to flip RQ for a moment, and Q fell to 0.50 V at the fast corner, although the stored value came back.
      - moderate

@@ -1,24 +1,16 @@
-"""OpenSTA's D to Q of DFLAT_1 on a path that borrows through the open window, against ngspice on the extracted
-netlist, for D arriving at several times inside a 40 ns CLK high phase, from soon after the opening edge to the setup,
-at typ and slow."""
 import math
 import os
 import re
-import shutil
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
 from crivet import lib, liberty, margin, netlists, verilog
 
-from conftest import ROOT
+from test_hold import CORNERS, LIBERTY, one_stage
 
-CASES = ROOT / "tests" / "cases" / "hold"
-CORNERS = {corner["name"]: corner for corner in lib.corners(ROOT)}
-LIBERTY = {"typ": ROOT / "lib" / "crivet_typ_3p30V_25C.lib", "slow": ROOT / "lib" / "crivet_slow_3p00V_125C.lib"}
 HIGH_NS = 40.0
-# D's 50% point after the opening edge; the setup arrival of each value is added from the Liberty file
+# D's 50% point after the opening edge, besides the setup arrival of each value
 ARRIVALS_NS = (1.0, 3.0, 6.0, 10.0, 15.0, 20.0, 25.0)
 # an index point of the D to Q tables on both axes, so that OpenSTA reads the table without interpolating
 SLEW_NS = 0.1
@@ -85,23 +77,13 @@ def borrowed_delay(report, arrival):
 def opensta_delay(path, value, arrival, folder):
     """OpenSTA on path: a clock high for HIGH_NS of every 2 HIGH_NS, D arriving arrival ns after its rising edge,
     Q into LOAD_PF; D to Q of Q's rising edge for value 1, its falling edge for value 0."""
-    if not shutil.which("sta"):
-        pytest.fail("sta is not on the PATH")
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "borrow.sdc").write_text("\n".join([
+    report = one_stage(path, folder, [
         f"create_clock -name clk -period {2 * HIGH_NS:g} -waveform {{0 {HIGH_NS:g}}} [get_ports clk]",
         f"set_input_delay {arrival:g} -clock clk [get_ports d]", f"set_input_transition {SLEW_NS} [get_ports d]",
         f"set_input_transition {SLEW_NS} [get_ports clk]", f"set_load {LOAD_PF} [get_ports q]",
-        "set_output_delay 0 -clock clk [get_ports q]"]) + "\n")
-    (folder / "borrow.tcl").write_text("\n".join([
-        f"read_liberty {path}", f"read_verilog {CASES / 'one_stage.v'}", "link_design one_stage",
-        f"read_sdc {folder / 'borrow.sdc'}",
-        f"report_checks -path_delay max -{'rise' if value else 'fall'}_to [get_ports q] -digits 4"]) + "\n")
-    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(folder / "borrow.tcl")], capture_output=True,
-                          text=True)
-    if done.returncode != 0:
-        pytest.fail(f"sta exited {done.returncode}:\n{done.stdout}{done.stderr}")
-    return borrowed_delay(done.stdout, arrival)
+        "set_output_delay 0 -clock clk [get_ports q]"],
+        [f"report_checks -path_delay max -{'rise' if value else 'fall'}_to [get_ports q] -digits 4"])
+    return borrowed_delay(report, arrival)
 
 
 def short_by(table, simulated):
@@ -186,3 +168,10 @@ def test_the_delay_is_the_arrival_at_q_less_the_borrowed_time():
 def test_a_report_without_a_borrowed_path_fails(report, arrival, message):
     with pytest.raises(pytest.fail.Exception, match=message):
         borrowed_delay(report, arrival)
+
+
+def test_a_liberty_file_that_opensta_cannot_read_fails(tmp_path):
+    path = tmp_path / "garbled.lib"
+    path.write_text("library (garbled) {\n  cell (DFLAT_1) {\n")
+    with pytest.raises(pytest.fail.Exception):
+        opensta_delay(path, 1, 20.0, tmp_path / "sta")

@@ -172,3 +172,22 @@ def test_latch_drive_against_the_output_devices_by_hand(tmp_path):
         current, vdd = on_current(pdk_root, tmp_path / device, line)
         by_hand = vdd / 2 / current / 1e3
         assert table == pytest.approx(by_hand, rel=0.25), device
+
+
+def searched(picks):
+    return {"1": {"through": {"delay": [picks, [1.0] * 5, [1.0] * 5]}}}
+
+
+@pytest.mark.parametrize("picks, load, shown", [
+    ([30.0, 20.0, 20.0, 30.0, 30.0], 0.0297, "20"), ([30.0, 20.0, 10.0, 30.0, 30.0], 0.0297, "20, 10"),
+    ([30.0, "setup", 20.0, 30.0, 30.0], 0.0285, "at the setup, 20"), ([30.0, 20.0, 10.0, 30.0, 30.0], 0.05, "10"),
+    ([30.0, 20.0, 10.0, 30.0, 5.0], 2.0, "30, 5")])
+def test_the_arrival_of_the_longest_data_to_q_is_named_at_the_loads_around_the_datasheet_load(picks, load, shown):
+    assert datasheet.longest_from(searched(picks), "1", load) == shown
+
+
+@pytest.mark.parametrize("found, message", [({"1": {}}, "names no arrival"), ({}, "names no arrival"),
+                                            (searched([30.0] * 4), "4 arrivals for 5 loads")])
+def test_a_windows_file_without_the_arrivals_of_the_longest_data_to_q_fails(found, message):
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.longest_from(found, "1", 0.03)

@@ -38,24 +38,33 @@ def stored_by_transistors(netlist, corner, high, value, change, folder):
     return int(level > corner["vdd"] / 2)
 
 
-def opensta(path, high, change, folder):
-    """OpenSTA's verdict on D turning change ns after the rising edge of a clock high for high ns of every 2 high ns:
-    whether every setup and hold check at the stage is met."""
+def one_stage(path, folder, constraints, reports):
+    """OpenSTA on one DFLAT_1 of path between the ports clk, d and q, with the SDC lines constraints: the output of
+    the report commands."""
     if not shutil.which("sta"):
         pytest.fail("sta is not on the PATH")
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "change.sdc").write_text("\n".join([
+    (folder / "stage.sdc").write_text("\n".join(constraints) + "\n")
+    (folder / "stage.tcl").write_text("\n".join([
+        f"read_liberty {path}", f"read_verilog {CASES / 'one_stage.v'}", "link_design one_stage",
+        f"read_sdc {folder / 'stage.sdc'}", *reports]) + "\n")
+    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(folder / "stage.tcl")], capture_output=True,
+                          text=True)
+    if done.returncode != 0:
+        pytest.fail(f"sta exited {done.returncode}:\n{done.stdout}{done.stderr}")
+    return done.stdout + done.stderr
+
+
+def opensta(path, high, change, folder):
+    """OpenSTA's verdict on D turning change ns after the rising edge of a clock high for high ns of every 2 high ns:
+    whether every setup and hold check at the stage is met."""
+    output = one_stage(path, folder, [
         f"create_clock -name clk -period {2 * high:g} -waveform {{0 {high:g}}} [get_ports clk]",
         f"set_input_delay {change:g} -clock clk [get_ports d]", f"set_input_transition {INPUT_SLEW_NS} [get_ports d]",
-        "set_input_transition 0.1 [get_ports clk]", "set_load 0.002 [get_ports q]"]) + "\n")
-    (folder / "checks.tcl").write_text("\n".join([
-        f"read_liberty {path}", f"read_verilog {CASES / 'one_stage.v'}", "link_design one_stage",
-        f"read_sdc {folder / 'change.sdc'}", "report_checks -path_delay min -to stage/D -digits 4",
-        "report_checks -path_delay max -to stage/D -digits 4"]) + "\n")
-    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(folder / "checks.tcl")], capture_output=True, text=True)
-    output = done.stdout + done.stderr
+        "set_input_transition 0.1 [get_ports clk]", "set_load 0.002 [get_ports q]"],
+        ["report_checks -path_delay min -to stage/D -digits 4", "report_checks -path_delay max -to stage/D -digits 4"])
     slacks = [float(value) for value in SLACK.findall(output)]
-    assert done.returncode == 0 and len(slacks) == 2, output
+    assert len(slacks) == 2, output
     return min(slacks) >= 0
 
 

@@ -35,13 +35,15 @@ def simulate(tmp_path, name):
     return [found.groups() for found in MISMATCH.finditer(done.stdout)], int(samples[1])
 
 
-def sta(tmp_path, netlist, module, *constraints):
-    """The OpenSTA report of the worst hold and setup paths at typ, which must read the library without a warning."""
+def sta(tmp_path, netlist, module, *constraints, to=""):
+    """The OpenSTA report of the worst hold and setup paths at typ, or of those to the pin to, which must read the
+    library without a warning."""
     script = tmp_path / "checks.tcl"
+    target = f" -to {to}" if to else ""
     script.write_text("\n".join([f"read_liberty {LIBERTY}", f"read_verilog {netlist}", f"link_design {module}",
                                  *(f"read_sdc {path}" for path in constraints),
-                                 "report_checks -path_delay min -digits 4",
-                                 "report_checks -path_delay max -digits 4"]) + "\n")
+                                 f"report_checks -path_delay min{target} -digits 4",
+                                 f"report_checks -path_delay max{target} -digits 4"]) + "\n")
     done = run(["sta", "-no_init", "-no_splash", "-exit", script])
     output = done.stdout + done.stderr
     assert not [line for line in output.splitlines() if "Warning" in line], output
@@ -69,8 +71,9 @@ def test_icarus_same_phase_pair_passes_data_through(tmp_path):
 
 def test_opensta_times_a_same_phase_pair_as_latches_and_only_the_phase_check_reports_it(tmp_path):
     """OpenSTA: second takes first's new value inside its 10 ns window by borrowing time, as the transistors do, so
-    setup and hold are met and the race against the RTL's flip-flops shows only in crivet phases."""
-    report = sta(tmp_path, PHASES / "same_phase.v", "same_phase", CASES / "pair.sdc")
+    setup and hold are met at second and the race against the RTL's flip-flops shows only in crivet phases. The path
+    on from second to q is left out, because OpenSTA adds the longest D to Q over the arrivals to second's D."""
+    report = sta(tmp_path, PHASES / "same_phase.v", "same_phase", CASES / "pair.sdc", to="second/D")
     found = slacks(report)
     clock_to_q = float(re.search(r"(\d+\.\d+)\s+\d+\.\d+ [v^] first/Q", report)[1])
     assert found["max"][0] == "second" and found["max"][1] >= 0 and found["min"][1] > 0

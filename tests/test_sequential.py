@@ -22,6 +22,15 @@ def through(value):
             "slew": [[0.1 + 6 * load + 0.01 * i for load in LOADS] for i in range(3)]}
 
 
+def window_run(value, i, arrival):
+    """D to Q of a window run: for 1 it grows with the arrival until the old line has settled, then stays, and lies
+    above the setup run's from 5 ns on; for 0 it lies below the setup run's. Q's slew peaks at the 2 ns arrival."""
+    settled = min(arrival, 10.0) / 10.0
+    base = 2.0 + 15.0 * settled if value else 4.0 + 0.1 * settled
+    return {"delay": [base + 0.1 * i + 5 * load for load in LOADS],
+            "slew": [(0.3 if arrival == 2.0 else 0.1) + 6 * load + 0.01 * i for load in LOADS]}
+
+
 def jobs_of(corner=TYP):
     return sequential.plan(corner, "DFLAT_1", LATCH, PINS, Path("latch.spice"), [], Path("runs"), "/kit", LOADS)
 
@@ -44,6 +53,8 @@ def result_of(job):
                             for number, (inputs, stored) in enumerate(sequential.STATES)]}
     if job["kind"] == "clock":
         return point(job["i"], job["j"])
+    if job["kind"] == "through":
+        return window_run(job["value"], job["i"], job["arrival"])
     value = job["value"]
     return {"windows": {5.0: 2.55 + 0.01 * value, 40.0: SETUP[value][0]}, "window": 40.0, "late": 2.45 - 0.01 * value,
             "setup": SETUP[value], "hold": HOLD[value], **through(value)}
@@ -81,31 +92,98 @@ def test_the_latch_is_timed_against_its_closing_edge():
     assert arc["type"] == "rising_edge" and arc["cell_rise"][2][3] == pytest.approx(point(2, 3)["rise"]["delay"])
     assert arc["fall_transition"][4][0] == pytest.approx(point(4, 0)["fall"]["slew"])
     assert latch["related"] == "D" and latch["sense"] == "positive_unate" and latch.get("data")
-    assert latch["cell_rise"] == through(1)["delay"] and latch["fall_transition"] == through(0)["slew"]
+    # a rising D takes longest once the old line has settled, a falling one at the setup; the slews peak apart
+    assert [row for row in latch["cell_rise"]] == [pytest.approx(window_run(1, i, 30.0)["delay"]) for i in range(3)]
+    assert latch["cell_fall"] == through(0)["delay"]
+    assert latch["rise_transition"][1] == pytest.approx(window_run(1, 1, 2.0)["slew"])
+    assert latch["fall_transition"] == [pytest.approx(window_run(0, i, 2.0)["slew"]) for i in range(3)]
     # Q's energy is the cycle's beyond the window that keeps Q at the lightest load of the same clock slew
     energy = output["power"][0]
     assert energy["rise_power"][3][2] == pytest.approx(1.4 + LOADS[2] - 1.0)
     assert energy["fall_power"][3][4] == pytest.approx(1.33 + LOADS[4] - 0.9)
 
 
-@pytest.mark.parametrize("kind", ["states", "clock", "constraint"])
-def test_a_missing_run_fails_the_assembly(kind):
+@pytest.mark.parametrize("kind, message", [("states", r"not 1, 25 and \[0, 1\]"), ("clock", r"not 1, 25 and \[0, 1\]"),
+                                           ("constraint", r"not 1, 25 and \[0, 1\]"),
+                                           ("through", "runs of 17 and 18 slews and arrivals for the values 1 and 0, not 18")])
+def test_a_missing_run_fails_the_assembly(kind, message):
     jobs = jobs_of()
     dropped = next(position for position, job in enumerate(jobs) if job["kind"] == kind)
     kept = [job for position, job in enumerate(jobs) if position != dropped]
-    with pytest.raises(lib.CharacterisationError, match=r"not 1, 25 and \[0, 1\]"):
+    with pytest.raises(lib.CharacterisationError, match=message):
         sequential.assemble("DFLAT_1", 263.894, LATCH, kept, [result_of(job) for job in kept], LOADS)
+
+
+def test_the_window_runs_span_every_value_slew_and_arrival():
+    runs = [(job["value"], job["slew"], job["arrival"]) for job in jobs_of() if job["kind"] == "through"]
+    assert sorted(runs) == sorted((value, slew, arrival) for value in (1, 0) for slew in sequential.DATA_SLEWS
+                                  for arrival in sequential.THROUGH_ARRIVALS_NS)
+    assert sequential.THROUGH_ARRIVALS_NS[-1] < sequential.THROUGH_WINDOW_NS
 
 
 def test_the_figures_name_each_corner_and_value():
     slow = {**TYP, "name": "slow"}
-    jobs = [{"kind": "constraint", "corner": corner, "value": value} for corner in (TYP, slow) for value in (1, 0)]
-    results = [{"windows": {5.0: 2.5, 40.0: 4.4 + value}, "window": 40.0, "late": 2.5 - value} for value in (1, 0, 1, 0)]
-    found = sequential.figures(jobs, results)
-    assert found["slow"]["0"] == {"window": 40.0, "late": 2.5, "setups": {"5": 2.5, "40": 4.4}}
-    assert sorted(found) == ["slow", "typ"] and found["typ"]["1"]["setups"]["40"] == 5.4
+    jobs = [{**job, "corner": corner} for corner in (TYP, slow) for job in jobs_of()
+            if job["kind"] in ("constraint", "through")]
+    results = [result_of(job) for job in jobs]
+    for job, result in zip(jobs, results):
+        if job["kind"] == "constraint" and job["corner"] is slow:
+            result["windows"] = {5.0: 2.5, 40.0: 4.4 + job["value"]}
+    found = sequential.figures(jobs, results, LOADS)
+    assert {key: found["slow"]["0"][key] for key in ("window", "late", "setups")} == {
+        "window": 40.0, "late": 2.45, "setups": {"5": 2.5, "40": 4.4}}
+    assert sorted(found) == ["slow", "typ"] and found["typ"]["1"]["setups"]["40"] == SETUP[1][0]
+    through_figures = found["typ"]["1"]["through"]
+    assert through_figures["window"] == sequential.THROUGH_WINDOW_NS
+    assert through_figures["arrivals"] == list(sequential.THROUGH_ARRIVALS_NS)
+    # the delay of 1 settles from 10 ns on and is taken at the first arrival of the longest; that of 0 at the setup
+    assert through_figures["delay"] == [[10.0] * len(LOADS)] * 3
+    assert found["typ"]["0"]["through"]["delay"] == [["setup"] * len(LOADS)] * 3
+    assert through_figures["slew"][0] == [2.0] * len(LOADS)
     with pytest.raises(lib.CharacterisationError, match="no constraint search"):
-        sequential.figures([{"kind": "clock"}], [{}])
+        sequential.figures([], [], LOADS)
+    with pytest.raises(lib.CharacterisationError, match=r"values \[1\], not \[0, 1\]"):
+        sequential.figures(jobs[:1], results[:1], LOADS)
+
+
+# the longest D to Q
+
+def longest(value, constraint=None, changed=None):
+    runs = {(i, arrival): window_run(value, i, arrival) for i in range(3) for arrival in sequential.THROUGH_ARRIVALS_NS}
+    for key, figures in (changed or {}).items():
+        runs[key] = figures
+    return sequential.longest_through("DFLAT_1", value, constraint or through(value), runs, LOADS)
+
+
+def test_the_longest_delay_is_taken_in_either_order_and_named():
+    """The setup run longer than every window run, and every window run's settled delay longer than the setup's."""
+    found = longest(0)
+    assert found["delay"] == through(0)["delay"] and found["delay_arrival"] == [["setup"] * 5] * 3
+    found = longest(1)
+    assert found["delay"][0] == pytest.approx(window_run(1, 0, 10.0)["delay"])
+    assert found["delay_arrival"][0] == [10.0] * 5
+    # one load's longest from an early arrival, the others from the settled line
+    bump = window_run(1, 1, 1.0)
+    bump["delay"][3] = 50.0
+    found = longest(1, changed={(1, 1.0): bump})
+    assert found["delay"][1][3] == 50.0 and found["delay_arrival"][1] == [10.0, 10.0, 10.0, 1.0, 10.0]
+
+
+def test_the_slew_is_the_longest_over_the_arrivals_apart_from_the_delay():
+    found = longest(1)
+    assert found["slew_arrival"][2] == [2.0] * 5 and found["slew"][2] == pytest.approx(window_run(1, 2, 2.0)["slew"])
+
+
+@pytest.mark.parametrize("share, settled", [(0.0099, True), (0.0101, False)])
+def test_the_last_two_arrivals_must_agree_within_one_percent(share, settled):
+    last = sequential.THROUGH_ARRIVALS_NS[-1]
+    late = window_run(1, 1, last)
+    late["delay"] = [delay * (1 + share) for delay in late["delay"]]
+    if settled:
+        assert longest(1, changed={(1, last): late})["delay_arrival"][1] == [last] * 5
+    else:
+        with pytest.raises(lib.CharacterisationError, match=r"D to 1 at 0.5 ns slew and 2 fF .* so a later arrival"):
+            longest(1, changed={(1, last): late})
 
 
 # the written file
@@ -387,6 +465,73 @@ def test_a_constraint_run_without_q_or_an_edge_of_q_fails(tmp_path, monkeypatch)
         sequential.run_constraint(constraint_job(tmp_path))
 
 
+def through_job(tmp_path, value=1, arrival=20.0):
+    job = next(job for job in jobs_of() if job["kind"] == "through" and job["value"] == value
+               and job["slew"] == 0.1 and job["arrival"] == arrival)
+    return {**job, "folder": tmp_path / "through"}
+
+
+def test_a_window_run_keeps_clk_high_and_reads_q_at_its_end(tmp_path):
+    text = sequential.change_deck(through_job(tmp_path), 0.1, sequential.THROUGH_WINDOW_NS, [(20.0, 1)], LOADS,
+                                  open_read=True)
+    opening = sequential.PRIME_NS + sequential.WINDOW_NS + sequential.PRECHARGE_NS
+    clock = [float(level) for level in re.findall(r"\S+n (\S+)", re.search(r"^vclk CLK 0 pwl\((.*)\)$", text, re.M)[1])]
+    reads = {float(time) for time in re.findall(r"^\.meas tran q\d find v\(Q\d\) at=(\S+)n$", text, re.M)}
+    stop = float(re.search(r"^\.tran 1p (\S+)n", text, re.M)[1])
+    assert clock == [0.0, 0.0, 3.3, 3.3, 0.0, 0.0, 3.3]
+    assert reads == {opening + sequential.THROUGH_WINDOW_NS - sequential.FAST_EDGE_NS}
+    assert stop == pytest.approx(opening + sequential.THROUGH_WINDOW_NS)
+
+
+@pytest.mark.parametrize("level, message", [(3.3 * 0.89, "does not hold 1 at the end of a 80 ns CLK high phase"),
+                                            (3.3 * 0.91, None)])
+def test_a_window_run_whose_q_has_not_moved_at_its_end_fails(tmp_path, monkeypatch, level, message):
+    def values(deck):
+        found = latch_model({(0.1, 80.0): 4.4}, {0.1: 0.2}, delays={0.1: 16.8})(deck)
+        return {**found, **{f"q{number}": level for number in range(len(LOADS))}}
+    monkeypatch.setattr(spice, "ngspice", fake_ngspice(values))
+    if message:
+        with pytest.raises(lib.CharacterisationError, match=message):
+            sequential.run_through(through_job(tmp_path))
+    else:
+        assert sequential.run_through(through_job(tmp_path))["delay"] == pytest.approx([16.8 + 5 * load for load in LOADS])
+
+
+@pytest.mark.parametrize("stops, message", [(1, None), (2, "ngspice failed"), (0, "ngspice failed")])
+def test_a_window_run_that_ngspice_stops_on_its_time_step_runs_once_more_with_another(tmp_path, monkeypatch, stops,
+                                                                                    message):
+    """ngspice stops the first run, or both, on too small a time step, or fails the first for another reason."""
+    steps = []
+    model = latch_model({(0.1, 80.0): 4.4}, {0.1: 0.2}, delays={0.1: 16.8})
+
+    def run(folder, deck, pdk_root):
+        steps.append(float(re.search(r"^\.tran 1p \S+ 0 (\S+)n$", deck, re.M)[1]))
+        folder.mkdir(parents=True, exist_ok=True)
+        if len(steps) <= max(stops, 1) and (stops or len(steps) == 1):
+            (folder / "run.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 9.19e-08\n" if stops else
+                                            "Error: no such model\n")
+            raise lib.CharacterisationError(f"{folder}/run.log: ngspice failed (exit 1)")
+        (folder / "run.log").write_text("")
+        return model(deck)
+    monkeypatch.setattr(spice, "ngspice", run)
+    if message:
+        with pytest.raises(lib.CharacterisationError, match=message):
+            sequential.run_through(through_job(tmp_path))
+    else:
+        assert sequential.run_through(through_job(tmp_path))["delay"][0] == pytest.approx(16.8 + 5 * LOADS[0])
+    assert steps == [sequential.CHANGE_STEP_NS, sequential.RETRY_STEP_NS][:1 + (stops > 0)]
+
+
+def test_a_window_run_without_an_edge_of_q_fails(tmp_path, monkeypatch):
+    def values(deck):
+        found = latch_model({(0.1, 80.0): 4.4}, {0.1: 0.2}, delays={0.1: 16.8})(deck)
+        found.pop("qlow2")
+        return found
+    monkeypatch.setattr(spice, "ngspice", fake_ngspice(values))
+    with pytest.raises(lib.CharacterisationError, match="no qlow2"):
+        sequential.run_through(through_job(tmp_path))
+
+
 def test_a_wrong_state_at_dc_fails(tmp_path, monkeypatch):
     job = {**next(job for job in jobs_of() if job["kind"] == "states"), "folder": tmp_path / "states"}
     levels = {f"{node}{number}": 1.0 for number in range(6) for node in ("q", "sb", "rb", "sq", "rq")}
@@ -459,16 +604,17 @@ def test_the_committed_setup_and_hold_agree_with_the_margin_bench(extracted):
 
 
 def test_the_committed_data_to_q_delay_agrees_with_a_written_waveform(extracted):
-    """D that arrives at the setup limit of the 40 ns window at 0.1 ns slew, Q loaded by the first load: the last
-    crossing of Q found in the written waveform lies within 5% of the typical Liberty's D to Q delay."""
-    window = sequential.WINDOWS_NS[-1]
+    """D that arrives 20 ns into an 80 ns window, as in the D to Q runs, once the old line has settled, at 0.1 ns slew, Q
+    loaded by the first load: the last crossing of Q found in the written waveform lies within 5% of the typical
+    Liberty's D to Q delay, the longest over the arrivals."""
+    window = sequential.THROUGH_WINDOW_NS
     cell = liberty.read(ROOT / "lib" / "crivet_typ_3p30V_25C.lib").child("cell", "DFLAT_1")
     timing = next(timing for timing in cell.child("pin", "Q").children("timing") if timing.get("related_pin") == "D")
     first, second, rows = liberty.table(timing.child("cell_rise"), "D to Q")
     bench = margin_bench(extracted, "dq_bench")
     bench.include = [*bench.include, f"cq q 0 {second[0]}p"]
-    setup = committed("setup_falling", "rise_constraint")
-    values, opening = changed_window(bench, 1, window, [(window - setup, 1)])
+    arrival = 20.0
+    values, opening = changed_window(bench, 1, window, [(arrival, 1)])
     folder = bench.folder / f"case{bench.runs:03d}"
     text = (folder / "run.sp").read_text().replace("\n.end\n", "\n.control\nrun\nwrdata q.txt v(q)\n.endc\n.end\n")
     values = lib.ngspice(folder.with_name("written"), text, lib.kit_root())
@@ -477,12 +623,14 @@ def test_the_committed_data_to_q_delay_agrees_with_a_written_waveform(extracted)
     crossings = [t1 + (1.65 - q1) / (q2 - q1) * (t2 - t1) for (t1, q1), (t2, q2) in zip(rows_written, rows_written[1:])
                  if q1 < 1.65 <= q2]
     assert margin.stored(values["q"], 1, 3.3) and crossings
-    delay = crossings[-1] * 1e9 - (opening + window - setup)
+    delay = crossings[-1] * 1e9 - (opening + arrival)
     assert delay == pytest.approx(rows[first.index(0.1)][0], rel=0.05)
 
 
 @pytest.mark.parametrize("text, message", [(None, "unreadable"), ("{", "unreadable"),
-                                           ('{"DFLAT_1": {"typ": {"1": {"window": "long"}}}}', "not the setup searches")])
+                                           ('{"DFLAT_1": {"typ": {"1": {"window": "long"}}}}', "not the setup searches"),
+                                           ('{"DFLAT_1": {"typ": {"1": {"window": 40, "late": 2.4, "setups": {}}}}}',
+                                            "not the setup searches")])
 def test_a_missing_or_garbled_windows_file_fails(tmp_path, text, message):
     if text is not None:
         (tmp_path / "build" / "lib").mkdir(parents=True)

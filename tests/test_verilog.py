@@ -162,7 +162,8 @@ def test_the_latch_takes_its_delays_at_four_times_its_data_capacitance(tmp_path)
     load = 4 * (0.0062 + 0.0073) / 2
     rise, fall = 2.0 + 0.01 + 5 * load, 1.5 + 0.01 + 5 * load
     assert f"(posedge CLK => (Q +: D)) = ({rise:.4f}, {fall:.4f});" in text
-    assert f"(D => Q) = ({4.8 + 5 * load:.4f}, {4.6 + 5 * load:.4f});" in text
+    # D to Q of a rising D is that of the settled window runs, of a falling D that of the setup run
+    assert f"(D => Q) = ({17.0 + 5 * load:.4f}, {4.6 + 5 * load:.4f});" in text
     # the larger of the two values at 0.1 ns, against the falling edge
     assert "$setuphold(negedge CLK, D, 4.4400, 0.2100);" in text
     assert "parameter real T_SETUP = 4.4400;" in text and "parameter real T_HOLD = 0.2100;" in text

@@ -80,7 +80,7 @@ module DFLAT_1 (D, CLK, Q);
 
   specify
     (posedge CLK => (Q +: D)) = (2.2907, 1.8077);
-    (D => Q) = (7.5868, 1.8644);
+    (D => Q) = (17.0220, 1.8644);
     $setuphold(negedge CLK, D, 6.1987, -0.0817);
   endspecify
 endmodule
