@@ -32,7 +32,7 @@ Timing
 
 Inputs move 2 ns after clk falls, while every odd stage is closed, and serial_out is read 2 ns before clk rises (flow/constraint.sdc). That read lies inside stage 16's window, so serial_out is not filtered there; it holds the filtered value while clk is high. DFLAT_1 is a latch in the Liberty files, with setup and hold against its closing edge, and every stage's D changes while that stage is closed, so OpenSTA takes D up to the stage's opening edge and checks its hold against the closing edge before. A path from an odd stage to an even one is launched at the rising edge of clk, as the odd stage opens, and held against the same edge, at which the even stage closes. OpenSTA reads the routed netlist with its parasitics at each corner.
 
-The figures below come from ``crivet block`` on commit 1328da8. The worst setup path at both corners runs from stage 16 to serial_out. The worst hold path runs from stage 1 to stage 2 at typ and from the input data1 through its MUX2_1 to stage 3 at slow.
+The figures below come from ``crivet block`` on commit 1328da8, and ``crivet block`` on commit bc7995f, with DFLAT_1's D to Q tables taken as the longest over the arrivals, gave the same ones. OpenSTA borrows no time at any stage at either corner, so that arc lies on no path of the block. The worst setup path at both corners runs from stage 16 to serial_out. The worst hold path runs from stage 1 to stage 2 at typ and from the input data1 through its MUX2_1 to stage 3 at slow.
 
 .. list-table::
    :header-rows: 1

@@ -73,4 +73,4 @@ The plan sets 115 CPU-minutes for the finished library and 60 minutes on two cor
      - 115
      - 188.4
 
-Characterisation overruns by the 17 by 12 tables of INV_2 and MUX2_1, which keep OpenSTA's lookup between the index points within 5% or 2 ps of ngspice, and by DFLAT_1's latch model, whose D to Q arc and constraints against the closing edge are searched in windows of 5 and 40 ns. Signoff overruns by the two rows that compare that lookup with ngspice at the middles of the index intervals, and the strike bench alone takes about the 30 CPU-minutes that the plan sets for every spec row.
+Characterisation overruns by the 17 by 12 tables of INV_2 and MUX2_1, which keep OpenSTA's lookup between the index points within 5% or 2 ps of ngspice, and by DFLAT_1's latch model, whose constraints against the closing edge are searched in windows of 5 and 40 ns. Since commit bc7995f its D to Q tables also take the longest delay over 72 ngspice runs of an 80 ns CLK high phase, which took 15.2 CPU-minutes of ngspice time in ``make lib`` on eight cores on that commit and are not in the figures above. Signoff overruns by the two rows that compare that lookup with ngspice at the middles of the index intervals, and the strike bench alone takes about the 30 CPU-minutes that the plan sets for every spec row.
