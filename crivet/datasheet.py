@@ -275,10 +275,10 @@ def latch_timing(cell, groups, libraries, kit):
              "that borrows through the open window. Its tables hold, at each data slew and load, the longest delay "
              f"over arrivals of {data} {arrivals} ns after the opening edge, with {clock} held high for "
              f"{through_window:g} ns so that no closing edge hastens {output}, and over the arrival at the setup of the "
-             "long window. The transition tables hold the longest slew of the same runs. A new value that arrives once the old value's "
-             "line has fallen all the way waits for the keeper to raise that line again, so a rising "
-             f"{data} that arrives early reaches {output} much later than one at the setup. OpenSTA adds the table to "
-             f"{data}'s arrival.", "",
+             "long window. The transition tables hold the longest slew of the same runs. A rising "
+             f"{data} that arrives once the old value's line has fallen all the way waits for the keeper to raise that "
+             f"line again, and so reaches {output} much later than one that arrives at the setup. OpenSTA adds the "
+             f"table to {data}'s arrival.", "",
              "signoff does not simulate the constraints of a cell that it drives with vectors, nor its "
              f"{data} to {output} arc, which its vectors never open. tests/test_hold.py sets OpenSTA's verdict on changes "
              f"of {data} inside {clock} high phases of 10 and 20 ns beside the value that the transistors store at typ "

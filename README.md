@@ -39,7 +39,7 @@ The LEF defines the site CrivetSite, TAP as CLASS CORE WELLTAP and FILL_1 as CLA
 
 The Liberty files hold 17 × 12 delay, transition and internal energy tables for INV_2 and MUX2_1, over input slews of 0.02, 0.05, 0.1, 0.2 and 0.5 ns, 1 to 3 ns in steps of 0.5 ns and 3 to 10 ns in steps of 1 ns, and over loads of 2, 5, 10, 15, 20, 30, 40, 50, 100, 200 and 500 fF and 1 pF, dense enough that OpenSTA's lookup between the points stays within 5% or 2 ps of ngspice (spec rows inv2_tables_between and mux2_tables_between), input capacitance and leakage per state, with 50% delay and 20 to 80% slew thresholds. The largest slew lies above every output slew at 1 pF (MUX2_1 at the slow corner reaches 7.7 ns), so a driven input stays inside the tables. Every output has max_capacitance 1 pF, and the header sets default_max_capacitance 1 pF and default_max_transition 10 ns. Each cell has pg_pin groups for VDD and VSS, named in the library's voltage_map at the corner's supply and 0 V, and each signal pin names them as its related power and ground pins. An arc whose sense depends on the other inputs is split into one timing group per sense, each with the `when` that its side states share, and its tables hold the slowest of those side states (MUX2_1's S to Y has a positive group when !A0&A1 and a negative one when A0&!A1). TAP and FILL_1 are in them with their area only, marked dont_use and dont_touch. The Verilog model carries one delay per arc and edge, the largest of the arc's timing groups in the typical Liberty at 0.1 ns input slew into four times the cell's own mean input capacitance.
 
-DFLAT_1 is written as a latch that is open while CLK is high, and is dont_use: Q follows D in the window and keeps the value that D held at the closing edge. Its CLK to Q tables, from the opening edge, run over clock slews of 0.02 to 2 ns and loads of 2, 10, 50 and 200 fF and 1 pF. CLK and D have a max_transition of 2 ns, and with either or both at that slew the 5.0 ns window still rejects a 2.0 ns pulse at every position (spec row dflat_slew_reject), because the cell buffers both inputs before the branches. setup_falling is the longest time before the closing edge that a new value of D needs to be stored, found by bisection to 10 ps for each value in the 5.0 ns design window and in a 40 ns window at 0.1 ns data slew, then at 0.5 and 2 ns in the window that needed longer (the 40 ns one at typ and slow), with 1.0 ns added so that the value has won before the closing edge. hold_falling is the earliest return of D after the closing edge of that window that still keeps a value arriving at the setup. The D to Q tables hold, at each data slew and load, the longest delay from D to the last edge of Q over arrivals of D 1, 2, 5, 10, 20 and 30 ns after the opening edge, with CLK held high for 80 ns so that no closing edge hastens Q, and the arrival at the setup, and the transition tables the longest slew of those runs. A value that arrives once the old value's line has fallen waits for the keeper to raise that line, so a rising D that arrives early reaches Q much later than one at the setup. On a path that borrows through the open window OpenSTA adds the table to the arrival of D, and tests/test_borrow.py compares the Q that it gives with ngspice. min_pulse_width is 5.0 ns high and low. Where the CLK high phase is shorter than the setup, OpenSTA takes D up to the opening edge, which the cell stores. Leakage is taken per state of CLK, D and Q, each set in a transient and read from an operating point started from its levels. The CLK pin carries the energy of a window that keeps Q, and Q's arc the energy beyond it. Its Verilog model follows D while CLK is high, keeps it at the closing edge, and drives Q to x when D changes within the setup before a closing edge or within the hold after it, and its $setuphold is against the falling edge of CLK. `crivet lib` writes the setup of each window and the arrival that gave each longest D to Q to `build/lib/windows.json`, which the datasheet states.
+DFLAT_1 is written as a latch that is open while CLK is high, and is dont_use: Q follows D in the window and keeps the value that D held at the closing edge. Its CLK to Q tables, from the opening edge, run over clock slews of 0.02 to 2 ns and loads of 2, 10, 50 and 200 fF and 1 pF. CLK and D have a max_transition of 2 ns, and with either or both at that slew the 5.0 ns window still rejects a 2.0 ns pulse at every position (spec row dflat_slew_reject), because the cell buffers both inputs before the branches. setup_falling is the longest time before the closing edge that a new value of D needs to be stored, found by bisection to 10 ps for each value in the 5.0 ns design window and in a 40 ns window at 0.1 ns data slew, then at 0.5 and 2 ns in the window that needed longer (the 40 ns one at typ and slow), with 1.0 ns added so that the value has won before the closing edge. hold_falling is the earliest return of D after the closing edge of that window that still keeps a value arriving at the setup. The D to Q tables hold, at each data slew and load, the longest delay from D to the last edge of Q over arrivals of D 1, 2, 5, 10, 20 and 30 ns after the opening edge, with CLK held high for 80 ns so that no closing edge hastens Q, and the arrival at the setup, and the transition tables the longest slew of those runs. A rising D that arrives once the old value's line has fallen waits for the keeper to raise that line again, and so reaches Q much later than one that arrives at the setup. On a path that borrows through the open window OpenSTA adds the table to the arrival of D, and tests/test_borrow.py compares the Q that it gives with ngspice. min_pulse_width is 5.0 ns high and low. Where the CLK high phase is shorter than the setup, OpenSTA takes D up to the opening edge, which the cell stores. Leakage is taken per state of CLK, D and Q, each set in a transient and read from an operating point started from its levels. The CLK pin carries the energy of a window that keeps Q, and Q's arc the energy beyond it. Its Verilog model follows D while CLK is high, keeps it at the closing edge, and drives Q to x when D changes within the setup before a closing edge or within the hold after it, and its $setuphold is against the falling edge of CLK. `crivet lib` writes the setup of each window and the arrival that gave each longest D to Q to `build/lib/windows.json`, which the datasheet states.
 
 ## The crivet command
 
