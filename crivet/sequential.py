@@ -312,8 +312,8 @@ def change_deck(job, slew, window, changes, loads=None, open_read=False):
 
 
 def stored_after(job, slew, window, changes, run, loads=None, open_read=False):
-    """The measures of one run, and whether every instance stored the job's value (with open_read, holds it just
-    before the closing edge)."""
+    """The measures of one run, and whether every instance stored the job's value (with open_read, holds it at the
+    end of the open window)."""
     folder = job["folder"] / f"run{run:03d}"
     values = spice.ngspice(folder, change_deck(job, slew, window, changes, loads, open_read), job["pdk_root"])
     count = len(loads or [job["load"]])

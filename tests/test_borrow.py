@@ -102,10 +102,12 @@ def delays(extracted, tmp_path_factory):
     netlist = netlists.current(extracted, "DFLAT_1")
     folder = tmp_path_factory.mktemp("borrow")
     chosen = cases()
+
+    def simulate(number, case):
+        corner, value, arrival = case
+        return transistor_delay(netlist, CORNERS[corner], value, arrival, folder / f"spice{number}")
     with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
-        simulated = list(pool.map(lambda numbered: transistor_delay(netlist, CORNERS[numbered[1][0]], numbered[1][1],
-                                                                    numbered[1][2], folder / f"spice{numbered[0]}"),
-                                  enumerate(chosen)))
+        simulated = list(pool.map(simulate, range(len(chosen)), chosen))
     return {case: (opensta_delay(LIBERTY[case[0]], case[1], case[2], folder / f"sta{number}"), spice)
             for number, (case, spice) in enumerate(zip(chosen, simulated))}
 
