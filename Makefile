@@ -18,7 +18,7 @@ block: library $(CRIVET_TYP_LIB) $(CRIVET_SLOW_LIB)
 	@$(TIMED) $(PYTHON) -m crivet.cli block
 
 unit:
-	@$(TIMED) $(PYTHON) -m pytest -q tests --ignore=tests/routed
+	@$(TIMED) $(PYTHON) -m pytest -q -rx tests --ignore=tests/routed
 
 # tests of the routed block itself, which need it built
 routed: block

@@ -196,7 +196,7 @@ The table holds every finding against the plan, with its fix and what covers it.
      - DFLAT_1 stages on one clock phase race, because Q follows D inside the window. In a study pair at the typical corner Q1 rose 1.31 ns after the opening edge and the second stage stored 1 where it should have kept 0, while the flip-flop model and timing analysis pass it.
      - serious
      - DFLAT_1 stages alternate clock phases, the cell is kept out of flip-flop mapping (dont_use), and the Verilog model and a timing check flag any change of D between the opening and closing edges.
-     - benches/review/case2_chain.sp; tests/test_pairs.py (Icarus: the same-phase pair passes D through in one cycle and the two-phase pair matches its RTL; OpenSTA times a direct same-phase pair as latches that borrow time and meets the second stage's setup and hold, as the transistors take its value too); ``crivet phases``; open: the routed latch block
+     - benches/review/case2_chain.sp; tests/test_pairs.py (Icarus: the same-phase pair passes D through in one cycle and the two-phase pair matches its RTL; OpenSTA times a direct same-phase pair as latches that borrow time and meets the second stage's setup and hold, as the transistors take its value too, and through the longest D to Q misses the path on to q by 0.95 ns, which the transistors meet, a listed miss); ``crivet phases``; open: the routed latch block
    * - C3
      - The static slave of DFFR_1 alone holds Q while CLK is low and has no critical-charge row. A study slave (Wn 0.5 µm, Wp 1.5 µm) flipped at 50 fC at the slow corner.
      - serious

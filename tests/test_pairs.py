@@ -82,6 +82,15 @@ def test_opensta_times_a_same_phase_pair_as_latches_and_only_the_phase_check_rep
     assert phases.check(ROOT, PHASES / "same_phase.v")[0] == ["first", "second"]
 
 
+@pytest.mark.xfail(strict=True, reason="OpenSTA adds DFLAT_1's longest D to Q (16.8 ns at typ) to second's D, which "
+                   "arrives 2.15 ns into the window, and puts q at 18.95 ns against the 18.0 ns that the output delay "
+                   "leaves, where the window runs of crivet lib give a rising D 2 ns into the window 9.4 ns to Q")
+def test_opensta_meets_every_path_of_a_same_phase_pair_as_the_transistors_do(tmp_path):
+    """OpenSTA on the whole pair, the path from second to q included, which the transistors meet."""
+    found = slacks(sta(tmp_path, PHASES / "same_phase.v", "same_phase", CASES / "pair.sdc"))
+    assert found["max"][1] >= 0 and found["min"][1] > 0
+
+
 def test_a_long_path_between_same_phase_stages_fails_opensta_and_the_phase_check(tmp_path):
     """OpenSTA: first's value reaches second after second's setup before the closing edge; crivet phases: first
     feeds second on one phase."""
