@@ -424,8 +424,8 @@ def run_through(job):
                                     job["loads"], open_read=True)
         folder = job["folder"] / "run001"
     if not held:
-        raise spice.CharacterisationError(f"{folder}: Q does not hold {value} at the end of a {THROUGH_WINDOW_NS:g} ns "
-                                          f"CLK high phase, after D arrived {arrival:g} ns into it")
+        raise spice.CharacterisationError(f"{folder}: Q does not hold {value} after CLK has been high for "
+                                          f"{THROUGH_WINDOW_NS:g} ns and D arrived {arrival:g} ns into it")
     row = through_row(values, len(job["loads"]), folder)
     return {"delay": [delay for delay, _ in row], "slew": [edge for _, edge in row]}
 

@@ -93,7 +93,7 @@ def test_the_latch_is_timed_against_its_closing_edge():
     assert arc["fall_transition"][4][0] == pytest.approx(point(4, 0)["fall"]["slew"])
     assert latch["related"] == "D" and latch["sense"] == "positive_unate" and latch.get("data")
     # a rising D takes longest once the old line has settled, a falling one at the setup; the slews peak apart
-    assert [row for row in latch["cell_rise"]] == [pytest.approx(window_run(1, i, 30.0)["delay"]) for i in range(3)]
+    assert latch["cell_rise"] == [pytest.approx(window_run(1, i, 30.0)["delay"]) for i in range(3)]
     assert latch["cell_fall"] == through(0)["delay"]
     assert latch["rise_transition"][1] == pytest.approx(window_run(1, 1, 2.0)["slew"])
     assert latch["fall_transition"] == [pytest.approx(window_run(0, i, 2.0)["slew"]) for i in range(3)]
@@ -483,7 +483,7 @@ def test_a_window_run_keeps_clk_high_and_reads_q_at_its_end(tmp_path):
     assert stop == pytest.approx(opening + sequential.THROUGH_WINDOW_NS)
 
 
-@pytest.mark.parametrize("level, message", [(3.3 * 0.89, "does not hold 1 at the end of a 80 ns CLK high phase"),
+@pytest.mark.parametrize("level, message", [(3.3 * 0.89, "does not hold 1 after CLK has been high for 80 ns"),
                                             (3.3 * 0.91, None)])
 def test_a_window_run_whose_q_has_not_moved_at_its_end_fails(tmp_path, monkeypatch, level, message):
     def values(deck):
@@ -507,7 +507,7 @@ def test_a_window_run_that_ngspice_stops_on_its_time_step_runs_once_more_with_an
     def run(folder, deck, pdk_root):
         steps.append(float(re.search(r"^\.tran 1p \S+ 0 (\S+)n$", deck, re.M)[1]))
         folder.mkdir(parents=True, exist_ok=True)
-        if len(steps) <= max(stops, 1) and (stops or len(steps) == 1):
+        if len(steps) <= max(stops, 1):
             (folder / "run.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 9.19e-08\n" if stops else
                                             "Error: no such model\n")
             raise lib.CharacterisationError(f"{folder}/run.log: ngspice failed (exit 1)")
